@@ -1,0 +1,1 @@
+"""riceye receiver lane: benches, measurements and the statistical model."""

@@ -1,0 +1,138 @@
+"""Run ngspice decks at the corners of the lane's limits."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lane.limits.toml"
+PROCESS_MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SimulationError("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def header(corner_name, **overrides):
+    """Models, temperature and the corner's parameters, as signoff writes them."""
+    corner = corners()[corner_name]
+    params = dict(corner.get("params", {}))
+    params.update(overrides)
+    models = pdk_root() / "asap7" / "models" / "ngspice" / PROCESS_MODELS[corner["process"]]
+    lines = [f".include {models}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_netlist(names=None):
+    """The cells' own netlist, leaf blocks in file order, for runs outside signoff."""
+    files = sorted((ROOT / "cells").glob("*.sp"))
+    if names is not None:
+        files = [ROOT / "cells" / f"{name}.sp" for name in names]
+    return "\n".join(path.read_text() for path in files)
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+
+
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
+
+
+def run(deck, folder, name="run", minutes=20, stop_time=None):
+    """Run one deck in its folder with one thread; return the log text.
+
+    Raises SimulationError on an ngspice error, a non-zero exit, a time-out,
+    or a transient that stopped short of stop_time (ASAP7 can abort with exit 0).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" in os.environ and Path(os.environ["SPICE_USERINIT_DIR"], ".spiceinit").exists():
+        environment = dict(os.environ)
+    else:
+        write_spiceinit(folder)
+        environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment["OMP_NUM_THREADS"] = "1"
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} ran past {minutes} minutes") from error
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not installed") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if found:
+        line = log[found.start():].split("\n", 1)[0]
+        raise SimulationError(f"{path}: {line}")
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    if stop_time is not None:
+        reached = last_time(folder / f"{name}.raw") if (folder / f"{name}.raw").exists() else None
+        if reached is None or reached < stop_time * (1 - 1e-6):
+            raise SimulationError(f"{path}: transient stopped at {reached} s, short of {stop_time} s")
+    return log
+
+
+def last_time(raw_path):
+    data = read_raw(raw_path)
+    return float(data["time"][-1]) if "time" in data and len(data["time"]) else None
+
+
+def read_raw(raw_path):
+    """Vectors of an ngspice binary or ASCII raw file, by lower-case name."""
+    import numpy as np
+
+    blob = Path(raw_path).read_bytes()
+    names, count, points, offset, binary, complex_data = [], 0, 0, 0, True, False
+    lines_start = 0
+    while True:
+        end = blob.index(b"\n", lines_start)
+        line = blob[lines_start:end].decode("latin-1").strip()
+        lines_start = end + 1
+        lower = line.lower()
+        if lower.startswith("flags:") and "complex" in lower:
+            complex_data = True
+        elif lower.startswith("no. variables:"):
+            count = int(line.split(":")[1])
+        elif lower.startswith("no. points:"):
+            points = int(line.split(":")[1])
+        elif lower.startswith("variables:"):
+            for _ in range(count):
+                end = blob.index(b"\n", lines_start)
+                words = blob[lines_start:end].decode("latin-1").split()
+                lines_start = end + 1
+                names.append(words[1].lower())
+        elif lower.startswith("binary:"):
+            offset = lines_start
+            break
+        elif lower.startswith("values:"):
+            offset, binary = lines_start, False
+            break
+    if not binary:
+        raise SimulationError(f"{raw_path} is an ASCII raw file; write it with 'set filetype=binary'")
+    kind = np.complex128 if complex_data else np.float64
+    values = np.frombuffer(blob, dtype=kind, count=count * points, offset=offset).reshape(points, count)
+    if not complex_data:
+        values = values.copy()
+    return {name: values[:, index] for index, name in enumerate(names)}
