@@ -28,6 +28,8 @@ Xsa_de ctlep ctlen clki tde5 tde4 tde3 tde2 tde1 tde0 sde_p sde_n vdd vss strong
 Xsa_do ctlep ctlen clkib tdo5 tdo4 tdo3 tdo2 tdo1 tdo0 sdo_p sdo_n vdd vss strongarm
 Xsa_ee ctlep ctlen clkq tee5 tee4 tee3 tee2 tee1 tee0 see_p see_n vdd vss strongarm
 Xsa_eo ctlep ctlen clkqb teo5 teo4 teo3 teo2 teo1 teo0 seo_p seo_n vdd vss strongarm
+Cref_p vrefp vss {200f*cscale} ; reference decoupling
+Cref_n vrefn vss {200f*cscale}
 Xmux ctlep ctlen vrefp vrefn msel1 msel0 mm_p mm_n vdd vss mon_mux
 Xsa_m mm_p mm_n refp refn clkm tm5 tm4 tm3 tm2 tm1 tm0 sm_p sm_n vdd vss strongarm_mon
 

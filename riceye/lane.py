@@ -28,6 +28,8 @@ TX_EDGE = 25e-12
 CLOCK_COMMON_MODE = 0.5
 CLOCK_SWING = 0.3         # V single ended peak to peak
 CLOCK_EDGE = 25e-12
+VREF = 63.5e-3
+VREF_COMMON_MODE = 0.55
 RELEASE = 1.0e-9          # reset release of the dividers
 SETTLE = 2.5e-9           # words before this are not compared
 HCODE = 32
@@ -123,8 +125,8 @@ def deck(header, netlist, channel, bits, pi_code, stop, saved):
              "Xchannel txp txn inp inn 0 channel",
              clock_source("cki", "ckip", "ckin", 0.0),
              clock_source("ckq", "ckqp", "ckqn", UI / 2),
-             f"Vrefp vrefp_o 0 {{0.55 + 0.03175}}\nRrefp vrefp_o vrefp 1k\nCrefp vrefp 0 {{200f*cscale}}",
-             f"Vrefn vrefn_o 0 {{0.55 - 0.03175}}\nRrefn vrefn_o vrefn 1k\nCrefn vrefn 0 {{200f*cscale}}",
+             f"Vrefp vrefp_o 0 {VREF_COMMON_MODE + VREF / 2}\nRrefp vrefp_o vrefp 1k",
+             f"Vrefn vrefn_o 0 {VREF_COMMON_MODE - VREF / 2}\nRrefn vrefn_o vrefn 1k",
              f"Vrst rst_n 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})",
              control_sources(pi_code),
              "Xlane " + " ".join("0" if port == "vss" else port for port in ports) + " rx_lane",
@@ -228,7 +230,8 @@ def received_bits(data, vdd, start):
 
 # MAIN
 
-def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204, probe_bits=60, energy=True):
+def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204, probe_bits=60, energy=True, plot=None,
+        views="transistor lane"):
     folder = Path(folder)
     vdd = parse_vdd(header)
     bits = measure.prbs7(bits_sent)
@@ -263,6 +266,10 @@ def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204
     samples = measure.sample(time, differential, instants[keep])
     height = measure.eye_height(samples, bits[indices[keep]])
     _, sampling_error = code_for(instants, target)
+    if plot:
+        from riceye import plots
+        plots.eye(plot, time, differential, instants, height,
+                  f"CTLE output at {corner}, PRBS7, {len(instants)} decisions, {views}")
     results.update(prbs_errors=errors, prbs_bits=compared, prbs_offset_bits=offset, eye_height_mv=height * 1e3,
                    sampling_error_ps=sampling_error * 1e12)
     if energy:
@@ -279,6 +286,7 @@ def main(argv=None):
                         help="use the test views of tests/behavioural, whose supply current means nothing")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--decision-offset-ps", type=float, default=None)
+    parser.add_argument("--plot", help="write the CTLE-output eye to this PNG")
     args = parser.parse_args(argv)
 
     try:
@@ -301,7 +309,8 @@ def main(argv=None):
         else:
             from riceye import slicer
             offset = slicer.decision_offset(header, netlist, folder / "decision")
-        results = run(args.corner, folder, header, netlist, channel, offset, energy=not args.behavioural)
+        results = run(args.corner, folder, header, netlist, channel, offset, energy=not args.behavioural,
+                      plot=args.plot, views="behavioural test views" if args.behavioural else "transistor lane")
     except (OSError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
