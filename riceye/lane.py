@@ -36,7 +36,7 @@ HCODE = 32
 VCODE = 64
 ICODE = 25
 TRIM = 32
-PULSE_SPAN = 16           # UI of pulse response fitted
+PULSE_SPAN = 28           # UI of pulse response fitted, channel delay included
 
 
 def gray(value):
@@ -230,7 +230,7 @@ def received_bits(data, vdd, start):
 
 # MAIN
 
-def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204, probe_bits=60, energy=True, plot=None,
+def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204, probe_bits=100, energy=True, plot=None,
         views="transistor lane"):
     folder = Path(folder)
     vdd = parse_vdd(header)
@@ -241,7 +241,7 @@ def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204
     probe_stop = RELEASE + probe_bits * UI
     first = simulate(folder, "probe", header, netlist, channel, bits[:probe_bits + PULSE_SPAN], 0, probe_stop)
     differential = first["v(xlane.ctlep)"] - first["v(xlane.ctlen)"]
-    fit_start = 0.6 * probe_stop
+    fit_start = SETTLE
     response = pulse_response(first["time"], differential, bits, fit_start, probe_stop)
     delay_steps, peak_eye = best_sampling_delay(response)
     target = delay_steps * STEP
