@@ -7,8 +7,8 @@
 
 * FRONT END
 Xterm inp inn vcm_ac vss rx_term
-Xctle1 inp inn c1p c1n cal vss nbias vdd vss ctle_stage
-Xctle2 c1p c1n ctlep ctlen vss cal nbias vdd vss ctle_stage
+Xctle1 inp inn c1p c1n cal vss nbias vdd vss ctle_stage rl=300 rs=600 cs=450f mpair=18 mtail=8 msw=1
+Xctle2 c1p c1n ctlep ctlen vss cal nbias vdd vss ctle_stage rl=92 rs=220 cs=180f mpair=56 mtail=25 msw=16
 Xbias iref nbias nref vmid vdd vss bias_gen
 Croute_p ctlep vss {10f*wire_scale*cscale} ; CTLE-to-slicer route
 Croute_n ctlen vss {10f*wire_scale*cscale}

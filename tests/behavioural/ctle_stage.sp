@@ -1,5 +1,5 @@
 * behavioural test view of ctle_stage: linear zero and two poles around a 0.55 V output common mode
-.subckt ctle_stage inp inn outp outn mute short nbias vdd vss adc=0.8 fz=1.8g fp1=7g fp2=16g
+.subckt ctle_stage inp inn outp outn mute short nbias vdd vss adc=0.8 fz=1.8g fp1=7g fp2=16g rl=0 rs=0 cs=0 mpair=0 mtail=0 msw=0
 Bin di vss v = (v(inp) - v(inn)) * (1 - (v(short) > 0.35)) * (1 - (v(mute) > 0.35))
 Gdc vss x di vss {adc/1k}
 Rx x vss 1k

@@ -1,0 +1,40 @@
+* LANE BIAS
+.subckt bias_gen iref nbias nref vmid vdd vss rcore=8.4k
+
+* CONSTANT-GM CORE
+* Weak-inversion beta multiplier, I = n*Vt*ln(8)/Rcore, so gm of the slvt core devices
+* follows 1/R and the CTLE gain gm*rl holds against the resistor spread.
+Nc1 ngate ngate vss vss nmos_slvt l=20n nfin=4 ; slvt like the CTLE input pair, 2.5 uA per fin keeps it near weak inversion
+Nc2 pgate ngate nsrc vss nmos_slvt l=20n nfin=4 m=8 ; 8 times Nc1 sets the ln(8) of the core current
+Rcore nsrc vss {rcore*rscale} ; sets the core current near 10 uA at typical
+Npc1 ngate pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; 8 fins at 1.2 uA per fin leave 0.25 V for Nc1 at 0.665 V
+Npc2 pgate pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; matched to Npc1
+
+* START-UP
+* IREF pulls node kick low until the core runs, then Npx lifts it and turns Npk off.
+Nsu kick nref vss vss nmos_rvt l=20n nfin=1 ; mirrors IREF/8, 2.5 uA pull-down
+Npx kick pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; mirrors the 10 uA core current, four times the pull-down
+Npk ngate kick vdd vdd pmos_rvt l=20n nfin=1 ; injects start-up current into Nc1, rvt keeps its leakage low once off
+
+* CURRENT DAC REFERENCE
+Nref iref nref vss vss nmos_rvt l=20n nfin=8 ; diode carrying exactly the bench IREF for the current DAC mirror
+Rref iref nref {10k*rscale} ; closes the diode, carries no DC current and filters nref with the gate load
+
+* TAIL BIAS LINE
+Npnb nbias pgate vdd vdd pmos_lvt l=20n nfin=4 m=8 ; four times the core current, 40 uA
+Nnb nbias nbias vss vss nmos_rvt l=20n nfin=4 ; 10 uA per fin reference diode for every CML tail
+
+* OUTPUT COMMON-MODE REPLICA
+* One twenty-fifth of a CTLE2 half circuit. The gate follows the
+* drain because CTLE2's input sits at CTLE1's output common mode.
+Rrep vdd vmid {2.3k*rscale} ; 25 times the 92 ohm CTLE2 load
+Nrep vmid vmid rsrc vss nmos_slvt l=20n nfin=9 ; 224/25 pair fins
+Nrept rsrc nbias vss vss nmos_rvt l=20n nfin=4 ; 100/25 tail fins, 3 mV sigma of vmid offset
+
+* WIRE LOADS
+Cw_ngate ngate vss {0.15f*cscale}
+Cw_pgate pgate vss {0.15f*cscale}
+Cw_nsrc nsrc vss {0.15f*cscale}
+Cw_kick kick vss {0.15f*cscale}
+Cw_rsrc rsrc vss {0.15f*cscale}
+.ends bias_gen
