@@ -284,6 +284,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--behavioural", action="store_true",
                         help="use the test views of tests/behavioural, whose supply current means nothing")
+    parser.add_argument("--transistor", default="",
+                        help="with --behavioural, comma-separated blocks that keep their transistor cells")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--decision-offset-ps", type=float, default=None)
     parser.add_argument("--plot", help="write the CTLE-output eye to this PNG")
@@ -295,7 +297,11 @@ def main(argv=None):
         else:
             header = spice.header(args.corner)
         if args.behavioural:
-            netlist = "\n".join(Path(ROOT, "tests", "behavioural", f"{name}.sp").read_text() for name in LEAF_CELLS)
+            kept = set(filter(None, args.transistor.split(",")))
+            if kept - set(LEAF_CELLS):
+                raise spice.SimulationError(f"no such blocks: {', '.join(sorted(kept - set(LEAF_CELLS)))}")
+            netlist = "\n".join(Path(ROOT, "cells" if name in kept else "tests/behavioural", f"{name}.sp").read_text()
+                                 for name in LEAF_CELLS)
         elif os.environ.get("SIGNOFF_NETLIST"):
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
