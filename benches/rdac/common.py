@@ -1,0 +1,48 @@
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from riceye import spice  # noqa: E402
+
+FOLDER = ROOT / "build" / "rdac"
+LSB = 1e-3
+CODES = 128
+
+
+def corner_header(corner, **overrides):
+    """The corner's header, taking rscale and wire_scale from signoff when it sets them."""
+    if "SIGNOFF_WIRE_SCALE" in os.environ:
+        overrides.setdefault("wire_scale", float(os.environ["SIGNOFF_WIRE_SCALE"]))
+    return spice.header(corner, **overrides)
+
+
+def bit_sources(prefix, control, count, ground="0"):
+    """B-sources that turn the voltage on `control` into CMOS bits prefix{count-1}..prefix0."""
+    lines = []
+    for bit in range(count):
+        weight = 2 ** bit
+        lines.append(f"B{prefix}{bit} {prefix}{bit} {ground} v = vdd * (floor((v({control}) + 0.5) / {weight})"
+                     f" - 2 * floor((v({control}) + 0.5) / {2 * weight}))")
+    return "\n".join(lines)
+
+
+VMID = 0.53
+
+
+def bench_references(vmid=VMID):
+    """Supply, the IREF diode that stands in for bias_gen's, and vmid through 10 kohm."""
+    return f"""Vdd vdd 0 {{vdd}}
+Iref vdd nref 20u
+Nrefdiode nref nref 0 0 nmos_rvt l=20n nfin=8
+Vmidsource vmidsource 0 {vmid}
+Rmid vmidsource vmid 10k
+"""
+
+OUTPUT_LOADS = """Cauxp refp 0 2f
+Cauxn refn 0 2f
+Croutep refp 0 {5f*wire_scale*cscale}
+Crouten refn 0 {5f*wire_scale*cscale}
+"""
