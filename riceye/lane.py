@@ -30,8 +30,8 @@ CLOCK_SWING = 0.3         # V single ended peak to peak
 CLOCK_EDGE = 25e-12
 VREF = 63.5e-3
 VREF_COMMON_MODE = 0.55
-RELEASE = 1.0e-9          # reset release of the dividers
-SETTLE = 2.5e-9           # words before this are not compared
+RELEASE = 0.3e-9          # reset release of the dividers
+SETTLE = 2.7e-9           # words before this are not compared: channel delay, then the demultiplexer pipeline
 HCODE = 32
 VCODE = 64
 ICODE = 25
@@ -130,8 +130,10 @@ def deck(header, netlist, channel, bits, pi_code, stop, saved):
              f"Vrst rst_n 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})",
              control_sources(pi_code),
              "Xlane " + " ".join("0" if port == "vss" else port for port in ports) + " rx_lane",
-             f".tran 0.5p {stop:.6e} 0 1p",
-             ".options method=gear reltol=1e-3",
+             f".tran 1p {stop:.6e} 0 2p",
+             # KLU and a 10 Gohm shunt on every node: dynamic storage nodes and MOS capacitors leave the
+             # operating point matrix singular without the shunt, and KLU is faster at this size
+             ".options method=gear reltol=2e-3 klu rshunt=1e10",
              ".control",
              "run",
              f"write lane.raw {' '.join(saved)}",
@@ -175,7 +177,8 @@ def pulse_response(time, differential, bits, start, stop):
         matrix = np.ones((len(rows), PULSE_SPAN + 1))
         for cursor in range(PULSE_SPAN):
             source = bit_index - cursor
-            matrix[:, cursor] = np.where(source >= 0, symbols[np.clip(source, 0, len(symbols) - 1)], -1.0)
+            # before the first bit the transmitter holds the first bit's level
+            matrix[:, cursor] = symbols[np.clip(source, 0, len(symbols) - 1)]
         solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
         response[phase + per_ui * np.arange(PULSE_SPAN)] = solution[:PULSE_SPAN]
     return response
@@ -230,7 +233,7 @@ def received_bits(data, vdd, start):
 
 # MAIN
 
-def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204, probe_bits=100, energy=True, plot=None,
+def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=186, probe_bits=60, energy=True, plot=None,
         views="transistor lane"):
     folder = Path(folder)
     vdd = parse_vdd(header)
@@ -238,10 +241,10 @@ def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=204
     results = {}
 
     # phase from a short run at code 0
-    probe_stop = RELEASE + probe_bits * UI
+    probe_stop = probe_bits * UI
     first = simulate(folder, "probe", header, netlist, channel, bits[:probe_bits + PULSE_SPAN], 0, probe_stop)
     differential = first["v(xlane.ctlep)"] - first["v(xlane.ctlen)"]
-    fit_start = SETTLE
+    fit_start = 1.8e-9
     response = pulse_response(first["time"], differential, bits, fit_start, probe_stop)
     delay_steps, peak_eye = best_sampling_delay(response)
     target = delay_steps * STEP
@@ -314,7 +317,7 @@ def main(argv=None):
             offset = args.decision_offset_ps * 1e-12
         else:
             from riceye import slicer
-            offset = slicer.decision_offset(header, netlist, folder / "decision")
+            offset = slicer.decision_offset(args.corner)
         results = run(args.corner, folder, header, netlist, channel, offset, energy=not args.behavioural,
                       plot=args.plot, views="behavioural test views" if args.behavioural else "transistor lane")
     except (OSError, spice.SimulationError, measure.MeasurementError) as error:

@@ -35,11 +35,11 @@ def synthetic_waveform(response, bits, offset):
     symbols = 2.0 * bits - 1
     grid = np.arange(len(bits) * per_ui)
     values = np.full(len(grid), offset)
-    for index, symbol in enumerate(symbols):
+    for index in range(-lane.PULSE_SPAN, len(bits)):
+        symbol = symbols[max(index, 0)]  # the transmitter holds the first level before it starts
         start = index * per_ui
-        stop = min(len(grid), start + len(response))
-        values[start:stop] += symbol * response[:stop - start]
-    values[:len(response)] = offset  # bits before zero are unknown to the fit
+        first, stop = max(start, 0), min(len(grid), start + len(response))
+        values[first:stop] += symbol * response[first - start:stop - start]
     return grid * lane.STEP, values
 
 
@@ -47,10 +47,10 @@ def test_pulse_response_recovers_a_known_pulse():
     response = synthetic_response()
     bits = measure.prbs7(90)
     time, values = synthetic_waveform(response, bits, 0.004)
-    fitted = lane.pulse_response(time, values, bits, 40 * UI, 88 * UI)
+    fitted = lane.pulse_response(time, values, bits, 20 * UI, 60 * UI)
     assert fitted.max() == pytest.approx(response.max(), rel=0.01)
     assert np.argmax(fitted) == np.argmax(response)
-    inverted = lane.pulse_response(time, -values, bits, 40 * UI, 88 * UI)
+    inverted = lane.pulse_response(time, -values, bits, 20 * UI, 60 * UI)
     assert inverted.max() < 0.5 * response.max()
 
 
