@@ -1,0 +1,68 @@
+pi_core
+=======
+
+Operating point with floating axis tails
+----------------------------------------
+
+The first netlist of the core had no current path into an axis pair whose
+weight is zero, so up to three of the four pair tails (``tip``, ``tin``,
+``tqp``, ``tqn``) floated on the drains of off switches. With the six flops
+at a mid-rail clock in the operating point as well, ngspice returned NaN on
+every node at the first iteration, then failed gmin stepping, source stepping
+and the transient operating point (run ``build/clocks/smoke/t4``, typical).
+
+We added a 10 uA keeper (``nmos_rvt`` nfin=1 on ``nbias``) to every axis tail.
+The keepers of a pair and its inverted twin carry the same current, so their
+outputs cancel, and a tail that takes over at a quadrant change is already
+biased. The operating point still needs ``.option rshunt=1e10`` in the deck
+(70 pA a node at 0.7 V), which every clock bench sets; without it, or with
+``rshunt=1e12``, the same failure appears. A lane deck that instantiates the
+core must set the same option.
+
+Single-phase flop glitched every clock edge
+-------------------------------------------
+
+The code register was first built from nine-transistor true single-phase
+flops. While a flop holds a zero, its output stage pulls low for a few
+picoseconds at every rising clock edge, before the precharged node of the
+second stage falls. The glitch ran through the decoder, and the select gates
+of the moving cell toggled every cycle in the quadrant bench
+(``build/clocks/typical/quadrant_*``, typical, first run). We replaced the
+flops with static transmission-gate master-slave flops on ``ckr`` and a
+locally inverted ``ckrb``. The select gates then switch only on code changes.
+
+Equal weight cells gave an S-shaped phase curve
+-----------------------------------------------
+
+With sixteen equal cells of 40 uA the phase against code had an INL of 2.2
+steps and steps from 0.47 to 3.1 steps wide (``pi_phase.py``, typical).
+The axis pairs switch their current within about 15 ps of each input
+crossing, because the 0.27 V input swing is several times their linear range,
+and the output pole of about 9 ps cannot turn the two current steps into
+ramps. A slower output pole lowers the common mode for a given swing, and a
+slower ``clk_rx`` edge helped little (``Cip`` from 36 fF to 48 fF moved the
+INL by under 0.1 step).
+
+We kept the circuit and sized the cells instead. The phase against the
+weight fraction on the new axis was measured on a copy of the axis pairs fed
+from their own ``clk_rx`` and swept in 33 fractions, corrected to the
+17 points of the real core, and inverted. The curve is not symmetric about
+its middle (the equal mix crosses 1.9 steps late), so the same cell must
+move at the same step of every quadrant. The decoder was changed so that odd
+quadrants select the mirrored thermometer bit, and cells 1 to 16 now carry
+10, 8, 6, 5, 4, 3, 2, 2, 2, 3, 4, 6, 7, 8, 9 and 10 fins.
+
+Monitor offset still follows pi_code
+------------------------------------
+
+The monitor core M interpolates between the outputs of the I and Q cores. At
+typical its offset from the I core at a given ``hcode`` differs by up to
+5.5 ps (2.1 steps) between ``pi_code`` 0 and 21 (``pi_monitor.py``, hcode in
+steps of 4). The difference is under 1.1 ps at ``hcode`` 0, 16, 32 and 48 and
+largest in the second half of each quadrant. The I and Q core outputs change
+edge rate and swing with their code (swing 0.233 to 0.280 V), and since the
+weights of M were sized for the edges of ``clk_rx``, its phase against
+weight fraction moves with ``pi_code``. The Q core also sits 40.6 ps after I at
+``pi_code`` 21 against 41.7 ps at 0. A limiting CML stage between the I and Q
+outputs and M, so that M always sees the same edges, is the next fix to try.
+This is not yet fixed.
