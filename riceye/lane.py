@@ -131,9 +131,9 @@ def deck(header, netlist, channel, bits, pi_code, stop, saved):
              control_sources(pi_code),
              "Xlane " + " ".join("0" if port == "vss" else port for port in ports) + " rx_lane",
              f".tran 1p {stop:.6e} 0 2p",
-             # KLU and a 10 Gohm shunt on every node: dynamic storage nodes and MOS capacitors leave the
+             # KLU and a 1 Gohm shunt on every node: dynamic storage nodes and MOS capacitors leave the
              # operating point matrix singular without the shunt, and KLU is faster at this size
-             ".options method=gear reltol=2e-3 klu rshunt=1e10",
+             ".options method=gear reltol=2e-3 klu rshunt=1e9",
              ".control",
              "run",
              f"write lane.raw {' '.join(saved)}",
@@ -292,6 +292,7 @@ def main(argv=None):
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
     parser.add_argument("--decision-offset-ps", type=float, default=None)
     parser.add_argument("--plot", help="write the CTLE-output eye to this PNG")
+    parser.add_argument("--bits", type=int, default=186, help="bits sent in the lane run")
     args = parser.parse_args(argv)
 
     try:
@@ -318,7 +319,7 @@ def main(argv=None):
         else:
             from riceye import slicer
             offset = slicer.decision_offset(args.corner)
-        results = run(args.corner, folder, header, netlist, channel, offset, energy=not args.behavioural,
+        results = run(args.corner, folder, header, netlist, channel, offset, bits_sent=args.bits, energy=not args.behavioural,
                       plot=args.plot, views="behavioural test views" if args.behavioural else "transistor lane")
     except (OSError, spice.SimulationError, measure.MeasurementError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)

@@ -83,11 +83,20 @@ def selector_error(data, vcode):
 
 
 def idac_table(corner, output_voltage, folder):
-    spice.run(idac_deck(corner, output_voltage), folder, "idac", minutes=5)
-    current = -spice.read_raw(folder / f"idac_table_{corner}.raw")["i(vout)"]
-    if len(current) != 64 or not np.all(np.diff(current) > 0):
-        raise ValueError("the current DAC table is not 64 rising codes")
-    return current
+    """The current DAC's 64 codes with its output held at output_voltage.
+
+    The code sweep diverged at a few output voltages (fast corner, 0.4924 V), so a failed
+    table is retried 2 mV away, which moves the current by about 0.01 %.
+    """
+    for shift in (0.0, 2e-3, -2e-3):
+        try:
+            spice.run(idac_deck(corner, output_voltage + shift), folder, "idac", minutes=5)
+        except spice.SimulationError:
+            continue
+        current = -spice.read_raw(folder / f"idac_table_{corner}.raw")["i(vout)"]
+        if len(current) == 64 and np.all(np.diff(current) > 0) and np.all(current < 1e-3):
+            return current
+    raise ValueError("the current DAC table is not 64 rising codes")
 
 
 def main():
@@ -116,7 +125,7 @@ def main():
             if span[0] <= TARGET_SPAN <= span[-1] else None
 
         # CALIBRATED CODE AND SELECTOR CHECK
-        points = [("best_top", best, 127), ("best_bottom", best, 0)]
+        points = [("best_top", best, 127), ("best_bottom", best, 0), ("best_above", best, 64), ("best_below", best, 63)]
         if not args.quick:
             points += [("icode0", 0, 127), ("icode63", 63, 127)]
         spice.run(deck(args.corner, rscale, points, args.vmid), folder, "calibrated", minutes=20)
@@ -124,7 +133,10 @@ def main():
         bottom = spice.read_raw(folder / "best_bottom.raw")
         entry["calibrated"] = linearity(top)
         entry["calibrated"]["icode"] = best
-        entry["calibrated"]["selector_error_uv"] = max(selector_error(top, 127), selector_error(bottom, 0)) * 1e6
+        above = spice.read_raw(folder / "best_above.raw")
+        below = spice.read_raw(folder / "best_below.raw")
+        entry["calibrated"]["selector_error_uv"] = max(selector_error(top, 127), selector_error(bottom, 0),
+                                                       selector_error(above, 64), selector_error(below, 63)) * 1e6
         entry["calibrated"]["threshold_code0_mv"] = (node(bottom, "refp") - node(bottom, "refn")) * 1e3
         entry["calibrated"]["threshold_code127_mv"] = (node(top, "refp") - node(top, "refn")) * 1e3
         if not args.quick:

@@ -1,4 +1,4 @@
-"""Settling of the RDAC outputs after a full-scale vcode step, in transient."""
+"""Settling of the RDAC outputs after a vcode step and back, in transient."""
 
 import argparse
 import json
@@ -15,12 +15,14 @@ STEP_DOWN = 4e-9
 STOP = 7e-9
 
 
-def code_sources(icode):
-    """vcode bits stepping 0 -> 127 -> 0 through 500 ohm, icode bits held."""
+def code_sources(icode, first=0, second=127):
+    """vcode bits stepping first -> second -> first through 500 ohm, icode bits held."""
     lines = []
     for bit in range(7):
-        lines.append(f"Vcode{bit} vsrc{bit} 0 pwl(0 0 {STEP_UP} 0 {STEP_UP + EDGE} {{vdd}} "
-                     f"{STEP_DOWN} {{vdd}} {STEP_DOWN + EDGE} 0)")
+        low = "{vdd}" if (first >> bit) & 1 else "0"
+        high = "{vdd}" if (second >> bit) & 1 else "0"
+        lines.append(f"Vcode{bit} vsrc{bit} 0 pwl(0 {low} {STEP_UP} {low} {STEP_UP + EDGE} {high} "
+                     f"{STEP_DOWN} {high} {STEP_DOWN + EDGE} {low})")
         lines.append(f"Rcode{bit} vsrc{bit} v{bit} 500")
     for bit in range(6):
         level = "{vdd}" if (icode >> bit) & 1 else "0"
@@ -28,7 +30,7 @@ def code_sources(icode):
     return "\n".join(lines)
 
 
-def deck(corner, rscale, icode, vmid=VMID):
+def deck(corner, rscale, icode, vmid=VMID, first=0, second=127):
     return f"""rdac settling
 {corner_header(corner, rscale=rscale)}
 {spice.leaf_netlist(["idac", "rdac"])}
@@ -36,7 +38,7 @@ def deck(corner, rscale, icode, vmid=VMID):
 * BENCH
 .options rshunt=1e10
 {bench_references(vmid)}
-{code_sources(icode)}
+{code_sources(icode, first, second)}
 X1 i5 i4 i3 i2 i1 i0 nref iout vdd 0 idac
 X2 v6 v5 v4 v3 v2 v1 v0 iout vmid refp refn vdd 0 rdac
 {OUTPUT_LOADS}
@@ -68,18 +70,22 @@ def main():
     parser.add_argument("--rscale", type=float, default=None)
     parser.add_argument("--icode", type=int, default=25)
     parser.add_argument("--vmid", type=float, default=VMID)
+    parser.add_argument("--codes", type=int, nargs=2, default=[0, 127], help="vcode before and after the step")
     args = parser.parse_args()
+    first, second = args.codes
     rscale = args.rscale if args.rscale is not None else spice.corners()[args.corner]["params"]["rscale"]
     wire = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
-    folder = FOLDER / f"settle_{args.corner}_r{rscale}_i{args.icode}_vmid{args.vmid}_wire{wire}"
-    spice.run(deck(args.corner, rscale, args.icode, args.vmid), folder, "settle", minutes=20, stop_time=STOP)
+    steps = "" if (first, second) == (0, 127) else f"_c{first}to{second}"
+    folder = FOLDER / f"settle_{args.corner}_r{rscale}_i{args.icode}_vmid{args.vmid}_wire{wire}{steps}"
+    spice.run(deck(args.corner, rscale, args.icode, args.vmid, first, second), folder, "settle", minutes=20, stop_time=STOP)
     data = spice.read_raw(folder / "settle.raw")
     time = data["time"]
     threshold = data["v(refp)"] - data["v(refn)"]
     common = (data["v(refp)"] + data["v(refn)"]) / 2 - data["v(vmid)"]
     start_up = STEP_UP + EDGE / 2
     start_down = STEP_DOWN + EDGE / 2
-    result = {"corner": args.corner, "rscale": rscale, "icode": args.icode, "vmid": args.vmid, "wire_scale": wire}
+    result = {"corner": args.corner, "rscale": rscale, "icode": args.icode, "vmid": args.vmid, "wire_scale": wire,
+              "codes": [first, second]}
     for label, start, end in (("rise", start_up, STEP_DOWN), ("fall", start_down, STOP)):
         half, final = settling_time(time, threshold, start, end, 0.5 * LSB)
         quarter, _ = settling_time(time, threshold, start, end, 0.25 * LSB)

@@ -24,6 +24,9 @@ current range at the corners (see the RDAC datasheet).
 
 Every switch runs at 0.55 uA per fin, so all branches see the same switch drop of about 40 mV.
 
+The cell holds 63 transistors, seven branches of nine. Together with the RDAC's 313 that makes 376
+for the threshold path.
+
 Ports
 -----
 
@@ -50,7 +53,8 @@ Results
 -------
 
 From ``idac_dc.py`` (transistors), with ``nref`` from an ``nmos_rvt`` nfin=8 diode fed by an
-ideal 20 uA and ``iout`` held at 0.5 V. Compliance is the lowest ``iout`` voltage at which the
+ideal 20 uA and ``iout`` held at 0.5 V. The deck sets ``rshunt`` to 10 Gohm, and its shunt currents
+set the DNL floor in the table. Compliance is the lowest ``iout`` voltage at which the
 current stays within 1 % of its value at 0.5 V.
 
 .. list-table::
@@ -82,10 +86,10 @@ current stays within 1 % of its value at 0.5 V.
      - 1.778
      - 1.778
    * - Worst DNL without mismatch (LSB)
-     - 0.0001
-     - 0.0001
-     - 0.0001
-     - 0.0001
+     - 0.0015
+     - 0.0014
+     - 0.0013
+     - 0.0015
    * - Compliance, codes 0 and 63 (V)
      - 0.305
      - 0.295
