@@ -108,11 +108,12 @@ and the part stands on the pending list of the sign-off configuration.
      - A common ``rst_n`` released between the I and Ib edges starts the Ib and Qb dividers a
        cycle before I and Q, so even bit n + 1 pairs with odd bit n.
      - serious
-     - The I divider synchronises the release, and each divider retimes its neighbour's release
-       on its own clock in the chain I, Q, Ib, Qb, M, so all start in one I cycle and M a fixed
-       cycle later.
-     - Divider bench sweeping the release over one 167 ps cycle (transistors, typical). The lane
-       bench does not sweep the release yet.
+     - The I divider synchronises the release, and each divider hands its release on to the
+       next in the chain I, Q, Ib, Qb, M, three cycles after its own start. Q, Ib and Qb start 4,
+       8 and 12 cycles after I in the same phase of the count, so their word boundaries fall in
+       one I cycle, and M starts 17 cycles after I, one cycle later in phase.
+     - ``benches/digital/reset_sweep.py`` sweeps the release over one 167 ps cycle (transistors,
+       typical, slow, slow_cold and fast). The lane bench does not sweep the release yet.
    * - 14
      - A binary ``pi_code`` sampled at 6 GHz while several bits change can capture 63 or 0
        instead of 31 or 32, and registering after the fact does not help.

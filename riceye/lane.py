@@ -1,9 +1,4 @@
-"""Transistor lane bench: PRBS7 through pads and channel into rx_lane.
-
-As the signoff command bench `lane` it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST
-and $SIGNOFF_DIR; by hand it takes --corner and builds the same from the
-project's files.
-"""
+"""Lane bench: PRBS7 through pads and channel into rx_lane."""
 
 import argparse
 import os
@@ -147,6 +142,7 @@ SAVED = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.clki)", "v(xlane.clkib)", 
 
 
 def simulate(folder, name, header, netlist, channel, bits, pi_code, stop):
+    stop = float(f"{stop:.6e}")
     text = deck(header, netlist, channel, bits, pi_code, stop, SAVED)
     spice.run(text, folder, name=name, minutes=30, stop_time=None)
     raw = Path(folder) / "lane.raw"
@@ -276,7 +272,7 @@ def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=186
     results.update(prbs_errors=errors, prbs_bits=compared, prbs_offset_bits=offset, eye_height_mv=height * 1e3,
                    sampling_error_ps=sampling_error * 1e12)
     if energy:
-        per_bit = measure.energy_per_bit(time, -data["i(vdd)"], vdd, SETTLE, stop, UI)
+        per_bit = measure.energy_per_bit(time, -data["i(vdd)"], vdd, SETTLE, time[-1], UI)
         results["energy_pj_per_bit"] = per_bit * 1e12
     return results
 
