@@ -23,6 +23,12 @@ def moving_cell(pair):
     return low % 16 + 1
 
 
+def select_nets(cell):
+    """The two steering gate nets of a weight cell inside the core."""
+    nets = {8: ("q3", "q3b"), 16: ("h", "hb")}.get(cell, (f"s{cell}", f"sb{cell}"))
+    return [f"xcore.{net}" for net in nets]
+
+
 def schedule_for(pair):
     """Alternate the two codes of a pair, each change launched one eighth of a cycle later than the last."""
     events = [(0.0, pair[0])]
@@ -35,8 +41,7 @@ def schedule_for(pair):
 
 def deck(corner, pair, name):
     events, stop = schedule_for(pair)
-    cell = f"xcore.xcell{moving_cell(pair)}"
-    probes = " ".join(f"v({cell}.{gate})" for gate in "abcd")
+    probes = " ".join(f"v({net})" for net in select_nets(moving_cell(pair)))
     return f"""interpolator quadrant crossing
 {spice.header(corner)}
 {spice.leaf_netlist(["clk_rx", "pi_core"])}
@@ -94,11 +99,10 @@ def run_pair(corner, pair, simulate=True):
                          if np.any(output <= launch) else None,
                          "next_output_edge_ps": float(after[0] * 1e12) if after.size else None})
     register_after_output = clocks.phase_after(output, register)
-    cell = f"xcore.xcell{moving_cell(pair)}"
-    switching = np.sort(np.concatenate([np.concatenate([clocks.crossings(time, data[f"v({cell}.{gate})"] - half),
-                                                        clocks.crossings(time, data[f"v({cell}.{gate})"] - half,
+    switching = np.sort(np.concatenate([np.concatenate([clocks.crossings(time, data[f"v({net})"] - half),
+                                                        clocks.crossings(time, data[f"v({net})"] - half,
                                                                          rising=False)])
-                                        for gate in "abcd"]))
+                                        for net in select_nets(moving_cell(pair))]))
     switching = switching[switching > START]
     every_crossing = np.sort(np.concatenate([output, clocks.crossings(time, difference, rising=False)]))
     clearance = [float(np.abs(every_crossing - moment).min() * 1e12) for moment in switching]

@@ -65,4 +65,67 @@ weights of M were sized for the edges of ``clk_rx``, its phase against
 weight fraction moves with ``pi_code``. The Q core also sits 40.6 ps after I at
 ``pi_code`` 21 against 41.7 ps at 0. A limiting CML stage between the I and Q
 outputs and M, so that M always sees the same edges, is the next fix to try.
-This is not yet fixed.
+This is not yet fixed. The core with fewer devices still differs by up to
+4.2 ps (1.6 steps) at ``hcode`` 28 and 60 (``pi_monitor.py``, typical, steps
+of 4).
+
+Device count of the core in the lane
+------------------------------------
+
+The transistor lane costs about 100 CPU seconds per simulated nanosecond,
+because every kit device is evaluated at every Newton iteration whether it
+switches or not. Three cores of 786 devices each made 2,358 of the lane's
+5,600 devices, and most of them were the code register and the decoder. Six
+static flops took 108 devices, the thermometer tree, parity and select gates
+318, and the sixteen weight cells 336, since each had four switches and four
+NOR gates of its own. The lane has to fall to about 2,500 devices for its CI
+runs, which leaves 260 devices a core.
+
+We rebuilt the digital part and the steering, and kept the axis pairs, loads
+and keepers. The core now has 226 devices.
+
+- Each weight cell steers between two axis nodes with one pair of switches,
+  and four sign switches, one pair per axis, pick the pair of that axis. The
+  sign of an axis still changes only when that axis carries no cell current.
+- The register uses dynamic transmission-gate flops of ten devices. The clock
+  never stops while the core runs, so every storage node is refreshed each
+  cycle.
+- The select of each cell is a cyclic window of 16 codes on the five-bit Gray
+  count formed by ``g5 xor g4`` and ``g3..g0``. Each window is a
+  transmission-gate multiplexer of its two neighbour windows, switched by one
+  code bit whose change finds both inputs equal, and an inverter gives the
+  complement. Cells 8 and 16 take ``g3`` and the parity directly.
+
+The first run of the new topology put the INL at 1.15 steps
+(``pi_phase.py``, typical), because the extra series switch changed the phase
+against weight fraction a little. We inverted the measured curve once more
+and resized the cells to the same 89 fins. The INL is now -0.24 to +0.32
+steps, and in the quadrant bench each code change moves only the two select
+nets of one cell, so a held bit does not toggle the dynamic flops
+(``pi_phase.py`` and ``pi_quadrant.py``, typical). Three cores now take 678
+devices in the lane instead of 2,358.
+
+Dynamic flops at a mid-rail register clock
+------------------------------------------
+
+With dynamic flops, first C2MOS and then transmission-gate flops, the
+operating point failed at almost every code (``pi_phase.py``,
+typical, codes 32 to 63, and operating-point decks for single codes). The
+self-biased clock tap holds every inverter of the register clock at its trip
+point, so each clock gate sat half on, and the storage nodes had no defined
+state. A larger shunt (``rshunt=1e8``) or KLU hid the failure in some cases
+but not all. We made the second inverter of the clock chain skewed (one fin
+up, three down), so the register clock sits on a rail at the operating point.
+The operating point then converges at every code tried at typical, slow, fast
+and slow cold with ``rshunt=1e10`` and the default solver. With KLU, as in
+the lane, it converges after source stepping (codes 0 and 45, typical).
+
+Shorter register clock chain
+----------------------------
+
+We tried a register clock of two stages instead of four, with a skewed
+driver, to bring the select changes earlier in the cycle. The register clock
+moved by only 2.5 ps, and its slower rising edge widened the sampling window,
+so a code launched at the register edge moved its cell up to 103 ps after the
+output rise, 11 ps from the falling crossing (``pi_quadrant.py``, typical).
+We went back to four stages.
