@@ -3,7 +3,7 @@ PYTHON := .venv/bin/python
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane lane-behavioural channel
+.PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator
 
 # ENVIRONMENT
 $(PYTHON): pyproject.toml
@@ -38,3 +38,10 @@ lane-behavioural: $(PYTHON)
 # CHANNEL
 channel: $(PYTHON)
 	$(PYTHON) -m riceye.channel
+
+# REVIEW BENCHES
+review-monitor: $(PYTHON)
+	$(PYTHON) benches/review/monitor_path.py --corner $(CORNER)
+
+review-interpolator: $(PYTHON)
+	$(PYTHON) benches/review/quadrant_crossing.py --corner $(CORNER)
