@@ -1,131 +1,108 @@
-* FLIP-FLOP
-* Transmission-gate master-slave, rising edge of ck, ckb its complement.
-.subckt demux14_dff d ck ckb q qn vdd vss
-Nmtn d ckb m vss nmos_lvt l=20n nfin=2 ; input gate, 2 fins keep setup short at the slow corners
-Nmtp d ck m vdd pmos_lvt l=20n nfin=2 ; input gate, matches the nmos half
-Nmin mb m vss vss nmos_lvt l=20n nfin=2 ; master inverter drives the slave gate and its keeper
-Nmip mb m vdd vdd pmos_lvt l=20n nfin=2 ; master inverter, balanced rise and fall
-Nmkn1 m ck mkn vss nmos_rvt l=20n nfin=1 ; keeper only holds m, minimum size
-Nmkn2 mkn mb vss vss nmos_rvt l=20n nfin=1 ; keeper only holds m, minimum size
-Nmkp1 m ckb mkp vdd pmos_rvt l=20n nfin=1 ; keeper only holds m, minimum size
-Nmkp2 mkp mb vdd vdd pmos_rvt l=20n nfin=1 ; keeper only holds m, minimum size
-Nstn mb ck qn vss nmos_lvt l=20n nfin=2 ; slave gate sets clock-to-output
-Nstp mb ckb qn vdd pmos_lvt l=20n nfin=2 ; slave gate, matches the nmos half
-Nsin q qn vss vss nmos_lvt l=20n nfin=3 ; output inverter drives a gate load and a short route
-Nsip q qn vdd vdd pmos_lvt l=20n nfin=3 ; output inverter, balanced rise and fall
-Nskn1 qn ckb skn vss nmos_rvt l=20n nfin=1 ; keeper only holds qn, minimum size
-Nskn2 skn q vss vss nmos_rvt l=20n nfin=1 ; keeper only holds qn, minimum size
-Nskp1 qn ck skp vdd pmos_rvt l=20n nfin=1 ; keeper only holds qn, minimum size
-Nskp2 skp q vdd vdd pmos_rvt l=20n nfin=1 ; keeper only holds qn, minimum size
-Cw_m m vss {0.15f*cscale}
-Cw_mb mb vss {0.15f*cscale}
-Cw_mkn mkn vss {0.15f*cscale}
-Cw_mkp mkp vss {0.15f*cscale}
-Cw_skn skn vss {0.15f*cscale}
-Cw_skp skp vss {0.15f*cscale}
-.ends demux14_dff
+* FLIP-FLOPS
+* True single-phase clock flops, rising edge of ck, with an inverting output. Stage 2
+* precharges while ck is low and stage 3 holds qn dynamically while ck is low, at most
+* 333 ps on the word clocks, which costs a few mV at the slow corner.
+.subckt demux14_flop d ck qn vdd vss
+Np1 x1 d vdd vdd pmos_lvt l=20n nfin=2 ; stage 1 pull-up, two-high stack
+Np2 x ck x1 vdd pmos_lvt l=20n nfin=2 ; stage 1 clock gate next to x
+Nn1 x d vss vss nmos_lvt l=20n nfin=1 ; stage 1 pull-down, small to keep the hold short
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=1 ; precharge of y
+Nn2 y x y1 vss nmos_lvt l=20n nfin=2 ; evaluation, fast so that qn barely droops
+Nn3 y1 ck vss vss nmos_lvt l=20n nfin=2 ; evaluation foot
+Np4 qn y vdd vdd pmos_lvt l=20n nfin=2 ; stage 3 pull-up drives a gate load and a short route
+Nn4 qn y q1 vss nmos_lvt l=20n nfin=1 ; stage 3 pull-down, small against the droop at the clock edge
+Nn5 q1 ck vss vss nmos_lvt l=20n nfin=1 ; stage 3 foot
+Cw_x1 x1 vss {0.15f*cscale}
+Cw_x x vss {0.15f*cscale}
+Cw_y y vss {0.15f*cscale}
+Cw_y1 y1 vss {0.15f*cscale}
+Cw_q1 q1 vss {0.15f*cscale}
+.ends demux14_flop
+
+* Output flop: stage 3 takes its pull-up from the shared supply vr and is held low by rstb.
+* The clock device of stage 3 sits next to qn. At the foot it would share the charge of an
+* unloaded output with the node below when ck falls.
+.subckt demux14_outflop d ck rstb vr qn vdd vss
+Np1 x1 d vdd vdd pmos_lvt l=20n nfin=3 ; stage 1 pull-up, wide for a short setup on a falling word bit
+Np2 x ck x1 vdd pmos_lvt l=20n nfin=3 ; stage 1 clock gate, as wide as the data device
+Nn1 x d vss vss nmos_rvt l=20n nfin=1 ; stage 1 pull-down, rvt to shorten the hold on a rising word bit
+Np3 y ck vdd vdd pmos_lvt l=20n nfin=1 ; precharge of y
+Nn2 y x y1 vss nmos_lvt l=20n nfin=2 ; evaluation
+Nn3 y1 ck vss vss nmos_lvt l=20n nfin=2 ; evaluation foot
+Np4 qn y vr vdd pmos_lvt l=20n nfin=2 ; output pull-up, drives the logic input and route
+Nn4 qn ck q1 vss nmos_lvt l=20n nfin=2 ; output clock device, next to qn
+Nn5 q1 y vss vss nmos_lvt l=20n nfin=2 ; output pull-down
+Nn6 qn rstb vss vss nmos_rvt l=20n nfin=1 ; static clear, rvt for low leakage on the held word
+Cw_x1 x1 vss {0.15f*cscale}
+Cw_x x vss {0.15f*cscale}
+Cw_y y vss {0.15f*cscale}
+Cw_y1 y1 vss {0.15f*cscale}
+Cw_q1 q1 vss {0.15f*cscale}
+.ends demux14_outflop
 
 .subckt demux14 din clk div4 clk1p5 rst_n d0 d1 d2 d3 vdd vss
 
 * CLOCK BUFFERS
-* The shift register captures din on the falling clk edge, about 100 ps after the slicer
-* clock, which centres the capture in the bit that the SR latch holds for one cycle.
-Nc0n ckin clk vss vss nmos_lvt l=20n nfin=2 ; small load on the CML-to-CMOS output
-Nc0p ckin clk vdd vdd pmos_lvt l=20n nfin=2 ; small load on the CML-to-CMOS output
-Nc1n ckp ckin vss vss nmos_lvt l=20n nfin=4 ; drives four flops' ckb and the last stage
-Nc1p ckp ckin vdd vdd pmos_lvt l=20n nfin=4 ; drives four flops' ckb and the last stage
-Nc2n ckn ckp vss vss nmos_lvt l=20n nfin=4 ; drives four flops' ck
-Nc2p ckn ckp vdd vdd pmos_lvt l=20n nfin=4 ; drives four flops' ck
+* The shift register captures din on the falling clk edge, one inverter after the pin,
+* which centres the capture in the bit that the SR latch holds for one cycle.
+Nc0n ckn clk vss vss nmos_lvt l=20n nfin=3 ; drives the clock gates of four flops, 24 fins
+Nc0p ckn clk vdd vdd pmos_lvt l=20n nfin=3 ; drives the clock gates of four flops, 24 fins
 Nw0n wkin div4 vss vss nmos_lvt l=20n nfin=1 ; small load on the divider output
 Nw0p wkin div4 vdd vdd pmos_lvt l=20n nfin=1 ; small load on the divider output
-Nw1n wkp wkin vss vss nmos_lvt l=20n nfin=2 ; drives four word flops' ck
-Nw1p wkp wkin vdd vdd pmos_lvt l=20n nfin=2 ; drives four word flops' ck
-Nw2n wkn wkp vss vss nmos_lvt l=20n nfin=2 ; drives four word flops' ckb
-Nw2p wkn wkp vdd vdd pmos_lvt l=20n nfin=2 ; drives four word flops' ckb
+Nw1n wkp wkin vss vss nmos_lvt l=20n nfin=3 ; drives four word flops, 24 fins
+Nw1p wkp wkin vdd vdd pmos_lvt l=20n nfin=3 ; drives four word flops, 24 fins
 Nr0n rkin clk1p5 vss vss nmos_lvt l=20n nfin=1 ; small load on the shared clk1p5 route
 Nr0p rkin clk1p5 vdd vdd pmos_lvt l=20n nfin=1 ; small load on the shared clk1p5 route
-Nr1n rkp rkin vss vss nmos_lvt l=20n nfin=2 ; drives four retiming flops' ck
-Nr1p rkp rkin vdd vdd pmos_lvt l=20n nfin=2 ; drives four retiming flops' ck
-Nr2n rkn rkp vss vss nmos_lvt l=20n nfin=2 ; drives four retiming flops' ckb
-Nr2p rkn rkp vdd vdd pmos_lvt l=20n nfin=2 ; drives four retiming flops' ckb
+Nr1n rkp rkin vss vss nmos_lvt l=20n nfin=3 ; drives four output flops, 32 fins
+Nr1p rkp rkin vdd vdd pmos_lvt l=20n nfin=3 ; drives four output flops, 32 fins
 
 * SHIFT REGISTER
-Xs0 din ckn ckp s0 s0n vdd vss demux14_dff
-Xs1 s0 ckn ckp s1 s1n vdd vss demux14_dff
-Xs2 s1 ckn ckp s2 s2n vdd vss demux14_dff
-Xs3 s2 ckn ckp s3 s3n vdd vss demux14_dff
+* Every flop inverts, so s0 and s2 hold the complement of their bit.
+Xs0 din ckn s0 vdd vss demux14_flop
+Xs1 s0 ckn s1 vdd vss demux14_flop
+Xs2 s1 ckn s2 vdd vss demux14_flop
+Xs3 s2 ckn s3 vdd vss demux14_flop
 
 * WORD REGISTER
-* Loaded on the rising div4 edge, half a cycle after the last shift. s3 holds the earliest bit.
-Xw0 s3 wkp wkn w0 w0n vdd vss demux14_dff
-Xw1 s2 wkp wkn w1 w1n vdd vss demux14_dff
-Xw2 s1 wkp wkn w2 w2n vdd vss demux14_dff
-Xw3 s0 wkp wkn w3 w3n vdd vss demux14_dff
+* Loaded on the rising div4 edge, half a cycle after the last shift. s3 holds the earliest
+* bit. Every word bit is held as its complement. The inverters for s2 and s0 sit before
+* the word flops, where the path has 100 ps of slack, so that the four word bits change
+* together and none of them narrows the retiming window.
+Nv2n s2b s2 vss vss nmos_lvt l=20n nfin=1 ; polarity of s2, one gate load
+Nv2p s2b s2 vdd vdd pmos_lvt l=20n nfin=2 ; polarity of s2, one gate load
+Nv0n s0b s0 vss vss nmos_lvt l=20n nfin=1 ; polarity of s0, one gate load
+Nv0p s0b s0 vdd vdd pmos_lvt l=20n nfin=2 ; polarity of s0, one gate load
+Xw0 s3 wkp w0 vdd vss demux14_flop
+Xw1 s2b wkp w1 vdd vss demux14_flop
+Xw2 s1 wkp w2 vdd vss demux14_flop
+Xw3 s0b wkp w3 vdd vss demux14_flop
 
 * RETIMING ONTO CLK1P5
-Xr0 w0 rkp rkn r0 r0n vdd vss demux14_dff
-Xr1 w1 rkp rkn r1 r1n vdd vss demux14_dff
-Xr2 w2 rkp rkn r2 r2n vdd vss demux14_dff
-Xr3 w3 rkp rkn r3 r3n vdd vss demux14_dff
-
-* OUTPUTS
 * The word reads zero while rst_n is low, because div4 and clk1p5 stand still in reset.
 Nx0n rstb rst_n vss vss nmos_rvt l=20n nfin=1 ; static reset path, minimum size
-Nx0p rstb rst_n vdd vdd pmos_rvt l=20n nfin=2 ; static reset path, drives four nor inputs
-Nd0a d0 r0n vss vss nmos_lvt l=20n nfin=2 ; nor pull-down drives the logic input and route
-Nd0b d0 rstb vss vss nmos_lvt l=20n nfin=1 ; reset pull-down, static
-Nd0c d0_x rstb vdd vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack, wider to match the pull-down
-Nd0d d0 r0n d0_x vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack, wider to match the pull-down
-Nd1a d1 r1n vss vss nmos_lvt l=20n nfin=2 ; nor pull-down drives the logic input and route
-Nd1b d1 rstb vss vss nmos_lvt l=20n nfin=1 ; reset pull-down, static
-Nd1c d1_x rstb vdd vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
-Nd1d d1 r1n d1_x vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
-Nd2a d2 r2n vss vss nmos_lvt l=20n nfin=2 ; nor pull-down drives the logic input and route
-Nd2b d2 rstb vss vss nmos_lvt l=20n nfin=1 ; reset pull-down, static
-Nd2c d2_x rstb vdd vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
-Nd2d d2 r2n d2_x vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
-Nd3a d3 r3n vss vss nmos_lvt l=20n nfin=2 ; nor pull-down drives the logic input and route
-Nd3b d3 rstb vss vss nmos_lvt l=20n nfin=1 ; reset pull-down, static
-Nd3c d3_x rstb vdd vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
-Nd3d d3 r3n d3_x vdd pmos_lvt l=20n nfin=3 ; two-high pmos stack
+Nx0p rstb rst_n vdd vdd pmos_rvt l=20n nfin=2 ; static reset path, drives five gates
+Nhd vr rstb vdd vdd pmos_lvt l=20n nfin=4 ; output supply, off in reset, carries four pull-ups
+Xr0 w0 rkp rstb vr d0 vdd vss demux14_outflop
+Xr1 w1 rkp rstb vr d1 vdd vss demux14_outflop
+Xr2 w2 rkp rstb vr d2 vdd vss demux14_outflop
+Xr3 w3 rkp rstb vr d3 vdd vss demux14_outflop
 
 * WIRE LOADS
-Cw_ckin ckin vss {0.15f*cscale}
-Cw_ckp ckp vss {0.15f*cscale}
 Cw_ckn ckn vss {0.15f*cscale}
 Cw_wkin wkin vss {0.15f*cscale}
 Cw_wkp wkp vss {0.15f*cscale}
-Cw_wkn wkn vss {0.15f*cscale}
 Cw_rkin rkin vss {0.15f*cscale}
 Cw_rkp rkp vss {0.15f*cscale}
-Cw_rkn rkn vss {0.15f*cscale}
 Cw_s0 s0 vss {0.15f*cscale}
-Cw_s0n s0n vss {0.15f*cscale}
 Cw_s1 s1 vss {0.15f*cscale}
-Cw_s1n s1n vss {0.15f*cscale}
 Cw_s2 s2 vss {0.15f*cscale}
-Cw_s2n s2n vss {0.15f*cscale}
 Cw_s3 s3 vss {0.15f*cscale}
-Cw_s3n s3n vss {0.15f*cscale}
+Cw_s2b s2b vss {0.15f*cscale}
+Cw_s0b s0b vss {0.15f*cscale}
 Cw_w0 w0 vss {0.15f*cscale}
-Cw_w0n w0n vss {0.15f*cscale}
 Cw_w1 w1 vss {0.15f*cscale}
-Cw_w1n w1n vss {0.15f*cscale}
 Cw_w2 w2 vss {0.15f*cscale}
-Cw_w2n w2n vss {0.15f*cscale}
 Cw_w3 w3 vss {0.15f*cscale}
-Cw_w3n w3n vss {0.15f*cscale}
-Cw_r0 r0 vss {0.15f*cscale}
-Cw_r0n r0n vss {0.15f*cscale}
-Cw_r1 r1 vss {0.15f*cscale}
-Cw_r1n r1n vss {0.15f*cscale}
-Cw_r2 r2 vss {0.15f*cscale}
-Cw_r2n r2n vss {0.15f*cscale}
-Cw_r3 r3 vss {0.15f*cscale}
-Cw_r3n r3n vss {0.15f*cscale}
 Cw_rstb rstb vss {0.15f*cscale}
-Cw_d0_x d0_x vss {0.15f*cscale}
-Cw_d1_x d1_x vss {0.15f*cscale}
-Cw_d2_x d2_x vss {0.15f*cscale}
-Cw_d3_x d3_x vss {0.15f*cscale}
+Cw_vr vr vss {0.15f*cscale}
 .ends demux14

@@ -3,23 +3,33 @@ clk_div
 
 The divider makes the 1.5 GHz word clock of one slicer stream from that stream's own 6 GHz
 CMOS clock. Every stream (I, Q, Ib, Qb and the monitor M) has its own divider, and the I
-divider also makes clk1p5, the capture clock of the retiming. The block is transistors: kit
-lvt and rvt devices in hand-written gates and transmission-gate master-slave flip-flops with
-clocked keepers.
+divider also makes clk1p5, the capture clock of the retiming. The block is 71 transistors:
+kit lvt devices in hand-written gates and true single-phase clock flip-flops.
 
 Design
 ------
 
+The flip-flop has three stages and 9 transistors. Stage 1 is a clocked gate that follows
+its inputs while the clock is low, stage 2 precharges while the clock is low and evaluates
+on the rising edge, and stage 3 drives the output while the clock is high and holds it
+dynamically while the clock is low. The output takes the value that stage 1 held at the
+edge, the complement of a plain flop's input, so the counter and release logic is folded
+into stage 1 as a NOR or OAI gate. The 6 GHz clock
+never stops while the lane runs, so no node is left floating for more than half a cycle.
+
 The counter is a two-flop Johnson counter, ``a <= run & !b`` and ``b <= run & a``, clocked on
 the rising edge of the buffered clock. It has no unused state, so it can never lock up, and
 div4 (from ``a``) has a 50% duty cycle. Its rising edge follows a clk rising edge by two clock
-buffer stages, one clock-to-output and two output stages. clk1p5 is the complement of ``b`` through six inverters,
-so it rises three cycles after div4. The four extra stages against the div4 path delay it by
-about one clock-to-output plus one setup time, which puts the capture in the middle of the
-gap between the latest word boundary (M at hcode 63) and the next I boundary.
+buffer stages, one clock-to-output and two output stages. clk1p5 is the complement of ``b``
+through three inverters, so it rises three cycles after div4. The extra stage and the
+minimum-size inverters against the div4 path delay it by about one clock-to-output plus
+one setup time, which puts the capture in the middle of the gap between the latest word
+boundary (M at hcode 63) and the next I boundary.
 
-The clock pin drives one 2-fin inverter, so the CML-to-CMOS buffer sees about 0.23 fF. A
-3-stage buffer then drives the five flip-flops.
+The clock pin drives one 2-fin inverter, so the CML-to-CMOS buffer sees about 0.23 fF. Its
+output ``ckn`` clocks ``sync1`` and drives a 4-fin inverter whose output ``ckp`` clocks the
+other four flip-flops. div4, rst_out and clk1p5 leave the cell through inverters sized for
+their routes, and no other stage only squares an edge.
 
 Reset release
 -------------
@@ -31,8 +41,9 @@ low.
 
 The dividers are chained I, Q, Ib, Qb, M through ``rst_out``, and each one samples its
 predecessor's ``rst_out`` with the same two flops. Because every stream uses the same cell and
-the I stream needs two flops, a hop can cost no less than one cycle. The release flop therefore
-rises three cycles after the divider's own ``run``, on the count state 11, and then holds.
+the I stream needs two flops, a hop can cost no less than one cycle. The release flop
+computes ``rst_out <= run & (rst_out | b)``. ``b`` first reads 1 at the third edge after
+``run``, so ``rst_out`` rises three cycles after the divider's own ``run`` and then holds.
 The next divider reaches its ``run`` one cycle later, so every hop costs exactly four cycles
 and the counters of I, Q, Ib and Qb run in the same phase of the count. The monitor clock
 coincides with I at hcode 0, so its hop costs five cycles and the monitor divider runs exactly
@@ -40,11 +51,11 @@ one cycle later. The logic takes this fixed offset into account. The dividers mu
 while hcode is 0.
 
 Sampling on the falling edge places the capture 125 ps after the launching edge instead of
-41.7 ps. At the slow corner rst_out crosses mid-supply 42.4 ps after the launching clock pin
-edge, so a capture on the next rising edge would have left about 5 ps of setup slack (about
-13 ps without the rst_out buffer). That is too little against interpolator INL and the skew
-between separate CML-to-CMOS buffers. The falling-edge capture keeps more than 90 ps of setup
-slack and 50 ps of hold slack at every corner.
+41.7 ps. In the first version of the cell rst_out crossed mid-supply 42.4 ps after the
+launching clock pin edge at the slow corner, so a capture on the next rising edge would have
+left about 5 ps of setup slack, too little against interpolator INL and the skew between
+separate CML-to-CMOS buffers. The falling-edge capture keeps more than 85 ps of setup slack
+and 50 ps of hold slack at every corner.
 
 rst_n must be held low for at least 16 cycles (2.7 ns), so that the release state clears along
 the whole chain before the next release. This follows from three cycles per divider and was
@@ -70,42 +81,44 @@ Results
 Five dividers and five demultiplexers on clocks at 6 GHz with 15 ps edges through 100 ohm,
 PRBS7 data and the monitor clock stepped from hcode 0 to 63 after release
 (``streams.py``, hcode 63, transistors). The flip-flop setup and hold come from
-``flop_timing.py`` at the same corner, and the hop slack is the launch-to-capture time less
-the setup, and the hold time less the flip-flop hold.
+``flop_timing.py`` at the same corner. The single-phase flop has its longer setup and hold when
+it captures a 0 (a falling input before the edge, a rising one after it), and the table gives
+the worse of the two directions. The hop slack is the launch-to-capture time less that setup,
+and the hold time less that hold.
 
 ==========================================  =======  =======  =========  =======
 figure                                      typical  slow     slow_cold  fast
 ==========================================  =======  =======  =========  =======
+transistors                                 71       71       71         71
 start phase of Q, Ib, Qb, M against I       0 0 0 1  0 0 0 1  0 0 0 1    0 0 0 1
-hop launch to capture (ps)                  110.7    105.6    107.2      113.8
-hop hold, previous capture to launch (ps)   56.0     61.0     59.4       52.8
-flip-flop setup at 10% push-out (ps)        9.0      11.1     10.1       8.0
-flip-flop hold (ps)                         -1.1     -1.1     -1.1       0.0
+hop launch to capture (ps)                  107.3    102.1    103.8      110.7
+hop hold, previous capture to launch (ps)   58.9     64.0     62.4       55.5
+flip-flop setup at 10% push-out (ps)        10.0     13.0     13.0       8.0
+flip-flop hold (ps)                         2.0      4.0      3.0        2.0
+hop setup slack (ps)                        97.3     89.1     90.8       102.7
+hop hold slack (ps)                         56.9     60.0     59.4       53.5
 clk pin capacitance (fF)                    0.233    0.206    0.201      0.273
-five dividers, supply current (uA)          139.7    127.3    119.8      161.5
+five dividers, supply current (uA)          100.6    95.4     87.0       113.5
 ==========================================  =======  =======  =========  =======
 
-The release sweep moves the rst_n release over one 166.7 ps cycle in 12 steps of 13.9 ps at
-typical, with the monitor at hcode 0 (``reset_sweep.py``, transistors). The start edge is the
-clock edge of each stream that launches its first div4 rising edge, counted from the first
-clock edge of the run. Every point also checked two or three words of every stream.
+The first version of the cell, with static master-slave flip-flops, had 126 transistors and
+drew 139.7 uA for five dividers at typical.
+
+The release sweep moves the rst_n release over one 166.7 ps cycle in 6 steps of 27.8 ps at
+typical, with the monitor at hcode 0 (``reset_sweep.py --points 6``, transistors). The start
+edge is the clock edge of each stream that launches its first div4 rising edge, counted from
+the first clock edge of the run. Every point also checked two words of every stream.
 
 ===========  =======  ===============================  ===========  ==============
 release ps   I start  Q, Ib, Qb, M start against I     phase mod 4  words
 ===========  =======  ===============================  ===========  ==============
 1000.0       7        +4, +8, +12, +17                 0 0 0 0 1    correct
-1013.9       7        +4, +8, +12, +17                 0 0 0 0 1    correct
-1027.8       8        +4, +8, +12, +17                 0 0 0 0 1    correct
-1041.7 to    8        +4, +8, +12, +17                 0 0 0 0 1    correct
-1152.8
+1027.8 to    8        +4, +8, +12, +17                 0 0 0 0 1    correct
+1138.9
 ===========  =======  ===============================  ===========  ==============
 
-The I divider moves to the next cycle between 1013.9 and 1027.8 ps, where the release crosses
+The I divider moves to the next cycle between 1000.0 and 1027.8 ps, where the release crosses
 the falling-edge capture of ``sync1``, and every other divider follows it by the same count.
-The hop margins are the same at every point (110.6 ps launch to capture, 56.0 ps hold).
-
-At the slow corner a sweep of 6 points in steps of 27.8 ps gave the same starts (+4, +8, +12
-and +17 cycles against I, phases 0 0 0 0 1) and correct words at every point, with the I
-divider moving to the next cycle between 1027.8 and 1055.6 ps (``reset_sweep.py --corner
-slow --points 6``). Sweeps of 4 points in steps of 41.7 ps at slow_cold and fast gave the same
-result (``reset_sweep.py --corner slow_cold --points 4`` and ``--corner fast``).
+The hop margins are the same at every point (107.4 ps launch to capture, 59.0 ps hold).
+Release sweeps at slow, slow_cold and fast were run on the first version of the cell only and
+have not been repeated for this one.

@@ -44,3 +44,71 @@ on the same I edge. The release flop therefore rises three cycles after the divi
 run, on the count state 11, and every hop costs exactly four cycles. All counters then hold
 the same phase of the count, and the monitor's one extra cycle comes from its edge
 coinciding with I.
+
+Device count of the lane
+------------------------
+
+The first divider had 126 transistors and the first demultiplexer 228, both built from
+transmission-gate master-slave flip-flops with clocked keepers (16 transistors each) and
+buffer chains that squared every clock edge. The five streams came to 1,770 transistors.
+The lane deck evaluates every BSIM-CMG device at every Newton iteration whether it switches
+or not, so these alone cost about a third of the lane's simulation time.
+
+- Cause: static flip-flops with keepers, three-inverter clock buffers per clock domain, a
+  six-inverter clk1p5 delay chain and four NOR gates for the output clear.
+- Fix: true single-phase clock flip-flops of 9 transistors, with the counter, release and
+  clear logic folded into their first and last stages, one or two clock inverters per
+  domain, a three-inverter clk1p5 chain, and a clear made of one shared pull-up switch and
+  one pull-down per output. The divider now has 71 transistors and the demultiplexer 129.
+  While the lane runs, every storage node is refreshed at least every 333 ps. Leakage at the slow corner is
+  about 3.3 nA per fin for the lvt pmos, which moves a 1 fF node by about 1 mV in that
+  time, so the dynamic storage needs no keeper.
+
+Word bit polarity
+-----------------
+
+Every true single-phase flip-flop inverts, so the taps of the shift register alternate in
+polarity. In the first lean demultiplexer the complement was restored by inverters after
+the word flops of w1 and w3. In the five-stream bench at the slow corner and hcode 63 the
+retiming window came to 161.4 ps setup and 162.4 ps hold, and after the flip-flop setup of
+14 ps on a falling input the setup side stood at 147 ps, short of the 150 ps.
+
+- Cause: the extra inverter made w1 and w3 change later than w0 and w2, so the latest word
+  change of the monitor and the earliest of I were set by different bits, and the window
+  lost the inverter delay.
+- Fix: the inverters moved before the word flops (on s0 and s2), where the path has about
+  100 ps of slack, and the output flop got a wider stage-1 pull-up and an rvt pull-down.
+  The same bench then gave 169.0 ps and 163.1 ps, which leaves 157.9 ps and 160.2 ps after
+  the output flop's setup of 11.1 ps and hold of 2.9 ps at the slow corner.
+
+Flip-flop timing bench
+----------------------
+
+The flip-flop timing bench swept only a rising input for setup and a falling input for
+hold, which are the hard directions of the master-slave flop. The single-phase flop has its
+hard setup on a falling input (stage 1 must rise through a two-high pmos stack before the
+clock edge) and its hard hold on a rising input (stage 1 can still fall while stage 2
+evaluates). The first run therefore reported 4.9 ps setup and -7.9 ps hold at the slow
+corner, where the hard directions give 13.0 ps and 4.0 ps.
+
+- Fix: the bench now sweeps both directions and reports both, and the margins in the block
+  notes subtract the worse of the two.
+
+Charge sharing on the demultiplexer outputs
+-------------------------------------------
+
+The lane with behavioural views and the transistor divider and demultiplexer
+(``python -m riceye.lane --behavioural --transistor clk_div,demux14 --decision-offset-ps 4``,
+typical) gave 68 errors in 144 bits. In that deck d0 to d3 carry no load, and every high
+output fell to about 0.33 V on each falling clk1p5 edge. The five-stream bench loads each
+output with 0.75 fF and did not show it.
+
+- Cause: in the output flop the clock device sits at the foot of stage 3. When the clock
+  falls, stage 2 precharges and turns on the upper device, and the held output shares its
+  charge with the discharged node between the two devices.
+- Fix: the clock device of the output flop's stage 3 now sits next to the output. The same
+  lane run then gave 0 errors in 144 bits at the same bit offset (7) as the behavioural
+  views, and the five-stream bench at typical, slow and fast kept correct words and the
+  retiming window within 0.2 ps of the values before. The internal flops keep the clock
+  device at the foot, since their outputs carry gate loads, and the five-stream bench passes
+  with them at all four corners.
