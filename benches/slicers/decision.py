@@ -94,17 +94,22 @@ def flip(delays, bits):
     return delays[changes[0]], delays[changes[0] + 1]
 
 
-def main(argv):
-    corner = bench.corner_argument(argv)
-    if "--common-mode" in argv:
-        bench.INPUT_CM = float(argv[argv.index("--common-mode") + 1])
+def measure(corner):
+    """Clock pin delay and decision instant after the pin's 50% rising crossing, in seconds."""
     bits, pin_delay = sweep(corner, COARSE, f"decision_coarse_{corner}")
     early, late = flip(COARSE, bits)
     fine = np.linspace(early - 1e-12, late + 1e-12, FINE_POINTS)
     bits, _ = sweep(corner, fine, f"decision_fine_{corner}", precondition=True)
-    instant = transition(fine, bits)
+    return pin_delay, transition(fine, bits) - pin_delay
+
+
+def main(argv):
+    corner = bench.corner_argument(argv)
+    if "--common-mode" in argv:
+        bench.INPUT_CM = float(argv[argv.index("--common-mode") + 1])
+    pin_delay, offset = measure(corner)
     print(f"clock_pin_delay_ps = {pin_delay * 1e12:.2f}")
-    print(f"decision_offset_ps = {(instant - pin_delay) * 1e12:.2f}")
+    print(f"decision_offset_ps = {offset * 1e12:.2f}")
 
 
 if __name__ == "__main__":
