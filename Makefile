@@ -30,7 +30,7 @@ signoff: $(PYTHON)
 
 # LANE
 lane: $(PYTHON)
-	$(PYTHON) -m riceye.lane --corner $(CORNER)
+	$(PYTHON) -m riceye.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png
 
 lane-behavioural: $(PYTHON)
 	$(PYTHON) -m riceye.lane --corner $(CORNER) --behavioural --decision-offset-ps 0 --folder build/lane/behavioural

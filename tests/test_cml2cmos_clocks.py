@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "cml2cmos"))
 
-import clocks  # noqa: E402
+import buffer_clocks as clocks  # noqa: E402
 from riceye.measure import MeasurementError  # noqa: E402
 
 PERIOD = 1 / 6e9

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from riceye import spice  # noqa: E402
-import clocks  # noqa: E402
+import buffer_clocks as clocks  # noqa: E402
 
 FREQUENCY = 6e9
 PERIOD = 1 / FREQUENCY

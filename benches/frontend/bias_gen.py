@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from common import FOLDER, corner_header, spice
+from frontend_common import FOLDER, corner_header, spice
 
 PRINTED = ["nbias", "nref", "vmid", "iref", "xbias.ngate", "xbias.pgate", "xbias.kick"]
 

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from common import CTLE1, CTLE2, FOLDER, at, cells, channel_netlist, corner_header, front_end, spice, supply
+from frontend_common import CTLE1, CTLE2, FOLDER, at, cells, channel_netlist, corner_header, front_end, spice, supply
 
 NYQUIST = 6e9
 

@@ -1,7 +1,7 @@
 """Operating points of the front end in normal operation and under calibration (mute and short)."""
 import sys
 
-from common import FOLDER, cells, corner_header, front_end, spice, supply
+from frontend_common import FOLDER, cells, corner_header, front_end, spice, supply
 
 NODES = ["inp", "inn", "mid1p", "mid1n", "ctlep", "ctlen", "x1.srcp", "x1.srcn", "x2.srcp", "x2.srcn", "vmid"]
 

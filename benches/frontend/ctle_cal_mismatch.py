@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from common import CTLE1, CTLE2, FOLDER, corner_header, front_end, spice, supply
+from frontend_common import CTLE1, CTLE2, FOLDER, corner_header, front_end, spice, supply
 
 SIGMA_ONE_FIN = 0.015
 SEEDS = range(1, 9)

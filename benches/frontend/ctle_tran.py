@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from common import FOLDER, cells, channel_netlist, corner_header, front_end, spice, supply
+from frontend_common import FOLDER, cells, channel_netlist, corner_header, front_end, spice, supply
 from riceye import measure
 
 UI = 1 / 12e9

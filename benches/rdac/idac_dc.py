@@ -5,7 +5,7 @@ import json
 
 import numpy as np
 
-from common import bench_references, FOLDER, bit_sources, corner_header, spice
+from rdac_common import bench_references, FOLDER, bit_sources, corner_header, spice
 
 
 def deck(corner, output_voltage):

@@ -5,7 +5,7 @@ import json
 
 import numpy as np
 
-from common import bench_references, FOLDER, OUTPUT_LOADS, corner_header, spice
+from rdac_common import bench_references, FOLDER, OUTPUT_LOADS, corner_header, spice
 
 STEP = 1.2e-9
 EDGE = 25e-12

@@ -5,7 +5,7 @@ import json
 
 import numpy as np
 
-from common import bench_references, VMID, CODES, FOLDER, LSB, OUTPUT_LOADS, bit_sources, corner_header, spice
+from rdac_common import bench_references, VMID, CODES, FOLDER, LSB, OUTPUT_LOADS, bit_sources, corner_header, spice
 from idac_dc import deck as idac_deck
 
 TARGET_SPAN = 127 * LSB

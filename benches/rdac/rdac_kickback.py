@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from common import LSB, FOLDER, VMID, bench_references, corner_header, spice
+from rdac_common import LSB, FOLDER, VMID, bench_references, corner_header, spice
 
 PERIOD = 166.7e-12
 START = 1e-9

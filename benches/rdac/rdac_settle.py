@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from common import bench_references, VMID, FOLDER, LSB, OUTPUT_LOADS, corner_header, spice
+from rdac_common import bench_references, VMID, FOLDER, LSB, OUTPUT_LOADS, corner_header, spice
 
 WORD = 1.333e-9
 EDGE = 25e-12

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import common  # noqa: E402
-from common import PERIOD, UI, WORD, WIRE, measure, spice  # noqa: E402
+import review_common as common  # noqa: E402
+from review_common import PERIOD, UI, WORD, WIRE, measure, spice  # noqa: E402
 
 CELLS = ["clk_rx", "pi_core", "cml2cmos", "strongarm", "strongarm_mon", "mon_mux", "clk_div", "demux14"]
 STREAMS = {"de": "clki", "do": "clkib", "m": "clkm"}

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import common  # noqa: E402
-from common import PERIOD, STEP, WORD, WIRE, spice  # noqa: E402
+import review_common as common  # noqa: E402
+from review_common import PERIOD, STEP, WORD, WIRE, spice  # noqa: E402
 
 CELLS = ["clk_rx", "pi_core", "cml2cmos", "clk_div"]
 BOUNDARIES = (16, 32, 48, 64)
