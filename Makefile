@@ -1,23 +1,24 @@
 SHELL := /bin/bash
 PYTHON := .venv/bin/python
+VENV := .venv/installed
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator
 
 # ENVIRONMENT
-$(PYTHON): pyproject.toml
+$(VENV): pyproject.toml
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e ".[test]"
-	touch $(PYTHON)
+	touch $(VENV)
 
 # CI
 test: pytest signoff
 
-pytest: $(PYTHON)
+pytest: $(VENV)
 	$(PYTHON) -m pytest -q
 
-signoff: $(PYTHON)
+signoff: $(VENV)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -29,19 +30,19 @@ signoff: $(PYTHON)
 	done
 
 # LANE
-lane: $(PYTHON)
+lane: $(VENV)
 	$(PYTHON) -m riceye.lane --corner $(CORNER) --plot build/lane/$(CORNER)/eye.png
 
-lane-behavioural: $(PYTHON)
+lane-behavioural: $(VENV)
 	$(PYTHON) -m riceye.lane --corner $(CORNER) --behavioural --decision-offset-ps 0 --folder build/lane/behavioural
 
 # CHANNEL
-channel: $(PYTHON)
+channel: $(VENV)
 	$(PYTHON) -m riceye.channel
 
 # REVIEW BENCHES
-review-monitor: $(PYTHON)
+review-monitor: $(VENV)
 	$(PYTHON) benches/review/monitor_path.py --corner $(CORNER)
 
-review-interpolator: $(PYTHON)
+review-interpolator: $(VENV)
 	$(PYTHON) benches/review/quadrant_crossing.py --corner $(CORNER)

@@ -25,8 +25,12 @@ and the part stands on the pending list of the sign-off configuration.
        retimed onto ``clk1p5`` opposite their boundaries, ``hcode`` steps one code at a time and
        never wraps, and the sweep picks the partner bit (even n, odd n, even n + 1) at the middle
        ``vcode`` of each column.
-     - Monitor-path bench ``make review-monitor`` at typical (transistors). Other corners and the
-       logic-bench case are not built yet.
+     - Monitor-path bench ``make review-monitor`` at typical (transistors, run ``monitor_final``):
+       from ``hcode`` 0 to 63 and back the partner moves one bit at a time (even n + 1, odd n + 1
+       at 12, even n + 2 at 45, back at 44 and 12), with no jump and at least 157 ps of retiming
+       margin. The monitor words lie
+       one cycle behind the data words, so the logic's candidates must shift by one even bit; the
+       logic is not written yet. Other corners and the logic-bench case are not built yet.
    * - 2
      - With P at tap k and N at tap 127 - k the string holds 64 mV, so a top tied to the common
        mode plus 63.5 mV puts both aux inputs 31.75 mV high and the aux-to-main gain ratio at
@@ -71,8 +75,9 @@ and the part stands on the pending list of the sign-off configuration.
      - serious
      - The monitor core interpolates between the I and Q core outputs, so its offset depends on
        ``hcode`` alone, and interpolator INL is held to one step.
-     - Interpolator block bench (M against I for two ``pi_code`` values, transistors, typical).
-       The model sweep at 300 ppm is not built yet.
+     - Interpolator block bench ``benches/clocks/pi_monitor.py`` (M against I for ``pi_code`` 0
+       and 21, transistors, typical): M minus I still moves with ``pi_code`` by up to 1.6 steps, so
+       this case is still open and listed. The model sweep at 300 ppm is not built yet.
    * - 8
      - 2^16 words of 8 bits give 524,288 comparisons, and a 16-bit count wraps.
      - moderate
@@ -84,8 +89,9 @@ and the part stands on the pending list of the sign-off configuration.
      - serious
      - Each core registers its code on its own output clock away from the crossings and switches
        one weight cell a step. See also case 14.
-     - Interpolator review bench ``make review-interpolator`` at typical (transistors). Other
-       corners are not run yet.
+     - Interpolator review bench ``make review-interpolator`` at typical (transistors, run
+       ``quadrant_final``): no added or lost clock edge and no divider slip. Other corners are not
+       run yet.
    * - 10
      - A StrongARM decides 5 to 12 ps after its clock pin, so codes centred on the pin sample
        late.

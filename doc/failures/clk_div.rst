@@ -112,3 +112,18 @@ output with 0.75 fF and did not show it.
   retiming window within 0.2 ps of the values before. The internal flops keep the clock
   device at the foot, since their outputs carry gate loads, and the five-stream bench passes
   with them at all four corners.
+
+Open: demultiplexer outputs glitch at the capture edge
+------------------------------------------------------
+
+In the whole transistor lane at typical (``make lane``, run ``full3``), every ``demux14`` output
+that holds a one across a ``clk1p5`` rising edge falls to within 5 mV of ground and stays below
+mid-rail for about 10 ps just after the edge (33 of 33 such cases on the data outputs). The lane
+bench reads the words 20 ps before the next edge, so the PRBS compare does not see it.
+
+- Cause: the output flop's last stage discharges its output while the clock rises, before the
+  held one is restored, as a true single-phase flop does without a static output latch.
+- Risk: the logic captures these outputs on the same ``clk1p5`` edge, so a capture flop whose
+  hold window reaches 10 ps can take the glitch. Dynamic power is also wasted on every held one.
+- Fix: not made yet. A static output latch, or an output stage that cannot discharge while its
+  data is high, is the expected remedy. The case stays on the pending list.

@@ -35,7 +35,7 @@ kit devices in ngspice. No figure here comes from the model yet.
 | devices in `rx_lane` | 2,668 | | netlist | count of `cells/` with every subcircuit expanded |
 | channel loss at 6 GHz | 16.00 dB (2.49 dB at DC, 11.61 dB at 3 GHz) | 16 dB | model | `make channel` |
 | interpolator quadrant crossings (15/16, 31/32, 47/48, 63/0, both ways, 8 launch times, 0 to 10 ps bit skew) | 0 added or lost clock edges, 0 divider slips | none | transistors | `make review-interpolator`, typical, run `quadrant_final` |
-| monitor path, `hcode` 0 to 63 and back | MONITOR_RESULT | retiming margin at least 150 ps | transistors | `make review-monitor`, typical, run `monitor_final` |
+| monitor path, `hcode` 0 to 63 and back | partner moves one bit at a time (even n+1, odd n+1 from 12, even n+2 from 45, and back at 44 and 12), 4 changes, no jump; 0 data errors in 2,464 bits; smallest retiming margin 157.3 ps | retiming margin at least 150 ps | transistors | `make review-monitor`, typical, run `monitor_final` |
 
 Run `full3` is the whole transistor lane at commit 01637a9, 186 bits at typical without mismatch,
 and cost about 17 CPU minutes with its phase probe and the slicer's decision bench.
@@ -88,7 +88,14 @@ of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item st
 in `signoff/pending`, which CI prints.
 
 Other targets: `make lane-behavioural` closes the lane on the behavioural test views of
-`tests/behavioural/`, and `make channel` regenerates the channel netlist and its loss plot.
+`tests/behavioural/`, `make channel` regenerates the channel netlist and its loss plot, and
+`make review-monitor` and `make review-interpolator` run the two review benches below (each takes
+`CORNER=`). The monitor review bench simulates about 230 ns of the monitor path in four runs and
+costs about 1.9 CPU hours at typical, so it is a make target outside CI.
+
+The monitor words lie one 6 GHz cycle behind the data words, because the monitor divider starts
+one cycle later in phase. The sweep's partner candidates are therefore even n+1, odd n+1 and
+even n+2 of the words as captured. The logic that makes this choice is not written yet.
 
 ## Lane bench
 
