@@ -31,6 +31,8 @@ kit devices in ngspice. No figure here comes from the model yet.
 | PRBS7 errors, typical | 0 in 144 bits compared (186 sent) | 0 errors, at least 127 bits | transistors | `make lane`, typical, run `full3` |
 | inner eye height at the CTLE output, typical | 83.9 mVppd | at least 40 mVppd | transistors | `make lane`, typical, run `full3` |
 | energy per bit with the monitor running, typical | 0.44 pJ/bit (7.6 mA from 0.70 V) | at most 1.5 pJ/bit | transistors | `make lane`, typical, run `full3` |
+| PRBS7 and inner eye at every corner, wire loads 1x / 2x | 0 errors in 144 bits everywhere; eye 83.9 / 84.2 (typical), 87.9 / 90.8 (slow), 96.5 / 96.7 (slow_cold), 67.6 / 67.5 (fast) mVppd | 0 errors, at least 40 mVppd | transistors | `signoff run signoff/lane.toml` in CI at commit a24c03a |
+| energy per bit at the other corners | 0.38 (slow), 0.29 (slow_cold), 0.55 (fast) pJ/bit | the row is set at typical | transistors | same CI run |
 | sampling code, typical | `pi_code` 11, decision 4.07 ps after the clock pin, placed within 1.2 ps of the eye centre | | transistors | `make lane`, typical, run `full3` |
 | devices in `rx_lane` | 2,668 | | netlist | count of `cells/` with every subcircuit expanded |
 | channel loss at 6 GHz | 16.00 dB (2.49 dB at DC, 11.61 dB at 3 GHz) | 16 dB | model | `make channel` |
@@ -39,8 +41,10 @@ kit devices in ngspice. No figure here comes from the model yet.
 
 Run `full3` is the whole transistor lane at commit 01637a9, 186 bits at typical without mismatch,
 and cost about 17 CPU minutes with its phase probe and the slicer's decision bench.
-The slow, slow_cold and fast corners and the doubled-wire study run in CI through `signoff run`;
-their rows stand on the pending list until they are closed. Block figures are in the block notes
+The slow, slow_cold and fast corners and the doubled-wire study run in CI through `signoff run`,
+where the lane bench costs about 29 minutes of wall time for its eight points on 8 cores. These
+first-cut figures carry no mismatch, and the sampling code comes from the stand-in described
+below, not from a CDR. Block figures are in the block notes
 listed below, each with its own bench and corners.
 
 The eye at the CTLE output at typical, from run `full3` (written by `python -m riceye.lane --plot`):
