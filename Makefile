@@ -20,6 +20,8 @@ pytest: $(VENV)
 
 signoff: $(VENV)
 	@mkdir -p build
+	@echo "PENDING (signoff/pending): rows not met yet and parts not built yet"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    signoff run $$config 2>&1 | tee build/signoff-$$name.log; \
