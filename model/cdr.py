@@ -86,6 +86,20 @@ def votes(data, edge, next_data):
     return int(np.sign(early - late))
 
 
+def update(phase, integral, direction):
+    """One word of the filter: I += KI dir, saturating; P += KP dir + I.
+
+    P is kept unwrapped here; the register holds it modulo 2^16 and pi_code is P[15:10].
+    """
+    integral = int(np.clip(integral + KI * direction, -INTEGRAL_LIMIT, INTEGRAL_LIMIT))
+    return phase + KP * direction + integral, integral
+
+
+def register_code(phase):
+    """pi_code of an unwrapped P: bits 15 to 10 of the 16-bit register."""
+    return (phase % (1 << 16)) >> FRACTION
+
+
 def run_loop(tables, pulse=None, words=6000, settle_words=2000, ppm=0.0, sj_ui_pp=0.0, sj_hz=0.0, rj_ps=1.0,
              seed=1, latency_words=LATENCY_WORDS, start_code=0, start_s=0.0, bits=None, offsets=None, centre_s=None):
     """cdr_filter in time, one update a word.
@@ -134,8 +148,7 @@ def run_loop(tables, pulse=None, words=6000, settle_words=2000, ppm=0.0, sj_ui_p
         # update on the previous word, now that its d(16) is here
         if previous is not None:
             direction = votes(previous[0], previous[1], data[0])
-            integral = int(np.clip(integral + KI * direction, -INTEGRAL_LIMIT, INTEGRAL_LIMIT))
-            phase += KP * direction + integral
+            phase, integral = update(phase, integral, direction)
             codes[word - 1 + latency_words] = phase >> FRACTION
             integrals[word - 1] = integral
             directions[word - 1] = direction

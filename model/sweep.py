@@ -88,6 +88,17 @@ def monitor_phase_weights(run, tables, phase_s, hcodes):
     return weights
 
 
+def choose_partners(counts, comparisons):
+    """Candidate with the fewest disagreements per column; where all exceed 25% the last choice holds."""
+    partner = np.zeros(len(counts), dtype=int)
+    held = 0
+    for column, trial in enumerate(counts):
+        if min(trial) <= PARTNER_LIMIT * comparisons:
+            held = int(np.argmin(trial))
+        partner[column] = held
+    return partner
+
+
 def reported_extent(open_map, step):
     """Longest run of open points in any line of the map, times the step between points."""
     return max((stop - start for line in open_map for start, stop in runs(line)), default=0) * step
@@ -126,12 +137,7 @@ def emulate(tables, eye=None, pulse=None, ppm=300.0, icode=None, sweep_words=16,
     # partner at the middle vcode
     middle = np.flatnonzero(vcodes == 64)[0] if 64 in vcodes else len(vcodes) // 2
     trial = np.array([rng.binomial(comparisons, np.clip(weights @ ber[k][:, middle], 0, 1)) for k in range(3)]).T
-    partner = np.zeros(len(hcodes), dtype=int)
-    held = 0
-    for h in hcodes:
-        if trial[h].min() <= PARTNER_LIMIT * comparisons:
-            held = int(np.argmin(trial[h]))
-        partner[h] = held
+    partner = choose_partners(trial, comparisons)
 
     probability = np.clip(np.array([weights[h] @ ber[partner[h]] for h in hcodes]), 0, 1)
     counts = np.minimum(rng.binomial(comparisons, probability), COUNT_LIMIT)
