@@ -13,7 +13,7 @@ FRACTION = 10             # fractional bits of P and I
 INTEGRAL_LIMIT = 2047
 WORD_BITS = 16
 CYCLES = 8                # 6 GHz cycles a word
-LATENCY_WORDS = 4         # default until the RTL states its own
+LATENCY_WORDS = 4         # the RTL's, from a word's first sample to pi_gray
 
 
 # CROSSINGS

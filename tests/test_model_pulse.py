@@ -89,3 +89,26 @@ def test_height_error_sign_in_both_orders(model, transistor, expected):
 def test_shut_transistor_eye_fails():
     with pytest.raises(MeasurementError):
         agreement.height_error_pct(0.05, -0.01)
+
+
+def test_prbs_runs_both_ways():
+    from riceye.measure import prbs7
+    stream = prbs7(200)
+    assert agreement.follows_prbs7(stream)
+    assert list(agreement.extended(stream[40:120], 40, 80)) == list(stream)
+    held = agreement.extended([1, 0, 0, 1], 3, 2, run_prbs=False)
+    assert list(held) == [1, 1, 1, 1, 0, 0, 1, 1, 1]
+
+
+def test_lane_form_matches_the_absolute_form(typical):
+    from riceye.measure import prbs7
+    response = pulse.pulse_response(typical)
+    bits = prbs7(170)
+    first = 40
+    rng = np.random.default_rng(1)
+    delays = pulse.best_instant(response) + rng.normal(0, 2e-12, 120)
+    indices = np.arange(first, first + 120)
+    absolute = agreement.height_on_bits(typical, bits, delays + indices * UI, indices, 0.0, response)
+    lane = agreement.height_on_bits(typical, bits[indices], delays, pulse=response)
+    assert lane == pytest.approx(absolute, abs=0.3e-3)
+    assert 0.06 < lane < 0.1
