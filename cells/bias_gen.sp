@@ -17,7 +17,17 @@ Npx kick pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; mirrors the 10 uA core curren
 Npk ngate kick vdd vdd pmos_rvt l=20n nfin=1 ; injects start-up current into Nc1, rvt keeps its leakage low once off
 
 * CURRENT DAC REFERENCE
-Nref iref nref vss vss nmos_rvt l=20n nfin=8 ; diode carrying exactly the bench IREF for the current DAC mirror
+* A copy of a current DAC branch, switch and eight-high stack, so the mirror ratio is the fin
+* ratio at every corner. 36 LSB of fins sets one LSB to IREF / 36.
+Nrefsw iref vdd rtop vss nmos_lvt l=20n nfin=36 ; always-on copy of a branch switch, 0.55 uA per fin like every branch
+Nref1 rtop nref r1 vss nmos_rvt l=20n nfin=648 ; 36 LSB at 18 fins, 5184 fins in the stack, 0.2 mV of Vt sigma
+Nref2 r1 nref r2 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref3 r2 nref r3 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref4 r3 nref r4 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref5 r4 nref r5 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref6 r5 nref r6 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref7 r6 nref r7 vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
+Nref8 r7 nref vss vss nmos_rvt l=20n nfin=648 ; stack member, see Nref1
 Rref iref nref {10k*rscale} ; closes the diode, carries no DC current and filters nref with the gate load
 
 * TAIL BIAS LINE
@@ -37,4 +47,12 @@ Cw_pgate pgate vss {0.15f*cscale}
 Cw_nsrc nsrc vss {0.15f*cscale}
 Cw_kick kick vss {0.15f*cscale}
 Cw_rsrc rsrc vss {0.15f*cscale}
+Cw_rtop rtop vss {0.15f*cscale}
+Cw_r1 r1 vss {0.15f*cscale}
+Cw_r2 r2 vss {0.15f*cscale}
+Cw_r3 r3 vss {0.15f*cscale}
+Cw_r4 r4 vss {0.15f*cscale}
+Cw_r5 r5 vss {0.15f*cscale}
+Cw_r6 r6 vss {0.15f*cscale}
+Cw_r7 r7 vss {0.15f*cscale}
 .ends bias_gen

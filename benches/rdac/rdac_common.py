@@ -33,10 +33,11 @@ VMID = 0.53
 
 
 def bench_references(vmid=VMID):
-    """Supply, the IREF diode that stands in for bias_gen's, and vmid through 10 kohm."""
+    """Supply, bias_gen for IREF's reference stack, and vmid from a source through 10 kohm."""
     return f"""Vdd vdd 0 {{vdd}}
-Iref vdd nref 20u
-Nrefdiode nref nref 0 0 nmos_rvt l=20n nfin=8
+{spice.leaf_netlist(["bias_gen"])}
+Iref vdd iref 20u
+Xbias iref nbias nref bias_vmid vdd 0 bias_gen
 Vmidsource vmidsource 0 {vmid}
 Rmid vmidsource vmid 10k
 """
