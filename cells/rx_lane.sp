@@ -3,7 +3,7 @@
 + vc6 vc5 vc4 vc3 vc2 vc1 vc0 ic5 ic4 ic3 ic2 ic1 ic0
 + tde5 tde4 tde3 tde2 tde1 tde0 tdo5 tdo4 tdo3 tdo2 tdo1 tdo0 tee5 tee4 tee3 tee2 tee1 tee0
 + teo5 teo4 teo3 teo2 teo1 teo0 tm5 tm4 tm3 tm2 tm1 tm0
-+ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 m0 m1 m2 m3 clk1p5 vdd vss
++ de0 de1 de2 de3 do0 do1 do2 do3 ee0 ee1 ee2 ee3 eo0 eo1 eo2 eo3 m0 m1 m2 m3 clk1p5 vmid vdd vss
 
 * FRONT END
 Xterm inp inn vcm_ac vss rx_term
