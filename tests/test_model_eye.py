@@ -72,3 +72,12 @@ def test_best_instant_picks_the_wider_eye(order):
              + np.interp(time, [19.5 * UI, 20.5 * UI, 21.5 * UI], [0, late, 0], left=0, right=0))
     best = pulse.best_instant((STEP, volts))
     assert best == pytest.approx(20.5 * UI if order == 1 else 10 * UI, abs=STEP)
+
+
+def test_plot_of_a_tiny_eye(tmp_path):
+    from model import plots
+
+    statistical = eye.statistical_eye(cursor_pulse([0.0, 0.100, 0.0], 1), noise_mv=2.0, rj_ps=0.0, centre_s=CENTRE,
+                                      span_ui=0.5, phase_step_s=UI / 8)
+    path = plots.statistical_eye(tmp_path / "eye.png", statistical, "tiny eye")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
