@@ -5,7 +5,7 @@ import numpy as np
 from riceye.measure import prbs7
 from model import eye as eyes
 from model import pulse as pulses
-from model.tables import CODES, STEP, UI
+from model.tables import CODES, UI
 
 KP = 128                  # 1/8 step
 KI = 1
@@ -172,11 +172,12 @@ def jitter_tolerance(tables, pulse=None, eye=None, sj_hz=4e6, ppm=300.0, rj_ps=1
                      words=6000, settle_words=2000, seed=1, steps=8, high_ui_pp=2.0, latency_words=LATENCY_WORDS):
     """Largest sinusoidal jitter (UIpp) at sj_hz with ppm offset whose estimated ratio stays at or below target.
 
-    The loop runs in time on PRBS7 with rj_ps random jitter on every sampling instant and returns the
-    phase error of every data sample from its bit's eye centre. The estimated ratio is the mean of the
-    statistical eye's bathtub (same noise and rj_ps) over those errors. The amplitude is bisected in
-    `steps` fixed steps between 0 and high_ui_pp with one seed, so the answer is a lower bound within
-    high_ui_pp / 2^steps. Returns (jtol_ui_pp, ratios) with ratios {amplitude: estimate}.
+    The loop runs in time on PRBS7 with rj_ps random jitter on every sampling instant. The phase errors
+    of its data samples from their bits' eye centres, taken without that jitter, are combined with the
+    statistical eye's bathtub (same noise and rj_ps): the estimate is the bathtub's mean over them. The
+    amplitude is bisected in `steps` fixed steps between 0 and high_ui_pp with one seed, so the answer
+    is a passing amplitude within high_ui_pp / 2^steps of the edge. Returns (jtol_ui_pp, ratios) with
+    ratios {amplitude: estimate}.
     """
     pulse = pulses.pulse_response(tables) if pulse is None else pulse
     noise_mv = tables.noise_mv if noise_mv is None else noise_mv
