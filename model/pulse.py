@@ -52,11 +52,11 @@ def pulse_response(tables, channel=None, step=STEP, span=SPAN):
     return step, SWING * volts
 
 
-def cursors(pulse, instant, before=None):
+def cursors(pulse, instant):
     """Pulse samples one UI apart through `instant`, and the index of the one at `instant`."""
     step, volts = pulse
     per_ui = UI / step
-    first = instant / step - per_ui * np.floor(instant / UI) if before is None else instant / step - per_ui * before
+    first = instant / step - per_ui * np.floor(instant / UI)
     positions = np.arange(first, len(volts) - 1, per_ui)
     main = int(round((instant / step - first) / per_ui))
     return np.interp(positions, np.arange(len(volts)), volts), main
