@@ -21,9 +21,14 @@ def mixed_mode(network):
 
 
 def interpolate(frequency, values, grid):
-    """Real and imaginary parts interpolated, zero above the last sample."""
-    result = np.interp(grid, frequency, values.real) + 1j * np.interp(grid, frequency, values.imag)
-    return np.where(grid <= frequency[-1], result, 0)
+    """Magnitude and unwrapped phase interpolated, zero above the last sample.
+
+    Measured tables are log spaced, about 2.4 GHz apart near 20 GHz at 20 points a decade, where the
+    real and imaginary parts of a delayed response turn too fast for linear interpolation.
+    """
+    magnitude = np.interp(grid, frequency, np.abs(values))
+    phase = np.interp(grid, frequency, np.unwrap(np.angle(values)))
+    return np.where(grid <= frequency[-1], magnitude * np.exp(1j * phase), 0)
 
 
 def loaded_transfer(network, zin):

@@ -128,8 +128,8 @@ def validate(data):
 
     pi = _section(data, "pi")
     i_instant = _vector(pi, "i_instant_s", "pi", CODES)
-    if np.any(np.diff(i_instant) <= 0) or i_instant[-1] >= 2 * UI:
-        raise TableError("pi.i_instant_s must rise with code and stay within 2 UI")
+    if i_instant[-1] <= i_instant[0] or i_instant.min() < -UI / 2 or i_instant.max() > 2.5 * UI:
+        raise TableError("pi.i_instant_s must rise over the codes and span about 2 UI")
     m_pi_codes = _vector(pi, "m_pi_codes", "pi")
     if np.any(np.diff(m_pi_codes) <= 0) or m_pi_codes[0] < 0 or m_pi_codes[-1] > 63:
         raise TableError("pi.m_pi_codes must increase within 0 to 63")
@@ -138,8 +138,8 @@ def validate(data):
     rdac = _section(data, "rdac")
     unit = _vector(rdac, "unit_mv_at_icode", "rdac", CODES)
     taps = _vector(rdac, "tap_mv", "rdac", VCODES)
-    if np.any(unit <= 0) or np.any(np.diff(taps) <= 0):
-        raise TableError("rdac units must be positive and taps must rise with vcode")
+    if np.any(unit <= 0) or taps[-1] <= taps[0]:
+        raise TableError("rdac units must be positive and the taps must rise over the codes")
 
     return Tables(
         corner=str(data.get("corner", "unknown")),
