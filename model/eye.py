@@ -123,15 +123,20 @@ class StatisticalEye:
         return self.phase_s, self.ber_at(self.phase_s, np.full(len(self.phase_s), threshold_v))
 
 
-def statistical_eye(pulse, noise_mv=1.0, rj_ps=1.0, centre_s=None, span_ui=1.0, phase_step_s=None):
+def statistical_eye(pulse, noise_mv=None, rj_ps=1.0, centre_s=None, span_ui=1.0, phase_step_s=None, tables=None):
     """Statistical eye of a single-bit response pulse = (time_step_s, volts).
 
     The waveform is sum (b_k - 1/2) p(t - k UI), so a cursor p_k adds +-p_k/2. At each phase the ISI pdf
     is the convolution of the two-point distributions of every cursor but the main one, the noise is
     Gaussian with sigma from noise_sigma, and the ratio at threshold v is
     BER = (G(v - p0/2) + G(-v - p0/2)) / 2, with G the lower CDF of ISI plus noise. The map covers
-    +-span_ui around centre_s, the widest peak-distortion instant unless given.
+    +-span_ui around centre_s, the widest peak-distortion instant unless given. noise_mv defaults to
+    the tables' slicer noise.
     """
+    if noise_mv is None:
+        if tables is None:
+            raise ValueError("the statistical eye needs noise_mv or the tables that give it")
+        noise_mv = tables.noise_mv
     step, volts = pulse
     centre = pulses.best_instant(pulse) if centre_s is None else centre_s
     phase_step = step if phase_step_s is None else phase_step_s
