@@ -203,7 +203,7 @@ outruns the proportional path and the integral can no longer catch up within the
 Tests
 -----
 
-``.venv/bin/python -m pytest -q tests/test_model_*.py`` runs 78 known-answer cases in about 11 s. They
+``.venv/bin/python -m pytest -q tests/test_model_*.py`` runs 78 known-answer cases in 11 to 16 s. They
 cover a pulse with a known ISI sum, a Gaussian eye with a known height at 1e-9, a triangle eye of one
 UI, the loop's first reversal under a frequency step with the integral's ramp (both signs, latency 4
 and 6), the vote, gains, saturation and wrap of the filter, crossings that follow a shifted centre,
