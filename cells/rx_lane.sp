@@ -44,7 +44,21 @@ Xdiv_i clki rst_n rst_i div_i clk1p5 vdd vss clk_div
 Xdiv_q clkq rst_i rst_q div_q spare_q vdd vss clk_div
 Xdiv_ib clkib rst_q rst_ib div_ib spare_ib vdd vss clk_div
 Xdiv_qb clkqb rst_ib rst_qb div_qb spare_qb vdd vss clk_div
-Xdiv_m clkm rst_qb rst_m div_m spare_m vdd vss clk_div
+Xdiv_m clkm rel_m rst_m div_m spare_m vdd vss clk_div
+
+* Monitor release
+* At hcode 0 the monitor clock coincides with I, a quarter cycle after Qb, and a full hop would
+* start its count one cycle behind I. rel_m = rst_qb | b of the Qb divider (spare_qb is the
+* inverse of b) rises one cycle before rst_qb and then holds, which shortens that hop by a cycle.
+Nrm_in rst_qbn rst_qb vss vss nmos_lvt l=20n nfin=1 ; inverter, one gate load
+Nrm_ip rst_qbn rst_qb vdd vdd pmos_lvt l=20n nfin=1 ; inverter, one gate load
+Nrm_n1 rel_m rst_qbn rm1 vss nmos_lvt l=20n nfin=1 ; nand pull-down, drives one flop input
+Nrm_n2 rm1 spare_qb vss vss nmos_lvt l=20n nfin=1 ; nand pull-down, drives one flop input
+Nrm_p1 rel_m rst_qbn vdd vdd pmos_lvt l=20n nfin=1 ; nand pull-up, drives one flop input
+Nrm_p2 rel_m spare_qb vdd vdd pmos_lvt l=20n nfin=1 ; nand pull-up, drives one flop input
+Cw_rst_qbn rst_qbn vss {0.15f*cscale}
+Cw_rm1 rm1 vss {0.15f*cscale}
+Cw_rel_m rel_m vss {0.15f*cscale}
 
 * DEMULTIPLEXERS
 Xdmx_de sde_p clki div_i clk1p5 rst_i de0 de1 de2 de3 vdd vss demux14

@@ -18,7 +18,7 @@ SENSES = ["r", "f"]
 
 def instance(name, data, output, flop):
     if flop == "demux14_outflop":
-        return f"X{name} {data} ckp vss vdd {output} vdd vss demux14_outflop"
+        return f"X{name} {data} ckp ckn vss {output} vdd vss demux14_outflop"
     return f"X{name} {data} ckp {output} vdd vss {flop}"
 
 

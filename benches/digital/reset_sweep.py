@@ -56,7 +56,7 @@ def main():
               + ("" if ok else "   FAIL"))
     summary = Path(arguments.folder) / f"reset_sweep_{arguments.corner}.json"
     summary.write_text(json.dumps(results, indent=1, default=float))
-    print("all points start in the same count phase, M one cycle later" if good else "FAILED")
+    print("all points start in the same count phase" if good else "FAILED")
     sys.exit(0 if good else 1)
 
 

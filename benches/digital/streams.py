@@ -1,5 +1,6 @@
 import argparse
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ PHASE = {"i": 0.0, "q": PERIOD / 4, "ib": PERIOD / 2, "qb": 3 * PERIOD / 4}
 CHAIN = [("i", "q"), ("q", "ib"), ("ib", "qb"), ("qb", "m")]
 LOGIC_LOAD = 0.6e-15
 WIRE = 0.15e-15
+LANE = ROOT / "cells" / "rx_lane.sp"
 
 
 def prbs7(count, seed):
@@ -29,6 +31,24 @@ def prbs7(count, seed):
         state = ((state << 1) | new) & 0x7F
         bits.append(new)
     return np.array(bits, dtype=int)
+
+
+def monitor_release(names):
+    """The monitor release gate of the lane's DIVIDERS section, with its nets renamed by names."""
+    lines, inside = [], False
+    for line in LANE.read_text().splitlines():
+        if line.strip() == "* Monitor release":
+            inside = True
+        elif inside and not line.strip():
+            break
+        elif inside and not line.startswith("*"):
+            lines.append(line)
+    if not lines:
+        raise SystemExit(f"{LANE} has no monitor release gate")
+    text = "\n".join(lines)
+    for old, new in names.items():
+        text = re.sub(rf"\b{old}\b", new, text)
+    return text
 
 
 def monitor_codes(cycles, hcode, ramp_start):
@@ -95,7 +115,7 @@ def build_deck(corner, release, hcode, stop, ramp_start, overrides):
         lines.append(f"Vdin_{s} din_src_{s} 0 {pwl_text(data_pwl(edges[s], bits[s]))}")
         lines.append(f"Rdin_{s} din_src_{s} din_{s} 100")
         lines.append(f"Cw_din_{s} din_{s} vss {WIRE}")
-        upstream = "rst_n" if s == "i" else f"rst_{dict((b, a) for a, b in CHAIN)[s]}"
+        upstream = {"i": "rst_n", "m": "rel_m"}[s] if s in ("i", "m") else f"rst_{dict((b, a) for a, b in CHAIN)[s]}"
         lines.append(f"Xdiv_{s} clk_div_{s} {upstream} rst_{s} div4_{s} c1p5_{s} vdd_div vss clk_div")
         lines.append(f"Xdmx_{s} din_{s} clk_dmx_{s} div4_{s} c1p5_i rst_n "
                      f"d0_{s} d1_{s} d2_{s} d3_{s} vdd_dmx vss demux14")
@@ -104,7 +124,10 @@ def build_deck(corner, release, hcode, stop, ramp_start, overrides):
         for k in range(4):
             lines.append(f"Cl_d{k}_{s} d{k}_{s} vss {LOGIC_LOAD + WIRE}")
 
-    probes = ["v(rst_n)"]
+    lines.append("* MONITOR RELEASE")
+    lines.append(monitor_release({"spare_qb": "c1p5_qb", "vdd": "vdd_div"}))
+
+    probes = ["v(rst_n)", "v(rel_m)"]
     for s in STREAMS:
         probes += [f"v(clk_{s})", f"v(din_{s})", f"v(rst_{s})", f"v(div4_{s})", f"v(c1p5_{s})",
                    f"i(vpin_div_{s})", f"i(vpin_dmx_{s})", f"v(xdiv_{s}.ckn)", f"v(xdiv_{s}.run)",
@@ -148,6 +171,49 @@ def edge_margins(changes, edge_times):
     return setup, hold
 
 
+def held_excursions(time, wave, edge_times, vdd, before=300e-12, after=400e-12):
+    """Largest excursion from its rail of an output that holds its level across each clock edge.
+
+    An output holds across an edge when it sits on the same side of vdd/2 at before and after
+    around it; the excursion is the largest distance from that rail inside the span. Returns
+    (largest for a held one, largest for a held zero, count of held ones, count of held zeros).
+    """
+    worst, counts = {1: 0.0, 0: 0.0}, {1: 0, 0: 0}
+    for edge in edge_times:
+        if edge - before < time[0] or edge + after > time[-1]:
+            continue
+        first, last = np.interp([edge - before, edge + after], time, wave)
+        level = int(first > vdd / 2)
+        if level != int(last > vdd / 2):
+            continue
+        span = (time >= edge - before) & (time <= edge + after)
+        values = np.concatenate([[first, last], wave[span]])
+        distance = vdd - values.min() if level else values.max()
+        worst[level] = max(worst[level], float(distance))
+        counts[level] += 1
+    return worst[1], worst[0], counts[1], counts[0]
+
+
+def launch_times(time, wave, edge_times, vdd):
+    """Times after the last clock edge at which an output leaves its rail (10%), crosses vdd/2 and
+    reaches the other rail (90%), over every change: (earliest 10%, earliest 50%, latest 50%, latest 90%)."""
+    rows = []
+    for rising in (True, False):
+        start, end = (0.1, 0.9) if rising else (0.9, 0.1)
+        leaving_all = crossings(time, wave, start * vdd, rising)
+        arriving_all = crossings(time, wave, end * vdd, rising)
+        for middle in crossings(time, wave, vdd / 2, rising):
+            edge, leaving = last_before(edge_times, middle), last_before(leaving_all, middle)
+            arriving = first_after(arriving_all, middle)
+            if edge is None or leaving is None or arriving is None:
+                continue
+            rows.append((leaving - edge, middle - edge, arriving - edge))
+    if not rows:
+        return None
+    rows = np.array(rows)
+    return float(rows[:, 0].min()), float(rows[:, 1].min()), float(rows[:, 1].max()), float(rows[:, 2].max())
+
+
 def analyse(data, edges, bits, vdd, release, measure_from):
     time = data["time"]
     half = vdd / 2
@@ -168,14 +234,14 @@ def analyse(data, edges, bits, vdd, release, measure_from):
     if all(v is not None for v in starts.values()):
         result["start_phase"] = {s: (starts[s] - starts["i"]) % 4 for s in STREAMS}
         result["start_ok"] = result["cleared_before_release"] and all(
-            result["start_phase"][s] == (1 if s == "m" else 0) for s in STREAMS)
+            result["start_phase"][s] == 0 for s in STREAMS)
     else:
         result["start_ok"] = False
 
     # hop margins at the sync1 capture edge of the receiving divider
     hops = {}
     for source, target in CHAIN:
-        launch = crossings(time, data[f"v(rst_{source})"], half, True)
+        launch = crossings(time, data["v(rel_m)" if target == "m" else f"v(rst_{source})"], half, True)
         launch = launch[launch > release]
         capture = crossings(time, data[f"v(xdiv_{target}.ckn)"], half, True)
         if not len(launch):
@@ -207,7 +273,7 @@ def analyse(data, edges, bits, vdd, release, measure_from):
     if all(w["aligned"] for w in words.values()):
         base = words["i"]["first_bit"]
         result["word_phase"] = {s: (words[s]["first_bit"] - base) % 4 for s in STREAMS}
-        result["words_ok"] = all(result["word_phase"][s] == (1 if s == "m" else 0) for s in STREAMS)
+        result["words_ok"] = all(result["word_phase"][s] == 0 for s in STREAMS)
     else:
         result["words_ok"] = False
 
@@ -225,6 +291,29 @@ def analyse(data, edges, bits, vdd, release, measure_from):
             setup, hold = edge_margins(changes, edge_times)
             margins[name] = [min(margins[name][0], 1e12 * setup), min(margins[name][1], 1e12 * hold)]
     result["margins_ps"] = {k: {"setup": v[0], "hold": v[1]} for k, v in margins.items()}
+
+    # held outputs and launch times at the logic inputs, against clk1p5 at the demultiplexer pins
+    capture = crossings(time, data["v(c1p5_i)"], half, True)
+    capture = capture[capture > measure_from - 100e-12]
+    window = time >= measure_from - 400e-12
+    held = {"one_mV": 0.0, "zero_mV": 0.0, "ones": 0, "zeros": 0}
+    launch = []
+    for s in STREAMS:
+        for k in range(4):
+            wave = data[f"v(d{k}_{s})"]
+            one, zero, ones, zeros = held_excursions(time[window], wave[window], capture, vdd)
+            held = {"one_mV": max(held["one_mV"], 1e3 * one), "zero_mV": max(held["zero_mV"], 1e3 * zero),
+                    "ones": held["ones"] + ones, "zeros": held["zeros"] + zeros}
+            found = launch_times(time[window], wave[window], capture, vdd)
+            if found:
+                launch.append(found)
+    if not launch or not held["ones"] or not held["zeros"]:
+        raise SystemExit("the run shows no word change or no held bit at the demultiplexer outputs")
+    launch = np.array(launch)
+    result["held_outputs"] = held
+    result["held_excursion_pct"] = 100 * max(held["one_mV"], held["zero_mV"]) / (1e3 * vdd)
+    result["launch_ps"] = {"first_10pct": 1e12 * launch[:, 0].min(), "min_50pct": 1e12 * launch[:, 1].min(),
+                           "max_50pct": 1e12 * launch[:, 2].max(), "last_90pct": 1e12 * launch[:, 3].max()}
 
     # supply current and clock pin charge over whole words
     span = 4 * PERIOD * int((time[-1] - measure_from) / (4 * PERIOD))
@@ -273,6 +362,9 @@ def main():
     result.update(corner=arguments.corner, hcode=arguments.hcode, release_ps=arguments.release)
     (folder / "result.json").write_text(json.dumps(result, indent=1, default=float))
     print(json.dumps(result, indent=1, default=float))
+    print(f"held_excursion_pct = {result['held_excursion_pct']:.2f}")
+    for name, value in result["launch_ps"].items():
+        print(f"launch_{name}_ps = {value:.1f}")
     ok = result["start_ok"] and result["words_ok"]
     sys.exit(0 if ok else 1)
 

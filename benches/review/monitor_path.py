@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "digital"))
 import review_common as common  # noqa: E402
+from streams import monitor_release  # noqa: E402
 from review_common import PERIOD, UI, WORD, WIRE, measure, spice  # noqa: E402
 
 CELLS = ["clk_rx", "pi_core", "cml2cmos", "strongarm", "strongarm_mon", "mon_mux", "clk_div", "demux14"]
@@ -23,9 +25,8 @@ DATA_EDGE = 20e-12
 DECISION_DELAY = 5e-12
 TRIM = 32
 RELEASE = 1.0e-9
-SWEEP_START = 8.0e-9
+SWEEP_START = 7.0e-9
 RAMP_START = 5.5e-9
-LOGIC_WORD = 2 * WORD
 PROBE_STOP = 2.5e-9
 TAIL_WORDS = 3
 SLICER_CLOCK_PIN = "{6f*cscale}"
@@ -33,6 +34,7 @@ DEMUX_CLOCK_PIN = "{1.5f*cscale}"
 LOGIC_PIN = "{0.6f*cscale}"
 OFFSETS = range(-6, 9)
 WINDOW = 2
+WINDOW_BITS = 8
 LABELS = {-2: "even n-1", -1: "odd n-1", 0: "even n", 1: "odd n", 2: "even n+1", 3: "odd n+1", 4: "even n+2",
           5: "odd n+2", 6: "even n+3"}
 
@@ -45,27 +47,51 @@ def sweep_codes():
     return list(range(64)) + list(range(62, -1, -1))
 
 
-def schedule(first, last, hold_words):
-    """(time, hcode, entry) for sweep entries first..last, each held hold_words 750 MHz words, and the stop time.
+def change_codes(monitor_offset):
+    """hcodes at which the monitor's sampling instant crosses a data bit boundary, from the M clock's
+    offset against I at hcode 0: even n to odd n, and odd n to even n + 1."""
+    first = (UI / 2 - monitor_offset) / common.STEP
+    return [first, first + 32]
 
+
+def sweep_plan(changes, dwell_cycles, zone_codes, anchor_codes):
+    """6 GHz cycles that each sweep entry holds its code.
+
+    A code within zone_codes of a partner change, every anchor_codes-th code and hcode 63 hold
+    dwell_cycles and are scored. Every other code is passed at one code a cycle and not scored,
+    because the monitor's sampling instant there lies inside one data bit.
+    """
+    plan = []
+    for code in sweep_codes():
+        near = any(abs(code - change) <= zone_codes for change in changes)
+        plan.append(dwell_cycles if near or code % anchor_codes == 0 or code == 63 else 1)
+    return plan
+
+
+def schedule(first, last, plan):
+    """(time, hcode, entry) for sweep entries first..last, and the stop time.
+
+    Entry k holds plan[k] cycles; an entry passed in one cycle carries entry -1 and is not scored.
     A run that starts inside the sweep releases the dividers at hcode 0 and then ramps up to its
-    starting code at one code a cycle; the ramp carries entry -1 and is not scored.
+    starting code at one code a cycle, unscored as well.
     """
     codes = sweep_codes()
-    hold = hold_words * LOGIC_WORD
-    entries = [(0.0, 0, 0 if first == 0 else -1)]
-    if first > 0:
-        time = RAMP_START
-        for code in range(1, codes[first] + 1):
+
+    def scored(index):
+        return index if plan[index] > 1 else -1
+
+    if first == 0:
+        entries, time = [(0.0, 0, 0)], SWEEP_START
+    else:
+        entries, time = [(0.0, 0, -1)], RAMP_START
+        for code in range(1, codes[first]):
             entries.append((time, code, -1))
             time += PERIOD
-        entries[-1] = (entries[-1][0], codes[first], first)
-        time += hold + LOGIC_WORD
-    else:
-        time = SWEEP_START
+        entries.append((time, codes[first], scored(first)))
+        time += plan[first] * PERIOD
     for index in range(first + 1, last + 1):
-        entries.append((time, codes[index], index))
-        time += hold
+        entries.append((time, codes[index], scored(index)))
+        time += plan[index] * PERIOD
     return entries, time + TAIL_WORDS * WORD
 
 
@@ -138,7 +164,8 @@ def build_deck(corner, folder, views, bits, data_start, entries, stop, saved):
              "Xdiv_q clkq rst_i rst_q div_q spare_q vdd vss clk_div",
              "Xdiv_ib clkib rst_q rst_ib div_ib spare_ib vdd vss clk_div",
              "Xdiv_qb clkqb rst_ib rst_qb div_qb spare_qb vdd vss clk_div",
-             "Xdiv_m clkm rst_qb rst_m div_m spare_m vdd vss clk_div",
+             "Xdiv_m clkm rel_m rst_m div_m spare_m vdd vss clk_div",
+             monitor_release({}),
              "* The edge demultiplexers' div4 and clk1p5 pins stay as loads.",
              f"Cpin_div_q div_q vss {LOGIC_PIN}\nCpin_div_qb div_qb vss {LOGIC_PIN}",
              f"Cpin_c1p5 clk1p5 vss {{1.2f*cscale}}",
@@ -204,7 +231,12 @@ def data_start_from_probe(data, vdd, probe_start):
         raise measure.MeasurementError("the probe run shows no I clock or no data at the slicers")
     net_delay = float(np.median((net - probe_start) % UI))
     centre = circular_phase(clock) + DECISION_DELAY
-    return (centre - UI / 2 - net_delay) % UI - 2 * UI, net_delay, circular_phase(clock)
+    monitor = common.rising(time, data["v(clkm)"], vdd / 2)
+    monitor = monitor[monitor > PROBE_STOP - 8 * PERIOD]
+    if len(monitor) < 4:
+        raise measure.MeasurementError("the probe run shows no monitor clock")
+    offset = (circular_phase(monitor) - circular_phase(clock) + PERIOD / 2) % PERIOD - PERIOD / 2
+    return (centre - UI / 2 - net_delay) % UI - 2 * UI, net_delay, circular_phase(clock), offset
 
 
 # ANALYSIS
@@ -341,12 +373,14 @@ def track(segment):
     """Partner offset per entry from a window of neighbouring entries of one run.
 
     It may move by one bit an entry. An offset elsewhere that fits the window far better than the
-    tracked one is taken and counted as a jump.
+    tracked one is taken and counted as a jump. The window reaches far enough either side to hold
+    about WINDOW_BITS monitor bits.
     """
     entries, table, sizes = segment["entries"], segment["table"], segment["sizes"]
+    reach = max(WINDOW, int(np.ceil(WINDOW_BITS / max(1, np.median([sizes[e] for e in entries])))))
     partner, jumps, previous = {}, [], None
     for position, entry in enumerate(entries):
-        window = entries[max(0, position - WINDOW):position + WINDOW + 1]
+        window = entries[max(0, position - reach):position + reach + 1]
         errors = sum(table[e] for e in window)
         bits = sum(sizes[e] for e in window)
         if previous is None:
@@ -381,7 +415,7 @@ def logic_choice(segment):
 
 def merge(segments):
     rows, changes, jumps = [], [], []
-    last_partner = None
+    last_partner = last_entry = None
     for number, segment in enumerate(segments):
         partner, segment_jumps = track(segment)
         choice = logic_choice(segment)
@@ -394,8 +428,9 @@ def merge(segments):
             if last_partner is not None and partner[entry] != last_partner:
                 changes.append({"entry": entry, "hcode": segment["codes"][entry],
                                 "direction": "up" if 0 < entry <= 63 else "down", "from": label(last_partner),
-                                "to": label(partner[entry]), "after_ramp": resumed, "across_entries_not_run": gap})
-            last_partner = partner[entry]
+                                "to": label(partner[entry]), "after_ramp": resumed, "across_entries_not_run": gap,
+                                "across_unscored_codes": last_entry is not None and entry - last_entry > 1})
+            last_partner, last_entry = partner[entry], entry
             errors = segment["table"][entry]
             rows.append({"run": number, "entry": entry, "hcode": segment["codes"][entry],
                          "direction": "start" if entry == 0 and number == 0 else
@@ -416,6 +451,7 @@ def merge(segments):
         "monitor_partner_changes": sum(not change["across_entries_not_run"] for change in changes),
         "partner_changes": changes,
         "partner_jumps": jumps,
+        "partner_changes_across_unscored_codes": sum(change["across_unscored_codes"] for change in changes),
         "largest_partner_step_bits": max(steps) if steps else 0,
         "entries_outside_logic_candidates": int(sum(offset not in (0, 1, 2) for offset in offsets)),
         "min_retiming_margin_ps": round(1e12 * minimum, 1),
@@ -439,10 +475,10 @@ def table_text(result):
 
 def run_piece(task):
     """Simulate and score one run of the sweep; CPU time is that of this worker's ngspice child."""
-    corner, run_folder, views, bits, data_start, (first, last), hold_words, saved, minutes = task
+    corner, run_folder, views, bits, data_start, (first, last), plan, saved, minutes = task
     views = set(views)
     vdd = common.vdd_of(corner)
-    entries, stop = schedule(first, last, hold_words)
+    entries, stop = schedule(first, last, plan)
     run_folder.mkdir(parents=True, exist_ok=True)
     deck = build_deck(corner, run_folder, views, bits, data_start, entries, stop, saved)
     digests = common.cell_digests(CELLS, views)
@@ -483,20 +519,32 @@ def plot(result, path):
     figure.savefig(path, dpi=90)
 
 
-def split(count):
+def split(count, plan):
+    """count runs over the whole sweep with the shortest longest run, broken at unscored entries if any."""
+    import itertools
     last = len(sweep_codes()) - 1
-    marks = [round(last * number / count) for number in range(count + 1)]
-    return list(zip(marks[:-1], marks[1:]))
+    breaks = [index for index in range(1, last) if plan[index] == 1] or list(range(1, last))
+    best, best_stop = None, np.inf
+    for marks in itertools.combinations(breaks, count - 1):
+        ends = [0, *marks, last]
+        pieces = list(zip(ends[:-1], ends[1:]))
+        longest = max(schedule(first, end, plan)[1] for first, end in pieces)
+        if longest < best_stop:
+            best, best_stop = pieces, longest
+    return best
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="typical", choices=sorted(spice.corners()))
-    parser.add_argument("--hold-words", type=int, default=1, help="750 MHz words per hcode step")
-    parser.add_argument("--segments", type=int, default=2, help="runs the whole sweep is split into")
+    parser.add_argument("--dwell-cycles", type=int, default=2, help="6 GHz cycles a scored code is held")
+    parser.add_argument("--zone-codes", type=int, default=64, help="codes either side of a predicted partner "
+                        "change that are scored; 64 scores every code")
+    parser.add_argument("--anchor-codes", type=int, default=8, help="every this many codes is scored as well")
+    parser.add_argument("--segments", type=int, default=1, help="runs the whole sweep is split into")
     parser.add_argument("--pieces", default=None, help="sweep entries of each run instead, e.g. 0-39,63-87; entry "
                         "k is hcode k up to 63 and 126 - k on the way down")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, at most 2")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time, at most 4")
     parser.add_argument("--runs", default=None, help="comma list of the runs to simulate; every finished run of "
                         "the folder is reported")
     parser.add_argument("--data-phase-ps", type=float, default=None,
@@ -508,41 +556,45 @@ def main():
     arguments = parser.parse_args()
     views = common.parse_views(arguments.behavioural, CELLS)
     tag = "behavioural" if views else "transistor"
-    folder = Path(arguments.folder or common.BUILD / f"monitor_{arguments.corner}_{tag}_h{arguments.hold_words}")
+    folder = Path(arguments.folder or common.BUILD / f"monitor_{arguments.corner}_{tag}")
     folder.mkdir(parents=True, exist_ok=True)
     vdd = common.vdd_of(arguments.corner)
     saved = saved_vectors(views)
-    if arguments.pieces:
-        pieces = [tuple(int(end) for end in piece.split("-")) for piece in arguments.pieces.split(",")]
-    else:
-        pieces = split(arguments.segments)
-    stops = [schedule(first, last, arguments.hold_words)[1] for first, last in pieces]
-    bits = measure.prbs7(int(max(stops) / UI) + 8)
+    full = [max(2, arguments.dwell_cycles)] * len(sweep_codes())
+    longest = schedule(0, len(full) - 1, full)[1] + 64 * PERIOD
+    bits = measure.prbs7(int(longest / UI) + 8)
 
-    # data phase at the slicer pins, measured once for the folder
+    # data phase at the slicer pins and the monitor clock's offset, measured once for the folder
     probe_cpu = 0.0
     phase_file = folder / "probe" / "phase.json"
     if arguments.data_phase_ps is None and phase_file.exists():
-        data_start, net_delay, clock_phase, probe_cpu = json.loads(phase_file.read_text())
+        data_start, net_delay, clock_phase, monitor_offset, probe_cpu = json.loads(phase_file.read_text())
     elif arguments.data_phase_ps is None:
         deck = build_deck(arguments.corner, folder / "probe", views, bits, 0.0, [(0.0, 0, 0)], PROBE_STOP, saved)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         probe, _ = simulate(deck, folder / "probe", "probe", PROBE_STOP, 30)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         probe_cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        data_start, net_delay, clock_phase = data_start_from_probe(probe, vdd, 0.0)
-        phase_file.write_text(json.dumps([data_start, net_delay, clock_phase, probe_cpu]))
+        data_start, net_delay, clock_phase, monitor_offset = data_start_from_probe(probe, vdd, 0.0)
+        phase_file.write_text(json.dumps([data_start, net_delay, clock_phase, monitor_offset, probe_cpu]))
     else:
-        clock_phase, net_delay = arguments.data_phase_ps * 1e-12, 8e-12
+        clock_phase, net_delay, monitor_offset = arguments.data_phase_ps * 1e-12, 8e-12, 0.0
         data_start = (clock_phase + DECISION_DELAY - UI / 2 - net_delay) % UI - 2 * UI
+
+    changes = change_codes(monitor_offset)
+    plan = sweep_plan(changes, arguments.dwell_cycles, arguments.zone_codes, arguments.anchor_codes)
+    if arguments.pieces:
+        pieces = [tuple(int(end) for end in piece.split("-")) for piece in arguments.pieces.split(",")]
+    else:
+        pieces = split(arguments.segments, plan)
 
     if arguments.runs is None:
         selected = range(len(pieces))
     else:
         selected = [int(number) for number in arguments.runs.split(",") if number not in ("", "none")]
     tasks = [(arguments.corner, folder / f"run_{number}", sorted(views), bits, data_start, pieces[number],
-              arguments.hold_words, saved, arguments.minutes) for number in selected]
-    with ProcessPoolExecutor(max_workers=max(1, min(2, arguments.jobs))) as pool:
+              plan, saved, arguments.minutes) for number in selected]
+    with ProcessPoolExecutor(max_workers=max(1, min(4, arguments.jobs))) as pool:
         list(pool.map(run_piece, tasks))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     segments, missing = [], []
@@ -556,7 +608,10 @@ def main():
         raise SystemExit("no run of this sweep has finished")
     result = merge(segments)
     result.update(corner=arguments.corner, views=sorted(views) or "transistors", folder=str(folder),
-                  hold_words=arguments.hold_words, net_delay_ps=round(1e12 * net_delay, 1),
+                  dwell_cycles=arguments.dwell_cycles, zone_codes=arguments.zone_codes,
+                  anchor_codes=arguments.anchor_codes, monitor_offset_ps=round(1e12 * monitor_offset, 1),
+                  predicted_change_codes=[round(change, 1) for change in changes],
+                  scored_entries=sum(cycles > 1 for cycles in plan), net_delay_ps=round(1e12 * net_delay, 1),
                   clock_i_phase_ps=round(1e12 * clock_phase, 1), probe_cpu_seconds=round(probe_cpu, 1),
                   runs=[{"entries": f"{s['first']}..{s['last']}", "stop_ns": round(s["stop_ns"], 2),
                          "cpu_seconds": round(s["cpu_seconds"], 1), "words": s["words"]} for s in segments],
@@ -578,6 +633,9 @@ def main():
     print(f"entries_outside_logic_candidates = {result['entries_outside_logic_candidates']}")
     print(f"largest_partner_step_bits = {result['largest_partner_step_bits']}")
     print(f"partner_jumps = {len(result['partner_jumps'])}")
+    print(f"partner_changes_across_unscored_codes = {result['partner_changes_across_unscored_codes']}")
+    print(f"scored_codes = {result['scored_entries']} of {len(sweep_codes())}, {result['dwell_cycles']} cycles each, "
+          f"partner changes predicted near hcode {result['predicted_change_codes']}")
     print("runs: " + json.dumps(result["runs"]))
     print(f"cpu_seconds = {result['cpu_seconds']} (probe {result['probe_cpu_seconds']}, all ngspice processes "
           f"{result['process_cpu_seconds']})")
