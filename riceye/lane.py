@@ -1,14 +1,18 @@
-"""Lane bench: PRBS7 through pads and channel into rx_lane."""
+"""Lane bench: PRBS7 through pads and channel into rx_lane on the logic's codes for the lane's own mismatch draw."""
 
 import argparse
+import json
 import os
 import re
+import resource
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from riceye import measure, spice
+from riceye import measure, mismatch, spice
 
 ROOT = spice.ROOT
 UI = 1 / 12e9
@@ -16,7 +20,7 @@ STEP = 2 * UI / 64
 LEAF_CELLS = ["rx_term", "ctle_stage", "bias_gen", "clk_rx", "pi_core", "cml2cmos", "strongarm", "strongarm_mon",
               "mon_mux", "clk_div", "demux14", "rdac", "idac"]
 
-# Bench settings
+# BENCH SETTINGS
 TX_SWING = 0.5            # V differential peak to peak into a matched load
 TX_COMMON_MODE = 0.45
 TX_EDGE = 25e-12
@@ -24,14 +28,28 @@ CLOCK_COMMON_MODE = 0.5
 CLOCK_SWING = 0.3         # V single ended peak to peak
 CLOCK_EDGE = 25e-12
 VREF = 63.5e-3
-VREF_COMMON_MODE = 0.55
-RELEASE = 0.3e-9          # reset release of the dividers
-SETTLE = 2.7e-9           # words before this are not compared: channel delay, then the demultiplexer pipeline
-HCODE = 32
+VREF_COMMON_MODE = 0.55   # only until the lane brings vmid out and the tables carry it
+RELEASE = 0.3e-9          # rst_n rises; the dividers and clk1p5 start after it
+SETTLE = 2.7e-9           # words captured before this are not compared: channel delay, then the demultiplexer pipeline
+BITS = 170
+HCODE = 0
 VCODE = 64
-ICODE = 25
-TRIM = 32
-PULSE_SPAN = 28           # UI of pulse response fitted, channel delay included
+SEED = 1
+MISMATCH_TIME = 1e-12
+
+# Transient settings, chosen against a tighter run in the lane's failure notes.
+MAX_STEP = 2e-12
+OPTIONS = {"method": "gear", "reltol": "2e-3", "klu": None, "rshunt": "1e9"}
+
+CODE_RANGES = {"pi_code": 64, "trim_de": 64, "trim_do": 64, "trim_ee": 64, "trim_eo": 64, "trim_m": 64, "icode": 64}
+RESET_CODES = {"pi_code": 0, "trim_de": 32, "trim_do": 32, "trim_ee": 32, "trim_eo": 32, "trim_m": 32, "icode": 25}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+FAILURES = (OSError, ValueError, RuntimeError, KeyError, subprocess.SubprocessError)
 
 
 def gray(value):
@@ -47,6 +65,90 @@ def parse_vdd(header):
     if not found:
         raise spice.SimulationError("the corner header sets no vdd")
     return float(found[-1])
+
+
+def bench_minutes():
+    with open(ROOT / "signoff" / "lane.toml", "rb") as handle:
+        benches = tomllib.load(handle).get("bench", [])
+    for bench in benches:
+        if bench.get("name") == "lane" and "minutes" in bench:
+            return float(bench["minutes"])
+    raise BenchError("signoff/lane.toml gives the lane bench no minutes")
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def own_cpu():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CHARACTERISATION AND TRAINING
+
+def characterisation(corner, header, netlist, folder, seed):
+    """Tables JSON of the blocks at this corner for the lane's draw; returns its path."""
+    try:
+        from riceye import characterise
+    except ImportError as error:
+        raise BenchError("riceye.characterise is not available, so the lane has no tables") from error
+    path = Path(folder) / "tables.json"
+    characterise.write_tables(corner=corner, header=header, netlist=netlist, folder=Path(folder) / "characterise",
+                              seed=seed, out=path)
+    if not path.exists():
+        raise BenchError(f"the characterisation wrote no {path}")
+    return path
+
+
+def training(tables_path, folder, seed):
+    """Codes that the logic's sequence finds on the model for these tables."""
+    out = Path(folder) / "codes.json"
+    out.unlink(missing_ok=True)
+    done = subprocess.run([sys.executable, "-m", "riceye.train", "--tables", str(tables_path), "--seed", str(seed),
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    Path(folder, "train.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise BenchError(f"training failed with exit code {done.returncode}: {tail[0]}")
+    return read_codes(out)
+
+
+def read_codes(path):
+    codes = json.loads(Path(path).read_text())
+    if isinstance(codes.get("codes"), dict):
+        codes = codes["codes"]
+    found = {}
+    for name, span in CODE_RANGES.items():
+        if name not in codes:
+            raise BenchError(f"{path} gives no {name}")
+        value = codes[name]
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < span:
+            raise BenchError(f"{path} gives {name} = {value!r}, not a code from 0 to {span - 1}")
+        found[name] = value
+    return found
+
+
+def read_tables(path):
+    tables = json.loads(Path(path).read_text())
+    try:
+        offset = float(tables["slicer"]["decision_offset_s"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path} gives no slicer decision offset") from error
+    if not -10e-12 < offset < 40e-12:
+        raise BenchError(f"decision instant {offset * 1e12:.1f} ps after the clock pin is implausible")
+    vmid = tables.get("frontend", {}).get("vmid_v")
+    return tables, offset, None if vmid is None else float(vmid)
+
+
+def model_height(tables_path, bits, instants):
+    """Eye height of the model on the same bits at the same decision instants, in volts."""
+    try:
+        from model import agreement, tables as model_tables
+    except ImportError as error:
+        raise BenchError("model.agreement is not available, so the lane has no model comparison") from error
+    return float(agreement.height_on_bits(model_tables.load(tables_path), bits, instants))
 
 
 # DECK
@@ -83,11 +185,11 @@ def clock_source(name, positive, negative, delay):
             f"R{name}n {negative}_o {negative} 50\n")
 
 
-def control_sources(pi_code):
-    settings = {"pi": bits_of(gray(pi_code % 64), 6), "pq": bits_of(gray((pi_code + 16) % 64), 6),
-                "h": bits_of(gray(HCODE), 6), "vc": bits_of(VCODE, 7), "ic": bits_of(ICODE, 6)}
-    for trim in ("tde", "tdo", "tee", "teo", "tm"):
-        settings[trim] = bits_of(TRIM, 6)
+def control_sources(codes):
+    settings = {"pi": bits_of(gray(codes["pi_code"] % 64), 6), "pq": bits_of(gray((codes["pi_code"] + 16) % 64), 6),
+                "h": bits_of(gray(HCODE), 6), "vc": bits_of(VCODE, 7), "ic": bits_of(codes["icode"], 6),
+                "tde": bits_of(codes["trim_de"], 6), "tdo": bits_of(codes["trim_do"], 6),
+                "tee": bits_of(codes["trim_ee"], 6), "teo": bits_of(codes["trim_eo"], 6), "tm": bits_of(codes["trim_m"], 6)}
     lines = []
     for prefix, values in settings.items():
         width = len(values)
@@ -98,19 +200,45 @@ def control_sources(pi_code):
     return "\n".join(lines) + "\n"
 
 
-LANE_PORTS = None
-
-
 def lane_ports():
     text = (ROOT / "cells" / "rx_lane.sp").read_text()
     found = re.search(r"(?ims)^\.subckt\s+rx_lane\s+(.*?)\n(?!\+)", text)
     if not found:
         raise spice.SimulationError("cells/rx_lane.sp holds no rx_lane subcircuit")
-    return found[1].replace("\n+", " ").split()
+    return [port.lower() for port in re.sub(r"\w+=\S+", "", found[1].replace("\n+", " ")).split()]
 
 
-def deck(header, netlist, channel, bits, pi_code, stop, saved):
+def reference_sources(ports, vmid):
+    """VREF of 63.5 mV, centred on vmid as a tester would set it."""
+    if "vmid" in ports:
+        # a unity buffer keeps the bench reference off the lane's own vmid
+        centre = ["Evmid vref_cm 0 vmid 0 1"]
+    else:
+        centre = [f"Vref_cm vref_cm 0 {vmid if vmid is not None else VREF_COMMON_MODE}"]
+    return "\n".join(centre + [f"Vrefp vrefp_o vref_cm {VREF / 2}", "Rrefp vrefp_o vrefp 1k",
+                               f"Vrefn vrefn_o vref_cm {-VREF / 2}", "Rrefn vrefn_o vrefn 1k"]) + "\n"
+
+
+def mismatch_steps(alters):
+    """Control lines that run the transient with the draw applied just after its operating point.
+
+    The operating point of the whole lane fails in gmin and source stepping once every latch carries
+    its own offset, so it is found without the draw, and the draw goes in 1 ps into the transient.
+    """
+    if not alters:
+        return ["run"]
+    return [f"stop when time > {MISMATCH_TIME:.0e}", "run", *alters, "delete all", "resume"]
+
+
+def options_line(options):
+    return ".options " + " ".join(name if value is None else f"{name}={value}" for name, value in options.items())
+
+
+def deck(header, netlist, channel, bits, codes, stop, saved, alters, vmid, max_step=MAX_STEP, options=None):
     ports = lane_ports()
+    missing = {"vdd", "vss", "clk1p5", "rst_n"} - set(ports)
+    if missing:
+        raise spice.SimulationError(f"rx_lane has no port {', '.join(sorted(missing))}")
     lines = ["riceye lane bench", header, netlist, channel, (ROOT / "cells" / "rx_lane.sp").read_text(),
              "* BENCH",
              "Vdd vdd 0 {vdd}",
@@ -120,160 +248,170 @@ def deck(header, netlist, channel, bits, pi_code, stop, saved):
              "Xchannel txp txn inp inn 0 channel",
              clock_source("cki", "ckip", "ckin", 0.0),
              clock_source("ckq", "ckqp", "ckqn", UI / 2),
-             f"Vrefp vrefp_o 0 {VREF_COMMON_MODE + VREF / 2}\nRrefp vrefp_o vrefp 1k",
-             f"Vrefn vrefn_o 0 {VREF_COMMON_MODE - VREF / 2}\nRrefn vrefn_o vrefn 1k",
+             reference_sources(ports, vmid),
              f"Vrst rst_n 0 PWL(0 0 {RELEASE:.6e} 0 {RELEASE + 20e-12:.6e} {{vdd}})",
-             control_sources(pi_code),
+             control_sources(codes),
              "Xlane " + " ".join("0" if port == "vss" else port for port in ports) + " rx_lane",
-             f".tran 1p {stop:.6e} 0 2p",
-             # KLU and a 1 Gohm shunt on every node: dynamic storage nodes and MOS capacitors leave the
-             # operating point matrix singular without the shunt, and KLU is faster at this size
-             ".options method=gear reltol=2e-3 klu rshunt=1e9",
+             f".tran 1p {stop:.6e} 0 {max_step:.3e}",
+             # The 1 Gohm shunt on every node gives the dynamic storage nodes and MOS capacitors a DC
+             # path, without which the operating point matrix is singular.
+             options_line(options or OPTIONS),
+             ".options acct",
              ".control",
-             "run",
+             *mismatch_steps(alters),
+             "rusage tranpoints traniter trantime",
              f"write lane.raw {' '.join(saved)}",
              ".endc",
              ".end"]
     return "\n".join(lines)
 
 
-SAVED = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.clki)", "v(xlane.clkib)", "v(clk1p5)", "i(vdd)",
-         *[f"v({stream}{index})" for stream in ("de", "do") for index in range(4)]]
+STREAMS = {"de": 4, "do": 4, "ee": 4, "eo": 4, "m": 4}
+SAVED = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.clki)", "v(xlane.clkib)", "v(clk1p5)", "v(rst_n)", "i(vdd)",
+         *[f"v({stream}{index})" for stream, width in STREAMS.items() for index in range(width)]]
 
 
-def simulate(folder, name, header, netlist, channel, bits, pi_code, stop):
-    stop = float(f"{stop:.6e}")
-    text = deck(header, netlist, channel, bits, pi_code, stop, SAVED)
-    spice.run(text, folder, name=name, minutes=30, stop_time=None)
-    raw = Path(folder) / "lane.raw"
+def simulate(folder, name, text, stop):
+    folder = Path(folder)
+    raw = folder / "lane.raw"
+    raw.unlink(missing_ok=True)
+    before = child_cpu()
+    log = spice.run(text, folder, name=name, minutes=bench_minutes(), stop_time=None)
+    cpu = child_cpu() - before
     if not raw.exists():
         raise spice.SimulationError(f"the lane run in {folder} wrote no waveforms")
     data = spice.read_raw(raw)
-    raw.rename(Path(folder) / f"{name}.raw")
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise spice.SimulationError(f"the lane run stopped at {data['time'][-1]:.4e} s, short of {stop:.4e} s")
-    return data
+    raw.rename(folder / f"{name}.raw")
+    if "time" not in data or data["time"][-1] < stop * (1 - 1e-6):
+        reached = data["time"][-1] if "time" in data else 0.0
+        raise spice.SimulationError(f"the lane run stopped at {reached:.4e} s, short of {stop:.4e} s")
+    missing = [vector for vector in SAVED if vector not in data]
+    if missing:
+        raise spice.SimulationError(f"the lane run wrote no {', '.join(missing)}")
+    return data, cpu, accounting(log)
 
 
-# SAMPLING PHASE
-
-def pulse_response(time, differential, bits, start, stop):
-    """Least-squares single-bit response h[j] (j in STEP units after launch) of the CTLE output."""
-    per_ui = int(round(UI / STEP))
-    length = PULSE_SPAN * per_ui
-    symbols = 2.0 * np.asarray(bits, dtype=float) - 1
-    response = np.zeros(length)
-    first, last = int(np.ceil(start / STEP)), int(np.floor(stop / STEP))
-    grid = np.arange(first, last)
-    values = np.interp(grid * STEP, time, differential)
-    for phase in range(per_ui):
-        rows = grid[grid % per_ui == phase]
-        samples = values[grid % per_ui == phase]
-        bit_index = rows // per_ui
-        matrix = np.ones((len(rows), PULSE_SPAN + 1))
-        for cursor in range(PULSE_SPAN):
-            source = bit_index - cursor
-            # before the first bit the transmitter holds the first bit's level
-            matrix[:, cursor] = symbols[np.clip(source, 0, len(symbols) - 1)]
-        solution = np.linalg.lstsq(matrix, samples, rcond=None)[0]
-        response[phase + per_ui * np.arange(PULSE_SPAN)] = solution[:PULSE_SPAN]
-    return response
+def accounting(log):
+    """Time points, iterations and CPU time that `.options acct` prints."""
+    patterns = {"time_points": r"Transient timepoints\s*=?\s*(\d+)", "iterations": r"Transient iterations\s*=?\s*(\d+)",
+                "analysis_seconds": r"Transient analysis time\s*=?\s*([0-9.eE+-]+)"}
+    found = {}
+    for name, pattern in patterns.items():
+        match = re.search(pattern, log)
+        if match:
+            found[name] = float(match[1])
+    return found
 
 
-def best_sampling_delay(response):
-    """Delay after launch, in STEP units, with the widest peak-distortion eye."""
-    per_ui = int(round(UI / STEP))
-    best, best_eye = 0, -np.inf
-    for index in range(len(response)):
-        cursors = response[index % per_ui::per_ui]
-        main = response[index]
-        eye = main - (np.sum(np.abs(cursors)) - abs(main))
-        if eye > best_eye:
-            best, best_eye = index, eye
-    return best, best_eye
+# STREAMS
 
-
-def decision_instants(time, clock, vdd, offset, start, stop):
-    edges = measure.crossings(time, clock, vdd / 2, rising=True)
-    instants = edges + offset
-    return instants[(instants > start) & (instants < stop)]
-
-
-def code_for(instants, target_delay):
-    """Interpolator code that moves decision instants onto launch + target_delay (modulo one UI)."""
-    error = np.angle(np.mean(np.exp(2j * np.pi * (instants - target_delay) / UI))) / (2 * np.pi) * UI
-    shift = (-error) % UI
-    return int(round(shift / STEP)) % 64, error
-
-
-# RECEIVED BITS
-
-def received_bits(data, vdd, start):
-    time = data["time"]
-    captures = measure.crossings(time, data["v(clk1p5)"], vdd / 2, rising=True)
+def capture_instants(data, vdd, start):
+    captures = measure.crossings(data["time"], data["v(clk1p5)"], vdd / 2, rising=True)
     captures = captures[captures > start]
     if len(captures) < 3:
         raise spice.SimulationError("clk1p5 gave fewer than three capture edges")
-    instants = captures[1:] - 20e-12
-    words = []
-    for index in range(4):
-        even = measure.logic_levels(measure.sample(time, data[f"v(de{index})"], instants), vdd)
-        odd = measure.logic_levels(measure.sample(time, data[f"v(do{index})"], instants), vdd)
-        words.append((even, odd))
-    stream = []
-    for word in range(len(instants)):
-        for index in range(4):
-            stream += [words[index][0][word], words[index][1][word]]
-    return np.array(stream)
+    return captures[1:] - 20e-12
+
+
+def words(data, vdd, instants, stream):
+    """One row per captured word, bit 0 first in time."""
+    return np.stack([measure.logic_levels(measure.sample(data["time"], data[f"v({stream}{index})"], instants), vdd)
+                     for index in range(STREAMS[stream])], axis=1)
+
+
+def interleave(even, odd):
+    return np.stack([even, odd], axis=2).reshape(-1)
+
+
+def received_streams(data, vdd, start):
+    instants = capture_instants(data, vdd, start)
+    captured = {stream: words(data, vdd, instants, stream) for stream in STREAMS}
+    return {"data": interleave(captured["de"], captured["do"]), "edge": interleave(captured["ee"], captured["eo"]),
+            "monitor": captured["m"].reshape(-1)}
+
+
+def received_bits(data, vdd, start):
+    return received_streams(data, vdd, start)["data"]
+
+
+def check_reset(data, vdd):
+    """clk1p5 stays still while rst_n is low and runs after it rises."""
+    time = data["time"]
+    release = measure.crossings(time, data["v(rst_n)"], vdd / 2, rising=True)
+    if not len(release):
+        raise spice.SimulationError("rst_n never rose")
+    edges = measure.crossings(time, data["v(clk1p5)"], vdd / 2, rising=True)
+    if np.any(edges < release[0]):
+        raise spice.SimulationError(f"clk1p5 ran {np.count_nonzero(edges < release[0])} cycles before rst_n rose")
+    if not len(edges):
+        raise spice.SimulationError("clk1p5 never ran")
+    return edges[0] - release[0]
+
+
+def decision_instants(data, vdd, offset, start, stop):
+    """Decision instants of the data slicers, I and Ib in turn, one a UI."""
+    time = data["time"]
+    instants = np.sort(np.concatenate([measure.crossings(time, data[f"v(xlane.{clock})"], vdd / 2, rising=True)
+                                       for clock in ("clki", "clkib")]) + offset)
+    instants = instants[(instants > start) & (instants < stop)]
+    if len(instants) < 2:
+        raise spice.SimulationError("the data slicers' clocks gave fewer than two decisions")
+    spacing = np.diff(instants)
+    if spacing.min() < 0.5 * UI or spacing.max() > 1.5 * UI:
+        raise spice.SimulationError(f"decisions are {spacing.min() * 1e12:.1f} to {spacing.max() * 1e12:.1f} ps apart, "
+                                    "not one a UI")
+    return instants
 
 
 # MAIN
 
-def run(corner, folder, header, netlist, channel, decision_offset, bits_sent=186, probe_bits=60, energy=True, plot=None,
-        views="transistor lane"):
+def run(corner, folder, header, netlist, channel, codes, tables_path, decision_offset, vmid, seed=SEED, bits_sent=BITS,
+        energy=True, compare_model=True, plot=None, views="transistor lane", max_step=MAX_STEP, options=None):
     folder = Path(folder)
     vdd = parse_vdd(header)
     bits = measure.prbs7(bits_sent)
+    stop = float(f"{bits_sent * UI:.6e}")
+    alters = mismatch.alter_lines(netlist, "rx_lane", "xlane", "xlane", seed) if seed is not None else []
+    text = deck(header, netlist, channel, bits, codes, stop, SAVED, alters, vmid, max_step, options)
+    data, cpu, counts = simulate(folder, "lane", text, stop)
+    time = data["time"]
     results = {}
 
-    # phase from a short run at code 0
-    probe_stop = probe_bits * UI
-    first = simulate(folder, "probe", header, netlist, channel, bits[:probe_bits + PULSE_SPAN], 0, probe_stop)
-    differential = first["v(xlane.ctlep)"] - first["v(xlane.ctlen)"]
-    fit_start = 1.8e-9
-    response = pulse_response(first["time"], differential, bits, fit_start, probe_stop)
-    delay_steps, peak_eye = best_sampling_delay(response)
-    target = delay_steps * STEP
-    instants = np.concatenate([decision_instants(first["time"], first[f"v(xlane.{clock})"], vdd, decision_offset,
-                                                 fit_start, probe_stop) for clock in ("clki", "clkib")])
-    pi_code, phase_error = code_for(instants, target)
-    results.update(pulse_peak_mv=response.max() * 1e3, pulse_delay_ps=target * 1e12, pi_code=pi_code,
-                   probe_phase_error_ps=phase_error * 1e12, decision_offset_ps=decision_offset * 1e12)
+    # streams against the bits sent
+    start_delay = check_reset(data, vdd)
+    streams = received_streams(data, vdd, SETTLE)
+    errors, compared, offset = measure.compare_bits(bits, streams["data"], max_offset=60)
+    edge_errors, edge_bits = measure.edge_errors(bits, offset, streams["edge"])
+    monitor_errors, monitor_bits = measure.monitor_errors(bits, offset, streams["monitor"])
+    results.update(prbs_errors=errors, prbs_bits=compared, edge_errors=edge_errors, edge_bits=edge_bits,
+                   monitor_errors=monitor_errors, monitor_bits=monitor_bits)
 
-    # lane run
-    stop = bits_sent * UI
-    data = simulate(folder, "lane", header, netlist, channel, bits, pi_code, stop)
-    time = data["time"]
-    received = received_bits(data, vdd, SETTLE)
-    errors, compared, offset = measure.compare_bits(bits, received, max_offset=60)
+    # eye at the decision instants
+    instants = decision_instants(data, vdd, decision_offset, SETTLE, stop - 2 * UI)
     differential = data["v(xlane.ctlep)"] - data["v(xlane.ctlen)"]
-    window_end = stop - 2 * UI
-    instants = np.sort(np.concatenate([decision_instants(time, data[f"v(xlane.{clock})"], vdd, decision_offset,
-                                                         SETTLE, window_end) for clock in ("clki", "clkib")]))
-    indices = np.rint((instants - target) / UI).astype(int)
-    keep = (indices >= 0) & (indices < len(bits))
-    samples = measure.sample(time, differential, instants[keep])
-    height = measure.eye_height(samples, bits[indices[keep]])
-    _, sampling_error = code_for(instants, target)
+    samples = measure.sample(time, differential, instants)
+    first = measure.bits_at_samples(samples, bits, len(bits) - len(samples))
+    decided = bits[first:first + len(samples)]
+    height = measure.eye_height(samples, decided)
+    results["eye_height_mv"] = height * 1e3
+    if compare_model:
+        if height <= 0:
+            raise BenchError("the transistor eye is closed, so the model comparison has no scale")
+        launches = instants - np.arange(first, first + len(samples)) * UI
+        model = model_height(tables_path, decided, launches)
+        results["model_height_error_pct"] = abs(model - height) / height * 100
     if plot:
         from riceye import plots
         plots.eye(plot, time, differential, instants, height,
                   f"CTLE output at {corner}, PRBS7, {len(instants)} decisions, {views}")
-    results.update(prbs_errors=errors, prbs_bits=compared, prbs_offset_bits=offset, eye_height_mv=height * 1e3,
-                   sampling_error_ps=sampling_error * 1e12)
+
     if energy:
         per_bit = measure.energy_per_bit(time, -data["i(vdd)"], vdd, SETTLE, time[-1], UI)
         results["energy_pj_per_bit"] = per_bit * 1e12
+    results.update(codes)
+    results.update(seed=seed if seed is not None else -1, decision_offset_ps=decision_offset * 1e12,
+                   clk1p5_start_ps=start_delay * 1e12, cpu_seconds=cpu)
+    results.update({f"ngspice_{name}": value for name, value in counts.items()})
     return results
 
 
@@ -286,12 +424,20 @@ def main(argv=None):
     parser.add_argument("--transistor", default="",
                         help="with --behavioural, comma-separated blocks that keep their transistor cells")
     parser.add_argument("--channel", default=str(ROOT / "channel" / "channel.sp"))
-    parser.add_argument("--decision-offset-ps", type=float, default=None)
+    parser.add_argument("--tables", help="tables JSON to use in place of a fresh characterisation")
+    parser.add_argument("--codes", help="codes JSON to use in place of training")
+    parser.add_argument("--decision-offset-ps", type=float, default=None, help="in place of the tables' decision offset")
+    parser.add_argument("--no-model", action="store_true", help="leave out the model comparison")
     parser.add_argument("--plot", help="write the CTLE-output eye to this PNG")
-    parser.add_argument("--bits", type=int, default=186, help="bits sent in the lane run")
+    parser.add_argument("--bits", type=int, default=BITS, help="bits sent in the lane run")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient step ceiling in seconds")
+    parser.add_argument("--option", action="append", default=[], help="NAME=VALUE or NAME in place of the transient's "
+                        "options (repeat for each)")
     args = parser.parse_args(argv)
 
+    start = own_cpu() + child_cpu()
     try:
+        seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
         if os.environ.get("SIGNOFF_HEADER"):
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         else:
@@ -299,25 +445,50 @@ def main(argv=None):
         if args.behavioural:
             kept = set(filter(None, args.transistor.split(",")))
             if kept - set(LEAF_CELLS):
-                raise spice.SimulationError(f"no such blocks: {', '.join(sorted(kept - set(LEAF_CELLS)))}")
+                raise BenchError(f"no such blocks: {', '.join(sorted(kept - set(LEAF_CELLS)))}")
             netlist = "\n".join(Path(ROOT, "cells" if name in kept else "tests/behavioural", f"{name}.sp").read_text()
-                                 for name in LEAF_CELLS)
+                                for name in LEAF_CELLS)
         elif os.environ.get("SIGNOFF_NETLIST"):
             netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
             netlist = spice.leaf_netlist(LEAF_CELLS)
         channel = Path(args.channel).read_text()
         if ".subckt channel" not in channel.lower():
-            raise spice.SimulationError(f"{args.channel} holds no channel subcircuit")
+            raise BenchError(f"{args.channel} holds no channel subcircuit")
         folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
-        if args.decision_offset_ps is not None:
-            offset = args.decision_offset_ps * 1e-12
+        folder.mkdir(parents=True, exist_ok=True)
+
+        if args.tables:
+            tables_path = Path(args.tables)
+        elif args.behavioural:
+            tables_path = None
         else:
-            from riceye import slicer
-            offset = slicer.decision_offset(args.corner)
-        results = run(args.corner, folder, header, netlist, channel, offset, bits_sent=args.bits, energy=not args.behavioural,
-                      plot=args.plot, views="behavioural test views" if args.behavioural else "transistor lane")
-    except (OSError, spice.SimulationError, measure.MeasurementError) as error:
+            tables_path = characterisation(args.corner, header, netlist, folder, seed)
+        if args.codes:
+            codes = read_codes(args.codes)
+        elif args.behavioural:
+            codes = dict(RESET_CODES)
+        else:
+            codes = training(tables_path, folder, seed)
+        vmid = None
+        if tables_path is not None:
+            _, decision_offset, vmid = read_tables(tables_path)
+        if args.decision_offset_ps is not None:
+            decision_offset = args.decision_offset_ps * 1e-12
+        elif tables_path is None:
+            raise BenchError("a behavioural run needs --decision-offset-ps or --tables")
+
+        options = dict(OPTIONS)
+        for option in args.option:
+            name, _, value = option.partition("=")
+            options[name] = value or None
+        results = run(args.corner, folder, header, netlist, channel, codes, tables_path, decision_offset, vmid,
+                      seed=None if args.behavioural else seed, bits_sent=args.bits, energy=not args.behavioural,
+                      compare_model=not (args.behavioural or args.no_model), plot=args.plot,
+                      views="behavioural test views" if args.behavioural else "transistor lane",
+                      max_step=args.max_step, options=options)
+        results["cpu_seconds_point"] = own_cpu() + child_cpu() - start
+    except (*FAILURES, measure.MeasurementError, spice.SimulationError, BenchError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -48,6 +48,74 @@ def compare_bits(sent, received, max_offset):
     return best
 
 
+def decided(stream, name):
+    stream = np.asarray(stream)
+    if stream.ndim != 1 or not len(stream):
+        raise MeasurementError(f"the {name} stream must be a non-empty vector")
+    if not np.isin(stream, (-1, 0, 1)).all():
+        raise MeasurementError(f"the {name} stream holds values other than 0, 1 and -1 (undecided)")
+    return stream
+
+
+def edge_errors(sent, offset, edges):
+    """Edge samples between two equal sent bits that differ from them.
+
+    edges[i] lies between sent[offset + i] and sent[offset + i + 1], the data alignment found
+    by compare_bits. An undecided sample counts as an error. Returns (errors, counted).
+    """
+    sent = np.asarray(sent)
+    edges = decided(edges, "edge")
+    if not np.isin(sent, (0, 1)).all() or offset < 0:
+        raise MeasurementError("sent bits must be 0 or 1 and the offset non-negative")
+    length = min(len(edges), len(sent) - offset - 1)
+    if length <= 0:
+        raise MeasurementError("no edge sample lies between two sent bits")
+    before, after = sent[offset:offset + length], sent[offset + 1:offset + length + 1]
+    equal = before == after
+    errors = int(np.count_nonzero(edges[:length][equal] != before[equal]))
+    return errors, int(np.count_nonzero(equal))
+
+
+def monitor_errors(sent, offset, monitor):
+    """Monitor decisions that differ from the even data bits they sit beside.
+
+    monitor[4w + j] belongs to sent[offset + 8w + 2j] (m_j near de_j). An undecided sample
+    counts as an error. Returns (errors, compared).
+    """
+    sent = np.asarray(sent)
+    monitor = decided(monitor, "monitor")
+    if not np.isin(sent, (0, 1)).all() or offset < 0:
+        raise MeasurementError("sent bits must be 0 or 1 and the offset non-negative")
+    partners = offset + 2 * np.arange(len(monitor))
+    inside = partners < len(sent)
+    if not inside.any():
+        raise MeasurementError("no monitor decision has a sent bit beside it")
+    errors = int(np.count_nonzero(monitor[inside] != sent[partners[inside]]))
+    return errors, int(np.count_nonzero(inside))
+
+
+def bits_at_samples(values, bits, max_first):
+    """Index of the sent bit at the first of a run of one-UI-spaced samples.
+
+    values[k] is taken to carry bits[first + k], with first searched from 0 to max_first for the
+    largest correlation of the samples with the bits' signs.
+    """
+    values = np.asarray(values, dtype=float)
+    symbols = 2.0 * np.asarray(bits, dtype=float) - 1
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)):
+        raise MeasurementError("samples must be a non-empty vector of numbers")
+    scores = [float(np.dot(values, symbols[first:first + len(values)]))
+              for first in range(min(max_first, len(symbols) - len(values)) + 1)]
+    if not scores:
+        raise MeasurementError("more samples than sent bits")
+    order = np.argsort(scores)[::-1]
+    best = int(order[0])
+    # the runner-up is the main cursor's neighbour, well below it in any open eye
+    if scores[best] <= 0 or (len(order) > 1 and scores[order[1]] > scores[best] / 1.5):
+        raise MeasurementError("the samples follow no one alignment of the sent bits")
+    return best
+
+
 # WAVEFORMS
 
 def crossings(time, value, level, rising=True):

@@ -140,3 +140,81 @@ def test_energy_rejects_wrong_sign_and_window():
         measure.energy_per_bit(time, -current, 0.7, 0, 5e-9, UI)
     with pytest.raises(MeasurementError):
         measure.energy_per_bit(time, current, 0.7, 5e-9, 11e-9, UI)
+
+
+# EDGE AND MONITOR STREAMS
+
+def edges_between(sent, offset, count):
+    """Ideal edge samples: the later bit at every transition, the shared bit elsewhere."""
+    return np.array([sent[offset + index + 1] for index in range(count)])
+
+
+def test_edge_errors_known_answer():
+    sent = measure.prbs7(120)
+    edges = edges_between(sent, 4, 100)
+    equal = int(np.count_nonzero(sent[4:104] == sent[5:105]))
+    assert measure.edge_errors(sent, 4, edges) == (0, equal)
+    flipped = edges.copy()
+    pairs = np.flatnonzero(sent[4:104] == sent[5:105])
+    flipped[pairs[[3, 10, 20]]] ^= 1
+    flipped[np.flatnonzero(sent[4:104] != sent[5:105])[:5]] ^= 1  # transitions are not judged
+    assert measure.edge_errors(sent, 4, flipped) == (3, equal)
+
+
+def test_edge_errors_see_swapped_edge_streams():
+    sent = measure.prbs7(140)
+    edges = edges_between(sent, 2, 128).reshape(-1, 2)[:, ::-1].ravel()
+    errors, counted = measure.edge_errors(sent, 2, edges)
+    assert errors > counted // 8
+
+
+def test_edge_errors_count_undecided_and_reject_garbled_input():
+    sent = measure.prbs7(60)
+    edges = edges_between(sent, 0, 50)
+    pair = np.flatnonzero(sent[:50] == sent[1:51])[0]
+    edges[pair] = -1
+    assert measure.edge_errors(sent, 0, edges)[0] == 1
+    with pytest.raises(MeasurementError):
+        measure.edge_errors(sent, 0, [0, 2, 1])
+    with pytest.raises(MeasurementError):
+        measure.edge_errors(sent, 0, [])
+    with pytest.raises(MeasurementError):
+        measure.edge_errors(sent, 70, [0, 1])
+
+
+def test_monitor_errors_known_answer():
+    sent = measure.prbs7(140)
+    monitor = sent[6:130:2].astype(int).copy()
+    assert measure.monitor_errors(sent, 6, monitor) == (0, len(monitor))
+    monitor[[1, 9]] ^= 1
+    assert measure.monitor_errors(sent, 6, monitor) == (2, len(monitor))
+
+
+def test_monitor_errors_see_odd_bits_and_a_late_word():
+    sent = measure.prbs7(160)
+    odd = sent[7:130:2]
+    errors, compared = measure.monitor_errors(sent, 6, odd)
+    assert errors > compared // 4
+    late = sent[8:130:2]
+    errors, compared = measure.monitor_errors(sent, 6, late)
+    assert errors > compared // 4
+
+
+def test_monitor_errors_reject_garbled_input():
+    sent = measure.prbs7(40)
+    with pytest.raises(MeasurementError):
+        measure.monitor_errors(sent, 0, [0, 3])
+    with pytest.raises(MeasurementError):
+        measure.monitor_errors(sent, 50, [0, 1])
+    with pytest.raises(MeasurementError):
+        measure.monitor_errors([0, 2, 1], 0, [0, 1])
+
+
+def test_samples_find_their_bits():
+    sent = measure.prbs7(150)
+    values = 0.04 * (2.0 * sent[17:117] - 1) + 0.01 * (2.0 * sent[16:116] - 1)
+    assert measure.bits_at_samples(values, sent, 40) == 17
+    with pytest.raises(MeasurementError):
+        measure.bits_at_samples(values, sent, 10)
+    with pytest.raises(MeasurementError):
+        measure.bits_at_samples([0.1, np.nan], sent, 10)
