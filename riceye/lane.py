@@ -142,13 +142,16 @@ def read_tables(path):
     return tables, offset, None if vmid is None else float(vmid)
 
 
-def model_height(tables_path, bits, instants):
-    """Eye height of the model on the same bits at the same decision instants, in volts."""
+def model_height(tables_path, bits, delays):
+    """Eye height of the model on the same bits at the same decision instants, in volts.
+
+    bits[j] is decided delays[j] after its own launch at the transmitter.
+    """
     try:
         from model import agreement, tables as model_tables
     except ImportError as error:
         raise BenchError("model.agreement is not available, so the lane has no model comparison") from error
-    return float(agreement.height_on_bits(model_tables.load(tables_path), bits, instants))
+    return float(agreement.height_on_bits(model_tables.load(tables_path), bits, delays))
 
 
 # DECK
@@ -397,8 +400,10 @@ def run(corner, folder, header, netlist, channel, codes, tables_path, decision_o
     if compare_model:
         if height <= 0:
             raise BenchError("the transistor eye is closed, so the model comparison has no scale")
-        launches = instants - np.arange(first, first + len(samples)) * UI
-        model = model_height(tables_path, decided, launches)
+        delays = instants - np.arange(first, first + len(samples)) * UI
+        model = model_height(tables_path, decided, delays)
+        results["model_eye_height_mv"] = model * 1e3
+        # printed unsigned, since a model eye below the lane's would meet the row's lone maximum by its sign
         results["model_height_error_pct"] = abs(model - height) / height * 100
     if plot:
         from riceye import plots

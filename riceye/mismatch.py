@@ -224,8 +224,9 @@ def multiplier(assignments, scope, path):
 def devices(netlist_text, top_cell, lane_path):
     """(path below the lane instance, fins) of every kit device under lane_path.
 
-    lane_path starts with the name of the rx_lane instance ("xlane", "xlane.xsa_de").
-    The walk starts at rx_lane, so every device carries the instance parameters it has in the lane.
+    lane_path starts with the name of the rx_lane instance ("xlane", "xlane.xsa_de"), and top_cell
+    is either rx_lane or the cell at lane_path. The walk starts at rx_lane, so every device carries
+    the instance parameters it has in the lane.
     """
     text = netlist_text + "\n" + (ROOT / "cells" / f"{LANE_CELL}.sp").read_text()
     cells, globals_ = parse(text)
@@ -248,7 +249,7 @@ def devices(netlist_text, top_cell, lane_path):
         _, child, assignments = found[0]
         scale *= multiplier(assignments, scope, lane_path)
         cell, scope = instance_scope(cells, scope, global_scope, child, assignments, ".".join(steps[:depth + 1]))
-    if cell.name != top_cell.lower():
+    if top_cell.lower() not in (LANE_CELL, cell.name):
         raise MismatchError(f"{lane_path} is an instance of {cell.name}, not {top_cell}")
 
     found = []

@@ -31,6 +31,7 @@ def test_slicer_bench_and_lane_draw_alike(netlist):
     assert block["xdut.xup4.ncap"] == whole["xlane.xsa_de.xup4.ncap"]
     assert len(block) == sum(1 for path in whole if path.startswith("xlane.xsa_de."))
     assert block["xdut.nin1"] != whole["xlane.xsa_do.nin1"]
+    assert values(mismatch.alter_lines(netlist, "rx_lane", "xlane.xsa_de", "xdut", seed=1)) == block
 
 
 def test_ctle2_keeps_its_lane_sizes(netlist):
