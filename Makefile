@@ -48,3 +48,8 @@ review-monitor: $(VENV)
 
 review-interpolator: $(VENV)
 	$(PYTHON) benches/review/quadrant_crossing.py --corner $(CORNER)
+
+# LOGIC
+.PHONY: rtl-lint
+rtl-lint:
+	rtl/lint.sh

@@ -74,7 +74,7 @@ module eye_sweep (
 
     // CODES
     assign vcode_next  = 8'(frame_vcode) + (8'd1 << vcode_step_log2);
-    assign vcode_load  = (state == APPLY) || (state == RETURN && hcode == 6'd0);
+    assign vcode_load  = (state == APPLY) || (state == RETURN && hcode == 6'd0 && !frame_full);
     assign vcode_value = (state == APPLY && !choosing) ? frame_vcode : VCODE_MID;
     assign point_start = (state == APPLY);
     assign frame_write = (state == SEND) && !frame_full;
@@ -164,7 +164,7 @@ module eye_sweep (
                         end
 
                     default:
-                        if (hcode == 6'd0) begin
+                        if (hcode == 6'd0 && !frame_full) begin
                             state <= IDLE;
                             done  <= 1'b1;
                         end
