@@ -135,11 +135,13 @@ def decode(levels, bit_cycles=BIT_CYCLES):
             frame = Frame(marker_end=end, slot=slot, start=low, bits=[])
             frames.append(frame)
             stop = first + LINE_BITS * bit_cycles
-            if stop > limit:
+            if stop + START_LAG_LIMIT > limit:
                 frame.fault = "slot cut short by the next marker or the record's end"
+                explained[first:limit] = b"\x01" * (limit - first)
                 continue
-            explained[first:stop] = b"\x01" * (stop - first)
-            frame.bits = [levels[first + index * bit_cycles + bit_cycles // 2] for index in range(LINE_BITS)]
+            lag = max(0, min(frame.start - first, START_LAG_LIMIT))
+            explained[first:stop + lag] = b"\x01" * (stop + lag - first)
+            frame.bits = [levels[first + lag + index * bit_cycles + bit_cycles // 2] for index in range(LINE_BITS)]
             values, fault = unpack(frame.bits)
             if values:
                 frame.chip_id, frame.hcode, frame.vcode, frame.count = (values[name] for name, _ in FIELDS)

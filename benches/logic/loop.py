@@ -1,5 +1,6 @@
-import cocotb
-from cocotb.triggers import FallingEdge, Timer
+from math import gcd
+
+from cocotb.triggers import FallingEdge
 
 import words as checks
 
@@ -9,6 +10,7 @@ OUTPUTS = (("pi_gray", 6), ("pq_gray", 6), ("h_gray", 6), ("vcode", 7), ("icode"
            ("msel", 2), ("cal_short", 1), ("bc_pull", 1), ("status", 8), ("reg_rdata", 16),
            ("clk750", 1), ("bc_line", 1))
 STREAMS = ("de", "do_", "ee", "eo", "mon")
+CODE_BITS = (1 << 64) - 1  # the outputs up to cal_short, every code that the model reads
 CODE_DELAY = 1            # cycles between reading a code and the model slicing with it
 RUN_DELAY = 2             # cycles between asking for the clock and its first rising edge
 
@@ -65,6 +67,7 @@ class Chip:
         self.lane = lane
         self.suffix = suffix
         self.outputs = getattr(dut, "outputs" + suffix)
+        self.output_handle = self.outputs._handle
         self.words = getattr(dut, "words" + suffix)
         self.rst_n = getattr(dut, "rst_n" + suffix)
         self.clock_run = getattr(dut, "clock_run" + suffix)
@@ -76,6 +79,10 @@ class Chip:
         self.fields = None
         self.delayed = []
         self.filter = None           # optional f(chip, word dict, codes) -> word dict
+        self.reuse_in_sweep = False
+        self.reused = {}
+        self.model_calls = 0
+        self.decoded = {}            # outputs value -> (fields, codes)
         self.record = False
         self.trace = []              # (step, outputs, words driven, outputs whose codes sliced them) a cycle
         self.faults = []
@@ -98,35 +105,67 @@ class Chip:
     def step(self, step_number):
         self.run_history.append(self.requested)
         clocked = self.run_history.pop(0)
-        value = self.outputs.value
-        if not value.is_resolvable:
+        # Raw reads: a LogicArray of 91 bits costs more than the model's word
+        value = self.output_handle.get_signal_val_binstr()
+        try:
+            raw = int(value, 2)
+        except ValueError:
             self.unknown += 1
-            if len(self.faults) < 20:
-                self.faults.append(f"step {step_number}: unknown output bits {value}")
+            self.fault(step_number, f"unknown output bits {value}")
             return
-        self.fields = unpack(int(value))
+        known = self.decoded.get(raw)
+        if known is None:
+            if len(self.decoded) > 4096:
+                self.decoded.clear()
+            fields = unpack(raw)
+            codes = codes_of(fields)
+            if checks.binary(fields["pq_gray"]) != (codes["pi_code"] + 16) % 64:
+                self.fault(step_number, f"pq_gray {fields['pq_gray']:#x} is not pi_code {codes['pi_code']} + 16")
+            known = self.decoded[raw] = (fields, codes)
+        self.fields, codes = known
         if not clocked:
             return
         self.cycles += 1
-        fields = self.fields
-        pi_code = checks.binary(fields["pi_gray"])
-        if checks.binary(fields["pq_gray"]) != (pi_code + 16) % 64:
-            self.fault(step_number, f"pq_gray {fields['pq_gray']:#x} is not pi_code {pi_code} + 16")
-        codes = codes_of(fields)
         if self.delayed and codes["hcode"] != self.delayed[-1][0]["hcode"]:
             previous = self.delayed[-1][0]["hcode"]
             if abs(codes["hcode"] - previous) != 1:
                 self.fault(step_number, f"hcode jumps from {previous} to {codes['hcode']}")
-        raw = int(value)
         self.delayed.append((codes, raw))
         applied, applied_raw = self.delayed.pop(0) if len(self.delayed) > CODE_DELAY else self.delayed[0]
-        word = self.lane.word(applied)
+        if self.reuse_in_sweep and self.fields["status"] & 7 == SWEEP:
+            word, packed = self.reused_word(applied, applied_raw)
+        else:
+            word = self.lane.word(applied)
+            self.model_calls += 1
+            packed = None
         if self.filter is not None:
             word = self.filter(self, word, applied)
-        packed = pack(word)
+            packed = None
+        if packed is None:
+            packed = pack(word)
         self.words.value = packed
         if self.record:
             self.trace.append((step_number, raw, packed, applied_raw))
+
+    def reused_word(self, codes, raw):
+        """The model's word, reused for the same codes at the same place in the PRBS period.
+
+        At zero frequency offset and without sinusoidal jitter the model repeats itself every
+        PRBS period apart from its noise, so a sweep point of 2^16 words costs a few hundred
+        model calls. The noise then repeats too, which the sweep's checks do not depend on.
+        """
+        lane = self.lane
+        lane.follow(codes["pi_code"] % 64)
+        period = len(lane.pattern) // gcd(8, len(lane.pattern))
+        key = (lane.code, lane.cycle % period, raw & CODE_BITS)
+        found = self.reused.get(key)
+        if found is None:
+            word = lane.word(codes)
+            self.model_calls += 1
+            found = self.reused[key] = (word, pack(word))
+        else:
+            lane.cycle += 1
+        return found
 
     def fault(self, step_number, text):
         if len(self.faults) < 20:
@@ -144,6 +183,7 @@ class Bench:
         self.controller = getattr(dut, "controller_pull")
         self.pull_plan = None        # f(step) -> 0 or 1
         self.line = []               # bc_line level at every step while recording the line
+        self.pulled = None
         self.record_line = False
 
     async def step(self, count=1):
@@ -153,9 +193,11 @@ class Bench:
             for chip in self.chips:
                 chip.step(self.steps)
             if self.pull_plan is not None:
-                self.controller.value = self.pull_plan(self.steps)
+                pull = self.pull_plan(self.steps)
+                if pull != self.pulled:
+                    self.controller.value = self.pulled = pull
             if self.record_line:
-                self.line.append(int(self.dut.bc_line.value))
+                self.line.append(self.chips[0].fields["bc_line"])
 
     async def power_on(self, chip, hold=8):
         """Reset with the word clock stopped, release, then start the clock."""
@@ -192,6 +234,3 @@ class Bench:
         await self.step(5)
         return chip.fields["reg_rdata"]
 
-
-async def settle(dut):
-    await Timer(1, "ns")

@@ -383,6 +383,7 @@ async def h_eye_sweep(dut):
     delay = 26
     lane = lanes.make_lane(lanes.monitor_delayed(tables, delay), seed=18)
     bench, chip = await powered(dut, lane)
+    chip.reuse_in_sweep = True
     hlast, vstep, words_log2 = 3, 6, 4
     await start(bench, sweep=True, check_words=6, sweep_words=words_log2, sweep_hlast=hlast, sweep_vstep=vstep)
     bench.pull_plan = rounds(bench.steps)
@@ -409,6 +410,7 @@ async def h_eye_sweep(dut):
     # One long point at an eye edge
     lane = lanes.make_lane(lanes.monitor_delayed(tables, 16), seed=19)
     bench, chip = await powered(dut, lane)
+    chip.reuse_in_sweep = True
     await start(bench, sweep=True, check_words=6, sweep_words=16, sweep_hlast=0, sweep_vstep=7)
     bench.pull_plan = rounds(bench.steps)
     bench.record_line = True
