@@ -12,8 +12,8 @@ Npc2 pgate pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; matched to Npc1
 
 * START-UP
 * IREF pulls node kick low until the core runs, then Npx lifts it and turns Npk off.
-Nsu kick nref vss vss nmos_rvt l=20n nfin=1 ; mirrors IREF/8, 2.5 uA pull-down
-Npx kick pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; mirrors the 10 uA core current, four times the pull-down
+Nsu kick nref vss vss nmos_rvt l=20n nfin=1 ; one fin on the reference stack's gate, about 0.35 uA pull-down
+Npx kick pgate vdd vdd pmos_lvt l=20n nfin=4 m=2 ; mirrors the 10 uA core current, far above the pull-down
 Npk ngate kick vdd vdd pmos_rvt l=20n nfin=1 ; injects start-up current into Nc1, rvt keeps its leakage low once off
 
 * CURRENT DAC REFERENCE

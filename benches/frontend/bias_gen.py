@@ -1,4 +1,5 @@
 """bias_gen operating point at a corner and its start-up from a supply ramp."""
+import re
 import sys
 
 import numpy as np
@@ -6,6 +7,9 @@ import numpy as np
 from frontend_common import FOLDER, cells, corner_header, front_end, spice, supply
 
 PRINTED = ["nbias", "nref", "vmid", "iref", "xbias.ngate", "xbias.pgate", "xbias.kick"]
+REPLICA = ["Nrep", "Nrept"]
+SIGMA_ONE_FIN = 15e-3
+SEEDS = range(1, 33)
 
 
 def deck(corner):
@@ -68,7 +72,29 @@ def report(corner):
     return values
 
 
-def tracking_deck(corner, common_mode):
+def replica_draws():
+    """alter lines for the replica devices, one block per seed, with sigma 15 mV / sqrt(fins)."""
+    fins = {}
+    for line in spice.leaf_netlist(["bias_gen"]).splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in REPLICA:
+            count = 1
+            for key in ("nfin", "nf", "m"):
+                found = re.search(rf"\b{key}=(\d+)", line.split(";")[0])
+                count *= int(found.group(1)) if found else 1
+            fins[name] = count
+    if sorted(fins) != sorted(REPLICA):
+        raise ValueError(f"replica devices {REPLICA} not all found in bias_gen")
+    blocks = []
+    for seed in SEEDS:
+        generator = np.random.default_rng(seed)
+        blocks.append([f"alter n.xbias.{name.lower()} delvtrand={generator.normal(0, SIGMA_ONE_FIN / np.sqrt(fins[name])):.6e}"
+                       for name in REPLICA])
+    return blocks
+
+
+def tracking_deck(corner, common_mode, seeds=()):
+    control = "\n".join(line for block in seeds for line in block + ["op", "print v(vmid) v(ctlep) v(ctlen)"])
     return f"""vmid against the CTLE output common mode
 {corner_header(corner)}
 {cells()}
@@ -81,6 +107,7 @@ Rsn txn inn 50
 .control
 op
 print v(vmid) v(ctlep) v(ctlen)
+{control}
 .endc
 """
 
@@ -101,6 +128,17 @@ def tracking(corner):
         print(f"{tag}.vmid_v = {values['v(vmid)']:.4f}")
         print(f"{tag}.ctle_output_common_mode_v = {output:.4f}")
         print(f"{tag}.vmid_error_mv = {(values['v(vmid)'] - output) * 1e3:.2f}")
+
+    # REPLICA MISMATCH
+    log = spice.run(tracking_deck(corner, 0.45, replica_draws()), FOLDER / corner, f"vmid_seeds_{corner}")
+    rows = re.findall(r"^v\((vmid|ctlep|ctlen)\) = (\S+)", log, re.M)
+    values = np.array([float(value) for _, value in rows]).reshape(-1, 3)
+    if len(values) != len(SEEDS) + 1:
+        raise spice.SimulationError(f"{corner}: {len(values)} operating points printed, {len(SEEDS) + 1} expected")
+    error = (values[1:, 0] - (values[1:, 1] + values[1:, 2]) / 2) * 1e3
+    tag = f"bias_gen.{corner}.replica_mismatch"
+    print(f"{tag}.vmid_error_sigma_mv = {np.std(error):.2f}")
+    print(f"{tag}.vmid_error_worst_mv = {error[np.argmax(np.abs(error))]:.2f}")
 
 
 if __name__ == "__main__":

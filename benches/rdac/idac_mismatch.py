@@ -6,9 +6,8 @@ import re
 
 import numpy as np
 
-from rdac_common import ROOT, corner_header, spice
+from rdac_common import FOLDER, corner_header, spice
 
-FOLDER = ROOT / "build" / "idac"
 SIGMA_ONE_FIN = 15e-3
 SEEDS = range(1, 33)
 BIT_CODES = [0, 1, 2, 4, 8, 16, 32]

@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 
 from riceye import spice  # noqa: E402
 
-FOLDER = ROOT / "build" / "rdac"
+FOLDER = ROOT / "build" / "idac"
 LSB = 1e-3
 CODES = 128
 
@@ -36,8 +36,10 @@ def bench_references(vmid=VMID):
     """Supply, bias_gen for IREF's reference stack, and vmid from a source through 10 kohm."""
     return f"""Vdd vdd 0 {{vdd}}
 {spice.leaf_netlist(["bias_gen"])}
+* bias_gen has its own supply, so i(vdd) holds the cells under test and IREF alone
+Vbias_vdd bias_vdd 0 {{vdd}}
 Iref vdd iref 20u
-Xbias iref nbias nref bias_vmid vdd 0 bias_gen
+Xbias iref nbias nref bias_vmid bias_vdd 0 bias_gen
 Vmidsource vmidsource 0 {vmid}
 Rmid vmidsource vmid 10k
 """

@@ -12,12 +12,17 @@ against the resistor spread. A PMOS branch at four times the core current (40 uA
 ``nmos_rvt`` nfin=4 diode that makes ``nbias``, so an ``nmos_rvt`` tail carries 10 uA per fin at
 typical with its drain at the diode voltage, and 8.9 uA per fin at 0.2 V of Vds.
 
-The core can rest at zero current. The bench IREF, mirrored at one eighth by ``Nsu``, pulls the
+The core can rest at zero current. The bench IREF, mirrored by the single fin ``Nsu``, pulls the
 node ``kick`` low, and ``Npk`` injects current into the core until the core's own mirror lifts
 ``kick`` to within 20 mV of ``vdd`` and turns ``Npk`` off.
 
-``nref`` is the gate of an ``nmos_rvt`` nfin=8 diode that carries exactly IREF. A 10 kohm resistor
-closes the diode between ``iref`` and ``nref`` and carries no DC current.
+``nref`` is the gate line of the current DAC's reference, which carries exactly IREF. The
+reference is a copy of a current DAC branch, an always-on 36-fin ``nmos_lvt`` switch over an
+eight-high stack of 648-fin ``nmos_rvt`` devices, so the DAC's current is IREF times the fin ratio
+at every corner and its mismatch sigma stays below 1 % (see the current DAC datasheet). A
+10 kohm resistor closes the diode between ``iref`` and ``nref`` and carries no DC current. With
+about 0.6 pF of stack gates on ``nref`` it also sets a slow start, so ``nref`` reaches its final
+value 11 ns after the supply ramp starts, while ``nbias`` takes 4 ns.
 
 ``vmid`` is a one-twenty-fifth replica of a CTLE2 half circuit: the 2.3 kohm load, a 9-fin
 ``slvt`` device whose gate follows its drain (CTLE2's input sits at CTLE1's output common mode) and
@@ -42,7 +47,7 @@ Ports
      - gate line of every CML tail, 10 uA per ``nmos_rvt`` fin at typical
    * - ``nref``
      - out
-     - gate of the IREF diode (``nmos_rvt`` nfin=8) for the current DAC
+     - gate line of the current DAC's reference stack, DC only
    * - ``vmid``
      - out
      - replica of the CTLE output common mode, high impedance
@@ -53,10 +58,12 @@ Ports
 Results
 -------
 
-From ``bias_gen.py`` (transistors). The supply current counts IREF. The tail figure is a
-100-fin ``nmos_rvt`` device on ``nbias`` at 0.2 V of Vds. Start-up ramps ``vdd`` and IREF
-together from zero in 2 ns. The ``vmid`` error is against the CTLE output common mode of the
-front-end bench (``ctle_ac.py``) at 0.45 V input common mode.
+From ``bias_gen.py`` (transistors). The bench loads ``nref`` with the current DAC at code 25, its
+output held 32 mV below ``vmid``. The supply current counts IREF. The tail figure is a 100-fin
+``nmos_rvt`` device on ``nbias`` at 0.2 V of Vds. Start-up ramps ``vdd`` and IREF together from
+zero in 2 ns. The ``vmid`` error is against the CTLE output common mode in one DC operating point
+of ``rx_term``, ``bias_gen`` and both CTLE stages with their slicer and route loads, with the pads
+driven through 50 ohm at 0.45 V.
 
 .. list-table::
    :header-rows: 1
@@ -77,40 +84,59 @@ front-end bench (``ctle_ac.py``) at 0.45 V input common mode.
      - 5.96
      - 10.25
    * - ``nref`` (V)
-     - 0.365
-     - 0.365
-     - 0.393
-     - 0.360
+     - 0.284
+     - 0.261
+     - 0.317
+     - 0.293
    * - ``vmid`` (V)
      - 0.611
      - 0.563
      - 0.595
      - 0.652
+   * - CTLE output common mode (V)
+     - 0.611
+     - 0.562
+     - 0.595
+     - 0.652
    * - ``vmid`` less CTLE output common mode (mV)
-     - 0.1
-     - 0.2
-     - 0.0
-     - 0.2
+     - 0.12
+     - 0.25
+     - 0.05
+     - 0.11
+   * - Same at 0.40 V input common mode (mV)
+     - 0.29
+     - 0.67
+     - 0.15
+     - 0.23
    * - ``vmid`` source impedance (kohm)
      - 2.2
      - 2.6
      - 2.7
      - 1.8
    * - Supply current (uA)
-     - 123
-     - 122
-     - 89
-     - 139
+     - 121
+     - 120
+     - 87
+     - 137
    * - ``nbias`` within 10 mV after the ramp starts (ns)
      - 4.0
      - 4.6
-     - 5.6
+     - 5.7
      - 3.3
+   * - ``nref`` within 1 mV after the ramp starts (ns)
+     - 10.9
+     - 10.6
+     - 11.4
+     - 11.4
 
 The tail current falls by a third at the cold corners, because the core current follows absolute
 temperature. Other CML blocks that take a swing from ``nbias`` see that too. At an input common
-mode of 0.40 V the ``vmid`` error grows to 0.7 mV at the slow corner, because CTLE1's output common
-mode then moves away from CTLE2's.
+mode of 0.40 V the ``vmid`` error grows to 0.67 mV at the slow corner, because CTLE1's output
+common mode then moves away from CTLE2's.
+
+``vmid`` is a test pin of ``rx_lane``, so a tester or the lane bench reads it and centres the
+monitor reference VREF on it at each corner. The figures above keep that centring within 0.7 mV
+of the operating common mode, inside the 2 mV that the architecture allows.
 
 Rerun
 -----
@@ -122,5 +148,6 @@ From ``benches/frontend``::
 Not done
 --------
 
-- Mismatch of the replica. Its 4-fin tail gives about 3 mV sigma on ``vmid`` (estimated, not run).
+- Mismatch of the replica. Its 4-fin tail gives about 3 mV sigma on ``vmid`` (estimated, not run),
+  and a seed draws the same offset in operation and in calibration only if VREF follows ``vmid``.
 - Supply rejection and noise of ``nbias``.
