@@ -79,6 +79,7 @@ module rx_logic (
     logic        cdr_run;
     logic        hcode_home;
     logic        reset_codes;
+    logic        give_up;
     logic        trim_start;
     logic        trim_monitor;
     logic        cal_start;
@@ -153,7 +154,7 @@ module rx_logic (
         .clk(clk750), .rst_n(reset_n), .start, .sweep_enable, .manual, .timeout_log2, .hcode,
         .direction, .trim_done, .cal_done, .cal_failed, .check_done, .sweep_point, .sweep_finished,
         .state, .done, .cal_fail, .timeout, .locked, .sweep_done, .timeout_step, .stop, .cdr_run,
-        .hcode_home, .reset_codes, .trim_start, .trim_monitor, .cal_start, .check_start, .sweep_start,
+        .hcode_home, .reset_codes, .give_up, .trim_start, .trim_monitor, .cal_start, .check_start, .sweep_start,
         .msel_load(seq_msel_load), .msel_value(seq_msel_value),
         .cal_short_load(seq_cal_short_load), .cal_short_value(seq_cal_short_value),
         .vcode_load(seq_vcode_load), .vcode_value(seq_vcode_value)
@@ -272,11 +273,13 @@ module rx_logic (
             else if (calibrating && cal_vcode_load)    vcode <= cal_vcode_value;
             else if (sweeping && sweep_vcode_load)     vcode <= sweep_vcode_value;
 
-            if (reset_codes)                           icode <= ICODE_DEFAULT;
+            if (reset_codes || calibrating && give_up) icode <= ICODE_DEFAULT;
             else if (calibrating && cal_icode_load)    icode <= cal_icode_value;
 
+            // A step that times out leaves its own codes at their reset values.
             for (int s = 0; s < 5; s++)
-                if (reset_codes)                       trims[s] <= TRIM_MID;
+                if (reset_codes || trimming && give_up && (state == MONITOR_TRIM_STATE) == (s == 4))
+                                                       trims[s] <= TRIM_MID;
                 else if (trimming && trim_load[s])     trims[s] <= trim_value[s];
 
             if (seq_msel_load)                         msel <= seq_msel_value;

@@ -25,6 +25,7 @@ module sequencer (
     output logic        cdr_run,
     output logic        hcode_home,          // step hcode down to 0
     output logic        reset_codes,         // trims 32, icode 25
+    output logic        give_up,             // time-out, the step's codes go back
     output logic        trim_start,
     output logic        trim_monitor,
     output logic        cal_start,
@@ -50,6 +51,8 @@ module sequencer (
     localparam logic signed [9:0] BALANCE_LIMIT = 10'sd16;
 
     logic [2:0]  next;
+    logic [2:0]  step_next;
+    logic        advance;
     logic        restart;
     logic        enter;
     logic        expired;
@@ -73,26 +76,25 @@ module sequencer (
     assign expired = (state != IDLE) && (step_words == (32'd1 << timeout_log2) - 32'd1);
 
     always_comb begin
-        next     = state;
-        finished = 1'b0;
+        step_next = state;
         case (state)
-            RESET:        if (hcode == 6'd0)   next = TRIM;
-            TRIM:         if (trim_done)       next = MONITOR_TRIM;
-            MONITOR_TRIM: if (trim_done)       next = CALIBRATE;
-            CALIBRATE:    if (cal_done)        next = LOCK;
-            LOCK:         if (balanced)        next = CHECK;
-            CHECK:        if (check_done)      next = sweep_enable ? SWEEP : IDLE;
-            SWEEP:        if (sweep_finished)  next = IDLE;
-            default:      next = IDLE;
+            RESET:        if (hcode == 6'd0)   step_next = TRIM;
+            TRIM:         if (trim_done)       step_next = MONITOR_TRIM;
+            MONITOR_TRIM: if (trim_done)       step_next = CALIBRATE;
+            CALIBRATE:    if (cal_done)        step_next = LOCK;
+            LOCK:         if (balanced)        step_next = CHECK;
+            CHECK:        if (check_done)      step_next = sweep_enable ? SWEEP : IDLE;
+            SWEEP:        if (sweep_finished)  step_next = IDLE;
+            default:      step_next = IDLE;
         endcase
-        if (state != IDLE && next == IDLE) finished = 1'b1;
-        if (manual)       next = IDLE;
-        else if (restart) next = RESET;
-        else if (expired && next == state) next = IDLE;
     end
 
-    assign enter = restart || (next != state);
-    assign stop  = manual || restart || (expired && next == IDLE && !finished);
+    assign advance  = (step_next != state);
+    assign finished = advance && (step_next == IDLE);
+    assign give_up  = expired && !advance && !manual && !restart;
+    assign next     = manual ? IDLE : restart ? RESET : give_up ? IDLE : step_next;
+    assign enter    = restart || (next != state);
+    assign stop     = manual || restart || give_up;
 
     // STEP ENTRY
     assign hcode_home   = (state == RESET);
@@ -179,7 +181,7 @@ module sequencer (
                 if (enter && next == LOCK) cdr_run <= 1'b1;
                 if (state == SWEEP && sweep_finished) sweep_done <= 1'b1;
                 if (finished) done <= 1'b1;
-                if (expired && next == IDLE && !finished) begin
+                if (give_up) begin
                     done         <= 1'b1;
                     timeout      <= 1'b1;
                     timeout_step <= {1'b0, state};
