@@ -79,7 +79,8 @@ class Chip:
         self.fields = None
         self.delayed = []
         self.filter = None           # optional f(chip, word dict, codes) -> word dict
-        self.reuse_in_sweep = False
+        self.reuse_in_sweep = False     # reuse the model's words from the first sweep step on
+        self.reusing = False
         self.reused = {}
         self.model_calls = 0
         self.decoded = {}            # outputs value -> (fields, codes)
@@ -133,6 +134,8 @@ class Chip:
         self.delayed.append((codes, raw))
         applied, applied_raw = self.delayed.pop(0) if len(self.delayed) > CODE_DELAY else self.delayed[0]
         if self.reuse_in_sweep and self.fields["status"] & 7 == SWEEP:
+            self.reusing = True
+        if self.reusing:
             word, packed = self.reused_word(applied, applied_raw)
         else:
             word = self.lane.word(applied)
