@@ -413,9 +413,12 @@ def rdac_from_operating_points(taps, parts, string_at_25):
 
 # INTERPOLATORS
 
-PI_START = 0.6e-9
+PI_START = 1.0e-9
 PI_SLOT = 2 * PERIOD
 SOURCE_EDGE = 12.5e-12    # midpoint crossing of ckip's first rising edge
+I_PIN_PHASE = 72.5e-12    # rising clki crossing of pi_code 0 at typical, modulo the period
+M_DELAY = 30e-12          # clkm after clki at hcode 0, estimated
+CLEARANCE = 20e-12
 MONITOR_HCODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
 PI_CELLS = ["bias_gen", "clk_rx", "pi_core", "cml2cmos"]
 
@@ -425,18 +428,19 @@ def wrap(value):
 
 
 def slot_crossings(crossings, starts):
-    """The crossing in the second clock period of each slot.
+    """The second crossing at or after each slot start.
 
-    A code set at a slot start is registered on the core's own output clock within the first
-    period, so the crossing one period later is the first that surely carries it.
+    A code set at a slot start is registered on the core's own output clock, from the last
+    crossing before the start or the first one after it, so the first crossing after the start
+    may still carry the old code and the second surely carries the new one.
     """
     crossings = np.asarray(crossings, dtype=float)
     found = []
     for start in starts:
-        inside = crossings[(crossings >= start + PERIOD) & (crossings < start + 2 * PERIOD)]
-        if len(inside) != 1:
-            raise CharacterisationError(f"{len(inside)} clock crossings in the slot at {start:.4e} s")
-        found.append(inside[0])
+        after = crossings[crossings >= start]
+        if len(after) < 2 or not PERIOD * 0.9 <= after[1] - start < 2 * PERIOD + 4 * STEP:
+            raise CharacterisationError(f"no second clock crossing in the slot at {start:.4e} s")
+        found.append(after[1])
     return np.array(found)
 
 
@@ -471,14 +475,42 @@ def monitor_offsets(monitor, data_clock, hcodes):
     return base + hcodes * STEP + wrap(differences - base - hcodes * STEP)
 
 
+def change_times(phases, first):
+    """Code change times, each at its phase modulo the period and two periods or more after the last."""
+    times = []
+    for phase in phases:
+        earliest = times[-1] + PI_SLOT if times else first
+        times.append(phase + math.ceil((earliest - phase) / PERIOD - 1e-9) * PERIOD)
+    return np.array(times)
+
+
+def check_clearance(changes, crossings, name):
+    """A code change must stay clear of the register clock, which runs near the pin's rising crossing.
+
+    A change that the register samples on its edge can be taken a cycle late, and the slot's
+    second crossing then still carries the old code.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    for change in changes:
+        nearest = np.min(np.abs(crossings - change - 10e-12)) if len(crossings) else 0.0
+        if nearest < CLEARANCE:
+            raise CharacterisationError(f"the {name} code change at {change:.4e} s lies {nearest * 1e12:.1f} ps "
+                                        f"from a register clock edge")
+
+
 def interpolator_tables(corner):
     from riceye import measure
 
     # I against pi_code, then code 0 again
-    _, data = corner.run("pi_sweep.sp", "pi_sweep", PI_CELLS, raw="pi_sweep.raw",
-                         stop_time=PI_START + 65 * PI_SLOT, minutes=30)
-    starts = PI_START + np.arange(65) * PI_SLOT
+    codes = list(range(64)) + [0]
+    starts = change_times([I_PIN_PHASE + PERIOD / 2 + code * STEP for code in codes], PI_START)
+    stop = starts[-1] + PI_SLOT + STEP
+    params = {f"c{index}": f"{time:.6e}" for index, time in enumerate(starts)}
+    params["stop"] = f"{stop:.6e}"
+    _, data = corner.run("pi_sweep.sp", "pi_sweep", PI_CELLS, params, raw="pi_sweep.raw", stop_time=stop,
+                         minutes=30)
     clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
+    check_clearance(starts, clock, "pi_code")
     found = slot_crossings(clock, starts)
     instants = instants_against_code(found[:64])
     repeat = float(wrap(found[64] - found[0]))
@@ -490,15 +522,27 @@ def interpolator_tables(corner):
         swings.append(0.5 * (np.ptp(data["v(pii_p)"][inside]) + np.ptp(data["v(pii_n)"][inside])))
 
     # M minus I against hcode at three pi_codes
-    _, data = corner.run("pi_monitor.sp", "pi_monitor", PI_CELLS, raw="pi_monitor.raw",
-                         stop_time=PI_START + 3 * (1 + len(MONITOR_HCODES)) * PI_SLOT, minutes=30)
+    phases, measured_slots = [], []
+    for pi_code in M_PI_CODES:
+        phases.append(I_PIN_PHASE + PERIOD / 2 + (pi_code - 21) * STEP)
+        for hcode in MONITOR_HCODES:
+            measured_slots.append(len(phases))
+            phases.append(I_PIN_PHASE + M_DELAY + PERIOD / 2 + (pi_code + hcode) * STEP)
+    starts = change_times(phases, PI_START)
+    stop = starts[-1] + PI_SLOT + STEP
+    params = {f"m{index}": f"{time:.6e}" for index, time in enumerate(starts)}
+    params["stop"] = f"{stop:.6e}"
+    _, data = corner.run("pi_monitor.sp", "pi_monitor", PI_CELLS, params, raw="pi_monitor.raw", stop_time=stop,
+                         minutes=30)
     data_clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
     monitor_clock = measure.crossings(data["time"], data["v(clkm)"], corner.vdd / 2, rising=True)
+    settle = [index for index in range(len(starts)) if index not in measured_slots]
+    check_clearance(starts[settle], data_clock, "pi_code")
+    check_clearance(starts[measured_slots], monitor_clock, "hcode")
     rows = []
     for group in range(len(M_PI_CODES)):
-        first = PI_START + (group * (1 + len(MONITOR_HCODES)) + 1) * PI_SLOT
-        group_starts = first + np.arange(len(MONITOR_HCODES)) * PI_SLOT
-        measured = monitor_offsets(slot_crossings(monitor_clock, group_starts), data_clock, MONITOR_HCODES)
+        slots = measured_slots[group * len(MONITOR_HCODES):(group + 1) * len(MONITOR_HCODES)]
+        measured = monitor_offsets(slot_crossings(monitor_clock, starts[slots]), data_clock, MONITOR_HCODES)
         rows.append(np.interp(np.arange(64), MONITOR_HCODES, measured).tolist())
     return {"i_instant_s": instants.tolist(), "m_pi_codes": list(M_PI_CODES), "m_offset_s": rows,
             "m_hcodes_measured": list(MONITOR_HCODES), "swing_v": float(min(swings)), "inl_steps": inl_steps(instants),

@@ -117,12 +117,23 @@ def test_pin_delay_is_after_the_source_edge():
 
 # INTERPOLATOR
 
-def test_slot_crossings_takes_the_second_period():
+def test_slot_crossings_takes_the_second_crossing():
     starts = np.array([0.0, 2 * PERIOD])
-    crossings = np.array([10e-12, 10e-12 + PERIOD, 12e-12 + 2 * PERIOD, 12e-12 + 3 * PERIOD])
+    crossings = np.array([10e-12, 10e-12 + PERIOD, 12e-12 + 2 * PERIOD, 12e-12 + 3 * PERIOD, 13e-12 + 4 * PERIOD])
     assert c.slot_crossings(crossings, starts).tolist() == pytest.approx([10e-12 + PERIOD, 12e-12 + 3 * PERIOD])
+
+
+def test_slot_crossings_across_the_window_edge():
+    start = 2 * PERIOD
+    crossings = np.array([start - 1e-12, start + PERIOD - 1e-12, start + 2 * PERIOD + 1.6e-12])
+    assert c.slot_crossings(crossings, [start])[0] == pytest.approx(start + 2 * PERIOD + 1.6e-12)
+
+
+def test_slot_crossings_fail_without_a_second_crossing():
     with pytest.raises(CharacterisationError):
-        c.slot_crossings(crossings[:1], starts[:1])
+        c.slot_crossings(np.array([10e-12]), [0.0])
+    with pytest.raises(CharacterisationError):
+        c.slot_crossings(np.array([10e-12, 10e-12 + 3 * PERIOD]), [0.0])
 
 
 def test_instants_unwrap_over_the_period():
@@ -224,3 +235,19 @@ def test_lane_lines_take_the_lane_sizes():
 def test_lane_lines_fail_on_unknown_section():
     with pytest.raises(CharacterisationError):
         c.lane_lines(["NO SUCH SECTION"])
+
+
+def test_change_times_follow_the_phase_two_periods_apart():
+    phases = [100e-12 + code * STEP for code in (0, 1, 2, 0)]
+    times = c.change_times(phases, 1e-9)
+    assert times[0] == pytest.approx(100e-12 + 6 * PERIOD)
+    assert np.diff(times)[:2] == pytest.approx([2 * PERIOD + STEP] * 2)
+    assert times[3] - times[2] >= 2 * PERIOD
+    assert (times[3] - 100e-12) / PERIOD == pytest.approx(round((times[3] - 100e-12) / PERIOD), abs=1e-9)
+
+
+def test_clearance_fails_near_a_register_edge():
+    crossings = np.arange(10) * PERIOD + 50e-12
+    c.check_clearance([50e-12 + 3 * PERIOD + PERIOD / 2], crossings, "pi_code")
+    with pytest.raises(CharacterisationError):
+        c.check_clearance([45e-12 + 3 * PERIOD], crossings, "pi_code")

@@ -21,23 +21,24 @@ Rckqn ckqn_o ckqn 50
 
 * CODES
 * For pi_code 0, 21 and 42 in turn: a settling slot at hcode 0, then hcode 0, 8, 16, 24, 32,
-* 40, 48, 56 and 63. Each slot holds two clock periods from 600.000p on; Q takes pi_code + 16.
-Vpi5 pi5 0 pwl(0.000p 0 7266.667p 0 7286.667p {vdd})
-Vpi4 pi4 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpi3 pi3 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpi2 pi2 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpi1 pi1 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpi0 pi0 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpq5 pq5 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpq4 pq4 0 pwl(0.000p {vdd} 7266.667p {vdd} 7286.667p 0)
-Vpq3 pq3 0 pwl(0.000p {vdd} 3933.333p {vdd} 3953.333p 0)
-Vpq2 pq2 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpq1 pq1 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vpq0 pq0 0 pwl(0.000p 0 3933.333p 0 3953.333p {vdd})
-Vh5 h5 0 pwl(0.000p 0 2266.667p 0 2286.667p {vdd} 3933.333p {vdd} 3953.333p 0 5600.000p 0 5620.000p {vdd} 7266.667p {vdd} 7286.667p 0 8933.333p 0 8953.333p {vdd})
-Vh4 h4 0 pwl(0.000p 0 1600.000p 0 1620.000p {vdd} 2933.333p {vdd} 2953.333p 0 4933.333p 0 4953.333p {vdd} 6266.667p {vdd} 6286.667p 0 8266.667p 0 8286.667p {vdd} 9600.000p {vdd} 9620.000p 0)
-Vh3 h3 0 pwl(0.000p 0 1266.667p 0 1286.667p {vdd} 1933.333p {vdd} 1953.333p 0 2600.000p 0 2620.000p {vdd} 3266.667p {vdd} 3286.667p 0 4600.000p 0 4620.000p {vdd} 5266.667p {vdd} 5286.667p 0 5933.333p 0 5953.333p {vdd} 6600.000p {vdd} 6620.000p 0 7933.333p 0 7953.333p {vdd} 8600.000p {vdd} 8620.000p 0 9266.667p 0 9286.667p {vdd} 9933.333p {vdd} 9953.333p 0)
-Vh2 h2 0 pwl(0.000p 0 1266.667p 0 1286.667p {vdd} 1600.000p {vdd} 1620.000p 0 1933.333p 0 1953.333p {vdd} 2266.667p {vdd} 2286.667p 0 2600.000p 0 2620.000p {vdd} 2933.333p {vdd} 2953.333p 0 3266.667p 0 3286.667p {vdd} 3600.000p {vdd} 3620.000p 0 4600.000p 0 4620.000p {vdd} 4933.333p {vdd} 4953.333p 0 5266.667p 0 5286.667p {vdd} 5600.000p {vdd} 5620.000p 0 5933.333p 0 5953.333p {vdd} 6266.667p {vdd} 6286.667p 0 6600.000p 0 6620.000p {vdd} 6933.333p {vdd} 6953.333p 0 7933.333p 0 7953.333p {vdd} 8266.667p {vdd} 8286.667p 0 8600.000p 0 8620.000p {vdd} 8933.333p {vdd} 8953.333p 0 9266.667p 0 9286.667p {vdd} 9600.000p {vdd} 9620.000p 0 9933.333p 0 9953.333p {vdd} 10266.667p {vdd} 10286.667p 0)
+* 40, 48, 56 and 63. Slot k starts at time mk, half a period away from the register clock of
+* the core whose code changes, and Q takes pi_code + 16.
+Vpi5 pi5 0 pwl(0 0 {m20} 0 {m20+20p} {vdd})
+Vpi4 pi4 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpi3 pi3 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpi2 pi2 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpi1 pi1 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpi0 pi0 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpq5 pq5 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpq4 pq4 0 pwl(0 {vdd} {m20} {vdd} {m20+20p} 0)
+Vpq3 pq3 0 pwl(0 {vdd} {m10} {vdd} {m10+20p} 0)
+Vpq2 pq2 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpq1 pq1 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vpq0 pq0 0 pwl(0 0 {m10} 0 {m10+20p} {vdd})
+Vh5 h5 0 pwl(0 0 {m5} 0 {m5+20p} {vdd} {m10} {vdd} {m10+20p} 0 {m15} 0 {m15+20p} {vdd} {m20} {vdd} {m20+20p} 0 {m25} 0 {m25+20p} {vdd})
+Vh4 h4 0 pwl(0 0 {m3} 0 {m3+20p} {vdd} {m7} {vdd} {m7+20p} 0 {m13} 0 {m13+20p} {vdd} {m17} {vdd} {m17+20p} 0 {m23} 0 {m23+20p} {vdd} {m27} {vdd} {m27+20p} 0)
+Vh3 h3 0 pwl(0 0 {m2} 0 {m2+20p} {vdd} {m4} {vdd} {m4+20p} 0 {m6} 0 {m6+20p} {vdd} {m8} {vdd} {m8+20p} 0 {m12} 0 {m12+20p} {vdd} {m14} {vdd} {m14+20p} 0 {m16} 0 {m16+20p} {vdd} {m18} {vdd} {m18+20p} 0 {m22} 0 {m22+20p} {vdd} {m24} {vdd} {m24+20p} 0 {m26} 0 {m26+20p} {vdd} {m28} {vdd} {m28+20p} 0)
+Vh2 h2 0 pwl(0 0 {m2} 0 {m2+20p} {vdd} {m3} {vdd} {m3+20p} 0 {m4} 0 {m4+20p} {vdd} {m5} {vdd} {m5+20p} 0 {m6} 0 {m6+20p} {vdd} {m7} {vdd} {m7+20p} 0 {m8} 0 {m8+20p} {vdd} {m9} {vdd} {m9+20p} 0 {m12} 0 {m12+20p} {vdd} {m13} {vdd} {m13+20p} 0 {m14} 0 {m14+20p} {vdd} {m15} {vdd} {m15+20p} 0 {m16} 0 {m16+20p} {vdd} {m17} {vdd} {m17+20p} 0 {m18} 0 {m18+20p} {vdd} {m19} {vdd} {m19+20p} 0 {m22} 0 {m22+20p} {vdd} {m23} {vdd} {m23+20p} 0 {m24} 0 {m24+20p} {vdd} {m25} {vdd} {m25+20p} 0 {m26} 0 {m26+20p} {vdd} {m27} {vdd} {m27+20p} 0 {m28} 0 {m28+20p} {vdd} {m29} {vdd} {m29+20p} 0)
 Vh1 h1 0 0
 Vh0 h0 0 0
 
@@ -77,8 +78,12 @@ Cw_nbias nbias vss {0.15f*cscale}
 Cw_nref nref vss {0.15f*cscale}
 Cw_vmid vmid vss {0.15f*cscale}
 
+* The operating point of the three-state registers and AC-coupled clocks took about 5000
+* iterations, more than the first nanosecond of transient, so the run starts from zero with uic
+* and the codes change only once the clocks have settled.
 .options rshunt=1e10
+.tran 1p {stop} 0 5p uic
 .control
-tran 1p 10600.000p 0 5p
+run
 write pi_monitor.raw v(clki) v(clkm)
 .endc

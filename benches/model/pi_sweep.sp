@@ -20,19 +20,21 @@ Vckqn ckqn_o 0 pulse(0.65 0.35 41.667p 25p 25p 58.333p 166.667p)
 Rckqn ckqn_o ckqn 50
 
 * CODES
-* pi_code 0 to 63 and then 0 again, each held two clock periods from 600.000p on; Q takes pi_code + 16.
-Vpi5 pi5 0 pwl(0.000p 0 11266.667p 0 11286.667p {vdd} 21933.333p {vdd} 21953.333p 0)
-Vpi4 pi4 0 pwl(0.000p 0 5933.333p 0 5953.333p {vdd} 16600.000p {vdd} 16620.000p 0)
-Vpi3 pi3 0 pwl(0.000p 0 3266.667p 0 3286.667p {vdd} 8600.000p {vdd} 8620.000p 0 13933.333p 0 13953.333p {vdd} 19266.667p {vdd} 19286.667p 0)
-Vpi2 pi2 0 pwl(0.000p 0 1933.333p 0 1953.333p {vdd} 4600.000p {vdd} 4620.000p 0 7266.667p 0 7286.667p {vdd} 9933.333p {vdd} 9953.333p 0 12600.000p 0 12620.000p {vdd} 15266.667p {vdd} 15286.667p 0 17933.333p 0 17953.333p {vdd} 20600.000p {vdd} 20620.000p 0)
-Vpi1 pi1 0 pwl(0.000p 0 1266.667p 0 1286.667p {vdd} 2600.000p {vdd} 2620.000p 0 3933.333p 0 3953.333p {vdd} 5266.667p {vdd} 5286.667p 0 6600.000p 0 6620.000p {vdd} 7933.333p {vdd} 7953.333p 0 9266.667p 0 9286.667p {vdd} 10600.000p {vdd} 10620.000p 0 11933.333p 0 11953.333p {vdd} 13266.667p {vdd} 13286.667p 0 14600.000p 0 14620.000p {vdd} 15933.333p {vdd} 15953.333p 0 17266.667p 0 17286.667p {vdd} 18600.000p {vdd} 18620.000p 0 19933.333p 0 19953.333p {vdd} 21266.667p {vdd} 21286.667p 0)
-Vpi0 pi0 0 pwl(0.000p 0 933.333p 0 953.333p {vdd} 1600.000p {vdd} 1620.000p 0 2266.667p 0 2286.667p {vdd} 2933.333p {vdd} 2953.333p 0 3600.000p 0 3620.000p {vdd} 4266.667p {vdd} 4286.667p 0 4933.333p 0 4953.333p {vdd} 5600.000p {vdd} 5620.000p 0 6266.667p 0 6286.667p {vdd} 6933.333p {vdd} 6953.333p 0 7600.000p 0 7620.000p {vdd} 8266.667p {vdd} 8286.667p 0 8933.333p 0 8953.333p {vdd} 9600.000p {vdd} 9620.000p 0 10266.667p 0 10286.667p {vdd} 10933.333p {vdd} 10953.333p 0 11600.000p 0 11620.000p {vdd} 12266.667p {vdd} 12286.667p 0 12933.333p 0 12953.333p {vdd} 13600.000p {vdd} 13620.000p 0 14266.667p 0 14286.667p {vdd} 14933.333p {vdd} 14953.333p 0 15600.000p 0 15620.000p {vdd} 16266.667p {vdd} 16286.667p 0 16933.333p 0 16953.333p {vdd} 17600.000p {vdd} 17620.000p 0 18266.667p 0 18286.667p {vdd} 18933.333p {vdd} 18953.333p 0 19600.000p 0 19620.000p {vdd} 20266.667p {vdd} 20286.667p 0 20933.333p 0 20953.333p {vdd} 21600.000p {vdd} 21620.000p 0)
-Vpq5 pq5 0 pwl(0.000p 0 5933.333p 0 5953.333p {vdd} 16600.000p {vdd} 16620.000p 0)
-Vpq4 pq4 0 pwl(0.000p {vdd} 11266.667p {vdd} 11286.667p 0 21933.333p 0 21953.333p {vdd})
-Vpq3 pq3 0 pwl(0.000p {vdd} 3266.667p {vdd} 3286.667p 0 8600.000p 0 8620.000p {vdd} 13933.333p {vdd} 13953.333p 0 19266.667p 0 19286.667p {vdd})
-Vpq2 pq2 0 pwl(0.000p 0 1933.333p 0 1953.333p {vdd} 4600.000p {vdd} 4620.000p 0 7266.667p 0 7286.667p {vdd} 9933.333p {vdd} 9953.333p 0 12600.000p 0 12620.000p {vdd} 15266.667p {vdd} 15286.667p 0 17933.333p 0 17953.333p {vdd} 20600.000p {vdd} 20620.000p 0)
-Vpq1 pq1 0 pwl(0.000p 0 1266.667p 0 1286.667p {vdd} 2600.000p {vdd} 2620.000p 0 3933.333p 0 3953.333p {vdd} 5266.667p {vdd} 5286.667p 0 6600.000p 0 6620.000p {vdd} 7933.333p {vdd} 7953.333p 0 9266.667p 0 9286.667p {vdd} 10600.000p {vdd} 10620.000p 0 11933.333p 0 11953.333p {vdd} 13266.667p {vdd} 13286.667p 0 14600.000p 0 14620.000p {vdd} 15933.333p {vdd} 15953.333p 0 17266.667p 0 17286.667p {vdd} 18600.000p {vdd} 18620.000p 0 19933.333p 0 19953.333p {vdd} 21266.667p {vdd} 21286.667p 0)
-Vpq0 pq0 0 pwl(0.000p 0 933.333p 0 953.333p {vdd} 1600.000p {vdd} 1620.000p 0 2266.667p 0 2286.667p {vdd} 2933.333p {vdd} 2953.333p 0 3600.000p 0 3620.000p {vdd} 4266.667p {vdd} 4286.667p 0 4933.333p 0 4953.333p {vdd} 5600.000p {vdd} 5620.000p 0 6266.667p 0 6286.667p {vdd} 6933.333p {vdd} 6953.333p 0 7600.000p 0 7620.000p {vdd} 8266.667p {vdd} 8286.667p 0 8933.333p 0 8953.333p {vdd} 9600.000p {vdd} 9620.000p 0 10266.667p 0 10286.667p {vdd} 10933.333p {vdd} 10953.333p 0 11600.000p 0 11620.000p {vdd} 12266.667p {vdd} 12286.667p 0 12933.333p 0 12953.333p {vdd} 13600.000p {vdd} 13620.000p 0 14266.667p 0 14286.667p {vdd} 14933.333p {vdd} 14953.333p 0 15600.000p 0 15620.000p {vdd} 16266.667p {vdd} 16286.667p 0 16933.333p 0 16953.333p {vdd} 17600.000p {vdd} 17620.000p 0 18266.667p 0 18286.667p {vdd} 18933.333p {vdd} 18953.333p 0 19600.000p 0 19620.000p {vdd} 20266.667p {vdd} 20286.667p 0 20933.333p 0 20953.333p {vdd} 21600.000p {vdd} 21620.000p 0)
+* pi_code 0 to 63 and then 0 again, code k from time ck on, and Q at pi_code + 16. The bench
+* sets each ck half a period away from the I core's register clock and two periods or more
+* after the last change.
+Vpi5 pi5 0 pwl(0 0 {c32} 0 {c32+20p} {vdd} {c64} {vdd} {c64+20p} 0)
+Vpi4 pi4 0 pwl(0 0 {c16} 0 {c16+20p} {vdd} {c48} {vdd} {c48+20p} 0)
+Vpi3 pi3 0 pwl(0 0 {c8} 0 {c8+20p} {vdd} {c24} {vdd} {c24+20p} 0 {c40} 0 {c40+20p} {vdd} {c56} {vdd} {c56+20p} 0)
+Vpi2 pi2 0 pwl(0 0 {c4} 0 {c4+20p} {vdd} {c12} {vdd} {c12+20p} 0 {c20} 0 {c20+20p} {vdd} {c28} {vdd} {c28+20p} 0 {c36} 0 {c36+20p} {vdd} {c44} {vdd} {c44+20p} 0 {c52} 0 {c52+20p} {vdd} {c60} {vdd} {c60+20p} 0)
+Vpi1 pi1 0 pwl(0 0 {c2} 0 {c2+20p} {vdd} {c6} {vdd} {c6+20p} 0 {c10} 0 {c10+20p} {vdd} {c14} {vdd} {c14+20p} 0 {c18} 0 {c18+20p} {vdd} {c22} {vdd} {c22+20p} 0 {c26} 0 {c26+20p} {vdd} {c30} {vdd} {c30+20p} 0 {c34} 0 {c34+20p} {vdd} {c38} {vdd} {c38+20p} 0 {c42} 0 {c42+20p} {vdd} {c46} {vdd} {c46+20p} 0 {c50} 0 {c50+20p} {vdd} {c54} {vdd} {c54+20p} 0 {c58} 0 {c58+20p} {vdd} {c62} {vdd} {c62+20p} 0)
+Vpi0 pi0 0 pwl(0 0 {c1} 0 {c1+20p} {vdd} {c3} {vdd} {c3+20p} 0 {c5} 0 {c5+20p} {vdd} {c7} {vdd} {c7+20p} 0 {c9} 0 {c9+20p} {vdd} {c11} {vdd} {c11+20p} 0 {c13} 0 {c13+20p} {vdd} {c15} {vdd} {c15+20p} 0 {c17} 0 {c17+20p} {vdd} {c19} {vdd} {c19+20p} 0 {c21} 0 {c21+20p} {vdd} {c23} {vdd} {c23+20p} 0 {c25} 0 {c25+20p} {vdd} {c27} {vdd} {c27+20p} 0 {c29} 0 {c29+20p} {vdd} {c31} {vdd} {c31+20p} 0 {c33} 0 {c33+20p} {vdd} {c35} {vdd} {c35+20p} 0 {c37} 0 {c37+20p} {vdd} {c39} {vdd} {c39+20p} 0 {c41} 0 {c41+20p} {vdd} {c43} {vdd} {c43+20p} 0 {c45} 0 {c45+20p} {vdd} {c47} {vdd} {c47+20p} 0 {c49} 0 {c49+20p} {vdd} {c51} {vdd} {c51+20p} 0 {c53} 0 {c53+20p} {vdd} {c55} {vdd} {c55+20p} 0 {c57} 0 {c57+20p} {vdd} {c59} {vdd} {c59+20p} 0 {c61} 0 {c61+20p} {vdd} {c63} {vdd} {c63+20p} 0)
+Vpq5 pq5 0 pwl(0 0 {c16} 0 {c16+20p} {vdd} {c48} {vdd} {c48+20p} 0)
+Vpq4 pq4 0 pwl(0 {vdd} {c32} {vdd} {c32+20p} 0 {c64} 0 {c64+20p} {vdd})
+Vpq3 pq3 0 pwl(0 {vdd} {c8} {vdd} {c8+20p} 0 {c24} 0 {c24+20p} {vdd} {c40} {vdd} {c40+20p} 0 {c56} 0 {c56+20p} {vdd})
+Vpq2 pq2 0 pwl(0 0 {c4} 0 {c4+20p} {vdd} {c12} {vdd} {c12+20p} 0 {c20} 0 {c20+20p} {vdd} {c28} {vdd} {c28+20p} 0 {c36} 0 {c36+20p} {vdd} {c44} {vdd} {c44+20p} 0 {c52} 0 {c52+20p} {vdd} {c60} {vdd} {c60+20p} 0)
+Vpq1 pq1 0 pwl(0 0 {c2} 0 {c2+20p} {vdd} {c6} {vdd} {c6+20p} 0 {c10} 0 {c10+20p} {vdd} {c14} {vdd} {c14+20p} 0 {c18} 0 {c18+20p} {vdd} {c22} {vdd} {c22+20p} 0 {c26} 0 {c26+20p} {vdd} {c30} {vdd} {c30+20p} 0 {c34} 0 {c34+20p} {vdd} {c38} {vdd} {c38+20p} 0 {c42} 0 {c42+20p} {vdd} {c46} {vdd} {c46+20p} 0 {c50} 0 {c50+20p} {vdd} {c54} {vdd} {c54+20p} 0 {c58} 0 {c58+20p} {vdd} {c62} {vdd} {c62+20p} 0)
+Vpq0 pq0 0 pwl(0 0 {c1} 0 {c1+20p} {vdd} {c3} {vdd} {c3+20p} 0 {c5} 0 {c5+20p} {vdd} {c7} {vdd} {c7+20p} 0 {c9} 0 {c9+20p} {vdd} {c11} {vdd} {c11+20p} 0 {c13} 0 {c13+20p} {vdd} {c15} {vdd} {c15+20p} 0 {c17} 0 {c17+20p} {vdd} {c19} {vdd} {c19+20p} 0 {c21} 0 {c21+20p} {vdd} {c23} {vdd} {c23+20p} 0 {c25} 0 {c25+20p} {vdd} {c27} {vdd} {c27+20p} 0 {c29} 0 {c29+20p} {vdd} {c31} {vdd} {c31+20p} 0 {c33} 0 {c33+20p} {vdd} {c35} {vdd} {c35+20p} 0 {c37} 0 {c37+20p} {vdd} {c39} {vdd} {c39+20p} 0 {c41} 0 {c41+20p} {vdd} {c43} {vdd} {c43+20p} 0 {c45} 0 {c45+20p} {vdd} {c47} {vdd} {c47+20p} 0 {c49} 0 {c49+20p} {vdd} {c51} {vdd} {c51+20p} 0 {c53} 0 {c53+20p} {vdd} {c55} {vdd} {c55+20p} 0 {c57} 0 {c57+20p} {vdd} {c59} {vdd} {c59+20p} 0 {c61} 0 {c61+20p} {vdd} {c63} {vdd} {c63+20p} 0)
 
 * LANE CLOCK PATH
 Xclkrx ckip ckin ckqp ckqn ci_p ci_n cq_p cq_n nbias vdd vss clk_rx
@@ -65,8 +67,12 @@ Cw_nbias nbias vss {0.15f*cscale}
 Cw_nref nref vss {0.15f*cscale}
 Cw_vmid vmid vss {0.15f*cscale}
 
+* The operating point of the three-state registers and AC-coupled clocks took about 5000
+* iterations, more than the first nanosecond of transient, so the run starts from zero with uic
+* and the codes change only once the clocks have settled.
 .options rshunt=1e10
+.tran 1p {stop} 0 5p uic
 .control
-tran 1p 22266.667p 0 5p
+run
 write pi_sweep.raw v(pii_p) v(pii_n) v(clki)
 .endc
