@@ -2,6 +2,7 @@
 module bc_serial (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        line_reset_n,        // power-on reset, for bc_pull alone
     input  logic [3:0]  chip_id,
     input  logic        bc_line,
     input  logic        write,
@@ -32,6 +33,7 @@ module bc_serial (
     logic [5:0]  buffer_hcode;
     logic [6:0]  buffer_vcode;
     logic [15:0] buffer_count;
+    logic        marker_start;
     logic        marker_end;
     logic        slot_start;
 
@@ -55,6 +57,7 @@ module bc_serial (
     end
 
     // LINE AND MARKER
+    assign marker_start = !line_sync[1] && (low_cycles == 10'(MARKER_CYCLES - 1));
     assign marker_end = line_sync[1] && !line_last && (low_cycles >= 10'(MARKER_CYCLES));
     assign slot_start = armed && (cycle == 6'd0) && (bit_time == 10'd4 + {chip_id, 6'd0});
 
@@ -95,7 +98,6 @@ module bc_serial (
             sending      <= 1'b0;
             bits_left    <= '0;
             shift        <= '1;
-            bc_pull      <= 1'b0;
         end else begin
             if (write && !full) begin
                 full         <= 1'b1;
@@ -104,25 +106,33 @@ module bc_serial (
                 buffer_count <= count;
             end
 
-            if (low_cycles == 10'(MARKER_CYCLES - 1) && !line_sync[1]) begin
+            if (marker_start)
                 sending <= 1'b0;
-                bc_pull <= 1'b0;
-            end else if (slot_start && full && !sending) begin
+            else if (slot_start && full && !sending) begin
                 sending   <= 1'b1;
-                bc_pull   <= !line_bits[LINE_BITS-1];
                 shift     <= {line_bits[LINE_BITS-2:0], 1'b1};
                 bits_left <= 6'(LINE_BITS - 1);
             end else if (sending && cycle == 6'd0) begin
                 if (bits_left == 6'd0) begin
                     sending <= 1'b0;
-                    bc_pull <= 1'b0;
                     full    <= 1'b0;
                 end else begin
-                    bc_pull   <= !shift[LINE_BITS-1];
                     shift     <= {shift[LINE_BITS-2:0], 1'b1};
                     bits_left <= bits_left - 6'd1;
                 end
             end
         end
+
+    // LINE DRIVER
+    // Reset straight from the power-on reset, so a chip in reset never pulls the shared line.
+    always_ff @(posedge clk or negedge line_reset_n)
+        if (!line_reset_n)
+            bc_pull <= 1'b0;
+        else if (marker_start)
+            bc_pull <= 1'b0;
+        else if (slot_start && full && !sending)
+            bc_pull <= !line_bits[LINE_BITS-1];
+        else if (sending && cycle == 6'd0)
+            bc_pull <= (bits_left != 6'd0) && !shift[LINE_BITS-1];
 
 endmodule

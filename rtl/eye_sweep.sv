@@ -153,7 +153,7 @@ module eye_sweep (
                             state <= APPLY;
                             if (vcode_next <= 8'd127)
                                 frame_vcode <= vcode_next[6:0];
-                            else if (frame_hcode != hcode_last) begin
+                            else if (frame_hcode < hcode_last) begin
                                 choosing    <= 1'b1;
                                 frame_hcode <= frame_hcode + 6'd1;
                                 hcode_goal  <= frame_hcode + 6'd1;

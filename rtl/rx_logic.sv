@@ -30,10 +30,10 @@ module rx_logic (
     output logic [7:0]  status
 );
 
-    localparam logic [2:0] SWEEP_STATE = 3'd7;
-    localparam logic [2:0] TRIM_STATE  = 3'd2;
+    localparam logic [2:0] TRIM_STATE         = 3'd2;
     localparam logic [2:0] MONITOR_TRIM_STATE = 3'd3;
     localparam logic [2:0] CALIBRATE_STATE    = 3'd4;
+    localparam logic [2:0] SWEEP_STATE        = 3'd7;
 
     localparam logic [5:0] TRIM_MID      = 6'd32;
     localparam logic [5:0] ICODE_DEFAULT = 6'd25;
@@ -85,12 +85,12 @@ module rx_logic (
     logic        cal_start;
     logic        check_start;
     logic        sweep_start;
-    logic        seq_msel_load;
-    logic [1:0]  seq_msel_value;
-    logic        seq_cal_short_load;
-    logic        seq_cal_short_value;
-    logic        seq_vcode_load;
-    logic [6:0]  seq_vcode_value;
+    logic        sequence_msel_load;
+    logic [1:0]  sequence_msel_value;
+    logic        sequence_cal_short_load;
+    logic        sequence_cal_short_value;
+    logic        sequence_vcode_load;
+    logic [6:0]  sequence_vcode_value;
 
     // SEARCHES AND LOOPS
     logic [5:0]      phase_code;
@@ -155,9 +155,9 @@ module rx_logic (
         .direction, .trim_done, .cal_done, .cal_failed, .check_done, .sweep_point, .sweep_finished,
         .state, .done, .cal_fail, .timeout, .locked, .sweep_done, .timeout_step, .stop, .cdr_run,
         .hcode_home, .reset_codes, .give_up, .trim_start, .trim_monitor, .cal_start, .check_start, .sweep_start,
-        .msel_load(seq_msel_load), .msel_value(seq_msel_value),
-        .cal_short_load(seq_cal_short_load), .cal_short_value(seq_cal_short_value),
-        .vcode_load(seq_vcode_load), .vcode_value(seq_vcode_value)
+        .msel_load(sequence_msel_load), .msel_value(sequence_msel_value),
+        .cal_short_load(sequence_cal_short_load), .cal_short_value(sequence_cal_short_value),
+        .vcode_load(sequence_vcode_load), .vcode_value(sequence_vcode_value)
     );
 
     assign status      = {sweep_done, locked, timeout, cal_fail, done, state};
@@ -204,7 +204,7 @@ module rx_logic (
 
     // BACK CHANNEL
     bc_serial back_channel (
-        .clk(clk750), .rst_n(reset_n), .chip_id, .bc_line, .write(frame_write && sweeping),
+        .clk(clk750), .rst_n(reset_n), .line_reset_n(rst_n), .chip_id, .bc_line, .write(frame_write && sweeping),
         .hcode(frame_hcode), .vcode(frame_vcode), .count(frame_count), .full(frame_full), .bc_pull
     );
 
@@ -269,23 +269,24 @@ module rx_logic (
                 cal_short <= reg_wdata[2];
             end
         end else begin
-            if (seq_vcode_load)                        vcode <= seq_vcode_value;
-            else if (calibrating && cal_vcode_load)    vcode <= cal_vcode_value;
-            else if (sweeping && sweep_vcode_load)     vcode <= sweep_vcode_value;
-
-            if (reset_codes || calibrating && give_up) icode <= ICODE_DEFAULT;
-            else if (calibrating && cal_icode_load)    icode <= cal_icode_value;
+            if (sequence_vcode_load)                  vcode <= sequence_vcode_value;
+            else if (calibrating && cal_vcode_load)   vcode <= cal_vcode_value;
+            else if (sweeping && sweep_vcode_load)    vcode <= sweep_vcode_value;
 
             // A step that times out leaves its own codes at their reset values.
+            if (reset_codes || (calibrating && give_up)) icode <= ICODE_DEFAULT;
+            else if (calibrating && cal_icode_load)      icode <= cal_icode_value;
+
             for (int s = 0; s < 5; s++)
-                if (reset_codes || trimming && give_up && (state == MONITOR_TRIM_STATE) == (s == 4))
-                                                       trims[s] <= TRIM_MID;
-                else if (trimming && trim_load[s])     trims[s] <= trim_value[s];
+                if (reset_codes || (trimming && give_up && (state == MONITOR_TRIM_STATE) == (s == 4)))
+                    trims[s] <= TRIM_MID;
+                else if (trimming && trim_load[s])
+                    trims[s] <= trim_value[s];
 
-            if (seq_msel_load)                         msel <= seq_msel_value;
-            else if (calibrating && cal_msel_load)     msel <= cal_msel_value;
+            if (sequence_msel_load)                   msel <= sequence_msel_value;
+            else if (calibrating && cal_msel_load)    msel <= cal_msel_value;
 
-            if (seq_cal_short_load)                    cal_short <= seq_cal_short_value;
+            if (sequence_cal_short_load)              cal_short <= sequence_cal_short_value;
         end
 
     assign trim_de = trims[0];

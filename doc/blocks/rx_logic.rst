@@ -31,10 +31,10 @@ Reset
 
 ``rst_n`` is the power-on reset and never reaches the dividers. The analog code registers
 (``pi_code``, ``hcode``, ``vcode``, ``icode``, the five trims, ``msel`` and ``cal_short``), their
-Gray outputs and the clk750 flop are reset asynchronously by ``rst_n`` itself. Every other
-register is reset by a two-flop synchroniser on clk750 that asserts with ``rst_n`` and releases
-on the second clk750 edge after it, so ``bc_pull``, ``reg_rdata`` and ``status`` are known while
-clk1p5 is stopped. The code registers take their loads from logic that is still in reset for
+Gray outputs, the back-channel driver ``bc_pull`` and the clk750 flop are reset asynchronously by
+``rst_n`` itself, so a chip in reset never pulls the shared line. Every other register is reset
+by a two-flop synchroniser on clk750 that asserts with ``rst_n`` and releases on the second clk750
+edge after it, so ``reg_rdata`` and ``status`` are known while clk1p5 is stopped too. The code registers take their loads from logic that is still in reset for
 those two edges, so a release close to a clock edge cannot move a code. Register writes are
 accepted from the third clk750 edge after the release of ``rst_n``.
 
@@ -206,7 +206,7 @@ check                                                            result
 ================================================================ ==========================================
 Verilator 5.046 ``--lint-only -Wall`` (``make rtl-lint``)          no warning, one waiver (unused write data)
 Yosys 0.69 ``read_slang``, ``proc`` and ``check -assert``          0 problems
-Yosys ``synth -top rx_logic``                                    6,733 cells, 887 flip-flops
+Yosys ``synth -top rx_logic``                                    6,758 cells, 887 flip-flops
 reset test in Icarus 13 (``python -m riceye.logic_reset``)         0 of 90 output bits ever unknown
 ================================================================ ==========================================
 
