@@ -49,6 +49,7 @@ module sequencer (
     localparam logic [2:0] SWEEP        = 3'd7;
 
     localparam logic signed [9:0] BALANCE_LIMIT = 10'sd16;
+    localparam logic [8:0] DECIDED_MINIMUM = 9'd64;
 
     logic [2:0]  next;
     logic [2:0]  step_next;
@@ -62,14 +63,19 @@ module sequencer (
     logic [7:0]  block_words;
     logic signed [9:0] balance;
     logic signed [9:0] balance_next;
+    logic [8:0]  decided_words;              // words of the block with a majority
+    logic [8:0]  decided_next;
     logic        balanced;
 
     // LOCK DETECTOR
     // Locked once the loop has run 1024 words and the early-minus-late majorities of a
-    // 256-word block, counted from the start of the step, stay within 16.
+    // 256-word block, counted from the start of the step, stay within 16. At least 64
+    // words of the block must carry a majority, so data without transitions never locks.
     assign balance_next = balance + 10'(direction);
+    assign decided_next = decided_words + 9'(direction != 2'sd0);
     assign balanced     = (block_words == 8'd255) && (lock_words >= 11'd1023) &&
-                          (balance_next <= BALANCE_LIMIT) && (balance_next >= -BALANCE_LIMIT);
+                          (balance_next <= BALANCE_LIMIT) && (balance_next >= -BALANCE_LIMIT) &&
+                          (decided_next >= DECIDED_MINIMUM);
 
     // NEXT STEP
     assign restart = start && !manual;
@@ -137,18 +143,19 @@ module sequencer (
     // STEP STATE
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state        <= IDLE;
-            done         <= 1'b0;
-            cal_fail     <= 1'b0;
-            timeout      <= 1'b0;
-            locked       <= 1'b0;
-            sweep_done   <= 1'b0;
-            timeout_step <= '0;
-            cdr_run      <= 1'b0;
-            step_words   <= '0;
-            lock_words   <= '0;
-            block_words  <= '0;
-            balance      <= '0;
+            state         <= IDLE;
+            done          <= 1'b0;
+            cal_fail      <= 1'b0;
+            timeout       <= 1'b0;
+            locked        <= 1'b0;
+            sweep_done    <= 1'b0;
+            timeout_step  <= '0;
+            cdr_run       <= 1'b0;
+            step_words    <= '0;
+            lock_words    <= '0;
+            block_words   <= '0;
+            balance       <= '0;
+            decided_words <= '0;
         end else begin
             state <= next;
 
@@ -156,13 +163,15 @@ module sequencer (
             else if (state != IDLE)                       step_words <= step_words + 32'd1;
 
             if (state == LOCK) begin
-                block_words <= block_words + 8'd1;
-                balance     <= (block_words == 8'd255) ? 10'sd0 : balance_next;
+                block_words   <= block_words + 8'd1;
+                balance       <= (block_words == 8'd255) ? 10'sd0 : balance_next;
+                decided_words <= (block_words == 8'd255) ? 9'd0 : decided_next;
                 if (lock_words != 11'd1024) lock_words <= lock_words + 11'd1;
             end else begin
-                block_words <= '0;
-                balance     <= '0;
-                lock_words  <= '0;
+                block_words   <= '0;
+                balance       <= '0;
+                decided_words <= '0;
+                lock_words    <= '0;
             end
 
             if (manual) cdr_run <= 1'b0;

@@ -103,9 +103,10 @@ The state field and the timed-out step use these numbers, and 0 is idle.
   (F1 + F2 + 16) / 32 in sixteenths. A search that ends on code 0 or 63 sets cal_fail, ``icode``
   stays at 25 and the sequence goes on to lock.
 - Lock is declared at the end of a 256-word block, counted from the first word of the step, once
-  the loop has run 1024 words and the sum of ``dir`` over that block lies within +-16. A loop that
-  tracks a frequency offset dithers, so its block sum stays near zero, while a loop still pulling
-  in gives one sign on nearly every word.
+  the loop has run 1024 words, the sum of ``dir`` over that block lies within +-16 and at least 64
+  of its words carry a majority. A loop that tracks a frequency offset dithers, so its block sum
+  stays near zero, while a loop still pulling in gives one sign on nearly every word. Data without
+  transitions gives no votes at all, and the last condition keeps it from passing for lock.
 - The sweep steps ``hcode`` from 0 to SWEEP_HLAST. At each column it first counts the monitor
   against the three partner candidates at ``vcode`` 64 and keeps the one with the fewest
   disagreements (the earlier one in a tie), unless all three exceed a quarter of the
@@ -206,7 +207,7 @@ check                                                            result
 ================================================================ ==========================================
 Verilator 5.046 ``--lint-only -Wall`` (``make rtl-lint``)          no warning, one waiver (unused write data)
 Yosys 0.69 ``read_slang``, ``proc`` and ``check -assert``          0 problems
-Yosys ``synth -top rx_logic``                                    6,758 cells, 887 flip-flops
+Yosys ``synth -top rx_logic``                                    6,799 cells, 896 flip-flops
 reset test in Icarus 13 (``python -m riceye.logic_reset``)         0 of 90 output bits ever unknown
 ================================================================ ==========================================
 
