@@ -1,5 +1,3 @@
-"""Reset test of rx_logic in Icarus: output bits ever unknown in reset and after release."""
-
 import argparse
 import os
 import re
