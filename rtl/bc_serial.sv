@@ -40,11 +40,7 @@ module bc_serial (
     // FRAME
     assign payload = {chip_id, buffer_hcode, buffer_vcode, buffer_count};
 
-    always_comb begin
-        crc = 8'hFF;
-        for (int i = 32; i >= 0; i--)
-            crc = {crc[6:0], 1'b0} ^ ((crc[7] ^ payload[i]) ? 8'h07 : 8'h00);
-    end
+    assign crc = crc8(payload);
 
     assign frame = {1'b0, payload, crc};
 
@@ -134,5 +130,12 @@ module bc_serial (
             bc_pull <= !line_bits[LINE_BITS-1];
         else if (sending && cycle == 6'd0)
             bc_pull <= (bits_left != 6'd0) && !shift[LINE_BITS-1];
+
+    // CRC-8, x^8 + x^2 + x + 1 from all ones, MSB first
+    function automatic logic [7:0] crc8(input logic [32:0] bits);
+        crc8 = 8'hFF;
+        for (int i = 32; i >= 0; i--)
+            crc8 = {crc8[6:0], 1'b0} ^ ((crc8[7] ^ bits[i]) ? 8'h07 : 8'h00);
+    endfunction
 
 endmodule

@@ -40,6 +40,7 @@ module eye_sweep (
     logic [15:0]      data_last;
     logic [7:0]       monitor_last;
     logic             counted_last;
+    logic [7:0]       even_last;
     logic [2:0][3:0]  word_misses;
     logic [2:0][23:0] candidate;
     logic [1:0]       best;
@@ -50,15 +51,10 @@ module eye_sweep (
     // DISAGREEMENTS A WORD
     // Even n + 1 of the last monitor bit is the next word's first data bit, so each
     // word is compared one word late.
-    always_comb begin
-        word_misses = '0;
-        for (int j = 0; j < 8; j++) begin
-            word_misses[0] = word_misses[0] + 4'(monitor_last[j] ^ data_last[2*j]);
-            word_misses[1] = word_misses[1] + 4'(monitor_last[j] ^ data_last[2*j+1]);
-            if (j < 7) word_misses[2] = word_misses[2] + 4'(monitor_last[j] ^ data_last[2*j+2]);
-            else       word_misses[2] = word_misses[2] + 4'(monitor_last[j] ^ data[0]);
-        end
-    end
+    assign even_last      = even_bits(data_last);
+    assign word_misses[0] = misses(monitor_last, even_last);
+    assign word_misses[1] = misses(monitor_last, odd_bits(data_last));
+    assign word_misses[2] = misses(monitor_last, {data[0], even_last[7:1]});
 
     // PARTNER CHOICE
     // The candidate counts hold 24 bits, so the 25% test is exact up to 2^20 words a point.
@@ -66,11 +62,8 @@ module eye_sweep (
     assign all_exceed = (33'(candidate[0]) > quarter) && (33'(candidate[1]) > quarter) &&
                         (33'(candidate[2]) > quarter);
 
-    always_comb begin
-        best = 2'd0;
-        if (candidate[1] < candidate[best]) best = 2'd1;
-        if (candidate[2] < candidate[best]) best = 2'd2;
-    end
+    assign best = (candidate[2] < candidate[1] && candidate[2] < candidate[0]) ? 2'd2 :
+                  (candidate[1] < candidate[0])                                 ? 2'd1 : 2'd0;
 
     // CODES
     assign vcode_next  = 8'(frame_vcode) + (8'd1 << vcode_step_log2);
@@ -170,6 +163,21 @@ module eye_sweep (
                         end
                 endcase
         end
+
+    function automatic logic [3:0] misses(input logic [7:0] monitor_bits, input logic [7:0] partner_bits);
+        logic [7:0] differ;
+        differ = monitor_bits ^ partner_bits;
+        misses = '0;
+        for (int j = 0; j < 8; j++) misses = misses + 4'(differ[j]);
+    endfunction
+
+    function automatic logic [7:0] even_bits(input logic [15:0] word);
+        for (int j = 0; j < 8; j++) even_bits[j] = word[2*j];
+    endfunction
+
+    function automatic logic [7:0] odd_bits(input logic [15:0] word);
+        for (int j = 0; j < 8; j++) odd_bits[j] = word[2*j+1];
+    endfunction
 
     function automatic logic [23:0] saturate24(input logic [23:0] count, input logic [3:0] add);
         logic [24:0] sum;

@@ -38,16 +38,11 @@ module offset_trim (
     logic [4:0][3:0] word_ones;
 
     // ONES A WORD
-    always_comb begin
-        word_ones = '0;
-        for (int j = 0; j < 8; j++) begin
-            word_ones[0] = word_ones[0] + 4'(data[2*j]);
-            word_ones[1] = word_ones[1] + 4'(data[2*j+1]);
-            word_ones[2] = word_ones[2] + 4'(edges[2*j]);
-            word_ones[3] = word_ones[3] + 4'(edges[2*j+1]);
-            word_ones[4] = word_ones[4] + 4'(monitor[j]);
-        end
-    end
+    assign word_ones[0] = count_ones(even_bits(data));
+    assign word_ones[1] = count_ones(odd_bits(data));
+    assign word_ones[2] = count_ones(even_bits(edges));
+    assign word_ones[3] = count_ones(odd_bits(edges));
+    assign word_ones[4] = count_ones(monitor);
 
     // TRIAL CODES
     always_comb
@@ -135,6 +130,19 @@ module offset_trim (
 
     function automatic logic [8:0] distance(input logic [8:0] count);
         return (count > 9'd128) ? count - 9'd128 : 9'd128 - count;
+    endfunction
+
+    function automatic logic [3:0] count_ones(input logic [7:0] bits);
+        count_ones = '0;
+        for (int j = 0; j < 8; j++) count_ones = count_ones + 4'(bits[j]);
+    endfunction
+
+    function automatic logic [7:0] even_bits(input logic [15:0] word);
+        for (int j = 0; j < 8; j++) even_bits[j] = word[2*j];
+    endfunction
+
+    function automatic logic [7:0] odd_bits(input logic [15:0] word);
+        for (int j = 0; j < 8; j++) odd_bits[j] = word[2*j+1];
     endfunction
 
 endmodule

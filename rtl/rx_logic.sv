@@ -209,10 +209,8 @@ module rx_logic (
     );
 
     // PHASE CODE
-    always_comb
-        if (manual)       pi_next = code_write[2] ? reg_wdata[5:0] : pi_code;
-        else if (cdr_run) pi_next = phase_code;
-        else              pi_next = pi_code;
+    assign pi_next = manual  ? (code_write[2] ? reg_wdata[5:0] : pi_code) :
+                     cdr_run ? phase_code : pi_code;
 
     // HCODE STEPPER
     // hcode moves one code a word towards its goal and never wraps, because a jump

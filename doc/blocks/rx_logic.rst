@@ -207,7 +207,7 @@ check                                                            result
 ================================================================ ==========================================
 Verilator 5.046 ``--lint-only -Wall`` (``make rtl-lint``)          no warning, one waiver (unused write data)
 Yosys 0.69 ``read_slang``, ``proc`` and ``check -assert``          0 problems
-Yosys ``synth -top rx_logic``                                    6,799 cells, 896 flip-flops
+Yosys ``synth -top rx_logic``                                    6,845 cells, 896 flip-flops
 reset test in Icarus 13 (``python -m riceye.logic_reset``)         0 of 90 output bits ever unknown
 ================================================================ ==========================================
 
