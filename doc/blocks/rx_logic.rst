@@ -11,6 +11,12 @@ to make clk750, and ``deser2`` pairs two clk1p5 cycles into one word, the first 
 low half. The word changes as clk750 falls, so the 750 MHz registers take it a whole clk1p5
 cycle after it settles.
 
+The word registers are clocked by clk1p5 with an enable, and clk750 comes out of a flop on the
+same clock, so a timing flow sees paths from clk1p5 into clk750. Setup is checked against the one
+clk1p5 cycle (667 ps) from a falling clk750 edge to the next rising one. The word never changes
+on a clk1p5 edge where clk750 rises, so a hold check on that edge pair is a false path and must be
+removed by a constraint rather than by delay cells.
+
 =============== ============================================================================
 module          job
 =============== ============================================================================
