@@ -498,6 +498,25 @@ def check_clearance(changes, crossings, name):
                                         f"from a register clock edge")
 
 
+def monitor_rows(measured, hcodes, i_instants):
+    """M minus I at all 64 hcodes from the measured ones.
+
+    Between measured codes the I core's own INL shape is used, scaled by a least-squares factor,
+    since the monitor core has the same weight cells. The measured codes are kept exactly.
+    """
+    measured = np.asarray(measured, dtype=float)
+    hcodes = np.asarray(hcodes)
+    shape = np.asarray(i_instants, dtype=float) - np.arange(64) * STEP
+    shape = shape - np.polyval(np.polyfit(np.arange(64), shape, 1), np.arange(64))
+    residual = measured - (measured[0] + hcodes * STEP)
+    known = shape[hcodes]
+    scale = float(np.dot(known - known.mean(), residual - residual.mean()) / np.dot(known - known.mean(),
+                                                                                      known - known.mean()))
+    scale = min(max(scale, 0.0), 2.0)
+    rest = measured - scale * known
+    return np.interp(np.arange(64), hcodes, rest) + scale * shape, scale
+
+
 def interpolator_tables(corner):
     from riceye import measure
 
@@ -539,13 +558,16 @@ def interpolator_tables(corner):
     settle = [index for index in range(len(starts)) if index not in measured_slots]
     check_clearance(starts[settle], data_clock, "pi_code")
     check_clearance(starts[measured_slots], monitor_clock, "hcode")
-    rows = []
+    rows, scales = [], []
     for group in range(len(M_PI_CODES)):
         slots = measured_slots[group * len(MONITOR_HCODES):(group + 1) * len(MONITOR_HCODES)]
         measured = monitor_offsets(slot_crossings(monitor_clock, starts[slots]), data_clock, MONITOR_HCODES)
-        rows.append(np.interp(np.arange(64), MONITOR_HCODES, measured).tolist())
+        row, scale = monitor_rows(measured, MONITOR_HCODES, instants)
+        rows.append(row.tolist())
+        scales.append(scale)
     return {"i_instant_s": instants.tolist(), "m_pi_codes": list(M_PI_CODES), "m_offset_s": rows,
-            "m_hcodes_measured": list(MONITOR_HCODES), "swing_v": float(min(swings)), "inl_steps": inl_steps(instants),
+            "m_hcodes_measured": list(MONITOR_HCODES), "m_shape_scale": scales,
+            "swing_v": float(min(swings)), "inl_steps": inl_steps(instants),
             "i_delay_code0_s": float((found[0] - SOURCE_EDGE) % PERIOD), "code0_repeat_s": repeat}
 
 

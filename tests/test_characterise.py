@@ -251,3 +251,15 @@ def test_clearance_fails_near_a_register_edge():
     c.check_clearance([50e-12 + 3 * PERIOD + PERIOD / 2], crossings, "pi_code")
     with pytest.raises(CharacterisationError):
         c.check_clearance([45e-12 + 3 * PERIOD], crossings, "pi_code")
+
+
+def test_monitor_rows_keep_measured_codes_and_fill_with_the_i_shape():
+    codes = np.arange(64)
+    shape = 0.5 * STEP * (np.cos(2 * np.pi * codes / 16) + 0.3 * np.sin(2 * np.pi * codes / 16))
+    i_instants = codes * STEP + shape
+    truth = 21e-12 + codes * STEP + 1.3 * shape
+    hcodes = np.array([0, 8, 16, 24, 32, 40, 48, 56, 63])
+    rows, scale = c.monitor_rows(truth[hcodes], hcodes, i_instants)
+    assert rows[hcodes] == pytest.approx(truth[hcodes], abs=1e-16)
+    assert rows == pytest.approx(truth, abs=0.05 * STEP)
+    assert scale == pytest.approx(1.3, abs=0.05)
