@@ -35,7 +35,8 @@ BITS = 170
 HCODE = 0
 VCODE = 64
 SEED = 1
-MISMATCH_TIME = 1e-12
+MISMATCH_TIME = 1e-12     # first step of the draw, then one a picosecond
+MISMATCH_STAGES = 4
 
 # Transient settings, chosen against a tighter run in the lane's failure notes.
 MAX_STEP = 2e-12
@@ -88,17 +89,20 @@ def own_cpu():
 
 # CHARACTERISATION AND TRAINING
 
-def characterisation(corner, header, netlist, folder, seed):
+def characterisation(corner, folder, seed):
     """Tables JSON of the blocks at this corner for the lane's draw; returns its path."""
     try:
         from riceye import characterise
     except ImportError as error:
         raise BenchError("riceye.characterise is not available, so the lane has no tables") from error
-    path = Path(folder) / "tables.json"
-    characterise.write_tables(corner=corner, header=header, netlist=netlist, folder=Path(folder) / "characterise",
-                              seed=seed, out=path)
+    work = Path(folder) / "characterise"
+    path = work / "tables.json"
+    path.unlink(missing_ok=True)
+    tables = characterise.characterise(corner, work)
     if not path.exists():
         raise BenchError(f"the characterisation wrote no {path}")
+    if int(tables.get("seed", -1)) != seed:
+        raise BenchError(f"the tables carry the draw of seed {tables.get('seed')}, the lane runs seed {seed}")
     return path
 
 
@@ -107,7 +111,7 @@ def training(tables_path, folder, seed):
     out = Path(folder) / "codes.json"
     out.unlink(missing_ok=True)
     done = subprocess.run([sys.executable, "-m", "riceye.train", "--tables", str(tables_path), "--seed", str(seed),
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                           "--out", str(out), "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True)
     Path(folder, "train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
@@ -222,15 +226,24 @@ def reference_sources(ports, vmid):
                                f"Vrefn vrefn_o vref_cm {-VREF / 2}", "Rrefn vrefn_o vrefn 1k"]) + "\n"
 
 
-def mismatch_steps(alters):
+def mismatch_steps(alters, stages=None):
     """Control lines that run the transient with the draw applied just after its operating point.
 
     The operating point of the whole lane fails in gmin and source stepping once every latch carries
-    its own offset, so it is found without the draw, and the draw goes in 1 ps into the transient.
+    its own offset, so it is found without the draw. The draw then goes in over the first picoseconds
+    in equal steps, since a single step stalled a run at a 5 ps step ceiling.
     """
     if not alters:
         return ["run"]
-    return [f"stop when time > {MISMATCH_TIME:.0e}", "run", *alters, "delete all", "resume"]
+    stages = stages or MISMATCH_STAGES
+    lines = []
+    for stage in range(1, stages + 1):
+        lines += [f"stop when time > {stage * MISMATCH_TIME:.0e}", "run" if stage == 1 else "resume"]
+        for alter in alters:
+            name, value = alter.rsplit("=", 1)
+            lines.append(f"{name}={float(value) * stage / stages:.6e}")
+        lines.append("delete all")
+    return lines + ["resume"]
 
 
 def options_line(options):
@@ -270,7 +283,8 @@ def deck(header, netlist, channel, bits, codes, stop, saved, alters, vmid, max_s
 
 
 STREAMS = {"de": 4, "do": 4, "ee": 4, "eo": 4, "m": 4}
-SAVED = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.clki)", "v(xlane.clkib)", "v(clk1p5)", "v(rst_n)", "i(vdd)",
+SAVED = ["v(xlane.ctlep)", "v(xlane.ctlen)", "v(xlane.clki)", "v(xlane.clkib)", "v(xlane.clkm)", "v(xlane.refp)",
+         "v(xlane.refn)", "v(clk1p5)", "v(rst_n)", "i(vdd)",
          *[f"v({stream}{index})" for stream, width in STREAMS.items() for index in range(width)]]
 
 
@@ -389,6 +403,18 @@ def run(corner, folder, header, netlist, channel, codes, tables_path, decision_o
     results.update(prbs_errors=errors, prbs_bits=compared, edge_errors=edge_errors, edge_bits=edge_bits,
                    monitor_errors=monitor_errors, monitor_bits=monitor_bits)
 
+    # monitor clock and threshold
+    clock_i = measure.crossings(time, data["v(xlane.clki)"], vdd / 2, rising=True)
+    clock_m = measure.crossings(time, data["v(xlane.clkm)"], vdd / 2, rising=True)
+    clock_m = clock_m[(clock_m > SETTLE) & (clock_m < stop - 2 * UI)]
+    if not len(clock_m) or not len(clock_i):
+        raise spice.SimulationError("the I or M clock did not run")
+    nearest = clock_i[np.clip(np.searchsorted(clock_i, clock_m) - 1, 0, len(clock_i) - 1)]
+    window = (time > SETTLE) & (time < stop)
+    reference = data["v(xlane.refp)"][window] - data["v(xlane.refn)"][window]
+    results.update(monitor_clock_delay_ps=float(np.mean(clock_m - nearest)) * 1e12,
+                   rdac_reference_mv=float(np.mean(reference)) * 1e3)
+
     # eye at the decision instants
     instants = decision_instants(data, vdd, decision_offset, SETTLE, stop - 2 * UI)
     differential = data["v(xlane.ctlep)"] - data["v(xlane.ctlen)"]
@@ -463,18 +489,23 @@ def main(argv=None):
         folder = Path(args.folder or ROOT / "build" / "lane" / args.corner)
         folder.mkdir(parents=True, exist_ok=True)
 
+        stages = {}
+        before = own_cpu() + child_cpu()
         if args.tables:
             tables_path = Path(args.tables)
         elif args.behavioural:
             tables_path = None
         else:
-            tables_path = characterisation(args.corner, header, netlist, folder, seed)
+            tables_path = characterisation(args.corner, folder, seed)
+        stages["characterise_cpu_seconds"] = own_cpu() + child_cpu() - before
+        before = own_cpu() + child_cpu()
         if args.codes:
             codes = read_codes(args.codes)
         elif args.behavioural:
             codes = dict(RESET_CODES)
         else:
             codes = training(tables_path, folder, seed)
+        stages["train_cpu_seconds"] = own_cpu() + child_cpu() - before
         vmid = None
         if tables_path is not None:
             _, decision_offset, vmid = read_tables(tables_path)
@@ -492,6 +523,7 @@ def main(argv=None):
                       compare_model=not (args.behavioural or args.no_model), plot=args.plot,
                       views="behavioural test views" if args.behavioural else "transistor lane",
                       max_step=args.max_step, options=options)
+        results.update(stages)
         results["cpu_seconds_point"] = own_cpu() + child_cpu() - start
     except (*FAILURES, measure.MeasurementError, spice.SimulationError, BenchError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)

@@ -151,7 +151,11 @@ def test_deck_holds_the_codes_the_draw_and_the_reset(monkeypatch):
                      ["alter @n.xlane.xsa_de.nin1[delvtrand]=1e-3"], None)
     lines = text.splitlines()
     control = lines[lines.index(".control"):]
-    assert control.index("run") < control.index("alter @n.xlane.xsa_de.nin1[delvtrand]=1e-3") < control.index("resume")
+    alters = [line for line in control if line.startswith("alter @n.xlane.xsa_de.nin1[delvtrand]=")]
+    assert float(alters[0].split("=")[1]) == pytest.approx(1e-3 / lane.MISMATCH_STAGES)
+    assert float(alters[-1].split("=")[1]) == pytest.approx(1e-3)
+    last = len(control) - 1 - control[::-1].index(alters[-1])
+    assert control.index("run") < last < len(control) - control[::-1].index("resume") - 1
     assert control[1].startswith("stop when time > ")
     assert "Vh0 h0 0 0" in lines and "Vh5 h5 0 0" in lines
     assert "Vvc6 vc6 0 {vdd}" in lines and "Vvc0 vc0 0 0" in lines
