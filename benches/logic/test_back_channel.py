@@ -11,6 +11,7 @@ from test_cases import SWEEP_DONE, check, state
 BIT = frames.BIT_CYCLES
 SLOT_BITS = 4 + 2 * 64    # slots 0 and 1 after each marker
 STUCK_BITS = 150
+ROUND = (16 + SLOT_BITS) * BIT
 STEP_LIMIT = 400000
 
 
@@ -95,10 +96,12 @@ async def k_back_channel(dut):
 
     expected = {0: [(0, 0, 0), (0, 64, 0)], 1: [(0, 0, 65535)]}
     received = {0: [], 1: []}
+    finished = None
     for _ in range(STEP_LIMIT // 1000):
         await bench.step(1000)
-        finished = all(chip.fields["status"] & SWEEP_DONE for chip in bench.chips)
-        if finished and controller.stuck and bench.steps > controller.stuck[1] + 2 * (16 + SLOT_BITS) * BIT:
+        if finished is None and all(chip.fields["status"] & SWEEP_DONE for chip in bench.chips):
+            finished = bench.steps
+        if finished and controller.stuck and bench.steps > max(finished, controller.stuck[1]) + ROUND:
             break
 
     frame_list, stray = frames.decode(bench.line)
