@@ -256,12 +256,15 @@ def decisions(time, difference, instants, swing):
 
 
 class Bisection:
-    """Thresholds of several comparators at once, one decision each per run."""
+    """Thresholds of several comparators at once, one decision each per run, each within centre +- span."""
 
-    def __init__(self, count, span):
+    def __init__(self, count, span, centre=None):
+        self.centre = np.zeros(count) if centre is None else np.asarray(centre, dtype=float)
+        if self.centre.shape != (count,):
+            raise CharacterisationError("one centre is needed for each threshold")
         self.span = span
-        self.low = np.full(count, -span)
-        self.high = np.full(count, span)
+        self.low = self.centre - span
+        self.high = self.centre + span
 
     def middle(self):
         return (self.low + self.high) / 2
@@ -275,15 +278,16 @@ class Bisection:
         self.low = np.where(bits == 1, self.low, middle)
 
     def result(self):
-        if np.any(self.high >= self.span) or np.any(self.low <= -self.span):
+        if np.any(self.high >= self.centre + self.span) or np.any(self.low <= self.centre - self.span):
             raise CharacterisationError("a threshold lies outside the searched span")
         return self.middle()
 
 
 # SLICERS
 
-THRESHOLD_SPAN = 0.08
-THRESHOLD_ITERATIONS = 8
+SEARCH_SPAN = 0.04         # V about the nominal trim line, inside the deck's -span of 80 mV
+TRIM_STEP = 1.15e-3        # V a trim code, nominal
+THRESHOLD_ITERATIONS = 7
 FIRST_EDGE = 100e-12
 
 
@@ -293,7 +297,8 @@ def slicer_thresholds(corner, common_mode):
     paths["xlane.xmux"] = "xmux"
     mismatch_include(corner, "mismatch_slicers.inc", paths)
     cells = ["strongarm", "strongarm_mon", "mon_mux"]
-    search = Bisection(len(SLICERS) * len(TRIM_CODES), THRESHOLD_SPAN)
+    nominal = (np.array(TRIM_CODES) - 32) * TRIM_STEP
+    search = Bisection(len(SLICERS) * len(TRIM_CODES), SEARCH_SPAN, np.tile(nominal, len(SLICERS)))
     counted = FIRST_EDGE + (2 * np.arange(len(TRIM_CODES)) + 2) * PERIOD - 3e-12
     for iteration in range(THRESHOLD_ITERATIONS):
         levels = search.middle().reshape(len(SLICERS), len(TRIM_CODES))

@@ -263,3 +263,15 @@ def test_monitor_rows_keep_measured_codes_and_fill_with_the_i_shape():
     assert rows[hcodes] == pytest.approx(truth[hcodes], abs=1e-16)
     assert rows == pytest.approx(truth, abs=0.05 * STEP)
     assert scale == pytest.approx(1.3, abs=0.05)
+
+
+def test_bisection_about_a_centre():
+    centre = np.array([-0.0368, 0.0, 0.0368])
+    thresholds = np.array([-0.0512, 0.0093, 0.0301])
+    search = c.Bisection(3, 0.04, centre)
+    decide = comparator(thresholds)
+    for _ in range(7):
+        search.update(decide(search.middle()))
+    assert search.result() == pytest.approx(thresholds, abs=0.08 / 2 ** 7 / 2 + 1e-12)
+    with pytest.raises(CharacterisationError):
+        c.Bisection(2, 0.04, centre)
