@@ -1,5 +1,6 @@
 """Block characterisation at one corner for the model's tables."""
 
+import argparse
 import json
 import math
 import os
@@ -10,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from riceye import spice
+from riceye import measure, spice
 
 ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "model"
@@ -27,7 +28,6 @@ LEAF_CELLS = ["rx_term", "ctle_stage", "bias_gen", "clk_rx", "pi_core", "cml2cmo
 SEED = 1
 SIGMA_ONE_FIN = 15e-3
 NOISE_MV = 1.0            # slicer input-referred noise, rms, assumed until a noise run replaces it
-IREF = 20e-6
 
 
 class CharacterisationError(spice.SimulationError):
@@ -330,8 +330,6 @@ DECISION_WARM_UP = 2
 
 def pin_delay(time, clock, vdd, edges):
     """Mean delay of the clock pin's rising vdd/2 crossing after each source edge."""
-    from riceye import measure
-
     crossings = measure.crossings(time, clock, vdd / 2, rising=True)
     delays = []
     for edge in edges:
@@ -523,8 +521,6 @@ def monitor_rows(measured, hcodes, i_instants):
 
 
 def interpolator_tables(corner):
-    from riceye import measure
-
     # I against pi_code, then code 0 again
     codes = list(range(64)) + [0]
     starts = change_times([I_PIN_PHASE + PERIOD / 2 + code * STEP for code in codes], PI_START)
@@ -635,8 +631,6 @@ def figures(tables):
 
 
 def main(argv=None):
-    import argparse
-
     parser = argparse.ArgumentParser(prog="python -m riceye.characterise")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
     parser.add_argument("--folder")
