@@ -215,6 +215,7 @@ Verilator 5.046 ``--lint-only -Wall`` (``make rtl-lint``)          no warning, o
 Yosys 0.69 ``read_slang``, ``proc`` and ``check -assert``          0 problems
 Yosys ``synth -top rx_logic``                                    6,845 cells, 896 flip-flops
 reset test in Icarus 13 (``python -m riceye.logic_reset``)         0 of 90 output bits ever unknown
+logic testbench on the model (``python -m riceye.logic_bench``)    11 of 11 cases pass, 3.4 CPU minutes
 ================================================================ ==========================================
 
 The reset test holds ``rst_n`` low for 10 ns with clk1p5 stopped and samples every output bit
@@ -225,5 +226,6 @@ output bit that is ever x or z in either window. Its own tests show that a Gray 
 left without its reset is counted (6 bits) and that a missing testbench, a report without its
 figures or a broken build fails the command.
 
-The sequence, the searches, the sweep and the back channel are checked by the logic testbench
-around the lane model. The place-and-route flow and its timing are not covered here.
+The sequence, the searches, the sweep and the back channel are checked by the logic testbench,
+which closes the loops around the lane model in Icarus. Its run above used the RTL as described
+here. The place-and-route flow and its timing are not covered here.
