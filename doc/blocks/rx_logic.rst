@@ -40,9 +40,10 @@ Reset
 Gray outputs, the back-channel driver ``bc_pull`` and the clk750 flop are reset asynchronously by
 ``rst_n`` itself, so a chip in reset never pulls the shared line. Every other register is reset
 by a two-flop synchroniser on clk750 that asserts with ``rst_n`` and releases on the second clk750
-edge after it, so ``reg_rdata`` and ``status`` are known while clk1p5 is stopped too. The code registers take their loads from logic that is still in reset for
-those two edges, so a release close to a clock edge cannot move a code. Register writes are
-accepted from the third clk750 edge after the release of ``rst_n``.
+edge after it, so ``reg_rdata`` and ``status`` are known while clk1p5 is stopped too. The code
+registers take their loads from logic that is still in reset for those two edges, so a release
+close to a clock edge cannot move a code. Register writes are accepted from the third clk750
+edge after the release of ``rst_n``.
 
 Every code change is followed by one discarded word, the word that the 750 MHz domain takes at
 the next clk750 edge. Only the words after it are counted. ``hcode`` moves one code a word
