@@ -65,8 +65,8 @@ def main():
     except ModelMissing as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    except (ValueError, ArithmeticError) as error:
-        print(f"model bench: the model failed on the {corner} tables: {error}", file=sys.stderr)
+    except (ValueError, ArithmeticError, AttributeError, TypeError) as error:
+        print(f"model bench: the model failed on the {corner} tables: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     results += characterise.figures(tables)
