@@ -45,16 +45,16 @@ def simulate(folder, top, module, cases, extra_env=None):
     try:
         runner.build(sources=sources(top), hdl_toplevel=top, build_dir=folder / "build", always=True,
                      timescale=("1ps", "1ps"), log_file=folder / "build.log")
-    except subprocess.CalledProcessError as error:
+    except (subprocess.CalledProcessError, RuntimeError) as error:
         raise BenchError(f"Icarus build of {top} failed, see {folder / 'build.log'}") from error
     results = folder / "results.xml"
     try:
         runner.test(test_module=module, hdl_toplevel=top, build_dir=folder / "build", test_dir=folder,
                     testcase=cases, results_xml=str(results), extra_env=extra_env or {},
                     log_file=folder / "sim.log")
-    except SystemExit as error:
+    except (SystemExit, RuntimeError) as error:
         if not results.exists():
-            raise BenchError(f"the simulation of {top} stopped with {error.code}, see {folder / 'sim.log'}")
+            raise BenchError(f"the simulation of {top} stopped ({error}), see {folder / 'sim.log'}") from None
     return results
 
 

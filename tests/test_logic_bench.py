@@ -151,3 +151,20 @@ def test_runs_and_circular_mean():
     assert words.circular_distance(62, 1) == 3 and words.circular_distance(1, 62) == 3
     with pytest.raises(words.WordError):
         words.circular_mean([])
+
+
+def test_results_file_outcomes(tmp_path):
+    from riceye import logic_bench
+
+    path = tmp_path / "results.xml"
+    path.write_text('<testsuites><testsuite name="all">'
+                    '<testcase name="a_trims_converge" classname="test_cases"/>'
+                    '<testcase name="f_cdr_lock" classname="test_cases"><failure message="x"/></testcase>'
+                    '<testcase name="k_back_channel" classname="test_back_channel"><error message="y"/></testcase>'
+                    '</testsuite></testsuites>')
+    assert logic_bench.outcomes(path) == {"a_trims_converge": True, "f_cdr_lock": False, "k_back_channel": False}
+    path.write_text("<testsuites><testsuite>")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.outcomes(path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.outcomes(tmp_path / "absent.xml")
