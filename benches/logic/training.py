@@ -5,11 +5,12 @@ import cocotb
 
 import lanes
 import words as checks
-from loop import CHECK_WORDS, CONTROL, START, Bench, Chip
+from loop import CHECK_WORDS, CONTROL, START, TIMEOUT, Bench, Chip
 from model import tables as model_tables
 
 DONE, CAL_FAIL, TIMED_OUT, LOCKED = 1 << 3, 1 << 4, 1 << 5, 1 << 6
-STEP_LIMIT = 200000
+STEP_LIMIT = 120000
+STEP_WORDS_LOG2 = 14       # a failed step ends after 2^14 words, not 2^20
 AVERAGE_WORDS = 256
 TRACED = ("pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_m", "icode")
 
@@ -24,6 +25,7 @@ async def train(dut):
     bench.controller.value = 0
     await bench.power_on(chip)
     await bench.write(CHECK_WORDS, 6)
+    await bench.write(TIMEOUT, STEP_WORDS_LOG2)
     await bench.write(CONTROL, START)
 
     # Trace of the codes against words from reset
