@@ -399,6 +399,8 @@ async def h_eye_sweep(dut):
     misses += base_faults(chip) + found
     if not finished:
         misses.append("the short sweep never finished")
+    if codes_of(chip.fields)["hcode"] != 0:
+        misses.append(f"hcode ends at {codes_of(chip.fields)['hcode']}, not 0")
     partners = {h: p for h, v, p, _ in details}
     if partners.get(0) != 1:
         misses.append(f"column 0 with the monitor {delay} steps late kept partner {partners.get(0)}, not odd n")
