@@ -71,6 +71,17 @@ def outcomes(results):
     return found
 
 
+def seconds(results):
+    """Wall time of every test case in a cocotb results file."""
+    found = {}
+    for case in ElementTree.parse(results).iter("testcase"):
+        try:
+            found[case.get("name")] = float(case.get("time"))
+        except (TypeError, ValueError):
+            pass
+    return found
+
+
 def run_group(name, folder):
     top, module, cases = GROUPS[name]
     group_folder = Path(folder) / name
@@ -129,10 +140,15 @@ def main():
         return 2
 
     figures = figures_of(arguments.folder)
+    times = {}
+    for name in GROUPS:
+        path = Path(arguments.folder) / name / "results.xml"
+        if path.exists():
+            times.update(seconds(path))
     for name in CASES:
         entry = figures.get(name[0], {})
         misses = entry.get("misses", [])
-        print(f"{name:26s} {'pass' if found[name] else 'FAIL'}")
+        print(f"{name:26s} {'pass' if found[name] else 'FAIL'}  {times.get(name, float('nan')):6.1f} s")
         for text in misses[:6]:
             print(f"    {text}")
     print(f"failures = {sum(not found[name] for name in CASES)}")
