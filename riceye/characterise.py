@@ -520,6 +520,21 @@ def monitor_rows(measured, hcodes, i_instants):
     return np.interp(np.arange(64), hcodes, rest) + scale * shape, scale
 
 
+STEP_CEILINGS = ["5p", "2p"]
+
+
+def run_clock_deck(corner, deck, name, params, stop):
+    """The deck at the larger step ceiling, and again at the smaller one if the time step collapsed."""
+    for ceiling in STEP_CEILINGS:
+        try:
+            return corner.run(deck, name, PI_CELLS, {**params, "tmax": ceiling}, raw=f"{name}.raw", stop_time=stop,
+                              minutes=30)[1]
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or ceiling == STEP_CEILINGS[-1]:
+                raise
+    raise CharacterisationError(f"{deck} did not run")
+
+
 def interpolator_tables(corner):
     # I against pi_code, then code 0 again
     codes = list(range(64)) + [0]
@@ -527,8 +542,7 @@ def interpolator_tables(corner):
     stop = starts[-1] + PI_SLOT + STEP
     params = {f"c{index}": f"{time:.6e}" for index, time in enumerate(starts)}
     params["stop"] = f"{stop:.6e}"
-    _, data = corner.run("pi_sweep.sp", "pi_sweep", PI_CELLS, params, raw="pi_sweep.raw", stop_time=stop,
-                         minutes=30)
+    data = run_clock_deck(corner, "pi_sweep.sp", "pi_sweep", params, stop)
     clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
     check_clearance(starts, clock, "pi_code")
     found = slot_crossings(clock, starts)
@@ -552,8 +566,7 @@ def interpolator_tables(corner):
     stop = starts[-1] + PI_SLOT + STEP
     params = {f"m{index}": f"{time:.6e}" for index, time in enumerate(starts)}
     params["stop"] = f"{stop:.6e}"
-    _, data = corner.run("pi_monitor.sp", "pi_monitor", PI_CELLS, params, raw="pi_monitor.raw", stop_time=stop,
-                         minutes=30)
+    data = run_clock_deck(corner, "pi_monitor.sp", "pi_monitor", params, stop)
     data_clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
     monitor_clock = measure.crossings(data["time"], data["v(clkm)"], corner.vdd / 2, rising=True)
     settle = [index for index in range(len(starts)) if index not in measured_slots]

@@ -80,9 +80,11 @@ Cw_vmid vmid vss {0.15f*cscale}
 
 * The operating point of the three-state registers and AC-coupled clocks took about 5000
 * iterations, more than the first nanosecond of transient, so the run starts from zero with uic
-* and the codes change only once the clocks have settled.
-.options rshunt=1e10
-.tran 1p {stop} 0 5p uic
+* and the codes change only once the clocks have settled. The bench sets the largest step
+* tmax to 5 ps and reruns with 2 ps if the run stops on a time step too small, as it did at the
+* fast corner.
+.options rshunt=1e10 method=gear
+.tran 1p {stop} 0 {tmax} uic
 .control
 run
 write pi_monitor.raw v(clki) v(clkm)
