@@ -49,3 +49,21 @@ Cauxn refn 0 2f
 Croutep refp 0 {5f*wire_scale*cscale}
 Crouten refn 0 {5f*wire_scale*cscale}
 """
+
+
+def output_capacitors(netlist, hold=None, differential=None):
+    """The RDAC netlist with other hold capacitors on refp and refn, or a capacitor between them."""
+    lines = ["Choldp refp vss {6f*cscale}", "Choldn refn vss {6f*cscale}"]
+    for line in lines:
+        if line not in netlist:
+            raise ValueError(f"the RDAC no longer holds '{line}'")
+    if hold is not None:
+        netlist = netlist.replace(lines[0], f"Choldp refp vss {{{hold}*cscale}}")
+        netlist = netlist.replace(lines[1], f"Choldn refn vss {{{hold}*cscale}}")
+    if differential is not None:
+        netlist = netlist.replace(lines[1], f"{lines[1]}\nCdiff refp refn {{{differential}*cscale}}")
+    return netlist
+
+
+def capacitor_tag(hold, differential):
+    return (f"_hold{hold}" if hold else "") + (f"_diff{differential}" if differential else "")

@@ -6,13 +6,16 @@ import os
 
 import numpy as np
 
-from rdac_common import LSB, FOLDER, VMID, bench_references, corner_header, spice
+from rdac_common import LSB, FOLDER, VMID, bench_references, capacitor_tag, corner_header, output_capacitors, spice
 
 PERIOD = 166.7e-12
 START = 1e-9
 CYCLES = 24
 EDGE = 20e-12
 INPUT_STEP = 10e-3
+
+# decision instant after the clock pin's 50% crossing, from the slicer datasheet
+DECISION = {"typical": 4.07e-12, "slow": 5.02e-12, "slow_cold": 5.14e-12, "fast": 3.32e-12}
 
 
 def input_sources(vcode, vmid):
@@ -31,12 +34,12 @@ def input_sources(vcode, vmid):
     return "\n".join(lines)
 
 
-def deck(corner, icode, vcode, vmid, stop):
+def deck(corner, icode, vcode, vmid, stop, hold=None, differential=None):
     codes = "\n".join(f"Vv{bit} v{bit} 0 {'{vdd}' if (vcode >> bit) & 1 else 0}" for bit in range(7))
     currents = "\n".join(f"Vi{bit} i{bit} 0 {'{vdd}' if (icode >> bit) & 1 else 0}" for bit in range(6))
     return f"""rdac kickback from the monitor slicer
 {corner_header(corner)}
-{spice.leaf_netlist(["idac", "rdac", "strongarm_mon"])}
+{output_capacitors(spice.leaf_netlist(["idac", "rdac", "strongarm_mon"]), hold, differential)}
 
 * BENCH
 .options rshunt=1e10
@@ -77,19 +80,22 @@ def main():
     parser.add_argument("--icode", type=int, default=25)
     parser.add_argument("--vcode", type=int, default=127)
     parser.add_argument("--vmid", type=float, default=VMID)
+    parser.add_argument("--hold", help="hold capacitors on refp and refn in place of 6f, for studies")
+    parser.add_argument("--differential", help="a capacitor between refp and refn, for studies")
     args = parser.parse_args()
     stop = START + CYCLES * PERIOD
     wire = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
-    folder = FOLDER / f"kickback_{args.corner}_i{args.icode}_v{args.vcode}_wire{wire}"
-    spice.run(deck(args.corner, args.icode, args.vcode, args.vmid, stop), folder, "kickback", minutes=20,
-              stop_time=stop)
+    tag = capacitor_tag(args.hold, args.differential)
+    folder = FOLDER / f"kickback_{args.corner}_i{args.icode}_v{args.vcode}_wire{wire}{tag}"
+    spice.run(deck(args.corner, args.icode, args.vcode, args.vmid, stop, args.hold, args.differential), folder,
+              "kickback", minutes=20, stop_time=stop)
     data = spice.read_raw(folder / "kickback.raw")
     time = data["time"]
     threshold = data["v(refp)"] - data["v(refn)"]
     common = (data["v(refp)"] + data["v(refn)"]) / 2 - data["v(vmid)"]
     quiet = float(np.interp(START - 50e-12, time, threshold))
     result = {"corner": args.corner, "icode": args.icode, "vcode": args.vcode, "quiet_threshold_mv": quiet * 1e3}
-    for offset in (0.0, 10e-12):
+    for offset in (0.0, DECISION[args.corner], 10e-12):
         key = f"edge_plus_{offset * 1e12:.0f}ps"
         result[key] = {
             "threshold_shift_mv": [round(float(value - quiet) * 1e3, 4) for value in at_edges(time, threshold, offset)],
@@ -99,11 +105,17 @@ def main():
     result["ripple_mv"] = [float(np.min(threshold[settled]) - quiet) * 1e3, float(np.max(threshold[settled]) - quiet) * 1e3]
     result["common_mode_ripple_mv"] = [float(np.min(common[settled])) * 1e3, float(np.max(common[settled])) * 1e3]
     (folder / "result.json").write_text(json.dumps(result, indent=1))
-    shift = result["edge_plus_10ps"]["threshold_shift_mv"]
-    print(f"{args.corner} vcode {args.vcode}: threshold {quiet * 1e3:.3f} mV quiet, shift at edge + 10 ps "
-          f"{min(shift):.3f} to {max(shift):.3f} mV, common mode {result['edge_plus_10ps']['common_mode_mv'][-1]:.2f} mV, "
-          f"ripple {result['ripple_mv'][0]:.2f} to {result['ripple_mv'][1]:.2f} mV differential, "
-          f"{result['common_mode_ripple_mv'][0]:.1f} to {result['common_mode_ripple_mv'][1]:.1f} mV common mode")
+    decision = result[f"edge_plus_{DECISION[args.corner] * 1e12:.0f}ps"]
+    prefix = f"kickback.{args.corner}.vcode{args.vcode}"
+    print(f"{prefix}.quiet_threshold_mv = {quiet * 1e3:.3f}")
+    for key in result:
+        if key.startswith("edge_plus_"):
+            shift = result[key]["threshold_shift_mv"]
+            print(f"{prefix}.shift_{key}_worst_mv = {shift[int(np.argmax(np.abs(shift)))]:.3f}")
+    print(f"{prefix}.shift_at_decision_worst_mv = {decision['threshold_shift_mv'][int(np.argmax(np.abs(decision['threshold_shift_mv'])))]:.3f}")
+    print(f"{prefix}.common_mode_at_decision_mv = {np.mean(decision['common_mode_mv']):.2f}")
+    print(f"{prefix}.ripple_differential_mv = {result['ripple_mv'][0]:.2f} {result['ripple_mv'][1]:.2f}")
+    print(f"{prefix}.ripple_common_mode_mv = {result['common_mode_ripple_mv'][0]:.1f} {result['common_mode_ripple_mv'][1]:.1f}")
 
 
 if __name__ == "__main__":

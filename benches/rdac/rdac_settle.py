@@ -6,7 +6,7 @@ import os
 
 import numpy as np
 
-from rdac_common import bench_references, VMID, FOLDER, LSB, OUTPUT_LOADS, corner_header, spice
+from rdac_common import bench_references, VMID, FOLDER, LSB, OUTPUT_LOADS, capacitor_tag, corner_header, output_capacitors, spice
 
 WORD = 1.333e-9
 EDGE = 25e-12
@@ -30,10 +30,10 @@ def code_sources(icode, first=0, second=127):
     return "\n".join(lines)
 
 
-def deck(corner, rscale, icode, vmid=VMID, first=0, second=127):
+def deck(corner, rscale, icode, vmid=VMID, first=0, second=127, hold=None, differential=None):
     return f"""rdac settling
 {corner_header(corner, rscale=rscale)}
-{spice.leaf_netlist(["idac", "rdac"])}
+{output_capacitors(spice.leaf_netlist(["idac", "rdac"]), hold, differential)}
 
 * BENCH
 .options rshunt=1e10
@@ -71,13 +71,17 @@ def main():
     parser.add_argument("--icode", type=int, default=25)
     parser.add_argument("--vmid", type=float, default=VMID)
     parser.add_argument("--codes", type=int, nargs=2, default=[0, 127], help="vcode before and after the step")
+    parser.add_argument("--hold", help="hold capacitors on refp and refn in place of 6f, for studies")
+    parser.add_argument("--differential", help="a capacitor between refp and refn, for studies")
     args = parser.parse_args()
     first, second = args.codes
     rscale = args.rscale if args.rscale is not None else spice.corners()[args.corner]["params"]["rscale"]
     wire = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
     steps = "" if (first, second) == (0, 127) else f"_c{first}to{second}"
+    steps += capacitor_tag(args.hold, args.differential)
     folder = FOLDER / f"settle_{args.corner}_r{rscale}_i{args.icode}_vmid{args.vmid}_wire{wire}{steps}"
-    spice.run(deck(args.corner, rscale, args.icode, args.vmid, first, second), folder, "settle", minutes=20, stop_time=STOP)
+    spice.run(deck(args.corner, rscale, args.icode, args.vmid, first, second, args.hold, args.differential), folder,
+              "settle", minutes=20, stop_time=STOP)
     data = spice.read_raw(folder / "settle.raw")
     time = data["time"]
     threshold = data["v(refp)"] - data["v(refn)"]

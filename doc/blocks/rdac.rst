@@ -4,8 +4,8 @@ RDAC
 Design
 ------
 
-The threshold comes from a string of 128 units of 8.52 ohm times rscale. It carries the current
-DAC's output, and a unit drops 0.5 mV at 58.7 uA, which is ``icode`` 25 at typical. Taps 0 to 127
+The threshold comes from a string of 128 units of 8.38 ohm times rscale. It carries the current
+DAC's output, and a unit drops 0.5 mV at 59.67 uA, which is ``icode`` 25 at typical. Taps 0 to 127
 lie one unit apart, with a half unit beyond each end tap, so the string holds 64 mV. ``refp``
 reads tap k and ``refn`` reads tap 127-k (k = ``vcode``), and the threshold ``refp - refn`` is
 (k - 63.5) units of 1 mV.
@@ -53,8 +53,8 @@ The cell holds 313 transistors after expanding its subcircuits.
    * - Centre hold
      - 5
 
-Supply current is the string current plus about 4 uA for the amplifier. It is 62.9 uA at typical
-after calibration (44 uW at 0.7 V) and at most 79 uA at rscale 0.8 (58 uW at 0.735 V). The IDAC
+Supply current is the string current plus about 5 uA for the amplifier. It is 64.8 uA at typical
+after calibration (45 uW at 0.7 V) and at most 81.2 uA at rscale 0.8 (60 uW at 0.735 V). The IDAC
 current is part of that figure.
 
 Ports
@@ -86,14 +86,15 @@ Results
 -------
 
 All figures are from transistors. ``rdac_dc.py`` reads the 128 taps from DC operating points of
-``idac`` and ``rdac`` together, with ``nref`` from an ``nmos_rvt`` nfin=8 diode fed by an ideal
-20 uA, ``vmid`` from an ideal 0.53 V through 10 kohm, and 2 fF plus 5 fF times ``wire_scale`` on
+``idac`` and ``rdac`` together, with ``nref`` from ``bias_gen`` fed by an ideal 20 uA, ``vmid``
+from an ideal source through 10 kohm at the level that ``bias_gen`` gives at the corner (0.611 V
+typical, 0.563 V slow, 0.595 V slow_cold, 0.652 V fast), and 2 fF plus 5 fF times ``wire_scale`` on
 each output. It predicts the best ``icode`` from the span at ``icode`` 25 and a current DAC table
 taken at the same corner, then runs that code. INL and DNL are against the line (k - 63.5) mV
 with no offset or gain removed, so the calibration residual counts in them. The common-mode error
 is the largest of (``refp`` + ``refn``)/2 less ``vmid`` over the 128 codes. The selectors are
 checked at codes 0, 63, 64 and 127, which are the longest and shortest paths of both halves.
-Typical ran in full, the other corners with ``--quick``.
+Every corner ran with ``--quick``.
 
 .. list-table:: Calibrated code, ideal (fractional) code in brackets
    :header-rows: 1
@@ -104,20 +105,20 @@ Typical ran in full, the other corners with ``--quick``.
      - slow_cold
      - fast
    * - 0.8
-     - 51 (51.50)
-     - 47 (46.92)
-     - 53 (53.10)
-     - 55 (55.23)
+     - 51 (51.46)
+     - 51 (51.44)
+     - 52 (52.40)
+     - 51 (51.16)
    * - 1.0
-     - 25 (25.00)
-     - 21 (21.29)
-     - 26 (26.28)
-     - 28 (28.01)
+     - 25 (24.97)
+     - 25 (24.90)
+     - 26 (25.72)
+     - 25 (24.73)
    * - 1.2
-     - 7 (7.34)
-     - 4 (4.20)
-     - 8 (8.41)
-     - 10 (9.86)
+     - 7 (7.30)
+     - 7 (7.21)
+     - 8 (7.93)
+     - 7 (7.11)
 
 .. list-table:: At the calibrated code, worst of rscale 0.8, 1.0 and 1.2
    :header-rows: 1
@@ -128,51 +129,53 @@ Typical ran in full, the other corners with ``--quick``.
      - slow_cold
      - fast
    * - Span error (%)
-     - -0.39
-     - -0.28
-     - -0.45
-     - -0.20
+     - -0.36
+     - -0.34
+     - -0.30
+     - +0.26
    * - INL (LSB)
-     - 0.25
-     - 0.18
-     - 0.28
-     - 0.13
+     - 0.23
+     - 0.22
+     - 0.19
+     - 0.16
    * - DNL (LSB)
      - 0.004
+     - 0.004
      - 0.003
-     - 0.005
-     - 0.002
+     - 0.003
    * - Common-mode error (mV)
-     - 0.07
-     - 0.21
-     - 0.35
-     - 0.10
+     - 0.36
+     - 0.36
+     - 2.23
+     - 0.27
    * - Selector error at codes 0, 63, 64 and 127 (uV)
-     - 3
-     - 31
+     - 5
+     - 71
      - 4
-     - 2
+     - 3
    * - Supply current at rscale 0.8 (uA)
-     - 78.2
-     - 78.9
-     - 77.9
-     - 78.2
+     - 80.6
+     - 80.3
+     - 79.9
+     - 81.2
+
+The common-mode error misses the 1 mV allowed at slow_cold (2.23 mV at rscale 0.8, 1.79 mV at 1.0
+and 1.48 mV at 1.2). There ``vmid`` is 0.595 V with a 0.665 V supply, so the string's top sits
+38 mV below ``vdd`` and the pass device works in triode (see the failure notes).
 
 The DNL is near zero because the resistors are ideal and the selectors carry no DC current. The
-selector error is leakage of the off group and crossbar devices through the on path. At typical,
-away from calibration, the common-mode error reaches 1.0 mV with rscale 1.2 and ``icode`` 63,
-where the pass device carries 1.7 times its calibrated current.
-
-With ``vmid`` set to the levels that ``bias_gen`` gives (0.611 V at typical, 0.563 V at slow,
-0.652 V at fast), every calibrated code stays the same, the common-mode error stays below 0.3 mV
-and the selector error rises to 71 uV at slow (``rdac_dc.py --quick --vmid``).
+selector error is leakage of the off group and crossbar devices through the on path. Away from
+calibration the common-mode error reached 1.0 mV with rscale 1.2 and ``icode`` 63, where the pass
+device carries 1.7 times its calibrated current (full run at typical with ``vmid`` at 0.53 V,
+before the reference stack).
 
 ``rdac_settle.py`` steps ``vcode`` from one code to another and back through 500 ohm with 25 ps
-edges, at the calibrated code of the corner's own rscale. Settling is measured from the code edge
-to the last time ``refp - refn`` leaves its final value by 0.5 LSB. The step 0 to 127 only swaps
-the crossbar, the steps 64 to 127 and 0 to 63 move both selectors across their whole half, and 63
-to 64 swaps the crossbar with the selectors at the centre taps. The table gives the worse of the
-step and its return.
+edges, at the calibrated code of the corner's own rscale (``icode`` 25 typical, 7 slow, 8
+slow_cold, 51 fast) and with ``vmid`` at the corner's ``bias_gen`` level. Settling is measured
+from the code edge to the last time ``refp - refn`` leaves its final value by 0.5 LSB. The step 0
+to 127 only swaps the crossbar, the steps 64 to 127 and 0 to 63 move both selectors across their
+whole half, 63 to 64 swaps the crossbar with the selectors at the centre taps, and 100 to 101 is
+a single step of the sweep. The table gives the worse of the step and its return.
 
 .. list-table:: Settling to 0.5 LSB (ps)
    :header-rows: 1
@@ -183,45 +186,51 @@ step and its return.
      - slow_cold
      - fast
    * - 0 to 127
-     - 420
-     - 595
-     - 510
-     - 310
+     - 375
+     - 565
+     - 465
+     - 375
    * - 64 to 127
-     - 345
-     - 500
-     - 410
-     - 315
+     - 305
+     - 470
+     - 370
+     - 375
    * - 0 to 63
-     - 345
-     - 505
-     - 415
-     - 250
+     - 310
+     - 475
+     - 375
+     - 375
    * - 63 to 64
-     - 200
-     - 340
-     - 225
-     - 135
+     - 240
+     - 355
+     - 280
+     - 180
+   * - 100 to 101
+     - 320
+     - 205
+     - 325
+     - 300
    * - 0 to 127, ``wire_scale`` 2
      -
-     - 770
-     - 655
+     - 730
+     - 600
      -
    * - 64 to 127, ``wire_scale`` 2
      -
-     - 640
-     - 535
+     - 600
+     - 475
      -
    * - 0 to 63, ``wire_scale`` 2
      -
-     - 645
-     - 545
+     - 605
+     - 485
      -
 
-The budget is one 750 MHz word, 1333 ps. The decoder switching kicks the string, and the output
-common mode moves by up to 22 mV for a moment, but one word after the edge it is within 0.4 mV of
-its final value in every run above. At fast with ``vmid`` 0.652 V, where the pass device has only
-83 mV across it, the slowest step settles in 380 ps.
+Every step settles within one 750 MHz word (1333 ps), which the sweep leaves uncounted after a
+code change. Within one clk1p5 cycle (667 ps) every step settles except the full-scale step at
+slow with ``wire_scale`` 2 (730 ps). The decoder switching kicks the string, and the output common
+mode moves by up to 39 mV for a moment (fast, 63 to 64), but one word after the edge the threshold
+is within 0.05 mV of its final value in every run above.
 
 ``rdac_codes.py`` walks ``vcode`` from 0 to 127, one code a 1.2 ns step with 25 ps edges, and
 compares ``refp`` and ``refn`` with tap k and tap 127-k 10 ps before the next step. Every code
@@ -249,97 +258,104 @@ Kickback from the monitor slicer
 
 ``rdac_kickback.py`` runs ``strongarm_mon`` at 6 GHz on ``refp`` and ``refn`` (clock from 50 ohm
 with 20 ps edges, main inputs from 600 ohm at the threshold plus and minus 10 mV, alternating each
-cycle). The aux pair's 32-fin gates kick both outputs in common mode at every clock edge, and the
-RDAC's output resistance of a few kohm lets them recover with a time constant near 50 ps. The
-6 fF output capacitors halve the kick. At typical with ``icode`` 25:
+cycle), at the calibrated ``icode`` and ``bias_gen``'s ``vmid`` of the corner. The aux pair's
+32-fin gates kick both outputs at every clock edge, and the RDAC's output resistance of a few
+kohm lets them recover with a time constant near 50 ps. The shift is read at the slicer's decision
+instant, 3.3 to 5.1 ps after the clock's 50% crossing (the StrongARM slicer datasheet), over the
+last 12 cycles.
 
-.. list-table::
+.. list-table:: Threshold shift at the decision instant, ``vcode`` 127
    :header-rows: 1
 
    * - Figure
-     - ``vcode`` 96
-     - ``vcode`` 127
+     - typical
+     - slow
+     - slow_cold
+     - fast
    * - Quiet threshold (mV)
-     - 32.50
-     - 63.50
-   * - Threshold shift at the clock edge's midpoint (mV)
-     - -1.00
-     - -1.95
-   * - Same, 10 ps later (mV)
-     - -2.1 to -3.0
-     - -4.6 to -5.4
-   * - Common mode at the clock edge's midpoint (mV)
-     - 7.9
-     - 7.7
-   * - Common-mode ripple over a cycle (mV)
-     - -28.7 to 26.0
-     - -29.3 to 26.6
-   * - Differential ripple over a cycle (mV)
-     - -3.5 to 3.1
-     - -5.7 to 5.7
+     - 63.52
+     - 63.27
+     - 63.55
+     - 63.42
+   * - Shift at the decision instant (mV)
+     - -4.99
+     - -2.68
+     - -3.88
+     - -7.80
+   * - Shift at the clock's 50% crossing (mV)
+     - -2.59
+     - -0.67
+     - -1.19
+     - -5.21
+   * - Common mode at the decision instant (mV)
+     - -8.2
+     - -4.2
+     - -6.5
+     - -12.7
 
-The shift grows with the threshold, so it acts mostly as a gain loss of about 3 %. Calibration
-through the monitor would absorb it with a higher ``icode``, but that uses up range left at
-rscale 0.8 (see below). The threshold that the slicer actually applies depends on where in the
-kick it integrates, so only the monitor-slicer bench can give it. The case stays open (see the
-RDAC failure notes).
+At typical with ``vcode`` 96 the shift is -2.69 mV, so it grows with the threshold and acts
+mostly as a gain loss of 4 to 12 %. Calibration through the monitor absorbs the part that is the
+same at codes 0 and 127, but the shift depends on the code and on where in the kick the slicer
+integrates, so only the monitor-slicer bench can give the threshold that the slicer applies.
+Simple decoupling of the outputs does not bring the shift to 0.25 mV within the settling budget
+(see the failure notes), so the case stays open.
 
 Calibration range
 -----------------
 
-At typical the calibrated code leaves about 9 % of current range at each end (code 7 at rscale
-1.2 and 51 at rscale 0.8). The current DAC's gain against IREF moves with the corner, so the
-margin shrinks to 5.1 % above code 0 at the slow corner with rscale 1.2, and to 5.7 % below code 63
-at the fast corner with rscale 0.8. A 2 % aux gain ratio and 2 mV of residual monitor offset
-together move one of the two calibration searches by up to 5.1 %. The slow corner with rscale
-1.2 therefore has no margin left in that worst case. If the kickback's gain loss of about 3 %
-holds at the fast corner, rscale 0.8 there needs about code 59.4 before any offset or gain ratio.
-Neither case has been run with the calibration searches on the monitor slicer.
+The current DAC's reference stack copies its branches, so its gain against IREF moves by less
+than 0.7 % over the corners, and its mismatch sigma is below 1 % at every corner (the current DAC
+datasheet). Over 32 mismatch seeds of the reference and the mirror, the ideal calibrated code
+stays between 5.22 (fast, rscale 1.2) and 54.20 (slow_cold, rscale 0.8), so 2.2 codes or more
+inside codes 3 to 57 at every corner (``idac_mismatch.py``). A 2 % aux gain ratio and 2 mV of
+residual monitor offset move one of the two searches by up to 5 % of current, which is what codes
+3 and 57 leave at each end. The kickback's gain loss above would use further range if calibration
+absorbs it, and it has not been run with the calibration searches on the monitor slicer.
 
 Rerun
 -----
 
 From ``benches/rdac``::
 
-   python rdac_dc.py --corner typical
-   python rdac_dc.py --corner slow --quick
-   python rdac_dc.py --corner slow_cold --quick
-   python rdac_dc.py --corner fast --quick
    python rdac_dc.py --corner typical --quick --vmid 0.611
    python rdac_dc.py --corner slow --quick --vmid 0.563
+   python rdac_dc.py --corner slow_cold --quick --vmid 0.595
    python rdac_dc.py --corner fast --quick --vmid 0.652
-   python rdac_settle.py --corner typical --icode 25
-   python rdac_settle.py --corner slow --icode 4
-   python rdac_settle.py --corner slow_cold --icode 8
-   python rdac_settle.py --corner fast --icode 55
-   python rdac_settle.py --corner slow --icode 4 --codes 64 127
-   python rdac_settle.py --corner slow --icode 4 --codes 0 63
-   python rdac_settle.py --corner slow --icode 4 --codes 63 64
-   SIGNOFF_WIRE_SCALE=2 python rdac_settle.py --corner slow --icode 4
-   SIGNOFF_WIRE_SCALE=2 python rdac_settle.py --corner slow --icode 4 --codes 64 127
+   python rdac_settle.py --corner typical --icode 25 --vmid 0.611 --codes 0 127
+   python rdac_settle.py --corner slow --icode 7 --vmid 0.563 --codes 0 127
+   python rdac_settle.py --corner slow_cold --icode 8 --vmid 0.595 --codes 0 127
+   python rdac_settle.py --corner fast --icode 51 --vmid 0.652 --codes 0 127
+   SIGNOFF_WIRE_SCALE=2 python rdac_settle.py --corner slow --icode 7 --vmid 0.563 --codes 0 127
+   SIGNOFF_WIRE_SCALE=2 python rdac_settle.py --corner slow_cold --icode 8 --vmid 0.595 --codes 0 127
    python rdac_codes.py --corner typical --icode 25
-   python rdac_codes.py --corner slow --icode 4
+   python rdac_codes.py --corner slow --icode 7
    python rdac_codes.py --corner slow_cold --icode 8
-   python rdac_codes.py --corner fast --icode 55
-   python rdac_kickback.py --corner typical --vcode 127
-   python rdac_kickback.py --corner typical --vcode 96
+   python rdac_codes.py --corner fast --icode 51
+   python rdac_kickback.py --corner typical --icode 25 --vcode 127 --vmid 0.611
+   python rdac_kickback.py --corner typical --icode 25 --vcode 96 --vmid 0.611
+   python rdac_kickback.py --corner slow --icode 7 --vcode 127 --vmid 0.563
+   python rdac_kickback.py --corner slow_cold --icode 8 --vcode 127 --vmid 0.595
+   python rdac_kickback.py --corner fast --icode 51 --vcode 127 --vmid 0.652
 
-``--rscale`` picks the resistor spreads, ``--quick`` leaves out ``icode`` 0 and 63, ``--vmid``
-sets the ``vmid`` source and ``--codes`` the two codes of a settling step (0 and 127 by
-default). Every step of the settling table was run at its corner, and the ``wire_scale`` 2 rows
-at slow and slow_cold. Results go to ``build/rdac``.
+The other settling steps run the same lines with ``--codes 64 127``, ``--codes 0 63``,
+``--codes 63 64`` and ``--codes 100 101``. The decoupling study in the failure notes adds
+``--hold 15f`` or ``--differential 20f`` (and the other values) to the typical kickback line and
+to the slow settling line. ``--rscale`` picks the resistor spreads, ``--quick`` leaves out
+``icode`` 0 and 63, ``--vmid`` sets the ``vmid`` source and ``--codes`` the two codes of a
+settling step (0 and 127 by default). ``rdac_codes.py`` keeps its ``vmid`` source at 0.53 V.
+A ``rdac_dc.py`` corner takes about one CPU minute, a settling run about 8 s, a kickback run about
+50 s and a ``rdac_codes.py`` corner about 4 minutes. Results go to ``build/idac``.
 
 Not done
 --------
 
 - The monitor-slicer bench (aux-to-main gain ratio, calibration searches, offset subtraction).
   The specification's span, INL and DNL rows need it.
-- Mismatch. The sense pair gives about 5.3 mV sigma on the output common mode (estimated). That
-  is more than the 1 mV allowed for the aux inputs, and it adds to ``vmid``'s own
-  offset.
+- Mismatch of the centre hold. The sense pair gives about 5.3 mV sigma on the output common mode
+  (estimated), more than the 1 mV allowed for the aux inputs, and ``vmid``'s replica adds 7.1 mV
+  sigma of its own (the lane bias failure notes).
 - Stability margins in AC. The loop was judged from its step response only.
-- A fix for the kickback above, and the kickback at corners other than typical.
-- The ``icode`` 0 and 63 runs at the corners other than typical, and the input capacitance of the
-  code inputs. Each code input still drives one 2-fin inverter, as before.
+- A fix for the kickback above.
+- The ``icode`` 0 and 63 runs at every corner, and the input capacitance of the code inputs. Each
+  code input still drives one 2-fin inverter, as before.
 - Settling after an ``icode`` change, supply rejection and noise.
-- The lane's run time with the smaller cell.

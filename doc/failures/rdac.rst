@@ -90,19 +90,72 @@ output at 0.4924 V. The same deck ran at nearby voltages.
 Open: monitor-slicer kickback on the thresholds
 -----------------------------------------------
 
-The aux pair of ``strongarm_mon`` kicks both outputs at every clock edge. With the 313-transistor
-cell and its 6 fF output capacitors the common-mode ripple is -29 to 27 mV and the threshold at
-code 127 is 1.95 mV low at the clock edge's midpoint and 4.6 to 5.4 mV low 10 ps later
-(``rdac_kickback.py``, typical, ``icode`` 25). Before the cut it was 55 mV of common mode and
--3.6 mV. The shift scales with the threshold, so it reads as a gain loss of about 3 %. Options:
+The aux pair of ``strongarm_mon`` kicks both outputs at every clock edge. At ``vcode`` 127 with the
+calibrated ``icode`` and ``bias_gen``'s ``vmid`` of each corner, the threshold at the slicer's
+decision instant is 4.99 mV low at typical, 2.68 mV at slow, 3.88 mV at slow_cold and 7.80 mV at
+fast (``rdac_kickback.py``, all corners). The common-mode ripple over a cycle is -35 to +32 mV at
+typical. The architecture asks for at most 0.25 mV at the decision instant.
 
-- A lower-impedance output, such as a source follower or a unity-gain buffer per output, at the
-  cost of its offset and supply current.
-- Less kick from the aux pair, with smaller aux devices or a neutralizing pair cross-coupled to
-  the aux drains, in the monitor slicer.
-- Larger hold capacitors with a longer wait after full-scale code steps during calibration. One
-  code step of the sweep settles far faster than a full-scale step.
-- Calibrating through the monitor slicer itself, which absorbs the gain loss but uses current DAC
-  range.
+- Cause: the 32-fin aux gates inject charge at each edge into outputs whose source resistance is
+  a few kohm (selector path and string), and the charge depends on the aux inputs' own levels, so
+  the differential part grows with the threshold.
+- Attempt: simple decoupling of the outputs, with the threshold shift at typical and the settling
+  to 0.5 LSB at slow, ``wire_scale`` 1 (``rdac_kickback.py --hold/--differential`` at typical,
+  ``rdac_settle.py --hold/--differential`` at slow with ``icode`` 7):
 
-Corners other than typical have not been run.
+  .. list-table::
+     :header-rows: 1
+
+     * - Output capacitors
+       - Shift at the decision instant (mV)
+       - Settling 0 to 127 (ps)
+       - Settling 100 to 101 (ps)
+     * - 6 fF to ground (the cell)
+       - -4.99
+       - 565
+       - 205
+     * - 15 fF to ground
+       - -2.50
+       - 860
+       - 215
+     * - 30 fF to ground
+       - -1.10
+       - 1340
+       - 245
+     * - 6 fF to ground and 20 fF between the outputs
+       - -1.20
+       - 1750
+       - 335
+     * - 6 fF to ground and 40 fF between the outputs
+       - -0.65
+       - 2590
+       - 510
+     * - 6 fF to ground and 80 fF between the outputs
+       - -0.32
+       - beyond the 3 ns window
+       - 690
+
+  No value reaches 0.25 mV within one clk1p5 cycle (667 ps), or even within one 750 MHz word
+  (1333 ps) for a full-scale step. A capacitor between the outputs holds the threshold best for
+  its size, but the crossbar swap then has to reverse its whole charge through the selectors. At
+  fast the shift is 1.6 times that at typical, so each value would need to be larger still. A
+  capacitor at each end of the string (200 fF at ``top`` and at ``iin``) only cut the shift at the
+  clock edge from 1.75 to 1.07 mV (one trial of the kickback deck at typical with ``vmid`` at
+  0.53 V, not kept as a bench option), because the two outputs'
+  source resistances are not what makes the kick differential.
+- Fix: none in the RDAC. The cell keeps its 6 fF capacitors. The options left are outside simple
+  decoupling: a unity-gain buffer or source follower per output (offset and supply current), a
+  neutralizing pair cross-coupled to the aux drains or smaller aux devices in ``strongarm_mon``, or
+  a wait after full-scale steps with larger capacitors, since single sweep steps settle far faster
+  than full-scale ones.
+
+Common-mode error at slow_cold with the real vmid
+-------------------------------------------------
+
+With ``vmid`` at the 0.595 V that ``bias_gen`` gives at slow_cold, the string's output common mode
+sits 2.23 mV from ``vmid`` at rscale 0.8, 1.79 mV at 1.0 and 1.48 mV at 1.2 (``rdac_dc.py --quick
+--vmid 0.595``, slow_cold), against 1 mV allowed. The bench's 0.53 V source had hidden it (0.35 mV).
+
+- Cause: the string's top sits at ``vmid`` plus 32 mV, 38 mV below the 0.665 V supply, so the
+  pass device runs in triode and the amplifier needs a large input error to pull its gate down.
+- Fix: see below.
