@@ -2,21 +2,29 @@
 
 .subckt pi_core ip in qp qn g5 g4 g3 g2 g1 g0 outp outn nbias vdd vss
 
-* OUTPUT LOADS
-Rp vdd outp {460*rscale} ; 0.43 V step for the 930 uA of cells and keepers gives 0.25-0.3 V after the output pole
-Rn vdd outn {460*rscale} ; matches Rp
-Cp outp vss {19.5f*cscale} ; 9 ps with Rp, slows the edges for the next core and makes the three cores' loads alike
-Cn outn vss {19.5f*cscale} ; matches Cp
+* MIXING LOADS
+* Two poles, 14 ps at the drains and 20 ps at the buffer gates, turn the input edges into ramps, so the
+* phase against weight keeps its shape over the corners. The capacitors are nmos_slvt gates, whose
+* capacitance moves against the resistor spread (0.83x at slow, 1.24x at fast), so the poles hold
+* within 3% where kit capacitors would move them from 0.72x to 1.32x.
+Rmp vdd sump {950*rscale} ; 0.6 V step for the 640 uA of the cells
+Rmn vdd sumn {950*rscale} ; matches Rmp
+Nmcp vss sump vss vss nmos_slvt l=20n nfin=156 ; 10 fF, first pole with Rmp and the drains
+Nmcn vss sumn vss vss nmos_slvt l=20n nfin=156 ; matches Nmcp
+Rfp sump mixp {1k*rscale} ; second pole, keeps the cells' drains off the buffer gates
+Rfn sumn mixn {1k*rscale} ; matches Rfp
+Nfcp vss mixp vss vss nmos_slvt l=20n nfin=156 ; 10 fF, second pole with Rfp and the buffer gates
+Nfcn vss mixn vss vss nmos_slvt l=20n nfin=156 ; matches Nfcp
 
 * AXIS PAIRS
-Nipa outn ip tip vss nmos_slvt l=20n nfin=32 ; 28 uA/fin at full weight, common source stays near 0.2 V at the crossing
-Nipb outp in tip vss nmos_slvt l=20n nfin=32 ; matches Nipa
-Nina outn in tin vss nmos_slvt l=20n nfin=32 ; inverted I pair, same size as Nipa
-Ninb outp ip tin vss nmos_slvt l=20n nfin=32 ; matches Nina
-Nqpa outn qp tqp vss nmos_slvt l=20n nfin=32 ; Q pair, same size as Nipa
-Nqpb outp qn tqp vss nmos_slvt l=20n nfin=32 ; matches Nqpa
-Nqna outn qn tqn vss nmos_slvt l=20n nfin=32 ; inverted Q pair, same size as Nipa
-Nqnb outp qp tqn vss nmos_slvt l=20n nfin=32 ; matches Nqna
+Nipa sumn ip tip vss nmos_slvt l=20n nfin=32 ; 20 uA/fin at full weight, common source near 0.2 V at the crossing
+Nipb sump in tip vss nmos_slvt l=20n nfin=32 ; matches Nipa
+Nina sumn in tin vss nmos_slvt l=20n nfin=32 ; inverted I pair, same size as Nipa
+Ninb sump ip tin vss nmos_slvt l=20n nfin=32 ; matches Nina
+Nqpa sumn qp tqp vss nmos_slvt l=20n nfin=32 ; Q pair, same size as Nipa
+Nqpb sump qn tqp vss nmos_slvt l=20n nfin=32 ; matches Nqpa
+Nqna sumn qn tqn vss nmos_slvt l=20n nfin=32 ; inverted Q pair, same size as Nipa
+Nqnb sump qp tqn vss nmos_slvt l=20n nfin=32 ; matches Nqna
 
 * AXIS KEEPERS
 * Every axis pair keeps 10 uA, so an unselected tail never floats and a sign change finds it biased.
@@ -29,30 +37,40 @@ Nkqn tqn nbias vss vss nmos_rvt l=20n nfin=1 ; matches Nkip
 * AXIS SIGN
 * The cells steer between the I axis (ti) and the Q axis (tq). The sign switches of an axis change
 * only at the quadrant edge where that axis carries no cell current.
-Nsip tip q4b ti vss nmos_slvt l=20n nfin=32 m=3 ; 96 fins carry 890 uA at full weight for about 35 mV
-Nsin tin q4 ti vss nmos_slvt l=20n nfin=32 m=3 ; matches Nsip
-Nsqp tqp q5b tq vss nmos_slvt l=20n nfin=32 m=3 ; matches Nsip
-Nsqn tqn q5 tq vss nmos_slvt l=20n nfin=32 m=3 ; matches Nsip
+Nsip tip q4b ti vss nmos_slvt l=20n nfin=32 m=2 ; 64 fins carry 640 uA at full weight for about 40 mV
+Nsin tin q4 ti vss nmos_slvt l=20n nfin=32 m=2 ; matches Nsip
+Nsqp tqp q5b tq vss nmos_slvt l=20n nfin=32 m=2 ; matches Nsip
+Nsqn tqn q5 tq vss nmos_slvt l=20n nfin=32 m=2 ; matches Nsip
 
 * WEIGHT CELLS
-* Cell j moves at step j of every quadrant. The weights, 89 fins in all, are sized from the phase
-* against weight fraction of this core at typical, so each step moves the output crossing by close to 2.6 ps.
-Xcell1 s1 sb1 ti tq nbias vss pi_core_cell fins=7 ; 70 uA
-Xcell2 s2 sb2 ti tq nbias vss pi_core_cell fins=7 ; 70 uA
-Xcell3 s3 sb3 ti tq nbias vss pi_core_cell fins=6 ; 60 uA
-Xcell4 s4 sb4 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
-Xcell5 s5 sb5 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
-Xcell6 s6 sb6 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
-Xcell7 s7 sb7 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
-Xcell8 q3 q3b ti tq nbias vss pi_core_cell fins=3 ; 30 uA
-Xcell9 s9 sb9 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
-Xcell10 s10 sb10 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
-Xcell11 s11 sb11 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
-Xcell12 s12 sb12 ti tq nbias vss pi_core_cell fins=7 ; 70 uA
-Xcell13 s13 sb13 ti tq nbias vss pi_core_cell fins=8 ; 80 uA
-Xcell14 s14 sb14 ti tq nbias vss pi_core_cell fins=8 ; 80 uA
-Xcell15 s15 sb15 ti tq nbias vss pi_core_cell fins=7 ; 70 uA
-Xcell16 h hb ti tq nbias vss pi_core_cell fins=7 ; 70 uA
+* Cell j moves at step j of every quadrant. The weights, 64 fins in all, invert the phase against
+* weight fraction of this core between the slow and fast corners, so each step moves the output
+* crossing by close to 2.6 ps at every corner.
+Xcell1 s1 sb1 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
+Xcell2 s2 sb2 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell3 s3 sb3 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
+Xcell4 s4 sb4 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell5 s5 sb5 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
+Xcell6 s6 sb6 ti tq nbias vss pi_core_cell fins=2 ; 20 uA
+Xcell7 s7 sb7 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell8 q3 q3b ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell9 s9 sb9 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell10 s10 sb10 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell11 s11 sb11 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell12 s12 sb12 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell13 s13 sb13 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell14 s14 sb14 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell15 s15 sb15 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell16 h hb ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+
+* OUTPUT BUFFER
+* A limiting stage gives every core the same output edge whatever its code, so the monitor core
+* sees the same inputs at every pi_code.
+Nbfa outn mixp tbuf vss nmos_slvt l=20n nfin=160 ; 2.5 uA/fin, a gain near 3 that holds up at the hot corner
+Nbfb outp mixn tbuf vss nmos_slvt l=20n nfin=160 ; matches Nbfa
+Nbft tbuf nbias vss vss nmos_rvt l=20n nfin=40 ; 400 uA
+Rp vdd outp {1.35k*rscale} ; 0.54 V when fully switched at typical, 0.43 V with the cold tail current
+Rn vdd outn {1.35k*rscale} ; matches Rp
 
 * REGISTER CLOCK
 * The skewed second inverter puts the register clock on a rail at the operating point. A clock
@@ -124,6 +142,7 @@ Xi15 sb15 s15 vdd vss pi_core_inv fins=4
 
 * WIRE LOADS
 Cw_ti ti vss {0.15f*cscale}
+Cw_tbuf tbuf vss {0.15f*cscale}
 Cw_tq tq vss {0.15f*cscale}
 Cw_tip tip vss {0.15f*cscale}
 Cw_tin tin vss {0.15f*cscale}

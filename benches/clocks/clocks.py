@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from riceye import spice  # noqa: E402
 
-BUILD = ROOT / "build" / "clocks"
+BUILD = ROOT / "build" / "pi"
 PERIOD = 1 / 6e9
 STEP = PERIOD / 64
 EDGE = 25e-12
@@ -118,3 +118,120 @@ def code_pwl(prefix, schedule, edge=20e-12):
         text = " ".join(f"{t:.6e} {{{value}*vdd}}" for t, value in points)
         lines.append(f"V{prefix}{bit} {prefix}{bit} 0 PWL({text})")
     return "\n".join(lines) + "\n"
+
+
+# LANE CLOCK PATH
+
+SLICER_PIN = "{6f*cscale}"
+DEMUX_PIN = "{1.5f*cscale}"
+DIVIDER_PIN = "{1.5f*cscale}"
+IREF = 20e-6
+
+
+def lane_nbias(corner):
+    """nbias of the lane's bias_gen at the corner, from its own operating point with the bench IREF."""
+    deck = f"""lane nbias
+{spice.header(corner)}
+{spice.leaf_netlist(["bias_gen"])}
+Vsupply vdd 0 {{vdd}}
+Iref vdd iref {IREF}
+Xbias iref nbias nref vmid vdd 0 bias_gen
+.control
+op
+print v(nbias)
+.endc
+"""
+    log = spice.run(deck, BUILD / corner, "lane_nbias", 2)
+    for line in log.splitlines():
+        if line.strip().startswith("v(nbias)"):
+            return float(line.split("=")[1])
+    raise spice.SimulationError("bias_gen operating point printed no v(nbias)")
+
+
+def lane_sources(corner):
+    """Supplies, nbias at the lane bias_gen value through 1 kohm, and the four bench clocks through 50 ohm."""
+    low, high = 0.35, 0.65
+    width = PERIOD / 2 - EDGE
+    lines = [
+        "Vsupply vdd 0 {vdd}",
+        "Vsupply_i vdd_i 0 {vdd}",
+        "Vsupply_q vdd_q 0 {vdd}",
+        "Vsupply_m vdd_m 0 {vdd}",
+        "Vss vss 0 0",
+        f"Vnbias nbias_src 0 {lane_nbias(corner):.5f}",
+        "Rnbias nbias_src nbias 1k",
+    ]
+    for name, delay, start in (("ckip", 0, low), ("ckin", 0, high),
+                               ("ckqp", QUADRATURE, low), ("ckqn", QUADRATURE, high)):
+        other = high if start == low else low
+        lines.append(f"V{name} {name}_src 0 PULSE({start} {other} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{width:.6e} {PERIOD:.6e})")
+        lines.append(f"R{name} {name}_src {name} 50")
+    return "\n".join(lines) + "\n"
+
+
+def lane_deck(title, corner, codes, stop, name, saved):
+    """The lane's clock path: clk_rx, the I, Q and M cores, a cml2cmos on each and the slicer,
+    demultiplexer and divider clock pins. codes holds the Gray sources of p, q and h."""
+    return f"""{title}
+{spice.header(corner)}
+{spice.leaf_netlist(["clk_rx", "pi_core", "cml2cmos"])}
+{lane_sources(corner)}
+{codes}
+Xclkrx ckip ckin ckqp ckqn ci_p ci_n cq_p cq_n nbias vdd vss clk_rx
+Xpi_i ci_p ci_n cq_p cq_n p5 p4 p3 p2 p1 p0 pii_p pii_n nbias vdd_i vss pi_core
+Xpi_q ci_p ci_n cq_p cq_n q5 q4 q3 q2 q1 q0 piq_p piq_n nbias vdd_q vss pi_core
+Xpi_m pii_p pii_n piq_p piq_n h5 h4 h3 h2 h1 h0 pim_p pim_n nbias vdd_m vss pi_core
+Xbuf_i pii_p pii_n clki clkib vdd vss cml2cmos
+Xbuf_q piq_p piq_n clkq clkqb vdd vss cml2cmos
+Xbuf_m pim_p pim_n clkm clkmb vdd vss cml2cmos
+
+* CLOCK PINS
+Csa_i clki vss {SLICER_PIN}
+Csa_ib clkib vss {SLICER_PIN}
+Csa_q clkq vss {SLICER_PIN}
+Csa_qb clkqb vss {SLICER_PIN}
+Csa_m clkm vss {SLICER_PIN}
+Cdummy_m clkmb vss {SLICER_PIN}
+Cdmx_i clki vss {DEMUX_PIN}
+Cdmx_ib clkib vss {DEMUX_PIN}
+Cdmx_q clkq vss {DEMUX_PIN}
+Cdmx_qb clkqb vss {DEMUX_PIN}
+Cdmx_m clkm vss {DEMUX_PIN}
+Cdiv_i clki vss {DIVIDER_PIN}
+Cdiv_ib clkib vss {DIVIDER_PIN}
+Cdiv_q clkq vss {DIVIDER_PIN}
+Cdiv_qb clkqb vss {DIVIDER_PIN}
+Cdiv_m clkm vss {DIVIDER_PIN}
+
+* WIRE LOADS
+Cw_nbias nbias vss {{0.15f*cscale}}
+Cw_ci_p ci_p vss {{0.15f*cscale}}
+Cw_ci_n ci_n vss {{0.15f*cscale}}
+Cw_cq_p cq_p vss {{0.15f*cscale}}
+Cw_cq_n cq_n vss {{0.15f*cscale}}
+Cw_pii_p pii_p vss {{0.15f*cscale}}
+Cw_pii_n pii_n vss {{0.15f*cscale}}
+Cw_piq_p piq_p vss {{0.15f*cscale}}
+Cw_piq_n piq_n vss {{0.15f*cscale}}
+Cw_pim_p pim_p vss {{0.15f*cscale}}
+Cw_pim_n pim_n vss {{0.15f*cscale}}
+
+* The operating point of three cores and their buffers does not converge, so the run starts from
+* zero and the bench leaves START for the bias, the clocks and the cml2cmos self-bias to settle.
+.options method=gear rshunt=1e10
+.tran 1p {stop:.6e} 0 1p uic
+.control
+set filetype=binary
+run
+write {name}.raw {" ".join(saved)}
+.endc
+"""
+
+
+def differential_peak(positive, negative):
+    """Half the peak-to-peak of outp - outn: the differential amplitude a CML stage receives."""
+    difference = np.asarray(positive) - np.asarray(negative)
+    if difference.size < 2:
+        raise ValueError("differential_peak needs a waveform")
+    return 0.5 * float(np.ptp(difference))

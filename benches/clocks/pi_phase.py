@@ -1,4 +1,4 @@
-"""Output phase, swing and common mode of the I core against code, fed by clk_rx."""
+"""Output phase, swing and common mode of the I and Q cores against pi_code, in the lane's clock path."""
 
 import argparse
 import json
@@ -14,47 +14,24 @@ CHANGE_LEAD = 0.1e-9
 # A code change reaches the output within a cycle plus SETTLE and never before REGISTER_LATENCY.
 SETTLE = 0.12e-9
 REGISTER_LATENCY = 15e-12
-START = 0.5e-9
-CORE_INPUT = 1.5e-15
-NEXT_STAGE = 1.5e-15
+START = 2.0e-9
+SAVED = ["v(ci_p)", "v(ci_n)", "v(pii_p)", "v(pii_n)", "v(piq_p)", "v(piq_n)", "v(pim_p)", "v(pim_n)",
+         "v(clki)", "v(clkq)", "i(vsupply_i)", "i(vsupply_q)", "i(vsupply_m)"]
 
 
-def deck(corner, codes, name):
+def deck(corner, codes, name, hcode=0):
     window = CYCLES * PERIOD
     schedule = [(START - CHANGE_LEAD + index * window, code) for index, code in enumerate(codes)]
     stop = START + len(codes) * window
-    return f"""interpolator phase against code
-{spice.header(corner)}
-{spice.leaf_netlist(["clk_rx", "pi_core"])}
-{clocks.supplies(corner)}
-{clocks.code_pwl("g", schedule)}
-Vsupply_rx vdd_rx 0 {{vdd}}
-Xrx ckip ckin ckqp ckqn ip in qp qn nbias vdd_rx vss clk_rx
-Xcore ip in qp qn g5 g4 g3 g2 g1 g0 outp outn nbias vdd vss pi_core
-
-* LOADS
-* The Q core on the receiver outputs, and the monitor core and a cml2cmos on the core outputs.
-Cqcore_ip ip vss {CORE_INPUT}
-Cqcore_in in vss {CORE_INPUT}
-Cqcore_qp qp vss {CORE_INPUT}
-Cqcore_qn qn vss {CORE_INPUT}
-Cnext_p outp vss {CORE_INPUT + NEXT_STAGE}
-Cnext_n outn vss {CORE_INPUT + NEXT_STAGE}
-
-.option rshunt=1e10
-.tran 1p {stop:.6e} 0 1p
-.control
-set filetype=binary
-run
-write {name}.raw v(ip) v(in) v(outp) v(outn) i(vsupply) i(vsupply_rx)
-.endc
-""", stop
+    sources = (clocks.code_pwl("p", schedule) + clocks.code_pwl("q", [(t, c + 16) for t, c in schedule])
+               + clocks.code_sources("h", hcode))
+    return clocks.lane_deck("interpolator phase against code", corner, sources, stop, name, SAVED), stop
 
 
-def measure(data, codes):
+def measure(data, codes, vdd):
     time = data["time"]
-    reference = clocks.crossings(time, data["v(ip)"] - data["v(in)"])
-    difference = data["v(outp)"] - data["v(outn)"]
+    reference = clocks.crossings(time, data["v(ci_p)"] - data["v(ci_n)"])
+    difference = data["v(pii_p)"] - data["v(pii_n)"]
     rows = []
     for index, code in enumerate(codes):
         change = START - CHANGE_LEAD + index * CYCLES * PERIOD
@@ -64,18 +41,24 @@ def measure(data, codes):
         falling = clocks.crossings(time[inside], difference[inside], rising=False)
         if not 1 <= rising.size <= 3 or not 1 <= falling.size <= 3:
             raise ValueError(f"code {code}: {rising.size} rising and {falling.size} falling crossings in the window")
-        delay_rise = clocks.phase_after(reference, rising)
-        delay_fall = (clocks.phase_after(reference, falling) - PERIOD / 2) % PERIOD
-        positive = data["v(outp)"][inside]
-        negative = data["v(outn)"][inside]
+        cmos = clocks.crossings(time[inside], data["v(clki)"][inside] - vdd / 2)
+        edge = clocks.crossings(time[inside], data["v(piq_p)"][inside] - data["v(piq_n)"][inside])
+        if cmos.size == 0 or edge.size == 0:
+            raise ValueError(f"code {code}: no clki or Q core crossing in the window")
+        positive = data["v(pii_p)"][inside]
+        negative = data["v(pii_n)"][inside]
         rows.append({
             "code": code,
-            "delay": float(delay_rise),
-            "delay_fall": float(delay_fall),
-            "swing": float(0.5 * (np.ptp(positive) + np.ptp(negative))),
+            "delay": float(clocks.phase_after(reference, rising)),
+            "delay_fall": float((clocks.phase_after(reference, falling) - PERIOD / 2) % PERIOD),
+            "delay_cmos": float(clocks.phase_after(reference, cmos)),
+            "q_after_i": float(clocks.phase_after(rising, edge)),
+            "swing": clocks.differential_peak(positive, negative),
+            "swing_q": clocks.differential_peak(data["v(piq_p)"][inside], data["v(piq_n)"][inside]),
+            "swing_m": clocks.differential_peak(data["v(pim_p)"][inside], data["v(pim_n)"][inside]),
             "common_mode": float(0.5 * (positive.mean() + negative.mean())),
-            "supply": float(-data["i(vsupply)"][inside].mean()),
-            "supply_rx": float(-data["i(vsupply_rx)"][inside].mean()),
+            "supply": float(-data["i(vsupply_i)"][inside].mean()),
+            "supply_three": float(-(data["i(vsupply_i)"] + data["i(vsupply_q)"] + data["i(vsupply_m)"])[inside].mean()),
         })
     return rows
 
@@ -95,11 +78,12 @@ def linearity(delays):
 
 def run_part(corner, codes, part, simulate=True):
     name = f"phase_{part}"
+    folder = clocks.BUILD / corner
     text, stop = deck(corner, codes, name)
     if simulate:
-        spice.run(text, clocks.BUILD / corner, name, 120, stop)
-    data = spice.read_raw(clocks.BUILD / corner / f"phase_{part}.raw")
-    return measure(data, codes)
+        spice.run(text, folder, name, 120, stop)
+    data = spice.read_raw(folder / f"{name}.raw")
+    return measure(data, codes, spice.corners()[corner]["vdd"])
 
 
 def main():
@@ -112,6 +96,7 @@ def main():
     args = parser.parse_args()
     if args.first_quadrant:
         rows = run_part(args.corner, list(range(17)), "quadrant0", not args.measure_only)
+        (clocks.BUILD / args.corner / "phase_quadrant0.json").write_text(json.dumps(rows, indent=1))
         delays = np.array([row["delay"] for row in rows])
         steps = np.diff(delays) / STEP
         error = (delays - delays[0]) / STEP - np.arange(17) * (delays[-1] - delays[0]) / (16 * STEP)
@@ -122,17 +107,19 @@ def main():
               f"steps {steps.min():.2f} to {steps.max():.2f}, endpoint INL {error.min():+.2f} to {error.max():+.2f} steps, "
               f"swing {min(row['swing'] for row in rows):.3f} to {max(row['swing'] for row in rows):.3f} V, "
               f"common mode {min(row['common_mode'] for row in rows):.3f} to "
-              f"{max(row['common_mode'] for row in rows):.3f} V, core {rows[0]['supply'] * 1e3:.3f} mA, "
-              f"clk_rx {rows[0]['supply_rx'] * 1e3:.3f} mA")
+              f"{max(row['common_mode'] for row in rows):.3f} V, core {np.mean([r['supply'] for r in rows]) * 1e3:.3f} mA")
         return
     parts = [list(range(0, 32)), list(range(32, 64))]
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda item: run_part(args.corner, item[1], item[0], not args.measure_only), enumerate(parts)))
+    with ThreadPoolExecutor(max_workers=min(2, args.jobs)) as pool:
+        results = list(pool.map(lambda item: run_part(args.corner, item[1], item[0], not args.measure_only),
+                                enumerate(parts)))
     rows = [row for part in results for row in part]
     inl, dnl = linearity([row["delay"] for row in rows])
     inl_fall, dnl_fall = linearity([row["delay_fall"] for row in rows])
+    inl_cmos, dnl_cmos = linearity([row["delay_cmos"] for row in rows])
     for row, a, b in zip(rows, inl, dnl):
         row["inl"], row["dnl"] = float(a), float(b)
+    q_after_i = np.array([row["q_after_i"] for row in rows])
     summary = {
         "corner": args.corner,
         "delay_code0_ps": rows[0]["delay"] * 1e12,
@@ -141,19 +128,24 @@ def main():
         "dnl_max_steps": float(dnl.max()),
         "inl_fall_max_steps": float(np.abs(inl_fall).max()),
         "dnl_fall_min_steps": float(dnl_fall.min()),
+        "inl_cmos_max_steps": float(np.abs(inl_cmos).max()),
+        "q_after_i_min_ps": float(q_after_i.min() * 1e12),
+        "q_after_i_max_ps": float(q_after_i.max() * 1e12),
         "swing_min_v": min(row["swing"] for row in rows),
         "swing_max_v": max(row["swing"] for row in rows),
+        "swing_q_min_v": min(row["swing_q"] for row in rows),
+        "swing_m_min_v": min(row["swing_m"] for row in rows),
         "common_mode_min_v": min(row["common_mode"] for row in rows),
         "common_mode_max_v": max(row["common_mode"] for row in rows),
         "core_supply_ma": float(np.mean([row["supply"] for row in rows]) * 1e3),
-        "clk_rx_supply_ma": float(np.mean([row["supply_rx"] for row in rows]) * 1e3),
+        "three_cores_supply_ma": float(np.mean([row["supply_three"] for row in rows]) * 1e3),
     }
     (clocks.BUILD / args.corner / "phase.json").write_text(json.dumps({"summary": summary, "codes": rows}, indent=1))
     for row in rows:
         print(f"code {row['code']:2d} delay {row['delay'] * 1e12:7.2f} ps inl {row['inl']:+.2f} "
               f"dnl {row['dnl']:+.2f} swing {row['swing']:.3f} V cm {row['common_mode']:.3f} V")
     for key, value in summary.items():
-        print(f"{key} {value:.3f}" if isinstance(value, float) else f"{key} {value}")
+        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
 
 
 if __name__ == "__main__":

@@ -129,3 +129,57 @@ moved by only 2.5 ps, and its slower rising edge widened the sampling window,
 so a code launched at the register edge moved its cell up to 103 ps after the
 output rise, 11 ps from the falling crossing (``pi_quadrant.py``, typical).
 We went back to four stages.
+
+Linearity and swing at the corners
+----------------------------------
+
+The single-stage core met its INL aim at typical only. Its output pole of
+about 9 ps left a strong S-shaped phase curve that the cell weights cancelled
+at typical, and that curve moves with the time constants, which the kit's
+resistors and capacitors take from 0.72x (fast) to 1.32x (slow). With the
+typical weights the quadrant INL reached 1.8 steps at slow and fast, the swing
+fell to 0.19 V at slow, and M minus I moved by 1.6 steps with ``pi_code`` at
+typical (the single-core benches above).
+
+We first rebuilt the benches as the lane's clock path. ``clk_rx`` drives the
+I and Q cores, the M core takes their outputs, each core drives a
+``cml2cmos`` with the slicer, demultiplexer and divider clock pins behind it,
+and ``nbias`` is the lane's ``bias_gen`` value at the corner (0.457 V at slow
+cold against 0.498 V for the old 10 uA/fin replica). The operating point of
+this deck fails with NaN on every node, with and without ``bias_gen`` in the
+deck, so the runs start from zero (``uic``, Gear) and measure after 2 ns.
+
+Every attempt below is a transistor run of ``pi_phase.py --first-quadrant``
+(codes 0 to 16) unless stated. INL has its mean over codes 0 to 15 removed.
+Swing is the differential peak (half the peak-to-peak of ``outp - outn``).
+
+- Mixing stage with a single slow pole (520 ohm, 48 fF, 560 uA) and a
+  limiting buffer (``nmos_slvt`` nfin=14 pair, 350 uA, 1.2 kohm). The buffer
+  did not limit, because an ``slvt`` pair at 25 uA/fin needs about 0.4 V to
+  switch fully, and the swing was 0.18 V at typical and 0.12 V at slow cold.
+  With near-equal weights the curve was already much straighter than that of
+  the single-stage core.
+- Buffer pair nfin=80, mixing load 950 ohm and 22 fF, buffer load 1.35 kohm.
+  Swing 0.40 V at typical, 0.34 V at slow cold, 0.35 V at slow and 0.41 V at
+  fast, but INL from -0.95 to +1.17 steps at typical and from -1.48 to +2.30
+  steps (endpoint fit) at fast with weights taken from a model. The curves at
+  slow and fast differed by 2.0 steps for the same weights.
+- Two mixing poles (950 ohm and 10 fF at the drains, 1 kohm and 14 fF at the
+  buffer gates). The slow-to-fast difference fell to 1.5 steps, but the swing
+  at slow fell to 0.29 V (``build/pi/var_A_*``, even codes only).
+- As above with a 2 kohm, 9 fF input filter on every clock input and nfin=16
+  axis pairs. The mixing swing fell to 0.08 V and the output swing to 0.18 V
+  at slow cold (3 ns operating run at code 8), so this was dropped.
+- Two mixing poles with a buffer pair of nfin=160, whose gain holds up at the
+  hot corner (2.5 at 0.1 V input against 1.7 for nfin=80). Swing 0.30 V at
+  slow, but the M core fell to 0.27 V there (``build/pi/var_D_*``).
+- As above with the four mixing capacitors made as ``nmos_slvt`` gates. The
+  gate capacitance is 0.83x at slow and 1.24x at fast, against the resistor's
+  1.2x and 0.8x, so the mixing poles hold within 3% over the corners. INL at
+  fast -1.01 to +0.93 steps, at slow -0.42 to +0.36 steps, swing 0.32 V at
+  slow (``build/pi/var_E_*``, even codes).
+- As above with 64 fins of cells (640 uA) and weights set halfway between the
+  slow and fast curves of the last run. INL -0.47 to +0.27 steps at typical,
+  -0.55 to +0.28 at slow cold, -0.83 to +0.85 at slow and -0.71 to +0.72 at
+  fast. Swing at least 0.389, 0.334, 0.330 and 0.400 V. Three cores draw
+  2.82 mA at typical (``build/pi/<corner>/phase_quadrant0``).
