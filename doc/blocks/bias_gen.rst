@@ -108,6 +108,16 @@ driven through 50 ohm at 0.45 V.
      - 0.67
      - 0.15
      - 0.23
+   * - Sigma of the same with replica mismatch, 32 seeds (mV)
+     - 7.08
+     - 6.02
+     - 6.94
+     - 7.62
+   * - Worst seed (mV)
+     - 17.5
+     - 15.4
+     - 16.9
+     - 18.7
    * - ``vmid`` source impedance (kohm)
      - 2.2
      - 2.6
@@ -135,8 +145,11 @@ mode of 0.40 V the ``vmid`` error grows to 0.67 mV at the slow corner, because C
 common mode then moves away from CTLE2's.
 
 ``vmid`` is a test pin of ``rx_lane``, so a tester or the lane bench reads it and centres the
-monitor reference VREF on it at each corner. The figures above keep that centring within 0.7 mV
-of the operating common mode, inside the 2 mV that the architecture allows.
+monitor reference VREF on it at each corner. Without mismatch the figures above keep that
+centring within 0.7 mV of the operating common mode, inside the 2 mV that the architecture
+allows. The replica's own mismatch (``delvtrand`` on ``Nrep`` and ``Nrept``, sigma 15 mV /
+sqrt(fins), seeds 1 to 32) moves ``vmid`` by 6 to 7.6 mV sigma, which misses it (see the failure
+notes).
 
 Rerun
 -----
@@ -148,6 +161,5 @@ From ``benches/frontend``::
 Not done
 --------
 
-- Mismatch of the replica. Its 4-fin tail gives about 3 mV sigma on ``vmid`` (estimated, not run),
-  and a seed draws the same offset in operation and in calibration only if VREF follows ``vmid``.
+- A fix for the replica's mismatch.
 - Supply rejection and noise of ``nbias``.

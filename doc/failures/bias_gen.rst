@@ -30,9 +30,10 @@ Open: mismatch of the ``vmid`` replica
 --------------------------------------
 
 With ``delvtrand`` on the replica's two devices over seeds 1 to 32 (sigma 15 mV / sqrt(fins)),
-``vmid`` less the CTLE output common mode has a sigma of 7.1 mV at typical and a worst seed of
-17.5 mV (``bias_gen.py``, typical). The 4-fin tail gives 7.0 mV of that and the 9-fin input
-device 0.15 mV. The architecture allows 2 mV between the reference's common mode and the CTLE
+``vmid`` less the CTLE output common mode has a sigma of 6.0 to 7.6 mV and a worst seed of 15.4
+to 18.7 mV over the corners (``bias_gen.py``, all corners). At typical the 4-fin tail gives
+7.0 mV of the 7.1 mV sigma and the 9-fin input device 0.15 mV (trial runs of the bench's tracking
+deck with one device drawn at a time). The architecture allows 2 mV between the reference's common mode and the CTLE
 output's, and 1 mV between the RDAC outputs and the main pair.
 
 - Cause: the replica is one twenty-fifth of a CTLE2 half circuit to save current, and its tail
@@ -40,8 +41,8 @@ output's, and 1 mV between the RDAC outputs and the main pair.
   about 8 %, against 89 mV of drop.
 - A larger replica does not close it within the bias budget. One fifth of a half circuit would
   draw about 0.19 mA more and still leave about 3 mV. CTLE2's own pair and tails move its output
-  common mode by 0.77 mV sigma, worst 1.77 mV over 32 seeds (typical, ``delvtrand`` on ``x2``'s
-  pair and tail devices alone), which no separate replica can follow.
+  common mode by 0.77 mV sigma, worst 1.77 mV over 32 seeds (a trial run of the same deck at
+  typical, ``delvtrand`` on ``x2``'s pair and tail devices alone), which no separate replica can follow.
 - Proposed fix, outside this block: take ``vmid`` from the CTLE outputs themselves, by two equal
   resistors from ``ctlep`` and ``ctlen`` to a node decoupled to ground, so the RDAC centre and
   the test pin sit on the actual output common mode. This changes the front end of ``rx_lane``
