@@ -526,9 +526,10 @@ STEP_CEILINGS = ["5p", "2p"]
 def run_clock_deck(corner, deck, name, params, stop):
     """The deck at the larger step ceiling, and again at the smaller one if the time step collapsed."""
     for ceiling in STEP_CEILINGS:
+        run_name = name if ceiling == STEP_CEILINGS[0] else f"{name}_{ceiling}"
         try:
-            return corner.run(deck, name, PI_CELLS, {**params, "tmax": ceiling}, raw=f"{name}.raw", stop_time=stop,
-                              minutes=30)[1]
+            return corner.run(deck, run_name, PI_CELLS, {**params, "tmax": ceiling}, raw=f"{name}.raw",
+                              stop_time=stop, minutes=30)[1]
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or ceiling == STEP_CEILINGS[-1]:
                 raise
