@@ -85,9 +85,9 @@ Choldn refn vss {6f*cscale} ; matched to Choldp
 Nsense dsense centre tail vss nmos_lvt l=20n nfin=16 ; 16 fins, 5.3 mV pair offset sigma on the output common mode, weak inversion at 2 uA
 Nref gate vmid tail vss nmos_lvt l=20n nfin=16 ; matched to Nsense
 Rtail tail vss {80k*rscale} ; about 4 uA, falls with rscale like the calibrated string current so Npass keeps its density
-Nload dsense dsense vdd vdd pmos_lvt l=20n nfin=8 ; 0.25 uA per fin, the density of Npass
-Nmirror gate dsense vdd vdd pmos_lvt l=20n nfin=8 ; matched to Nload
-Npass top gate vdd vdd pmos_lvt l=20n nfin=8 m=30 ; 240 fins at 0.25 uA per fin, so the loop balances with the sense pair near zero input
+Nload dsense dsense vdd vdd pmos_lvt l=20n nfin=32 ; 0.06 uA per fin, the density of Npass
+Nmirror gate dsense vdd vdd pmos_lvt l=20n nfin=32 ; matched to Nload
+Npass top gate vdd vdd pmos_lvt l=20n nfin=8 m=120 ; 960 fins at 0.06 uA per fin, so the loop balances near zero input and still holds with 38 mV across it at slow_cold
 Ccomp gate top {30f*cscale} ; Miller capacitor, the centre is back within 0.5 mV 0.7 ns after a code change
 
 * WIRE LOADS

@@ -11,14 +11,16 @@ reads tap k and ``refn`` reads tap 127-k (k = ``vcode``), and the threshold ``re
 (k - 63.5) units of 1 mV.
 
 The current DAC sinks the string current at ``iin``, the bottom end. A ``pmos_lvt`` pass device of
-240 fins sources it at the top. An amplifier with an ``lvt`` sense pair compares the string centre,
+960 fins sources it at the top. An amplifier with an ``lvt`` sense pair compares the string centre,
 between taps 63 and 64, with ``vmid`` and drives the pass device's gate, so the centre sits at
 ``vmid`` and both outputs sit symmetrically about it for every code. ``vmid`` only sees a 16-fin
 gate. A 30 fF Miller capacitor across the pass device sets the loop's dominant pole. The pass
 device runs at the same current density as the amplifier's PMOS load, so the loop balances with
 almost no input error. The amplifier's tail is a resistor, and its current falls with rscale
 exactly as the calibrated string current does, so that density holds after calibration at any
-resistor spread.
+resistor spread. Both run at about 0.06 uA per fin, deep in weak inversion, because at slow_cold
+the string's top sits only 38 mV below ``vdd`` and the pass device must still carry its current
+there with its gate near the balance point.
 
 The string is cut into 16 groups of eight taps. A code k of 64 or more puts ``refp`` in the upper
 half and ``refn`` in the lower half, and a smaller code does the opposite. Each half therefore has
@@ -144,10 +146,10 @@ Every corner ran with ``--quick``.
      - 0.003
      - 0.003
    * - Common-mode error (mV)
-     - 0.36
-     - 0.36
-     - 2.23
-     - 0.27
+     - 0.08
+     - 0.32
+     - 0.53
+     - 0.04
    * - Selector error at codes 0, 63, 64 and 127 (uV)
      - 5
      - 71
@@ -155,13 +157,12 @@ Every corner ran with ``--quick``.
      - 3
    * - Supply current at rscale 0.8 (uA)
      - 80.6
-     - 80.3
+     - 80.4
      - 79.9
-     - 81.2
+     - 81.3
 
-The common-mode error misses the 1 mV allowed at slow_cold (2.23 mV at rscale 0.8, 1.79 mV at 1.0
-and 1.48 mV at 1.2). There ``vmid`` is 0.595 V with a 0.665 V supply, so the string's top sits
-38 mV below ``vdd`` and the pass device works in triode (see the failure notes).
+The common-mode error is largest at slow_cold, where ``vmid`` is 0.595 V with a 0.665 V supply,
+so the string's top sits 38 mV below ``vdd`` and the pass device works near triode.
 
 The DNL is near zero because the resistors are ideal and the selectors carry no DC current. The
 selector error is leakage of the off group and crossbar devices through the on path. Away from
@@ -187,14 +188,14 @@ a single step of the sweep. The table gives the worse of the step and its return
      - fast
    * - 0 to 127
      - 375
-     - 565
+     - 560
      - 465
      - 375
    * - 64 to 127
      - 305
      - 470
      - 370
-     - 375
+     - 370
    * - 0 to 63
      - 310
      - 475
@@ -206,9 +207,9 @@ a single step of the sweep. The table gives the worse of the step and its return
      - 280
      - 180
    * - 100 to 101
+     - 310
+     - 200
      - 320
-     - 205
-     - 325
      - 300
    * - 0 to 127, ``wire_scale`` 2
      -
@@ -217,19 +218,19 @@ a single step of the sweep. The table gives the worse of the step and its return
      -
    * - 64 to 127, ``wire_scale`` 2
      -
-     - 600
-     - 475
+     - 605
+     - 480
      -
    * - 0 to 63, ``wire_scale`` 2
      -
-     - 605
+     - 610
      - 485
      -
 
 Every step settles within one 750 MHz word (1333 ps), which the sweep leaves uncounted after a
 code change. Within one clk1p5 cycle (667 ps) every step settles except the full-scale step at
 slow with ``wire_scale`` 2 (730 ps). The decoder switching kicks the string, and the output common
-mode moves by up to 39 mV for a moment (fast, 63 to 64), but one word after the edge the threshold
+mode moves by up to 38 mV for a moment (fast, 63 to 64), but one word after the edge the threshold
 is within 0.05 mV of its final value in every run above.
 
 ``rdac_codes.py`` walks ``vcode`` from 0 to 127, one code a 1.2 ns step with 25 ps edges, and

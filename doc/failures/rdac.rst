@@ -158,4 +158,9 @@ sits 2.23 mV from ``vmid`` at rscale 0.8, 1.79 mV at 1.0 and 1.48 mV at 1.2 (``r
 
 - Cause: the string's top sits at ``vmid`` plus 32 mV, 38 mV below the 0.665 V supply, so the
   pass device runs in triode and the amplifier needs a large input error to pull its gate down.
-- Fix: see below.
+- Fix: the pass device and the amplifier's PMOS load were made four times wider at the same
+  current (960 and 32 fins, about 0.06 uA per fin), which takes them deeper into weak inversion,
+  where a PMOS saturates at a smaller Vds. The worst error is now 0.53 mV at slow_cold and at
+  most 0.32 mV at the other corners (``rdac_dc.py --quick`` with each corner's ``vmid``). Twice
+  the width gave 0.91 mV at slow_cold (trial of the same deck). Settling after a code step did not
+  change by more than 10 ps (``rdac_settle.py``, all corners).
