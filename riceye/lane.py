@@ -26,7 +26,8 @@ TX_COMMON_MODE = 0.45
 TX_EDGE = 25e-12
 CLOCK_COMMON_MODE = 0.5
 CLOCK_SWING = 0.3         # V single ended peak to peak
-CLOCK_EDGE = 25e-12
+CLOCK_EDGE = 25e-12       # linear edge of the same slope at the crossing
+CLOCK_PERIOD = 2 * UI
 VREF = 63.5e-3
 VREF_COMMON_MODE = 0.55   # only until the lane brings vmid out and the tables carry it
 RELEASE = 0.3e-9          # rst_n rises; the dividers and clk1p5 start after it
@@ -108,7 +109,8 @@ def characterisation(corner, folder, seed):
 
 def training(tables_path, folder, seed):
     """Codes that the logic's sequence finds on the model for these tables."""
-    out = Path(folder) / "codes.json"
+    folder = Path(folder).resolve()
+    out = folder / "codes.json"
     out.unlink(missing_ok=True)
     done = subprocess.run([sys.executable, "-m", "riceye.train", "--tables", str(tables_path), "--seed", str(seed),
                            "--out", str(out), "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True)
@@ -183,12 +185,22 @@ def transmitter(bits, start):
 
 
 def clock_source(name, positive, negative, delay):
-    high, low = CLOCK_COMMON_MODE + CLOCK_SWING / 2, CLOCK_COMMON_MODE - CLOCK_SWING / 2
-    period = 2 * UI
-    width = period / 2 - CLOCK_EDGE
-    return (f"V{name}p {positive}_o 0 PULSE({low} {high} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6e} {period:.6e})\n"
+    """A 6 GHz differential bench clock behind 50 ohm, its rising edge starting at delay.
+
+    The edge is a tanh of a sine with the slope of a 25 ps linear edge at its crossing. A PULSE
+    source would set four breakpoints a period on each pair, and the steps that ngspice cuts at
+    each of them cost a fifth of the lane's Newton iterations.
+    """
+    centre = delay + CLOCK_EDGE / 2
+    omega = 2 * np.pi / CLOCK_PERIOD
+    sharpness = 2.0
+    for _ in range(20):
+        sharpness = 2 / (omega * CLOCK_EDGE) * np.tanh(sharpness)
+    wave = (f"{CLOCK_SWING / 2:.6g}*tanh({sharpness:.4f}*sin({omega:.6e}*(time-{centre:.6e})))"
+            f"/tanh({sharpness:.4f})")
+    return (f"B{name}p {positive}_o 0 V={CLOCK_COMMON_MODE}+{wave}\n"
             f"R{name}p {positive}_o {positive} 50\n"
-            f"V{name}n {negative}_o 0 PULSE({high} {low} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {width:.6e} {period:.6e})\n"
+            f"B{name}n {negative}_o 0 V={CLOCK_COMMON_MODE}-{wave}\n"
             f"R{name}n {negative}_o {negative} 50\n")
 
 

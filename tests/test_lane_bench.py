@@ -213,3 +213,21 @@ def test_missing_vector_fails(tmp_path):
     deck = "few vectors\nV1 a 0 1\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\nwrite lane.raw v(a)\n.endc\n"
     with pytest.raises(spice.SimulationError, match="wrote no"):
         lane.simulate(tmp_path, "few", deck, 10e-12)
+
+
+def evaluate_source(line, time):
+    expression = line.split("V=", 1)[1]
+    return eval(expression, {"tanh": np.tanh, "sin": np.sin, "time": time})
+
+
+def test_bench_clock_edges_match_a_25ps_linear_edge():
+    lines = lane.clock_source("ckq", "ckqp", "ckqn", UI / 2).splitlines()
+    time = np.arange(0, 2e-9, 0.05e-12)
+    differential = evaluate_source(lines[0], time) - evaluate_source(lines[2], time)
+    rising = measure.crossings(time, differential, 0.0, rising=True)
+    falling = measure.crossings(time, differential, 0.0, rising=False)
+    assert np.allclose(rising, UI / 2 + lane.CLOCK_EDGE / 2 + 2 * UI * np.arange(len(rising)), atol=0.01e-12)
+    assert np.allclose(falling - rising[:len(falling)], UI, atol=0.01e-12)
+    slope = np.gradient(differential, time)[np.searchsorted(time, rising[2])]
+    assert slope == pytest.approx(2 * lane.CLOCK_SWING / lane.CLOCK_EDGE, rel=0.01)
+    assert differential.max() == pytest.approx(lane.CLOCK_SWING, rel=1e-3)
