@@ -275,26 +275,31 @@ last 12 cycles.
      - fast
    * - Quiet threshold (mV)
      - 63.52
-     - 63.27
+     - 63.25
      - 63.55
      - 63.42
    * - Shift at the decision instant (mV)
-     - -4.99
-     - -2.68
-     - -3.88
-     - -7.80
+     - -5.00
+     - -2.73
+     - -3.93
+     - -7.71
    * - Shift at the clock's 50% crossing (mV)
-     - -2.59
-     - -0.67
-     - -1.19
-     - -5.21
+     - -2.62
+     - -0.73
+     - -1.26
+     - -5.13
    * - Common mode at the decision instant (mV)
-     - -8.2
-     - -4.2
-     - -6.5
-     - -12.7
+     - -8.3
+     - -4.0
+     - -5.7
+     - -12.9
+   * - Common-mode ripple over a cycle (mV)
+     - -35 to 32
+     - -25 to 24
+     - -28 to 24
+     - -49 to 45
 
-At typical with ``vcode`` 96 the shift is -2.69 mV, so it grows with the threshold and acts
+At typical with ``vcode`` 96 the shift is -2.71 mV, so it grows with the threshold and acts
 mostly as a gain loss of 4 to 12 %. Calibration through the monitor absorbs the part that is the
 same at codes 0 and 127, but the shift depends on the code and on where in the kick the slicer
 integrates, so only the monitor-slicer bench can give the threshold that the slicer applies.

@@ -92,16 +92,17 @@ Open: monitor-slicer kickback on the thresholds
 
 The aux pair of ``strongarm_mon`` kicks both outputs at every clock edge. At ``vcode`` 127 with the
 calibrated ``icode`` and ``bias_gen``'s ``vmid`` of each corner, the threshold at the slicer's
-decision instant is 4.99 mV low at typical, 2.68 mV at slow, 3.88 mV at slow_cold and 7.80 mV at
-fast (``rdac_kickback.py``, all corners). The common-mode ripple over a cycle is -35 to +32 mV at
-typical. The architecture asks for at most 0.25 mV at the decision instant.
+decision instant is 5.00 mV low at typical, 2.73 mV at slow, 3.93 mV at slow_cold and 7.71 mV at
+fast (``rdac_kickback.py``, all corners, after the wider pass device). The common-mode ripple over
+a cycle is -35 to +32 mV at typical and -49 to +45 mV at fast. The architecture asks for at most 0.25 mV at the decision instant.
 
 - Cause: the 32-fin aux gates inject charge at each edge into outputs whose source resistance is
   a few kohm (selector path and string), and the charge depends on the aux inputs' own levels, so
   the differential part grows with the threshold.
 - Attempt: simple decoupling of the outputs, with the threshold shift at typical and the settling
   to 0.5 LSB at slow, ``wire_scale`` 1 (``rdac_kickback.py --hold/--differential`` at typical,
-  ``rdac_settle.py --hold/--differential`` at slow with ``icode`` 7):
+  ``rdac_settle.py --hold/--differential`` at slow with ``icode`` 7, both with the 240-fin pass
+  device that the cell had then):
 
   .. list-table::
      :header-rows: 1
