@@ -109,9 +109,9 @@ tables it gives ``pi_code`` 13, ``icode`` 25 and no cal_fail in about 8 CPU seco
 Results
 -------
 
-The figures below come from one run of ``python -m riceye.logic_bench`` on commit 6c0a9db, with
+The figures below come from one run of ``python -m riceye.logic_bench`` on commit b3a22a1, with
 the RTL in Icarus 13 and the words from the lane model on the typical tables. It reported
-``failures = 0`` and took 4.07 CPU minutes (3 minutes 20 seconds of wall time on a machine loaded by
+``failures = 0`` and took 3.87 CPU minutes (3 minutes 12 seconds of wall time on a machine loaded by
 about seven other processes). Nearly all of it is the per-cycle exchange with cocotb, so the long
 point of case h (2^17 words with its partner choice) and the two chips of case k take most of it.
 
@@ -125,16 +125,16 @@ point of case h (2^17 words with its partner choice) and the two chips of case k
    * - a
      - pass
      - trims 30, 22, 22, 34, 34 against ideal 30.45, 21.62, 22.52, 34.08, 33.57 (de, do, ee, eo, m)
-     - 0.7
+     - 1.0
    * - b
      - pass
      - data trims 28, 37, 32, 40 held to the end, monitor trim 41 against 40.75
-     - 1.7
+     - 1.8
    * - c
      - pass
      - rscale 0.8: ``icode`` 52 against 51.62 (flips 52.00, 51.31); rscale 1.2: 7 against 7.26
        (flips 7.50, 7.00)
-     - 2.4
+     - 3.2
    * - d
      - pass
      - cal_fail and ``icode`` 25 at rscale 0.6 (flips at 63) and 1.7 (flips at 0)
@@ -143,24 +143,24 @@ point of case h (2^17 words with its partner choice) and the two chips of case k
      - pass
      - ideal 5.03: ``icode`` 5 at offsets 0 and +-0.37 mV; ideal 9.51: 10, 9 and 10 at 0, +0.35
        and -0.35 mV
-     - 8.5
+     - 9.3
    * - f
      - pass
      - locked at +-300 ppm, no PRBS errors, mean phase -2.97 and -3.03 steps, worst 4.09 and 4.36
-     - 8.8
+     - 8.7
    * - g
      - pass
      - PRBS_ERRORS 15 with five inverted bits, 0 without
-     - 5.1
+     - 6.6
    * - h
      - pass
      - eight points in good frames, partner odd n in every column, counts 63 or 64 of 128 at
        ``vcode`` 0 and 0 at 64; long point 65,535
-     - 140
+     - 130
    * - i
      - pass
      - STATUS 0x528 (time-out in lock) and 0x768 (time-out in sweep)
-     - 12.6
+     - 13.8
    * - j
      - pass
      - every register as expected
@@ -169,7 +169,7 @@ point of case h (2^17 words with its partner choice) and the two chips of case k
      - pass
      - chip 0 sent (0, 0, 0) and (0, 64, 0), chip 1 sent (0, 0, 65,535), one frame cut by the stuck
        line and sent again
-     - 68
+     - 57
 
 With the data stuck at 0 the PRBS checker alone counts no mismatch, because all zeros is the
 state in which a PRBS7 predictor locks up. Case i shows that the lock step catches such a lane first,
