@@ -558,8 +558,9 @@ def interpolator_tables(corner):
 
     # M minus I against hcode at three pi_codes
     phases, measured_slots = [], []
-    for pi_code in M_PI_CODES:
-        phases.append(I_PIN_PHASE + PERIOD / 2 + (pi_code - 21) * STEP)
+    for group, pi_code in enumerate(M_PI_CODES):
+        before = M_PI_CODES[group - 1] if group else pi_code
+        phases.append(I_PIN_PHASE + PERIOD / 2 + before * STEP)
         for hcode in MONITOR_HCODES:
             measured_slots.append(len(phases))
             phases.append(I_PIN_PHASE + M_DELAY + PERIOD / 2 + (pi_code + hcode) * STEP)
