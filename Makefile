@@ -13,7 +13,7 @@ $(VENV): pyproject.toml
 	touch $(VENV)
 
 # CI
-test: pytest signoff
+test: pytest rtl-lint signoff
 
 pytest: $(VENV)
 	$(PYTHON) -m pytest -q
@@ -52,4 +52,4 @@ review-interpolator: $(VENV)
 # LOGIC
 .PHONY: rtl-lint
 rtl-lint:
-	rtl/lint.sh
+	TMPDIR=/tmp rtl/lint.sh

@@ -7,6 +7,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from riceye import logic_reset
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "logic"
 CASES = ("a_trims_converge", "b_monitor_trim_shorted", "c_range_calibration", "d_calibration_fails",
@@ -152,6 +154,17 @@ def main():
         for text in misses[:6]:
             print(f"    {text}")
     print(f"failures = {sum(not found[name] for name in CASES)}")
+
+    # RESET TEST
+    try:
+        reset = logic_reset.run(Path(arguments.folder) / "reset")
+    except logic_reset.ResetTestError as error:
+        print(f"reset test: {error}", file=sys.stderr)
+        return 2
+    for name in reset["unknown_bits"]:
+        print(f"unknown in {name}")
+    for name in logic_reset.FIGURES:
+        print(f"{name} = {reset[name]}")
     print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
     return 0
 
