@@ -44,24 +44,24 @@ Nsqn tqn q5 tq vss nmos_slvt l=20n nfin=32 m=2 ; matches Nsip
 
 * WEIGHT CELLS
 * Cell j moves at step j of every quadrant. The weights, 64 fins in all, invert the phase against
-* weight fraction of this core between the slow and fast corners, so each step moves the output
-* crossing by close to 2.6 ps at every corner.
+* weight fraction of this core, set for the least error over the four corners, so each step
+* moves the output crossing by close to 2.6 ps at every corner.
 Xcell1 s1 sb1 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
 Xcell2 s2 sb2 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
 Xcell3 s3 sb3 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
 Xcell4 s4 sb4 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
 Xcell5 s5 sb5 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
-Xcell6 s6 sb6 ti tq nbias vss pi_core_cell fins=2 ; 20 uA
+Xcell6 s6 sb6 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
 Xcell7 s7 sb7 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
-Xcell8 q3 q3b ti tq nbias vss pi_core_cell fins=5 ; 50 uA
-Xcell9 s9 sb9 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
-Xcell10 s10 sb10 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
-Xcell11 s11 sb11 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell8 q3 q3b ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell9 s9 sb9 ti tq nbias vss pi_core_cell fins=3 ; 30 uA
+Xcell10 s10 sb10 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
+Xcell11 s11 sb11 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
 Xcell12 s12 sb12 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
 Xcell13 s13 sb13 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
 Xcell14 s14 sb14 ti tq nbias vss pi_core_cell fins=5 ; 50 uA
 Xcell15 s15 sb15 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
-Xcell16 h hb ti tq nbias vss pi_core_cell fins=4 ; 40 uA
+Xcell16 h hb ti tq nbias vss pi_core_cell fins=3 ; 30 uA
 
 * OUTPUT BUFFER
 * A limiting stage gives every core the same output edge whatever its code, so the monitor core

@@ -4,17 +4,37 @@ pi_core
 Design
 ------
 
-``pi_core`` is a CML phase interpolator with 64 steps over one 6 GHz cycle.
-Four ``nmos_slvt`` nfin=32 pairs share resistor loads of 460 ohm and 19.5 fF
-per side: I, inverted I, Q and inverted Q. Sixteen weight cells, each an
-``nmos_rvt`` tail on ``nbias`` and a pair of ``nmos_slvt`` switches, steer
-their current to the I axis or the Q axis. Each axis carries a pair of sign
+``pi_core`` is a CML phase interpolator with 64 steps over one 6 GHz cycle,
+built as a mixing stage and an output buffer.
+
+In the mixing stage four ``nmos_slvt`` nfin=32 pairs (I, inverted I, Q and
+inverted Q) share one load. Sixteen weight cells, each an ``nmos_rvt`` tail on
+``nbias`` and a pair of ``nmos_slvt`` switches, steer their current to the I
+axis or the Q axis, 64 fins (640 uA) in all. Each axis carries a pair of sign
 switches that pass its current to the pair of that axis or to its inverted
 twin. A 10 uA keeper on every pair tail keeps the unselected pairs biased, and
 the keepers of a pair and its inverted twin cancel at the output.
 
+The load has two poles: 950 ohm with 10 fF at the drains (about 14 ps) and a
+1 kohm series resistor with 10 fF and the buffer gates (about 20 ps). They turn
+the input edges into ramps, so the mixed current crosses zero at a time that
+moves nearly in proportion to the weight. The four capacitors are
+``nmos_slvt`` gates (nfin=156). Their capacitance is 0.83x of typical at slow
+and 1.24x at fast, against 1.2x and 0.8x for the resistors, so both poles stay
+within 3% over the corners, where kit capacitors would move them from 0.72x
+to 1.32x. With the pole of the single-stage core (about 9 ps, kit capacitors)
+the phase curve was so S-shaped that weights sized at typical left 1.8 steps
+of INL at slow and fast.
+
+The buffer is an ``nmos_slvt`` nfin=160 pair on a 400 uA ``nmos_rvt`` tail
+with 1.35 kohm loads. Its low current density keeps a gain near 3 at the hot
+corner, where the pair sits close to triode, and it restores the swing that
+the mixing poles take away. Because it limits, every core delivers nearly the
+same edge whatever its code, so the monitor core sees the same inputs at
+every ``pi_code``.
+
 The Gray code ``g5..g0`` is sampled by six dynamic transmission-gate flops on
-``ckr``, a clock taken from ``outp`` through a 2 fF coupling capacitor, a
+``ckr``, a clock taken from the buffer output ``outp`` through a 2 fF coupling capacitor, a
 self-biased inverter, a skewed inverter and three more stages, so the register
 runs on the core's own output. The skewed stage holds the register clock on a
 rail at the operating point. A 2 fF capacitor and inverter on ``outn`` balance
@@ -38,17 +58,16 @@ the load. After the register:
 Binary code k (the Gray decode of ``g5..g0``) puts the output at input I plus
 k x 5.625 degrees, so code 16 is Q, 32 is inverted I and 48 is inverted Q.
 
-Because the axis pairs switch their current within a small part of each input
-edge, equal cells give an S-shaped phase curve. The cells therefore carry
-unequal weights, from 3 fins in the middle of a quadrant to 7 and 8 fins
-towards its ends (89 fins, 890 uA), sized from the measured phase against weight
-fraction at typical. Cells 1 to 16 carry 7, 7, 6, 5, 4, 4, 3, 3, 3, 5, 5, 7,
-8, 8, 7 and 7 fins.
+The residual curve still bends a little, and its shape moves with the edges
+of ``clk_rx``, whose capacitors follow the kit spread. The cells therefore
+carry unequal weights, chosen from the measured phase against weight fraction
+at all four corners for the least worst error. Cells 1 to 16 carry 3, 5, 3, 4,
+3, 3, 5, 4, 3, 5, 5, 5, 4, 5, 4 and 3 fins.
 
-The core has 226 transistors after every subcircuit is expanded: 12 in the
-axis pairs and keepers, 4 sign switches, 48 in the weight cells, 12 in the
-register clock and its dummy, 60 in the register and 90 in the parity and
-select decode.
+The core has 233 transistors after every subcircuit is expanded: 12 in the
+axis pairs and keepers, 4 sign switches, 48 in the weight cells, 4 mixing
+capacitors, 3 in the buffer, 12 in the register clock and its dummy, 60 in the
+register and 90 in the parity and select decode.
 
 The lane uses three instances. The I core takes ``pi_code`` and the Q core
 ``pi_code + 16``, both from ``clk_rx``. The monitor core M takes ``ip/in`` from
