@@ -67,7 +67,7 @@ Cw_nbias nbias vss {0.15f*cscale}
 Cw_nref nref vss {0.15f*cscale}
 Cw_vmid vmid vss {0.15f*cscale}
 
-* The operating point of the three-state registers and AC-coupled clocks took about 5000
+* The operating point of the dynamic registers and AC-coupled clocks took about 5000
 * iterations, more than the first nanosecond of transient, so the run starts from zero with uic
 * and the codes change only once the clocks have settled. The bench sets the largest step
 * tmax to 5 ps and reruns with 2 ps if the run stops on a time step too small, as it did at the
