@@ -29,7 +29,7 @@ selectors to ``refp`` and ``refn``. The half code m is the code's low six bits w
 and their complement otherwise. The upper selector reads tap 64 + m and the lower one tap 63 - m,
 so one decoder of m serves both halves, with the lower half wired in reverse order.
 
-Every switch is a single PMOS. The taps sit near 0.5 to 0.6 V, where a PMOS with its gate at 0 V
+Every switch is a single PMOS. The taps sit near 0.53 to 0.69 V, where a PMOS with its gate at 0 V
 is well on and one with its gate at ``vdd`` is off, while an NMOS would barely conduct. The first
 level has 4-fin ``pmos_slvt`` devices, the group and crossbar devices are 16-fin ``pmos_lvt``. The
 path from a tap to an output is three devices. The half code comes from a transmission-gate
@@ -56,7 +56,7 @@ The cell holds 313 transistors after expanding its subcircuits.
      - 5
 
 Supply current is the string current plus about 5 uA for the amplifier. It is 64.8 uA at typical
-after calibration (45 uW at 0.7 V) and at most 81.2 uA at rscale 0.8 (60 uW at 0.735 V). The IDAC
+after calibration (45 uW at 0.7 V) and at most 81.3 uA at rscale 0.8 (60 uW at 0.735 V). The IDAC
 current is part of that figure.
 
 Ports
@@ -234,8 +234,8 @@ mode moves by up to 38 mV for a moment (fast, 63 to 64), but one word after the 
 is within 0.05 mV of its final value in every run above.
 
 ``rdac_codes.py`` walks ``vcode`` from 0 to 127, one code a 1.2 ns step with 25 ps edges, and
-compares ``refp`` and ``refn`` with tap k and tap 127-k 10 ps before the next step. Every code
-reaches its taps.
+compares ``refp`` and ``refn`` with tap k and tap 127-k 10 ps before the next step, at the
+calibrated ``icode`` of the corner's own rscale. Every code reaches its taps.
 
 .. list-table::
    :header-rows: 1
@@ -246,13 +246,10 @@ reaches its taps.
      - slow_cold
      - fast
    * - Worst output error against its tap (uV)
-     - 11
+     - 5
      - 31
-     - 8
-     - 6
-
-The bench takes about 30 s at typical in full and about 10 s a corner in ``--quick`` mode. A
-settling run takes about 6 s.
+     - 4
+     - 4
 
 Kickback from the monitor slicer
 --------------------------------
