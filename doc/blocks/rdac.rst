@@ -96,7 +96,7 @@ taken at the same corner, then runs that code. INL and DNL are against the line 
 with no offset or gain removed, so the calibration residual counts in them. The common-mode error
 is the largest of (``refp`` + ``refn``)/2 less ``vmid`` over the 128 codes. The selectors are
 checked at codes 0, 63, 64 and 127, which are the longest and shortest paths of both halves.
-Every corner ran with ``--quick``.
+Typical ran in full, the other corners with ``--quick``.
 
 .. list-table:: Calibrated code, ideal (fractional) code in brackets
    :header-rows: 1
@@ -166,9 +166,9 @@ so the string's top sits 38 mV below ``vdd`` and the pass device works near trio
 
 The DNL is near zero because the resistors are ideal and the selectors carry no DC current. The
 selector error is leakage of the off group and crossbar devices through the on path. Away from
-calibration the common-mode error reached 1.0 mV with rscale 1.2 and ``icode`` 63, where the pass
-device carries 1.7 times its calibrated current (full run at typical with ``vmid`` at 0.53 V,
-before the reference stack).
+calibration the common-mode error reaches 1.46 mV with rscale 1.2 and ``icode`` 63, where the pass
+device carries 1.7 times its calibrated current, and 1.12 mV with rscale 0.8 and ``icode`` 0
+(full run at typical, ``rdac_dc.py --vmid 0.611``). Calibration never leaves the cell there.
 
 ``rdac_settle.py`` steps ``vcode`` from one code to another and back through 500 ohm with 25 ps
 edges, at the calibrated code of the corner's own rscale (``icode`` 25 typical, 7 slow, 8
@@ -320,7 +320,7 @@ Rerun
 
 From ``benches/rdac``::
 
-   python rdac_dc.py --corner typical --quick --vmid 0.611
+   python rdac_dc.py --corner typical --vmid 0.611
    python rdac_dc.py --corner slow --quick --vmid 0.563
    python rdac_dc.py --corner slow_cold --quick --vmid 0.595
    python rdac_dc.py --corner fast --quick --vmid 0.652
@@ -359,6 +359,6 @@ Not done
   sigma of its own (the lane bias failure notes).
 - Stability margins in AC. The loop was judged from its step response only.
 - A fix for the kickback above.
-- The ``icode`` 0 and 63 runs at every corner, and the input capacitance of the code inputs. Each
-  code input still drives one 2-fin inverter, as before.
+- The ``icode`` 0 and 63 runs at the corners other than typical, and the input capacitance of the
+  code inputs. Each code input still drives one 2-fin inverter, as before.
 - Settling after an ``icode`` change, supply rejection and noise.
