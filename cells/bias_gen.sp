@@ -1,5 +1,7 @@
 * LANE BIAS
 .subckt bias_gen iref nbias nref vmid vdd vss rcore=8.4k
+* vmid is no longer made here. The lane senses it on the CTLE outputs, and the port stays
+* unconnected until every instance line drops it, so that no netlist loses a node.
 
 * CONSTANT-GM CORE
 * Weak-inversion beta multiplier, I = n*Vt*ln(8)/Rcore, so gm of the slvt core devices
@@ -34,19 +36,11 @@ Rref iref nref {10k*rscale} ; closes the diode, carries no DC current and filter
 Npnb nbias pgate vdd vdd pmos_lvt l=20n nfin=4 m=8 ; four times the core current, 40 uA
 Nnb nbias nbias vss vss nmos_rvt l=20n nfin=4 ; 10 uA per fin reference diode for every CML tail
 
-* OUTPUT COMMON-MODE REPLICA
-* One twenty-fifth of a CTLE2 half circuit. The gate follows the
-* drain because CTLE2's input sits at CTLE1's output common mode.
-Rrep vdd vmid {2.3k*rscale} ; 25 times the 92 ohm CTLE2 load
-Nrep vmid vmid rsrc vss nmos_slvt l=20n nfin=9 ; 224/25 pair fins
-Nrept rsrc nbias vss vss nmos_rvt l=20n nfin=4 ; 100/25 tail fins, 3 mV sigma of vmid offset
-
 * WIRE LOADS
 Cw_ngate ngate vss {0.15f*cscale}
 Cw_pgate pgate vss {0.15f*cscale}
 Cw_nsrc nsrc vss {0.15f*cscale}
 Cw_kick kick vss {0.15f*cscale}
-Cw_rsrc rsrc vss {0.15f*cscale}
 Cw_rtop rtop vss {0.15f*cscale}
 Cw_r1 r1 vss {0.15f*cscale}
 Cw_r2 r2 vss {0.15f*cscale}

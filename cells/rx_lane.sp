@@ -34,6 +34,11 @@ Xmux ctlep ctlen vrefp vrefn msel1 msel0 mm_p mm_n vdd vss mon_mux
 Xsa_m mm_p mm_n refp refn clkm tm5 tm4 tm3 tm2 tm1 tm0 sm_p sm_n vdd vss strongarm_mon
 
 * MONITOR THRESHOLD
+* vmid is CTLE2's own output common mode, so the RDAC centre and the test pin follow its
+* mismatch. Nothing may draw current from vmid, since its source resistance is 25 kohm.
+Rsense_p ctlep vmid {50k*rscale} ; 540 times the 92 ohm load, costs 0.2 % of differential gain
+Rsense_n ctlen vmid {50k*rscale} ; matched to Rsense_p
+Csense vmid vss {1p*cscale} ; 25 ns with the two resistors, filters the data pattern's common mode
 Xidac ic5 ic4 ic3 ic2 ic1 ic0 nref idac_out vdd vss idac
 Xrdac vc6 vc5 vc4 vc3 vc2 vc1 vc0 idac_out vmid refp refn vdd vss rdac
 Croute_refp refp vss {5f*wire_scale*cscale} ; RDAC route
