@@ -10,7 +10,7 @@ from streams import PERIOD, ROOT, crossings, spice  # noqa: E402
 
 EDGE = 15e-12
 CLOCK_EDGE = 100e-12 + 2 * PERIOD
-SETUP_OFFSETS = np.arange(-2, 26, 1.0)
+SETUP_OFFSETS = np.arange(-2, 46, 1.0)
 HOLD_OFFSETS = np.arange(-14, 14, 1.0)
 FLOPS = ["clk_div_flop", "demux14_outflop"]
 SENSES = ["r", "f"]

@@ -57,9 +57,10 @@ def change_codes(monitor_offset):
 def sweep_plan(changes, dwell_cycles, zone_codes, anchor_codes):
     """6 GHz cycles that each sweep entry holds its code.
 
-    A code within zone_codes of a partner change, every anchor_codes-th code and hcode 63 hold
-    dwell_cycles and are scored. Every other code is passed at one code a cycle and not scored,
-    because the monitor's sampling instant there lies inside one data bit.
+    A code within zone_codes of a predicted partner change, every anchor_codes-th code and hcode 63
+    hold dwell_cycles and are scored. Every other code is passed at one code a cycle and not scored.
+    The prediction leaves out the slicers' decision instants, so zones must be wide (seven codes
+    off at typical); the default scores every code instead.
     """
     plan = []
     for code in sweep_codes():
@@ -204,7 +205,14 @@ def saved_vectors(views):
 
 
 def simulate(deck, folder, name, stop, minutes):
-    log = spice.run(deck, folder, name, minutes=minutes, stop_time=None)
+    # A collapsed time step in the CML bias at fast is retried once with a 2 ps step ceiling.
+    try:
+        log = spice.run(deck, folder, name, minutes=minutes, stop_time=None)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        deck = deck.replace(" 0 3p uic", " 0 2p uic")
+        log = spice.run(deck, folder, name, minutes=minutes, stop_time=None)
     (Path(folder) / "monitor.raw").replace(Path(folder) / f"{name}.raw")
     data = spice.read_raw(Path(folder) / f"{name}.raw")
     if data["time"][-1] < stop * (1 - 1e-6):
