@@ -23,8 +23,9 @@ div4 (from ``a``) has a 50% duty cycle. Its rising edge follows a clk rising edg
 buffer stages, one clock-to-output and two output stages. clk1p5 is the complement of ``b``
 through three inverters, so it rises three cycles after div4. The extra stage and the
 minimum-size inverters against the div4 path delay it by about one clock-to-output plus
-one setup time, which puts the capture in the middle of the gap between the latest word
-boundary (M at hcode 63) and the next I boundary.
+one setup time. The capture then lies about 160 ps before the next I word boundary and more
+than 300 ps after the latest one (M at hcode 63). The delay was set when the monitor words
+still lay a cycle behind, and the capture has not been moved toward the middle since.
 
 The clock pin drives one 2-fin inverter, so the CML-to-CMOS buffer sees about 0.23 fF. Its
 output ``ckn`` clocks ``sync1`` and drives a 4-fin inverter whose output ``ckp`` clocks the
@@ -45,10 +46,16 @@ the I stream needs two flops, a hop can cost no less than one cycle. The release
 computes ``rst_out <= run & (rst_out | b)``. ``b`` first reads 1 at the third edge after
 ``run``, so ``rst_out`` rises three cycles after the divider's own ``run`` and then holds.
 The next divider reaches its ``run`` one cycle later, so every hop costs exactly four cycles
-and the counters of I, Q, Ib and Qb run in the same phase of the count. The monitor clock
-coincides with I at hcode 0, so its hop costs five cycles and the monitor divider runs exactly
-one cycle later. The logic takes this fixed offset into account. The dividers must be released
-while hcode is 0.
+and the counters of I, Q, Ib and Qb run in the same phase of the count.
+
+The monitor clock coincides with I at hcode 0, a quarter cycle after Qb, so a four-cycle hop
+from Qb would start the monitor's count one cycle behind I. The lane therefore releases the
+monitor divider from ``rel_m = rst_qb | b`` of the Qb divider, an inverter and a NAND in the
+lane's divider section that read ``rst_out`` and the cell's clk1p5 output (the inverse of
+``b``) of the Qb divider. ``b`` rises one cycle before ``rst_out`` and stays high until
+``rst_out`` holds, so ``rel_m`` rises once, the hop costs three cycles, and all five counters
+run in the same phase. The monitor words then hold the same bits as the data words at hcode 0.
+The dividers must be released while hcode is 0.
 
 Sampling on the falling edge places the capture 125 ps after the launching edge instead of
 41.7 ps. In the first version of the cell rst_out crossed mid-supply 42.4 ps after the
@@ -80,45 +87,53 @@ Results
 
 Five dividers and five demultiplexers on clocks at 6 GHz with 15 ps edges through 100 ohm,
 PRBS7 data and the monitor clock stepped from hcode 0 to 63 after release
-(``streams.py``, hcode 63, transistors). The flip-flop setup and hold come from
-``flop_timing.py`` at the same corner. The single-phase flop has its longer setup and hold when
-it captures a 0 (a falling input before the edge, a rising one after it), and the table gives
-the worse of the two directions. The hop slack is the launch-to-capture time less that setup,
-and the hold time less that hold.
+(``streams.py --hcode 63``, runs ``streams_<corner>_h63``, transistors, with the lane's monitor
+release gate). The flip-flop setup and hold come from ``flop_timing.py`` at the same corner.
+The single-phase flop has its longer setup and hold when it captures a 0 (a falling input
+before the edge, a rising one after it), and the table gives the worse of the two directions.
+The hop slack is the launch-to-capture time less that setup, and the hold time less that hold.
+The hops from I to Qb launch on ``rst_out`` and the hop to M on ``rel_m``.
 
 ==========================================  =======  =======  =========  =======
 figure                                      typical  slow     slow_cold  fast
 ==========================================  =======  =======  =========  =======
 transistors                                 71       71       71         71
-start phase of Q, Ib, Qb, M against I       0 0 0 1  0 0 0 1  0 0 0 1    0 0 0 1
-hop launch to capture (ps)                  107.3    102.1    103.8      110.7
-hop hold, previous capture to launch (ps)   58.9     64.0     62.4       55.5
+start phase of Q, Ib, Qb, M against I       0 0 0 0  0 0 0 0  0 0 0 0    0 0 0 0
+hop launch to capture, I to Qb (ps)         107.3    102.1    103.8      110.7
+hop hold, I to Qb (ps)                      58.9     64.0     62.4       55.5
+hop launch to capture, Qb to M (ps)         85.5     70.9     77.0       94.7
+hop hold, Qb to M (ps)                      80.7     95.2     89.3       71.5
 flip-flop setup at 10% push-out (ps)        10.0     13.0     13.0       8.0
 flip-flop hold (ps)                         2.0      4.0      3.0        2.0
-hop setup slack (ps)                        97.3     89.1     90.8       102.7
+hop setup slack (ps)                        75.5     57.9     64.0       86.7
 hop hold slack (ps)                         56.9     60.0     59.4       53.5
 clk pin capacitance (fF)                    0.233    0.206    0.201      0.273
-five dividers, supply current (uA)          100.6    95.4     87.0       113.5
+five dividers, supply current (uA)          101.3    96.0     87.6       114.4
 ==========================================  =======  =======  =========  =======
+
+The hop to M is the shortest, because ``rel_m`` follows ``b`` through the three clk1p5
+inverters and the NAND. It keeps 57.9 ps of setup slack at the slow corner. The release gate's
+six transistors sit in the lane, outside the cell, and the supply row includes them.
 
 The first version of the cell, with static master-slave flip-flops, had 126 transistors and
 drew 139.7 uA for five dividers at typical.
 
 The release sweep moves the rst_n release over one 166.7 ps cycle in 6 steps of 27.8 ps at
-typical, with the monitor at hcode 0 (``reset_sweep.py --points 6``, transistors). The start
-edge is the clock edge of each stream that launches its first div4 rising edge, counted from
-the first clock edge of the run. Every point also checked two words of every stream.
+typical, with the monitor at hcode 0 (``reset_sweep.py --points 6``, runs
+``reset_typical_00`` to ``05``, transistors). The start edge is the clock edge of each stream
+that launches its first div4 rising edge, counted from the first clock edge of the run. Every
+point also checked two words of every stream.
 
 ===========  =======  ===============================  ===========  ==============
 release ps   I start  Q, Ib, Qb, M start against I     phase mod 4  words
 ===========  =======  ===============================  ===========  ==============
-1000.0       7        +4, +8, +12, +17                 0 0 0 0 1    correct
-1027.8 to    8        +4, +8, +12, +17                 0 0 0 0 1    correct
+1000.0       7        +4, +8, +12, +16                 0 0 0 0 0    correct
+1027.8 to    8        +4, +8, +12, +16                 0 0 0 0 0    correct
 1138.9
 ===========  =======  ===============================  ===========  ==============
 
 The I divider moves to the next cycle between 1000.0 and 1027.8 ps, where the release crosses
 the falling-edge capture of ``sync1``, and every other divider follows it by the same count.
-The hop margins are the same at every point (107.4 ps launch to capture, 59.0 ps hold).
-Release sweeps at slow, slow_cold and fast were run on the first version of the cell only and
-have not been repeated for this one.
+The hop margins are the same at every point (85.5 ps launch to capture on the hop to M, 58.9 ps
+hold). Release sweeps at slow, slow_cold and fast were run on the first version of the cell
+only and have not been repeated since.

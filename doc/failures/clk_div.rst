@@ -113,17 +113,55 @@ output with 0.75 fF and did not show it.
   device at the foot, since their outputs carry gate loads, and the five-stream bench passes
   with them at all four corners.
 
-Open: demultiplexer outputs glitch at the capture edge
-------------------------------------------------------
+Demultiplexer outputs glitch at the capture edge
+------------------------------------------------
 
 In the whole transistor lane at typical (``make lane``, run ``full3``), every ``demux14`` output
-that holds a one across a ``clk1p5`` rising edge falls to within 5 mV of ground and stays below
-mid-rail for about 10 ps just after the edge (33 of 33 such cases on the data outputs). The lane
-bench reads the words 20 ps before the next edge, so the PRBS compare does not see it.
+that held a one across a ``clk1p5`` rising edge fell to within 5 mV of ground and stayed below
+mid-rail for about 10 ps after the edge (33 of 33 such cases on the data outputs). The design
+review reports 9 ps at fast and 14 ps at slow_cold. The five-stream bench with 0.75 fF on each
+output shows a smaller dip of 222 mV (32% of the supply) at typical and hcode 63, and up to
+10 mV on a held zero (``streams.py``, run ``streams_typical_h63_before``, transistors, the
+cells of the previous commit).
 
-- Cause: the output flop's last stage discharges its output while the clock rises, before the
-  held one is restored, as a true single-phase flop does without a static output latch.
-- Risk: the logic captures these outputs on the same ``clk1p5`` edge, so a capture flop whose
-  hold window reaches 10 ps can take the glitch. Dynamic power is also wasted on every held one.
-- Fix: not made yet. A static output latch, or an output stage that cannot discharge while its
-  data is high, is the expected remedy. The case stays on the pending list.
+- Cause: the output flop was a true single-phase flop. Its stage 2 precharges high while the
+  clock is low, so when the clock rises, stage 3 sees its clock and its precharged input both
+  high and pulls the output low until stage 2 has evaluated. A flop whose hold window reaches
+  10 ps after the edge can capture that zero.
+- First fix: a master-slave flop of two clocked inverters with a static output NOR, keeping the
+  shared pull-up switch of the reset clear. The held ones then dipped 105 mV (15%) about 37 ps
+  after the edge at typical, deeper where more outputs of the same word rose at once.
+- Cause: every output pulled up through the one shared pmos switch, so the outputs that rose
+  drew its source node down and a held one shared its charge with it.
+- Fix: the clear moved to the master, which an rvt nmos pulls low while ``rst_n`` is low.
+  clk1p5 stands high in reset, so the slave is transparent, its node is set and the output
+  inverter drives a zero. No pull-up is shared. The same bench then gave a largest excursion of
+  1.7 mV (0.24% of the supply) over 26 held ones and 16 held zeros, with the outputs crossing
+  mid-rail 19.5 to 31.6 ps after clk1p5 (run ``streams_typical_h63``). The demultiplexer went
+  from 129 to 132 transistors, and the five streams draw 162.0 uW against 167.8 uW before.
+
+Monitor words one cycle behind the data words
+---------------------------------------------
+
+Every hop of the release chain costs four cycles and a quarter of absolute time, because each
+stream's clock lies a quarter cycle after the one before. Four hops from I add a whole cycle,
+so the monitor divider, whose clock coincides with I at hcode 0, counted one cycle behind the
+data dividers. Its words held the bits of one cycle later than the data words, the three
+partner candidates of the sweep became even n + 1, odd n + 1 and even n + 2, and its word
+boundary at hcode 63 fell 357 ps after the I boundary. The monitor-path bench left 7 ps above
+the 150 ps retiming margin at typical (the design review, case 25).
+
+- Cause: one cell for every divider gives every hop the same whole number of cycles, and the
+  phase wrap between Qb and M needs one hop a cycle shorter.
+- Fix: the monitor divider is released by ``rel_m = rst_qb | b`` of the Qb divider, a NAND and
+  an inverter in the lane's divider section (``spare_qb``, the Qb divider's clk1p5 output, is
+  the inverse of ``b``). ``b`` rises one cycle before ``rst_qb`` and stays high until
+  ``rst_qb`` holds, so ``rel_m`` rises once and the hop to M costs three cycles. The M
+  divider samples ``rel_m`` on its falling edge as before, 85.5 ps after ``rel_m`` crosses
+  mid-rail and 80.7 ps after the capture before (``streams.py``, run ``streams_typical_h63``,
+  70.9 ps and 95.2 ps at the slow corner). Every stream now starts in the same count phase,
+  the monitor word boundary lies at most 164 ps plus the monitor path delay after the I
+  boundary, and the retiming margin at hcode 63 grew from 169.7 ps to 336.0 ps on the setup
+  side, with the hold side at 162.4 ps (163.1 ps before). The lane gains six transistors, and
+  the divider cell is unchanged. The monitor-path sweep then kept the partner on even n, odd n
+  and even n + 1 at every corner (review bench notes, monitor path after the release fix).
