@@ -134,10 +134,12 @@ class Corner:
         raw_path = self.folder / raw if raw else None
         if raw_path and raw_path.exists():
             raw_path.unlink()
-        log = spice.run("\n".join(parts), self.folder, name, minutes=minutes)
-        used = child_seconds() - before
-        self.cpu_seconds += used
-        self.runs.append((name, used))
+        try:
+            log = spice.run("\n".join(parts), self.folder, name, minutes=minutes)
+        finally:
+            used = child_seconds() - before
+            self.cpu_seconds += used
+            self.runs.append((name, used))
         if not raw_path:
             return log
         if not raw_path.exists():
