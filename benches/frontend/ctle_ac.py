@@ -3,17 +3,31 @@ import sys
 
 import numpy as np
 
-from frontend_common import CTLE1, CTLE2, FOLDER, at, cells, channel_netlist, corner_header, front_end, spice, supply
+from frontend_common import CTLE1, CTLE2, FOLDER, ROOT, at, cells, channel_netlist, corner_header, front_end, spice, supply
 
 NYQUIST = 6e9
+SENSE = ("Rsense_p", "Rsense_n", "Csense")
 
 
-def deck(corner, common_mode=0.45):
+def vmid_network():
+    """The lane's vmid resistors and capacitor on the CTLE outputs, from rx_lane."""
+    found = {}
+    for line in (ROOT / "cells" / "rx_lane.sp").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] in SENSE:
+            found[words[0]] = " ".join(words)
+    if sorted(found) != sorted(SENSE):
+        raise spice.SimulationError(f"rx_lane holds no {', '.join(sorted(set(SENSE) - set(found)))}")
+    return "\n".join(found[name] for name in SENSE) + "\n"
+
+
+def deck(corner, common_mode=0.45, sense=True):
     return f"""ctle ac response
 {corner_header(corner)}
 {cells()}
 {supply()}
 {front_end()}
+{vmid_network() if sense else "Rvmid vmid vss 1g"}
 * bench transmitter, 50 ohm per pin
 Vtxp txp 0 dc {common_mode} ac 0.5
 Vtxn txn 0 dc {common_mode} ac -0.5
@@ -81,6 +95,7 @@ def input_capacitance(corner, stage):
 {cells()}
 {supply()}
 {front_end().replace("Xterm inp inn vcm_ac vss rx_term", "Rcm vcm_ac vss 1meg")}
+{vmid_network()}
 """
     if stage == 2:
         # CTLE1 held at its own operating point, CTLE2 inputs driven through 0 V sources with AC
@@ -132,10 +147,14 @@ write channel_{corner}.raw v(rxp) v(rxn)
 
 
 if __name__ == "__main__":
-    corner = sys.argv[1] if len(sys.argv) > 1 else "typical"
-    common_mode = float(sys.argv[2]) if len(sys.argv) > 2 else 0.45
-    log = spice.run(deck(corner, common_mode), FOLDER / corner, f"ctle_ac_{corner}")
+    sense = "--without-vmid-network" not in sys.argv
+    arguments = [word for word in sys.argv[1:] if not word.startswith("--")]
+    corner = arguments[0] if arguments else "typical"
+    common_mode = float(arguments[1]) if len(arguments) > 1 else 0.45
+    log = spice.run(deck(corner, common_mode, sense), FOLDER / corner, f"ctle_ac_{corner}")
     analyse(corner, log)
+    if "--ac-only" in sys.argv:
+        sys.exit()
     channel_loss(corner)
     for stage in (1, 2):
         print(f"  CTLE{stage} input capacitance per pin, differential drive at 6 GHz "

@@ -7,11 +7,12 @@ import sys
 
 import numpy as np
 
-from rdac_common import FOLDER, ROOT, bit_sources, corner_header, spice
+from rdac_common import ROOT, bit_sources, corner_header, spice
 
 sys.path.insert(0, str(ROOT))
 from riceye import mismatch  # noqa: E402
 
+FOLDER = ROOT / "build" / "vmid" / "rdac_vmid"
 SEEDS = range(1, 33)
 CODES = (0, 64, 127)
 MISMATCHED = (("xlane.xctle1", "ctle_stage", "xctle1"), ("xlane.xctle2", "ctle_stage", "xctle2"),
@@ -133,7 +134,7 @@ def main():
     for corner in args.corners:
         icode = CALIBRATED_ICODE[corner]
         drawn = "_".join(path.split(".")[-1] for path in args.paths)
-        folder = FOLDER / "vmid" / (corner if len(args.paths) == len(MISMATCHED) else f"{corner}_{drawn}")
+        folder = FOLDER / (corner if len(args.paths) == len(MISMATCHED) else f"{corner}_{drawn}")
         control = ["alter vvcode dc = 127"] + probe("nominal127") + ["alter vvcode dc = 64"] + probe("nominal64")
         control += ["alter vvcode dc = 0"] + probe("nominal0") + ["alter vvcode dc = 127"]
         for seed in list(SEEDS)[:args.seeds]:
