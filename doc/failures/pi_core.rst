@@ -183,3 +183,11 @@ Swing is the differential peak (half the peak-to-peak of ``outp - outn``).
   -0.55 to +0.28 at slow cold, -0.83 to +0.85 at slow and -0.71 to +0.72 at
   fast. Swing at least 0.389, 0.334, 0.330 and 0.400 V. Three cores draw
   2.82 mA at typical (``build/pi/<corner>/phase_quadrant0``).
+- The same core with a 1.5 kohm input filter on an ``nmos_slvt`` gate at
+  every clock input, to take out the corner spread of the ``clk_rx`` edges.
+  At slow the INL grew to -1.22 to +1.27 steps with the same weights and the
+  swing fell to 0.275 V (``build/pi/var_G_slow``), so the filter was dropped
+  and the fast run stopped.
+- The weights were then set for the least worst error over the four
+  first-quadrant curves of the 64-fin core (cells 3, 5, 3, 4, 3, 3, 5, 4, 3,
+  5, 5, 5, 4, 5, 4 and 3 fins). This is the design in the block notes.
