@@ -17,6 +17,53 @@ stopped with "Transient op failed, timestep too small".
   later lane. A 1 Gohm shunt on a 0.5 fF node has a time constant of 0.5 us, and its 0.5 nA
   at the RDAC taps is 0.1% of the string current, so it does not disturb the lane within a run.
 
+Operating point with the mismatch draw
+--------------------------------------
+
+With the seed-1 draw altered into every device before ``run``, the lane's operating point failed
+again (dynamic gmin, true gmin and source stepping, then "Transient op failed" with trouble at
+``iref``), on the committed cells and on the cells being edited alike. The same deck without the
+draw converges in 6.5 CPU s.
+
+- Cause: every latch, flop and StrongARM now carries its own offset, so none of them sits at the
+  symmetric point that the stepping methods start from. The bias generator with the draw alone
+  converges at once.
+- Fix: the operating point is found without the draw, and the draw goes in during the first
+  picoseconds of the transient (``stop when``, ``alter``, ``delete all``, ``resume`` in the
+  control section). Applied in one step at 1 ps, it stalled a run at ``reltol=5e-3`` and a 5 ps
+  ceiling 14 ps later (run ``loose1``). Applied in four equal steps, 1 ps apart, the same run
+  went on to 342 ps. The latches resolve and the bias settles long before the first compared
+  word at 2.7 ns.
+
+Trained code samples late
+-------------------------
+
+Run ``full2`` is the whole lane at typical on the codes that training found on the model of the
+same corner and draw (``pi_code`` 13, trims 39, 31, 38, 31 and 39, ``icode`` 25). Its data and edge
+streams carry no error, but the eye at the data slicers' decision instants is 19.4 mVppd
+(transistors), and the model gives 17.6 mVppd at the same instants. Every one of the 64 edge
+votes of the run says late. Moving the decision instants earlier in the same waveform opens the
+eye to 58.5 mVppd at 10 ps, 80.4 mVppd at 20 ps and 87.7 mVppd at 30 ps.
+
+- Cause: the model's loop settles where the edge votes balance on its own clock table, which puts
+  ``pi_code`` 13 at the crossings, while in the transistor lane code 13 samples about 25 to
+  30 ps (10 to 12 steps) after the eye centre. The I clock pin crosses 99.7 ps after the bench
+  clock's crossing at code 13 in the lane (86.4 ps at code 11 in run ``base1``), and the bits are
+  decided 1,365.7 ps after their launch.
+- Status: open. The lane bench reports it as measured. The clock table of the characterisation
+  and the model's loop have to be checked against these instants.
+
+Monitor against the even data bits
+----------------------------------
+
+The lane bench compares each monitor decision ``m_j`` with the even data bit ``de_j`` of the same
+word at ``hcode`` 0 and ``vcode`` 64. On the behavioural test views the monitor matched the even
+bit n + 1 (4 of 64 differ against it, 32 against ``de_j``), which is the one-cycle-late monitor
+word of the review notes. In the transistor lane the monitor clock crosses 35.0 ps after the I
+clock at ``hcode`` 0 (run ``full2``), so with the late data phase above it decides near the next
+transition. Run ``full2`` gives 35 errors in 64 (``base1``, trims at mid code and ``pi_code`` 11,
+gave 23). The monitor check can pass only once the data phase is right.
+
 CPU cost of the whole lane
 --------------------------
 
@@ -34,3 +81,44 @@ about 40 minutes, against about 3 minutes planned.
   five slicers from 106 s to 77 s, and a 2 ps step ceiling with ``reltol=2e-3`` cut its time points
   by 37%. The phase probe was shortened to 60 bits by starting from a converged operating point,
   so the bias needs no start-up time in the run.
+
+CPU cost of a lane point
+------------------------
+
+A lane point is the characterisation of the blocks for the corner and the draw, the training on
+the model, and one transient of the whole lane (2,700 devices) over 170 bits. It must cost at
+most 12 CPU minutes on an idle machine. Run ``full2`` at typical cost 20.4 CPU minutes: 446 s of
+characterisation, 12 s of training and 766 s for the lane (7,550 time points, 31,558 Newton
+iterations). The row is missed. The characterisation alone takes 62% of the budget, and the lane
+transient at the settings below cannot be made cheaper without losing the run.
+
+We compared transient settings on one frozen 80-bit deck (cells of the working tree at 10:50,
+``pi_code`` 11, trims at mid code, seed-1 draw), against a tighter run at a 1 ps ceiling and
+``reltol=1e-3`` (run ``tight1``). CPU seconds were taken with seven other simulations on the
+machine, so they scatter by about 15%; the iteration counts do not.
+
+| run | bench clocks | ceiling | options | time points | iterations | CPU s | eye, mVppd | against ``tight1`` |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ``tight1`` | PULSE | 1 ps | gear, ``reltol=1e-3`` | 8,764 | 31,039 | 730 | 72.32 | |
+| ``tr1`` | PULSE | 2 ps | gear, ``reltol=2e-3``, ``trtol=14`` | 5,306 | 19,412 | 450 | 72.09 | instants within 0.33 ps, CTLE within 0.11 mV |
+| ``nt1`` | PULSE | 2 ps | as ``tr1`` with ``vntol=1e-5 abstol=1e-10`` in place of ``trtol`` | 5,306 | 18,920 | 438 | same as ``tr1`` | |
+| ``ms3`` | PULSE | 3 ps | gear, ``reltol=2e-3`` | 4,249 | 16,256 | 344 | 71.14 at ``tr1``'s instants | 0.36 ps and 0.17 mV from ``tr1`` |
+| ``ms4``, ``ms5`` | PULSE | 4 ps, 5 ps | gear, ``reltol=2e-3`` | | | | | stopped at 239 ps and 342 ps, timestep too small |
+| ``loose2`` | PULSE | 5 ps | gear, ``reltol=5e-3`` | | | | | stopped at 342 ps |
+| ``sc2`` | tanh of sine | 2 ps | gear, ``reltol=2e-3`` | 3,569 | 15,053 | 398 | 72.20 | instants within 0.43 ps, CTLE within 0.15 mV |
+| ``st2`` | tanh of sine | 2 ps | trap, ``reltol=2e-3`` | 3,569 | 14,568 | 387 | | |
+| ``sr3`` | tanh of sine | 2 ps | gear, ``reltol=3e-3`` | 3,569 | 14,806 | 397 | | |
+| ``sc3`` | tanh of sine | 3 ps | gear, ``reltol=2e-3`` | | | | | stopped at 4.49 ns |
+
+Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
+
+- The step is set by the ceiling and the sources' breakpoints, not by the truncation error:
+  ``trtol``, ``reltol=3e-3`` and the trapezoidal rule leave the time points unchanged, and
+  ``vntol`` and ``abstol`` save 3% of the iterations.
+- Each PULSE clock source sets four breakpoints a period, where ngspice cuts the step and drops
+  the integration order. The bench clocks are therefore a tanh of a sine with the slope of the
+  25 ps linear edge at the crossing. That saves 33% of the time points and 22% of the iterations
+  and moves the decision instants by at most 0.14 ps.
+- A ceiling above 2 ps stops the run sooner or later with "timestep too small" (at ``iref`` or
+  ``inp``). The 170-bit run ``full1`` at 3 ps with PULSE clocks stopped at 3.84 ns, so the lane
+  keeps the 2 ps ceiling.
