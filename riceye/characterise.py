@@ -522,7 +522,7 @@ def monitor_rows(measured, hcodes, i_instants):
     return np.interp(np.arange(64), hcodes, rest) + scale * shape, scale
 
 
-STEP_CEILINGS = ["5p", "2p"]
+STEP_CEILINGS = ["5p", "3p", "2p"]
 
 
 def run_clock_deck(corner, deck, name, params, stop):

@@ -81,9 +81,9 @@ Cw_vmid vmid vss {0.15f*cscale}
 * The operating point of the dynamic registers and AC-coupled clocks took about 5000
 * iterations, more than the first nanosecond of transient, so the run starts from zero with uic
 * and the codes change only once the clocks have settled. The bench sets the largest step
-* tmax to 5 ps and reruns with 2 ps if the run stops on a time step too small, as it did at the
-* fast corner. Against 2 ps, 5 ps moved the I instants by at most 0.29 step (0.75 ps) at typical
-* and halved the CPU time.
+* tmax to 5 ps and reruns with 3 ps, then 2 ps, if the run stops on a time step too small, as it
+* does at the fast corner. Against 2 ps, 5 ps moved the I instants by at most 0.29 step (0.75 ps)
+* at typical and halved the CPU time, and 3 ps moved them by 0.09 step at fast.
 .options rshunt=1e10 method=gear
 .tran 1p {stop} 0 {tmax} uic
 .control
