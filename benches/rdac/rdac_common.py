@@ -7,7 +7,7 @@ sys.path.insert(0, str(ROOT))
 
 from riceye import spice  # noqa: E402
 
-FOLDER = ROOT / "build" / "idac"
+FOLDER = Path(os.environ.get("RDAC_BUILD", ROOT / "build" / "idac"))
 LSB = 1e-3
 CODES = 128
 
@@ -33,15 +33,17 @@ VMID = 0.53
 
 
 def bench_references(vmid=VMID):
-    """Supply, bias_gen for IREF's reference stack, and vmid from a source through 10 kohm."""
+    """Supply, bias_gen for IREF's reference stack, and vmid as the lane's network presents it."""
     return f"""Vdd vdd 0 {{vdd}}
 {spice.leaf_netlist(["bias_gen"])}
 * bias_gen has its own supply, so i(vdd) holds the cells under test and IREF alone
 Vbias_vdd bias_vdd 0 {{vdd}}
 Iref vdd iref 20u
 Xbias iref nbias nref bias_vmid bias_vdd 0 bias_gen
+* the lane's two 50 kohm sense resistors and 1 pF, seen from the RDAC
 Vmidsource vmidsource 0 {vmid}
-Rmid vmidsource vmid 10k
+Rmid vmidsource vmid {{25k*rscale}}
+Cmid vmid 0 {{1p*cscale}}
 """
 
 OUTPUT_LOADS = """Cauxp refp 0 2f
