@@ -24,11 +24,10 @@ at every corner and its mismatch sigma stays below 1 % (see the current DAC data
 about 0.6 pF of stack gates on ``nref`` it also sets a slow start, so ``nref`` reaches its final
 value 11 ns after the supply ramp starts, while ``nbias`` takes 4 ns.
 
-``vmid`` is a one-twenty-fifth replica of a CTLE2 half circuit: the 2.3 kohm load, a 9-fin
-``slvt`` device whose gate follows its drain (CTLE2's input sits at CTLE1's output common mode) and
-a 4-fin ``rvt`` tail on ``nbias``. Its source impedance is about 2.2 kohm, so the consumer must
-draw no current from it. The replica sizes follow the CTLE2 instance sizes, and must be changed
-with them.
+The cell no longer makes ``vmid``. A replica of CTLE2 here could not follow CTLE2's own
+mismatch and added its own (see the failure notes), so the lane now takes ``vmid`` from the CTLE2
+outputs through two resistors (the RDAC datasheet). The ``vmid`` port is left unconnected inside
+the cell until the instance lines drop it.
 
 Ports
 -----
@@ -49,8 +48,8 @@ Ports
      - out
      - gate line of the current DAC's reference stack, DC only
    * - ``vmid``
-     - out
-     - replica of the CTLE output common mode, high impedance
+     - none
+     - unconnected, kept for the instance lines
    * - ``vdd``, ``vss``
      - supply
      - 0.7 V and ground
@@ -58,12 +57,10 @@ Ports
 Results
 -------
 
-From ``bias_gen.py`` (transistors). The bench loads ``nref`` with the current DAC at code 25, its
-output held 32 mV below ``vmid``. The supply current counts IREF. The tail figure is a 100-fin
-``nmos_rvt`` device on ``nbias`` at 0.2 V of Vds. Start-up ramps ``vdd`` and IREF together from
-zero in 2 ns. The ``vmid`` error is against the CTLE output common mode in one DC operating point
-of ``rx_term``, ``bias_gen`` and both CTLE stages with their slicer and route loads, with the pads
-driven through 50 ohm at 0.45 V.
+From ``bias_gen.py`` (transistors, all corners, after the replica was removed). The bench
+loads ``nref`` with the current DAC at code 25, its output held at 0.57 V near the string's
+bottom end. The supply current counts IREF. The tail figure is a 100-fin ``nmos_rvt`` device on
+``nbias`` at 0.2 V of Vds. Start-up ramps ``vdd`` and IREF together from zero in 2 ns.
 
 .. list-table::
    :header-rows: 1
@@ -88,68 +85,25 @@ driven through 50 ohm at 0.45 V.
      - 0.261
      - 0.317
      - 0.293
-   * - ``vmid`` (V)
-     - 0.611
-     - 0.563
-     - 0.595
-     - 0.652
-   * - CTLE output common mode (V)
-     - 0.611
-     - 0.562
-     - 0.595
-     - 0.652
-   * - ``vmid`` less CTLE output common mode (mV)
-     - 0.12
-     - 0.25
-     - 0.05
-     - 0.11
-   * - Same at 0.40 V input common mode (mV)
-     - 0.29
-     - 0.67
-     - 0.15
-     - 0.23
-   * - Sigma of the same with replica mismatch, 32 seeds (mV)
-     - 7.08
-     - 6.02
-     - 6.94
-     - 7.62
-   * - Worst seed (mV)
-     - 17.5
-     - 15.4
-     - 16.9
-     - 18.7
-   * - ``vmid`` source impedance (kohm)
-     - 2.2
-     - 2.6
-     - 2.7
-     - 1.8
    * - Supply current (uA)
-     - 121
-     - 120
-     - 87
-     - 137
+     - 82.4
+     - 82.5
+     - 61.4
+     - 91.5
    * - ``nbias`` within 10 mV after the ramp starts (ns)
      - 4.0
      - 4.6
      - 5.7
      - 3.3
    * - ``nref`` within 1 mV after the ramp starts (ns)
-     - 10.9
-     - 10.6
+     - 11.8
+     - 11.5
      - 11.4
-     - 11.4
+     - 11.9
 
 The tail current falls by a third at the cold corners, because the core current follows absolute
-temperature. Other CML blocks that take a swing from ``nbias`` see that too. At an input common
-mode of 0.40 V the ``vmid`` error grows to 0.67 mV at the slow corner, because CTLE1's output
-common mode then moves away from CTLE2's.
-
-``vmid`` is a test pin of ``rx_lane``, so a tester or the lane bench reads it and centres the
-monitor reference VREF on it at each corner. Without mismatch the figures above keep that
-centring within 0.7 mV of the operating common mode, inside the 2 mV that the architecture
-allows. The replica's own mismatch (``delvtrand`` on ``Nrep`` and ``Nrept``, sigma 15 mV /
-sqrt(fins), seeds 1 to 32) moves ``vmid`` by 6 to 7.6 mV sigma, which misses it (see the failure
-notes).
+temperature. Other CML blocks that take a swing from ``nbias`` see that too. Removing the replica
+saved 39 uA at typical (121 uA before).
 
 Rerun
 -----
@@ -158,8 +112,10 @@ From ``benches/frontend``::
 
    python bias_gen.py typical slow slow_cold fast
 
+``--ripple`` adds the ``vmid`` ripple run of the RDAC datasheet.
+
 Not done
 --------
 
-- A fix for the replica's mismatch.
 - Supply rejection and noise of ``nbias``.
+- Dropping the ``vmid`` port together with every instance line that names it.

@@ -22,6 +22,23 @@ resistor spread. Both run at about 0.06 uA per fin, deep in weak inversion, beca
 the string's top sits only 38 mV below ``vdd`` and the pass device must still carry its current
 there with its gate near the balance point.
 
+``vmid`` is CTLE2's own output common mode. Two equal 50 kohm resistors from ``ctlep`` and
+``ctlen`` meet on a 1 pF capacitor to ground, in the monitor threshold section of ``rx_lane``.
+The network sits in the lane rather than in this cell, because it loads the CTLE outputs, which
+the cell never sees, and because the RDAC benches can then keep driving ``vmid`` from a source
+without new ports. Being passive, ``vmid`` carries CTLE2's own mismatch, so the RDAC centre and the
+bench reference that a tester centres on the ``vmid`` pin both follow the real common mode. Its
+source resistance is 25 kohm, so nothing may draw current from ``vmid``. A tester must read the
+pin with more than 250 Mohm of input resistance to stay within 0.1 mV.
+
+The resistors present 100 kohm across the CTLE outputs against 184 ohm of load, which costs
+0.016 dB of gain at DC and at 6 GHz at typical and slow and leaves the peaking unchanged, so the
+eye height falls by 0.2 %. The network's time constant is 25 ns at typical. The CTLE output
+common mode under PRBS7 through the channel moves by only 0.24 mV peak to peak at typical, and
+the ripple left on ``vmid`` is about 1 uV. The time constant matters for a short transient in
+which the CTLE common mode steps, such as a mismatch draw applied after the operating point. Then
+``vmid`` needs about 25 ns to follow.
+
 The string is cut into 16 groups of eight taps. A code k of 64 or more puts ``refp`` in the upper
 half and ``refn`` in the lower half, and a smaller code does the opposite. Each half therefore has
 one selector, and a crossbar of four ``pmos_lvt`` devices steered by ``v6`` connects the two
@@ -76,7 +93,7 @@ Ports
      - string current, sunk by the current DAC's ``iout``
    * - ``vmid``
      - in
-     - CTLE output common-mode replica, 0.22 fF and gate leakage only
+     - CTLE2 output common mode from the lane's resistors, 0.22 fF and gate leakage only
    * - ``refp``, ``refn``
      - out
      - threshold to the monitor slicer's aux pair, tap k and tap 127-k
@@ -89,9 +106,9 @@ Results
 
 All figures are from transistors. ``rdac_dc.py`` reads the 128 taps from DC operating points of
 ``idac`` and ``rdac`` together, with ``nref`` from ``bias_gen`` fed by an ideal 20 uA, ``vmid``
-from an ideal source through 10 kohm at the level that ``bias_gen`` gives at the corner (0.611 V
-typical, 0.563 V slow, 0.595 V slow_cold, 0.652 V fast), and 2 fF plus 5 fF times ``wire_scale`` on
-each output. It predicts the best ``icode`` from the span at ``icode`` 25 and a current DAC table
+from an ideal source through 25 kohm with 1 pF (the lane's network as the cell sees it) at the
+CTLE output common mode of the corner (0.611 V typical, 0.562 V slow, 0.595 V slow_cold, 0.652 V
+fast), and 2 fF plus 5 fF times ``wire_scale`` on each output. It predicts the best ``icode`` from the span at ``icode`` 25 and a current DAC table
 taken at the same corner, then runs that code. INL and DNL are against the line (k - 63.5) mV
 with no offset or gain removed, so the calibration residual counts in them. The common-mode error
 is the largest of (``refp`` + ``refn``)/2 less ``vmid`` over the 128 codes. The selectors are
@@ -169,6 +186,68 @@ selector error is leakage of the off group and crossbar devices through the on p
 calibration the common-mode error reaches 1.46 mV with rscale 1.2 and ``icode`` 63, where the pass
 device carries 1.7 times its calibrated current, and 1.12 mV with rscale 0.8 and ``icode`` 0
 (full run at typical, ``rdac_dc.py --vmid 0.611``). Calibration never leaves the cell there.
+
+``rdac_vmid.py`` runs the lane's own lines from the pads to the RDAC outputs in DC operating
+points: ``rx_term``, both CTLE stages, ``bias_gen``, the ``vmid`` network, the current DAC and the
+RDAC, with the slicer loads on the CTLE outputs and the pads at 0.45 V through 50 ohm. ``icode``
+is the corner's calibrated code (25 typical, 7 slow, 8 slow_cold, 51 fast). The monitor's main
+pair sees the CTLE outputs through ``mon_mux``, which carries no DC current, so the main pair's
+common mode is the CTLE output common mode. Codes 0, 64 and 127 are run without mismatch. For
+seeds 1 to 32, ``delvtrand`` (sigma 15 mV / sqrt(fins), ``riceye.mismatch`` with the lane paths
+``xctle1``, ``xctle2`` and ``xrdac``) is applied before one operating point at code 127, and codes
+0 and 64 are read from their taps, since the selectors carry no current (the taps and the code
+127 outputs differ by at most 23 uV).
+
+.. list-table:: Common mode against the CTLE output (mV)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - ``vmid``, no mismatch
+     - -0.0015
+     - -0.0017
+     - -0.0018
+     - -0.0013
+   * - ``vmid``, sigma over 32 seeds
+     - < 0.001
+     - < 0.001
+     - < 0.001
+     - < 0.001
+   * - Aux inputs at codes 0, 64, 127, no mismatch
+     - 0.024, 0.022, 0.024
+     - 0.305, 0.321, 0.305
+     - -0.425, -0.429, -0.425
+     - -0.024, -0.027, -0.024
+   * - Aux inputs, mean over 32 seeds
+     - -2.64
+     - -2.32
+     - -3.08
+     - -2.69
+   * - Aux inputs, sigma over 32 seeds
+     - 6.82
+     - 6.78
+     - 6.77
+     - 6.84
+   * - Aux inputs, worst seed
+     - -20.8
+     - -20.5
+     - -21.1
+     - -20.9
+   * - CTLE output common mode, sigma over 32 seeds
+     - 0.89
+     - 0.76
+     - 0.87
+     - 0.95
+
+The three codes agree within 0.03 mV for every seed, so the error is a shift of the string
+centre. With the pads at 0.40 V the figures without mismatch move by at most 3 uV. ``vmid``
+follows the CTLE output within 2 uV for every seed, which closes the reference centring of the
+architecture. The aux inputs miss their 1 mV at every corner, because the centre-hold amplifier's
+own mismatch shifts the string. With the CTLE stages drawn alone the aux sigma is 0.006 mV at
+typical, and the RDAC's devices give the rest (see the failure notes).
 
 ``rdac_settle.py`` steps ``vcode`` from one code to another and back through 500 ohm with 25 ps
 edges, at the calibrated code of the corner's own rscale (``icode`` 25 typical, 7 slow, 8
@@ -320,9 +399,10 @@ Rerun
 
 From ``benches/rdac``::
 
-   python rdac_dc.py --corner typical --vmid 0.611
-   python rdac_dc.py --corner slow --quick --vmid 0.563
-   python rdac_dc.py --corner slow_cold --quick --vmid 0.595
+   python rdac_vmid.py typical slow slow_cold fast
+   python rdac_dc.py --corner typical --quick --vmid 0.611
+   python rdac_dc.py --corner slow --quick --vmid 0.5623
+   python rdac_dc.py --corner slow_cold --quick --vmid 0.5948
    python rdac_dc.py --corner fast --quick --vmid 0.652
    python rdac_settle.py --corner typical --icode 25 --vmid 0.611 --codes 0 127
    python rdac_settle.py --corner slow --icode 7 --vmid 0.563 --codes 0 127
@@ -347,16 +427,28 @@ to the slow settling line. ``--rscale`` picks the resistor spreads, ``--quick`` 
 ``icode`` 0 and 63, ``--vmid`` sets the ``vmid`` source and ``--codes`` the two codes of a
 settling step (0 and 127 by default). ``rdac_codes.py`` keeps its ``vmid`` source at 0.53 V.
 A ``rdac_dc.py`` corner takes about one CPU minute, a settling run about 8 s, a kickback run about
-50 s and a ``rdac_codes.py`` corner about 4 minutes. Results go to ``build/idac``.
+50 s, a ``rdac_codes.py`` corner about 4 minutes and a ``rdac_vmid.py`` corner about one minute.
+Results go to ``build/idac``, or to ``RDAC_BUILD`` when it is set, and ``rdac_vmid.py`` writes to
+``build/vmid/rdac_vmid``.
+
+The ``vmid`` network's load on the CTLE and its ripple come from ``benches/frontend``::
+
+   python ctle_ac.py typical --ac-only
+   python ctle_ac.py typical --ac-only --without-vmid-network
+   python ctle_ac.py slow --ac-only
+   python ctle_ac.py slow --ac-only --without-vmid-network
+   python bias_gen.py typical --ripple
+
+``rdac_vmid.py --paths xlane.xctle1 xlane.xctle2`` draws the CTLE stages alone, and
+``--paths xlane.xrdac`` the RDAC alone.
 
 Not done
 --------
 
 - The monitor-slicer bench (aux-to-main gain ratio, calibration searches, offset subtraction).
   The specification's span, INL and DNL rows need it.
-- Mismatch of the centre hold. The sense pair gives about 5.3 mV sigma on the output common mode
-  (estimated), more than the 1 mV allowed for the aux inputs, and ``vmid``'s replica adds 7.1 mV
-  sigma of its own (the lane bias failure notes).
+- A centre hold whose mismatch keeps the aux inputs within 1 mV of the main pair. The present
+  one gives 6.8 mV sigma (see above and the failure notes).
 - Stability margins in AC. The loop was judged from its step response only.
 - A fix for the kickback above.
 - The ``icode`` 0 and 63 runs at the corners other than typical, and the input capacitance of the

@@ -165,3 +165,48 @@ sits 2.23 mV from ``vmid`` at rscale 0.8, 1.79 mV at 1.0 and 1.48 mV at 1.2 (``r
   most 0.32 mV at the other corners (``rdac_dc.py --quick`` with each corner's ``vmid``). Twice
   the width gave 0.91 mV at slow_cold (trial of the same deck). Settling after a code step did not
   change by more than 10 ps (``rdac_settle.py``, all corners).
+
+Open: centre-hold mismatch moves the aux common mode
+----------------------------------------------------
+
+Once ``vmid`` was taken from the CTLE outputs, it followed the CTLE output common mode within 2 uV
+for every seed, but the aux inputs did not. Over seeds 1 to 32 on CTLE1, CTLE2 and the RDAC, the
+aux common mode less the CTLE output common mode has a sigma of 6.77 to 6.84 mV and a worst seed
+of -20.5 to -21.1 mV at codes 0, 64 and 127 (``rdac_vmid.py``, all corners). The architecture
+allows 1 mV. With the CTLE stages drawn alone the sigma is 0.006 mV (``rdac_vmid.py --paths
+xlane.xctle1 xlane.xctle2``, typical), so the RDAC's own devices give it all.
+
+- Cause: the amplifier's 16-fin sense pair has 5.3 mV of offset sigma and its 32-fin PMOS
+  mirror about 3.8 mV more, referred to the input with a gm ratio near one, since both run in
+  weak inversion. The offset shifts the string centre away from ``vmid``. The replica's own
+  7 mV had hidden it until now.
+- Attempts, all at typical with the RDAC drawn alone (``rdac_vmid.py --paths xlane.xrdac``):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Centre hold
+       - No mismatch (mV)
+       - Sigma (mV)
+       - Worst seed (mV)
+     * - 16-fin pair, 32-fin mirror, 960-fin pass device (the cell)
+       - 0.02
+       - 6.8
+       - -20.8
+     * - 256-fin pair
+       - 1.18
+       - 3.90
+       - -8.74
+     * - 256-fin pair, 128-fin mirror, 3840-fin pass device
+       - 0.63
+       - 2.40
+       - -6.15
+
+  The wider pair also moves the balance, because its smaller Vgs raises the tail current and
+  takes the mirror away from the pass device's density. Scaling on, 1 mV over 32 seeds needs a
+  sigma near 0.4 mV, which means about 5,600 fins a device in the pair and the mirror, and a
+  pass device near 170,000 fins to keep the density. Neither trial was kept.
+- Fix: none yet. The options are an offset-cancelled amplifier (auto-zeroed against ``vmid``
+  while the monitor is idle, or chopped), a second gain stage so that the pass device no longer
+  has to match the mirror's density, or a wider calibration range so the searches absorb the
+  aux-to-main gain error that the shift causes.
