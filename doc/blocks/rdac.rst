@@ -37,7 +37,10 @@ eye height falls by 0.2 %. The network's time constant is 25 ns at typical. The 
 common mode under PRBS7 through the channel moves by only 0.24 mV peak to peak at typical, and
 the ripple left on ``vmid`` is about 1 uV. The time constant matters for a short transient in
 which the CTLE common mode steps, such as a mismatch draw applied after the operating point. Then
-``vmid`` needs about 25 ns to follow.
+``vmid`` needs about 25 ns to follow. The RDAC's own disturbances hardly reach it. A full-scale
+code step at slow moves ``vmid`` by less than 3 uV and settles in 565 ps (560 ps with the old 10
+kohm source), and the kickback shift at typical stays at -5.00 mV (``rdac_settle.py`` and
+``rdac_kickback.py`` with the 25 kohm and 1 pF source).
 
 The string is cut into 16 groups of eight taps. A code k of 64 or more puts ``refp`` in the upper
 half and ``refn`` in the lower half, and a smaller code does the opposite. Each half therefore has
@@ -108,12 +111,15 @@ All figures are from transistors. ``rdac_dc.py`` reads the 128 taps from DC oper
 ``idac`` and ``rdac`` together, with ``nref`` from ``bias_gen`` fed by an ideal 20 uA, ``vmid``
 from an ideal source through 25 kohm with 1 pF (the lane's network as the cell sees it) at the
 CTLE output common mode of the corner (0.611 V typical, 0.562 V slow, 0.595 V slow_cold, 0.652 V
-fast), and 2 fF plus 5 fF times ``wire_scale`` on each output. It predicts the best ``icode`` from the span at ``icode`` 25 and a current DAC table
-taken at the same corner, then runs that code. INL and DNL are against the line (k - 63.5) mV
+fast), and 2 fF plus 5 fF times ``wire_scale`` on each output. It predicts the best ``icode``
+from the span at ``icode`` 25 and a current DAC table taken at the same corner, then runs that
+code. INL and DNL are against the line (k - 63.5) mV
 with no offset or gain removed, so the calibration residual counts in them. The common-mode error
 is the largest of (``refp`` + ``refn``)/2 less ``vmid`` over the 128 codes. The selectors are
 checked at codes 0, 63, 64 and 127, which are the longest and shortest paths of both halves.
-Typical ran in full, the other corners with ``--quick``.
+Typical ran in full, the other corners with ``--quick``. The tables below were rerun with
+``--quick`` at every corner with the 25 kohm and 1 pF source, and every figure came back within
+its rounding, except the slow selector error (70 uV, 71 before).
 
 .. list-table:: Calibrated code, ideal (fractional) code in brackets
    :header-rows: 1
@@ -169,7 +175,7 @@ Typical ran in full, the other corners with ``--quick``.
      - 0.04
    * - Selector error at codes 0, 63, 64 and 127 (uV)
      - 5
-     - 71
+     - 70
      - 4
      - 3
    * - Supply current at rscale 0.8 (uA)
