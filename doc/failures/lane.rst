@@ -93,22 +93,133 @@ iterations). The row is missed. The characterisation alone takes 62% of the budg
 transient at the settings below cannot be made cheaper without losing the run.
 
 We compared transient settings on one frozen 80-bit deck (cells of the working tree at 10:50,
-``pi_code`` 11, trims at mid code, seed-1 draw), against a tighter run at a 1 ps ceiling and
-``reltol=1e-3`` (run ``tight1``). CPU seconds were taken with seven other simulations on the
-machine, so they scatter by about 15%; the iteration counts do not.
+``pi_code`` 11, trims at mid code, seed-1 draw) against a tighter run at a 1 ps ceiling and
+``reltol=1e-3`` (run ``tight1``). The last column gives the largest change of a decision instant
+and of the CTLE output at ``tight1``'s instants. Data, edge and monitor words were the same in
+every finished run, except two monitor decisions of 20 with the new clocks. CPU seconds were
+taken with seven other simulations on the machine, so they scatter by about 15%, while the
+iteration counts do not.
 
-| run | bench clocks | ceiling | options | time points | iterations | CPU s | eye, mVppd | against ``tight1`` |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ``tight1`` | PULSE | 1 ps | gear, ``reltol=1e-3`` | 8,764 | 31,039 | 730 | 72.32 | |
-| ``tr1`` | PULSE | 2 ps | gear, ``reltol=2e-3``, ``trtol=14`` | 5,306 | 19,412 | 450 | 72.09 | instants within 0.33 ps, CTLE within 0.11 mV |
-| ``nt1`` | PULSE | 2 ps | as ``tr1`` with ``vntol=1e-5 abstol=1e-10`` in place of ``trtol`` | 5,306 | 18,920 | 438 | same as ``tr1`` | |
-| ``ms3`` | PULSE | 3 ps | gear, ``reltol=2e-3`` | 4,249 | 16,256 | 344 | 71.14 at ``tr1``'s instants | 0.36 ps and 0.17 mV from ``tr1`` |
-| ``ms4``, ``ms5`` | PULSE | 4 ps, 5 ps | gear, ``reltol=2e-3`` | | | | | stopped at 239 ps and 342 ps, timestep too small |
-| ``loose2`` | PULSE | 5 ps | gear, ``reltol=5e-3`` | | | | | stopped at 342 ps |
-| ``sc2`` | tanh of sine | 2 ps | gear, ``reltol=2e-3`` | 3,569 | 15,053 | 398 | 72.20 | instants within 0.43 ps, CTLE within 0.15 mV |
-| ``st2`` | tanh of sine | 2 ps | trap, ``reltol=2e-3`` | 3,569 | 14,568 | 387 | | |
-| ``sr3`` | tanh of sine | 2 ps | gear, ``reltol=3e-3`` | 3,569 | 14,806 | 397 | | |
-| ``sc3`` | tanh of sine | 3 ps | gear, ``reltol=2e-3`` | | | | | stopped at 4.49 ns |
+.. list-table:: Transient settings, transistor lane at typical, 80 bits
+   :header-rows: 1
+
+   * - run
+     - bench clocks
+     - ceiling
+     - options
+     - time points
+     - iterations
+     - CPU s
+     - eye at tight1's instants, mVppd
+     - against tight1
+   * - ``tight1``
+     - PULSE
+     - 1 ps
+     - gear, reltol 1e-3
+     - 8,764
+     - 31,039
+     - 730
+     - 72.32
+     -
+   * - ``tr1``
+     - PULSE
+     - 2 ps
+     - gear, reltol 2e-3, trtol 14
+     - 5,306
+     - 19,412
+     - 450
+     - 72.09
+     - instants 0.33 ps, CTLE 0.11 mV
+   * - ``nt1``
+     - PULSE
+     - 2 ps
+     - gear, reltol 2e-3, vntol 1e-5, abstol 1e-10
+     - 5,306
+     - 18,920
+     - 438
+     - 72.09
+     - instants 0.33 ps, CTLE 0.11 mV
+   * - ``ms3``
+     - PULSE
+     - 3 ps
+     - gear, reltol 2e-3
+     - 4,249
+     - 16,256
+     - 344
+     - 71.84
+     - instants 0.65 ps, CTLE 0.27 mV
+   * - ``ms4``
+     - PULSE
+     - 4 ps
+     - gear, reltol 2e-3
+     -
+     -
+     -
+     -
+     - stopped at 239 ps
+   * - ``ms5``
+     - PULSE
+     - 5 ps
+     - gear, reltol 2e-3
+     -
+     -
+     -
+     -
+     - stopped at 342 ps
+   * - ``sc2``
+     - tanh of sine
+     - 2 ps
+     - gear, reltol 2e-3
+     - 3,569
+     - 15,053
+     - 398
+     - 72.20
+     - instants 0.43 ps, CTLE 0.15 mV
+   * - ``st2``
+     - tanh of sine
+     - 2 ps
+     - trap, reltol 2e-3
+     - 3,569
+     - 14,568
+     - 387
+     - 72.43
+     - instants 0.15 ps, CTLE 0.12 mV
+   * - ``sr3``
+     - tanh of sine
+     - 2 ps
+     - gear, reltol 3e-3
+     - 3,569
+     - 14,806
+     - 397
+     - 72.20
+     - instants 0.43 ps, CTLE 0.15 mV
+   * - ``sc25``
+     - tanh of sine
+     - 2.5 ps
+     - gear, reltol 2e-3
+     - 2,923
+     - 13,026
+     - 322
+     - 72.02
+     - instants 0.60 ps, CTLE 0.20 mV
+   * - ``sc3``
+     - tanh of sine
+     - 3 ps
+     - gear, reltol 2e-3
+     -
+     -
+     -
+     -
+     - stopped at 4.49 ns
+   * - ``sc3c``
+     - tanh of sine
+     - 3 ps
+     - as ``sc3``, 50 fF on ``iref``
+     -
+     -
+     -
+     -
+     - stopped at 3.30 ns
 
 Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
 
