@@ -1,5 +1,3 @@
-"""Lane bench: PRBS7 through pads and channel into rx_lane on the logic's codes for the lane's own mismatch draw."""
-
 import argparse
 import json
 import os
@@ -91,7 +89,7 @@ def own_cpu():
 # CHARACTERISATION AND TRAINING
 
 def characterisation(corner, folder, seed):
-    """Tables JSON of the blocks at this corner for the lane's draw; returns its path."""
+    """Path of the tables JSON of the blocks at this corner for the lane's draw."""
     try:
         from riceye import characterise
     except ImportError as error:
@@ -112,7 +110,8 @@ def training(tables_path, folder, seed):
     folder = Path(folder).resolve()
     out = folder / "codes.json"
     out.unlink(missing_ok=True)
-    done = subprocess.run([sys.executable, "-m", "riceye.train", "--tables", str(tables_path), "--seed", str(seed),
+    done = subprocess.run([sys.executable, "-m", "riceye.train", "--tables", str(Path(tables_path).resolve()),
+                           "--seed", str(seed),
                            "--out", str(out), "--folder", str(folder)], cwd=ROOT, capture_output=True, text=True)
     Path(folder, "train.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -321,9 +320,8 @@ def simulate(folder, name, text, stop):
 
 
 def accounting(log):
-    """Time points, iterations and CPU time that `.options acct` prints."""
-    patterns = {"time_points": r"Transient timepoints\s*=?\s*(\d+)", "iterations": r"Transient iterations\s*=?\s*(\d+)",
-                "analysis_seconds": r"Transient analysis time\s*=?\s*([0-9.eE+-]+)"}
+    """Time points and Newton iterations of the transient, as rusage prints them."""
+    patterns = {"time_points": r"Transient timepoints\s*=?\s*(\d+)", "iterations": r"Transient iterations\s*=?\s*(\d+)"}
     found = {}
     for name, pattern in patterns.items():
         match = re.search(pattern, log)

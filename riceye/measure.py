@@ -1,5 +1,3 @@
-"""Measurements on simulated lane waveforms."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Per-device threshold mismatch drawn from the seed and the device's instance path in rx_lane."""
-
 import ast
 import hashlib
 import math

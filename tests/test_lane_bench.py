@@ -172,7 +172,7 @@ def test_reference_sits_on_the_tables_vmid_without_the_port():
 
 def test_acct_figures_are_read():
     log = "Transient iterations = 4248\n\nTransient timepoints = 2125\n\nTransient analysis time = 0.011144\n"
-    assert lane.accounting(log) == {"time_points": 2125, "iterations": 4248, "analysis_seconds": 0.011144}
+    assert lane.accounting(log) == {"time_points": 2125, "iterations": 4248}
 
 
 # FAILURES
