@@ -41,6 +41,9 @@ MISMATCH_STAGES = 4
 MAX_STEP = 2e-12
 OPTIONS = {"method": "gear", "reltol": "2e-3", "klu": None, "rshunt": "1e9"}
 
+FIGURES = ["prbs_errors", "prbs_bits", "edge_errors", "edge_bits", "monitor_errors", "monitor_bits", "eye_height_mv",
+           "energy_pj_per_bit", "model_height_error_pct", "pi_code", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_m",
+           "icode", "cpu_seconds"]
 CODE_RANGES = {"pi_code": 64, "trim_de": 64, "trim_do": 64, "trim_ee": 64, "trim_eo": 64, "trim_m": 64, "icode": 64}
 RESET_CODES = {"pi_code": 0, "trim_de": 32, "trim_do": 32, "trim_ee": 32, "trim_eo": 32, "trim_m": 32, "icode": 25}
 
@@ -535,6 +538,13 @@ def main(argv=None):
                       max_step=args.max_step, options=options)
         results.update(stages)
         results["cpu_seconds_point"] = own_cpu() + child_cpu() - start
+        required = set(FIGURES) - ({"energy_pj_per_bit", "model_height_error_pct"} if args.behavioural else set()) \
+            - ({"model_height_error_pct"} if args.no_model else set())
+        missing = sorted(required - set(results))
+        if missing:
+            raise BenchError(f"no figure {', '.join(missing)}")
+        if not all(np.isfinite(value) for value in results.values()):
+            raise BenchError("a figure is not a number")
     except (*FAILURES, measure.MeasurementError, spice.SimulationError, BenchError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         return 1

@@ -231,3 +231,19 @@ def test_bench_clock_edges_match_a_25ps_linear_edge():
     slope = np.gradient(differential, time)[np.searchsorted(time, rising[2])]
     assert slope == pytest.approx(2 * lane.CLOCK_SWING / lane.CLOCK_EDGE, rel=0.01)
     assert differential.max() == pytest.approx(lane.CLOCK_SWING, rel=1e-3)
+
+
+def test_missing_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
+    tables = tmp_path / "tables.json"
+    tables.write_text(json.dumps({"slicer": {"decision_offset_s": 5e-12}}))
+    codes = tmp_path / "codes.json"
+    codes.write_text(json.dumps(CODES))
+    figures = {name: 1.0 for name in lane.FIGURES}
+    monkeypatch.setattr(lane, "run", lambda *args, **kwargs: dict(figures))
+    arguments = ["--folder", str(tmp_path), "--tables", str(tables), "--codes", str(codes)]
+    assert lane.main(arguments) == 0
+    del figures["edge_errors"]
+    assert lane.main(arguments) == 1
+    assert "no figure edge_errors" in capsys.readouterr().err
+    figures["edge_errors"] = float("nan")
+    assert lane.main(arguments) == 1
