@@ -4,7 +4,7 @@ from riceye.measure import prbs7
 from model import pulse as pulses
 from model.tables import CODES, STEP, TRIM_MID, UI
 
-CENTRE_CODE = 16          # even eye centre at this code, so reset code 0 starts half a UI off
+CLOCK_CROSSING = 12.5e-12 # the lane bench's clock crosses mid-rail 12.5 ps after the first bit edge starts
 CYCLES = 4                # 6 GHz cycles a clk1p5 cycle
 CODE_NAMES = ("pi_code", "hcode", "vcode", "icode", "trim_de", "trim_do", "trim_ee", "trim_eo", "trim_m", "msel",
               "cal_short")
@@ -38,7 +38,8 @@ class LaneModel:
             raise ValueError("bits must be a non-empty sequence of 0 and 1")
         self.step, self.volts = pulses.pulse_response(tables) if pulse is None else pulse
         self.centre = pulses.best_instant((self.step, self.volts))
-        self.origin = self.centre - tables.i_instant(CENTRE_CODE)
+        # Code 0's decision instant in the lane bench's time, so a trained code means the same there
+        self.origin = CLOCK_CROSSING + tables.i_delay_code0_s + tables.decision_offset_s
         self.reach = int(np.ceil(len(self.volts) * self.step / self.period)) + 2
         self.planted_errors = set()
         self.cycle = 0

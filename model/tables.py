@@ -33,6 +33,7 @@ class Tables:
     ctle2_offset_mv: float
     noise_mv: float
     i_instant_s: np.ndarray
+    i_delay_code0_s: float    # code 0's I pin crossing after the bench clock's rising midpoint
     m_pi_codes: np.ndarray
     m_offset_s: np.ndarray    # [len(m_pi_codes), 64]
     unit_mv_at_icode: np.ndarray
@@ -151,7 +152,7 @@ def validate(data):
         trim_codes=trim_codes, offset_mv=offset_mv,
         ctle2_offset_mv=_number(slicer, "ctle2_offset_mv", "slicer"),
         noise_mv=noise_mv,
-        i_instant_s=i_instant, m_pi_codes=m_pi_codes.astype(int), m_offset_s=m_offset,
+        i_instant_s=i_instant, i_delay_code0_s=_number(pi, "i_delay_code0_s", "pi"), m_pi_codes=m_pi_codes.astype(int), m_offset_s=m_offset,
         unit_mv_at_icode=unit, tap_mv=taps,
         aux_gain=_number(rdac, "aux_gain", "rdac"),
         raw=data,

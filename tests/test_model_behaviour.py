@@ -1,3 +1,4 @@
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,18 @@ def test_data_follow_prbs7_at_the_eye_centre(typical, response):
     received = data_stream([lane.word(CODES) for _ in range(100)])
     errors, compared, _ = compare_bits(lane.sent, received[24:], max_offset=64)
     assert errors == 0 and compared > 700
+
+
+def test_code_0_decides_where_the_lane_bench_clock_puts_it(typical, response):
+    lane = behaviour.LaneModel(typical, pulse=response)
+    instants = lane.instants(0, 0)
+    expected = 12.5e-12 + typical.i_delay_code0_s + typical.decision_offset_s
+    assert instants["de"][0] == pytest.approx(expected, abs=1e-15)
+    assert instants["do"][0] - instants["de"][0] == pytest.approx(1 / 12e9)
+
+    later = copy.deepcopy(typical)
+    later.i_delay_code0_s += 2.6e-12
+    assert behaviour.LaneModel(later, pulse=response).instants(0, 0)["de"][0] == pytest.approx(expected + 2.6e-12)
 
 
 def test_planted_errors_flip_exactly_those_bits(typical, response):

@@ -34,7 +34,7 @@ def test_garbled_json_fails(tmp_path):
         tables.load(path)
 
 
-@pytest.mark.parametrize("section, key", [("frontend", "h_re"), ("slicer", "noise_mv"), ("pi", "i_instant_s"),
+@pytest.mark.parametrize("section, key", [("frontend", "h_re"), ("slicer", "noise_mv"), ("pi", "i_instant_s"), ("pi", "i_delay_code0_s"),
                                           ("rdac", "tap_mv"), ("rdac", "aux_gain"), ("slicer", "offset_mv")])
 def test_missing_key_fails(data, section, key):
     broken = copy.deepcopy(data)
