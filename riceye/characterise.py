@@ -162,11 +162,15 @@ def child_seconds():
 
 # LANE INSTANCES
 
-def lane_lines(sections):
-    """Instance lines of the named rx_lane sections and the wire loads of their nets."""
+def lane_lines(sections, passive_sections=()):
+    """Instance lines of the named rx_lane sections and the wire loads of their nets.
+
+    From passive_sections only resistors and capacitors whose nets all belong to the kept lines
+    are taken, such as the vmid sense network beside the RDAC.
+    """
     text = LANE.read_text()
     body = text.split(".subckt rx_lane", 1)[1].split(".ends rx_lane", 1)[0]
-    current, kept, wires, seen = None, [], [], set()
+    current, kept, wires, passives, seen = None, [], [], [], set()
     for line in body.splitlines():
         stripped = line.strip()
         heading = re.fullmatch(r"\*\s*([A-Z][A-Z ]+)", stripped)
@@ -178,15 +182,18 @@ def lane_lines(sections):
             continue
         if current in sections:
             kept.append(stripped.split(";")[0].rstrip())
+        elif current in passive_sections and stripped[0] in "RrCc":
+            passives.append(stripped.split(";")[0].rstrip())
         elif current == "LOCAL WIRE LOADS":
             wires.append(stripped)
-    missing = [name for name in sections if name not in seen]
+    missing = [name for name in list(sections) + list(passive_sections) if name not in seen]
     if missing or not kept:
         raise CharacterisationError(f"rx_lane holds no section {', '.join(missing or sections)}")
     nets = set()
     for line in kept:
         words = [word for word in line.split() if "=" not in word]
         nets.update(words[1:-1] if line[0] in "Xx" else words[1:3])
+    kept += [line for line in passives if set(line.split()[1:3]) <= nets | {"vss"}]
     kept += [line for line in wires if line.split()[1] in nets]
     return "\n".join(kept) + "\n"
 
@@ -194,7 +201,7 @@ def lane_lines(sections):
 # FRONT END
 
 def frontend(corner):
-    (corner.folder / "lane_front.inc").write_text(lane_lines(["FRONT END", "SLICERS"]))
+    (corner.folder / "lane_front.inc").write_text(lane_lines(["FRONT END", "SLICERS"], ["MONITOR THRESHOLD"]))
     mismatch_include(corner, "mismatch_front.inc", {"xlane.xctle1": "xctle1", "xlane.xctle2": "xctle2"})
     cells = ["rx_term", "ctle_stage", "bias_gen", "strongarm", "strongarm_mon", "mon_mux"]
     log = corner.run("frontend.sp", "frontend", cells)
@@ -379,8 +386,8 @@ def decision_offset(corner, common_mode):
 
 # RDAC
 
-def rdac_tables(corner):
-    log = corner.run("rdac.sp", "rdac", ["bias_gen", "idac", "rdac"])
+def rdac_tables(corner, vmid):
+    log = corner.run("rdac.sp", "rdac", ["bias_gen", "idac", "rdac"], {"vmid_v": f"{vmid:.5f}"})
     copies = [0, 1, 2, 4, 8, 16, 32]
     names = [f"v(xrdac.xgroup{k // 8}.tap{k % 8})" for k in range(128)]
     values = printed(log, names + ["string_v", "idac_out_v"] + [f"i(vsense{code})" for code in copies])
@@ -598,7 +605,7 @@ def characterise(corner_name, folder):
     common_mode = front["ctle_cm_v"]
     offset, pin = decision_offset(corner, common_mode)
     thresholds = slicer_thresholds(corner, common_mode)
-    rdac = rdac_tables(corner)
+    rdac = rdac_tables(corner, front["vmid_v"])
     pi = interpolator_tables(corner)
     tables = {
         "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, **corner.params,

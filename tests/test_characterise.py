@@ -232,6 +232,12 @@ def test_lane_lines_take_the_lane_sizes():
     assert "Xpi_i" not in text and "Cw_pii_p" not in text
 
 
+def test_lane_lines_take_passives_on_kept_nets_only():
+    text = c.lane_lines(["FRONT END", "SLICERS"], ["MONITOR THRESHOLD"])
+    assert "Rsense_p ctlep vmid" in text and "Csense vmid vss" in text
+    assert "Xrdac" not in text and "Xidac" not in text
+
+
 def test_lane_lines_fail_on_unknown_section():
     with pytest.raises(CharacterisationError):
         c.lane_lines(["NO SUCH SECTION"])

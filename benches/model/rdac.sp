@@ -6,7 +6,13 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vbench vbench 0 {vdd}
 Iref vbench iref 20u
-Xbias iref nbias nref vmid vdd vss bias_gen
+Xbias iref nbias nref bias_vmid vdd vss bias_gen
+
+* VMID
+* The lane senses vmid on the CTLE2 outputs through two 50 kohm resistors. The bench holds
+* their Thevenin equivalent at the vmid of the front-end run.
+Vvmid vmid_src 0 {vmid_v}
+Rvmid vmid_src vmid {25k*rscale}
 
 * CODES
 * vcode 64 and icode 25, the reset codes.
