@@ -135,6 +135,8 @@ def read_codes(path):
         if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < span:
             raise BenchError(f"{path} gives {name} = {value!r}, not a code from 0 to {span - 1}")
         found[name] = value
+    if "cal_fail" in codes:
+        found["cal_fail"] = int(bool(codes["cal_fail"]))
     return found
 
 

@@ -100,6 +100,8 @@ def test_codes_are_read_and_checked(tmp_path):
     path = tmp_path / "codes.json"
     path.write_text(json.dumps(CODES))
     assert lane.read_codes(path) == CODES
+    path.write_text(json.dumps({**CODES, "cal_fail": 1, "status": 72}))
+    assert lane.read_codes(path) == {**CODES, "cal_fail": 1}
     for garbled in ({**CODES, "pi_code": 64}, {**CODES, "icode": -1}, {**CODES, "trim_m": True},
                     {**CODES, "trim_de": 31.5}, {key: value for key, value in CODES.items() if key != "trim_eo"}):
         path.write_text(json.dumps(garbled))
