@@ -83,107 +83,120 @@ port            direction  function
 ip, in          in         CML clock of phase 0 (I)
 qp, qn          in         CML clock of phase 90 degrees (Q)
 g5 .. g0        in         Gray code, CMOS levels, any time
-outp, outn      out        CML output clock at I + k x 5.625 degrees
+outp, outn      out        CML output clock at I + k x 5.625 degrees (buffer)
 nbias           in         tail gate line from ``bias_gen``, 10 uA/fin
 vdd, vss        supply
 ==============  =========  ===============================================
 
-A deck that contains the core must set ``.option rshunt=1e10``. Every
-operating point of this core was run with it (see the failure notes).
+A deck that contains the core must set ``.option rshunt=1e10``. The
+operating point of the lane's whole clock path with three cores does not
+converge, so the clock benches start from zero (``uic``) and measure after
+2 ns (see the failure notes).
 
 Results
 -------
 
-Transistors, schematic with 0.15 fF on every local net, at typical unless
-stated. ``pi_phase.py`` feeds the I core from ``clk_rx`` with the bench clocks,
-loads the receiver outputs with a second core input (1.5 fF) and the core
-outputs with a monitor core input and a ``cml2cmos`` estimate (1.5 fF each per
-side), and steps the code one step at a time through all 64 codes, three
-cycles each. INL is taken against the ideal 2.604 ps line with its mean
-removed, DNL is the step minus one step, both in steps.
+Transistors, schematic with 0.15 fF on every local net. ``pi_phase.py`` and
+``pi_monitor.py`` run the lane's clock path: ``clk_rx`` driven by the bench
+clocks (0.3 Vpp, 25 ps edges, 50 ohm), the I core at ``pi_code``, the Q core
+at ``pi_code + 16``, the M core fed from the I and Q outputs, a ``cml2cmos`` on
+every core and 6 fF slicer, 1.5 fF demultiplexer and 1.5 fF divider clock pins
+on every CMOS clock (6 fF on the monitor's unused ``clkmb``, as in the lane).
+``nbias`` is the value of the lane's ``bias_gen`` at the corner with the
+20 uA IREF. ``pi_phase.py`` steps the I and Q codes together one step at a
+time through all 64 codes, three cycles each, with ``hcode`` at 0.
 
-======================================  ========================  ========================
-figure                                  value                     bench
-======================================  ========================  ========================
-transistors per core                    226                       netlist count
-INL, rising output crossing             -0.24 to +0.32 steps      ``pi_phase.py``
-INL, falling output crossing            within 0.32 steps         ``pi_phase.py``
-DNL, both crossings                     -0.17 to +0.19 steps      ``pi_phase.py``
-delay from ``clk_rx`` I to code 0       10.9 ps                   ``pi_phase.py``
-output swing, single-ended              0.231 to 0.279 Vpp        ``pi_phase.py``
-output common mode                      0.506 to 0.527 V          ``pi_phase.py``
-core supply current                     0.85 mA (0.59 mW)         ``pi_phase.py``
-Q core after I core, pi_code 0          41.7 ps                   ``pi_monitor.py``
-Q core after I core, pi_code 21         40.7 ps                   ``pi_monitor.py``
-M after I, change from pi_code 0 to 21  up to 4.2 ps (1.6 steps)  ``pi_monitor.py``
-M core INL against hcode (steps of 4)   within 0.51 steps         ``pi_monitor.py``
-======================================  ========================  ========================
+INL is taken against the ideal 2.604 ps line with its mean removed, DNL is the
+step minus one step, both in steps, from the rising crossing of ``outp - outn``
+after the ``clk_rx`` I crossing. The CMOS figure is the same on the rising
+``clki`` of the I core's ``cml2cmos``. Swing is the differential peak, half the
+peak-to-peak of ``outp - outn``. This is the amplitude that a CML stage or the
+``cml2cmos`` input pair receives, and it equals the single-ended peak-to-peak
+swing of a symmetric output. The aim is at least 0.3 V.
 
-The swing falls below 0.25 V at the last two or three codes of each quadrant
-and at codes 16 and 48, with 0.231 V the lowest. The common
-mode sits 40 mV below vdd - swing/2, because the output pole that the
-interpolation needs takes about a quarter off the swing for a given load drop.
-The input capacitance of ``ip`` is 1.82 fF at 6 GHz (``input_capacitance.py``,
-typical), against 1.58 fF for the previous core. The benches still load the
-receiver outputs with 1.5 fF for the second core and the core outputs with
-1.5 fF for the monitor core.
+==================================  ==========  ==========  ==========  ==========
+figure (all 64 codes)               typical     slow        slow_cold   fast
+==================================  ==========  ==========  ==========  ==========
+INL, rising, steps                  0.38        0.94        0.46        0.83
+INL, falling, steps                 0.37        0.87        0.46        0.83
+INL at ``clki``, steps              0.43        0.85        0.46        0.98
+DNL, steps                          -0.38/0.41  -0.49/0.62  -0.33/0.35  -0.45/0.72
+swing I core, V (least)             0.388       0.330       0.334       0.399
+swing Q core, V (least)             0.394       0.333       0.338       0.408
+swing M core at hcode 0, V (least)  0.426       0.334       0.366       0.437
+output common mode, V               0.45-0.46   0.38-0.40   0.47        0.50
+Q after I, ps                       40.7-42.1   40.6-41.9   40.4-42.2   40.8-41.9
+delay, clk_rx I to code 0, ps       36.1        37.5        39.1        34.0
+one core, mA                        0.99        0.87        0.67        1.18
+three cores, mA                     2.88        2.49        1.99        3.50
+==================================  ==========  ==========  ==========  ==========
 
-The monitor core still does not meet its aim. Its offset from the I core
-changes with ``pi_code`` by up to 4.2 ps (1.6 steps) at ``hcode`` 28 and 60,
-against 5.4 ps for the previous core, and by up to 3.9 ps at 12 and 44. It is
-within 1.3 ps at ``hcode`` 0, 16, 32 and 48 (``pi_monitor.py``, typical, steps
-of 4).
+Runs: ``pi_phase.py --corner <corner>``, folders ``build/pi/<corner>``
+(``phase_0`` and ``phase_1``, ``phase.json``).
 
-``pi_quadrant.py`` steps the I core back and forth across 15/16, 31/32,
-47/48, 63/0 and 0/1, with the Gray bit launched at eight times spread over one
-cycle, two cycles a code, 34 cycles a pair, at typical. The last column gives
-when the two select nets of the moving cell cross vdd/2.
+The three cores take 2.88 mA (2.02 mW) at typical against the plan's 2.1 mW.
+The single-stage core drew 0.85 mA, so the lane gains about 0.4 mA
+(0.27 mW, 0.02 pJ/bit). The core has 233 devices against 226.
 
-=========  ===================  ===============  ===================================
-codes      output crossings     cycle length     cell select after output rise
-=========  ===================  ===============  ===================================
-15/16      34 rising, 34 fall.  163.6-169.7 ps   50-63 ps, 23.5 ps from any crossing
-31/32      34 rising, 34 fall.  163.8-169.6 ps   49-62 ps, 23.9 ps from any crossing
-47/48      34 rising, 34 fall.  163.6-169.7 ps   48-55 ps, 27.3 ps from any crossing
-63/0       34 rising, 34 fall.  163.8-169.6 ps   42-51 ps, 29.8 ps from any crossing
-0/1        34 rising, 34 fall.  164.3-169.1 ps   45-54 ps, 27.1 ps from any crossing
-=========  ===================  ===============  ===================================
+The INL at slow is the worst. Its quadrants that start on the Q axis (codes 16
+to 31 and 48 to 63) sit about 0.1 step above the others, and the curve within
+each quadrant is straighter than at typical, because the ``clk_rx`` edges are
+slower there. The output common mode at slow is 0.38 to 0.40 V, because
+the buffer's 400 uA and 1.62 kohm would drop 0.65 V if fully switched. The
+pair then runs near triode, which also caps its swing at 0.33 V there.
 
-No output edge is added or lost, and no cycle moves by more than 1.2 steps.
-Each code change moves exactly the two select nets of one cell, 32
-transitions for 16 changes. The register clock ``ckr`` rises 19 to 20 ps
-after the ``outp`` rising crossing. Every select path is one multiplexer and
-one inverter deep, so the selects change 42 to 63 ps after that crossing, at
-least 23.5 ps before the falling crossing at about 83 ps and 100 ps before
-the next rising one. The latest changes come from launches that land at the
-register clock edge.
+``pi_monitor.py`` holds ``pi_code`` and steps ``hcode`` (three cycles a
+code) and measures M minus I on the core outputs and on the CMOS clocks
+``clkm`` and ``clki``. The spread is the peak-to-peak of M minus I over the
+``pi_code`` values at one ``hcode``, and the table gives its largest value
+over ``hcode``. The aim is that M minus I stays within half a step over all
+``pi_code``. At the other corners two ``pi_code`` values were run, those with
+the largest and smallest Q after I in that corner's ``pi_phase.py`` run.
 
-At slow and fast the bench was run once on codes 0 to 16 only
-(``pi_phase.py --first-quadrant``). INL there is taken against the line
-through codes 0 and 16, and typical is given the same way for comparison
-(from the full run).
+=====================================  ==============  ==========  ==========  ==========
+figure                                 typical         slow        slow_cold   fast
+=====================================  ==============  ==========  ==========  ==========
+``pi_code`` values                     0, 11, 21, 32,  36, 55      36, 55      4, 52
+                                       42, 53
+``hcode`` stride                       4               8           8           8
+spread of M - I, steps                 0.67            0.71        0.82        FASTSP
+spread at the CMOS clocks, steps       0.59            0.69        0.71        FASTSPC
+largest distance from the mean, steps  0.38            0.35        0.41        FASTDEV
+M core INL against ``hcode``, steps    0.52            0.51        0.66        FASTINL
+M core swing, V (least)                0.418           0.339       0.354        FASTSW
+=====================================  ==============  ==========  ==========  ==========
 
-==========  ==============  ================  ===============  ============  ========
-corner      step width      INL (endpoints)   swing            common mode   current
-==========  ==============  ================  ===============  ============  ========
-typical     0.88-1.19       -0.22 to 0.00     0.231-0.279 V    0.51-0.53 V   0.85 mA
-slow        0.38-1.73       -1.36 to +1.83    0.189-0.231 V    0.46-0.51 V   0.61 mA
-fast        0.61-2.47       -1.82 to +0.93    0.225-0.269 V    0.57-0.58 V   0.90 mA
-==========  ==============  ================  ===============  ============  ========
+Runs: ``pi_monitor.py --corner typical`` and ``pi_monitor.py --corner
+<corner> --pi-codes <codes> --stride 8``, folders ``build/pi/<corner>``
+(``monitor_p<code>``, ``monitor.json``).
 
-The core fails its INL aim at slow and fast, and its swing range at slow. The
-cell weights cancel the S-shaped phase curve of typical only. At slow the
-output pole grows by a third (resistors 1.2x, capacitors 1.1x), and the tails
-lose a quarter of their current for lack of headroom at 0.665 V with a 0.50 V
-input common mode. The monitor and quadrant benches were run at typical only, and slow
-cold was not run.
+At typical every M minus I lies within 0.38 step of its mean over the six
+``pi_code`` values, but the peak-to-peak spread reaches 0.67 step (1.76 ps)
+at ``hcode`` 20 and 0.64 step at 52, so a reading of the aim as a half-step
+window is missed. The spread is smallest at ``hcode`` 0 and 32 (0.16 step)
+and largest in the first half of each quadrant. It follows Q after I, which
+is 41.96 ps at ``pi_code`` 0 and 32 but 41.04 ps at 21 and 53, because the
+I and Q cores then sit at different points of their own INL. Each core's
+output buffer holds the edge shape, so the spread is no longer set by the
+swing of the I and Q outputs (1.6 steps with the single-stage core).
 
-Benches are run from the project root (each keeps at most two ngspice runs):
+Quadrant crossings
+------------------
+
+The register, decode and sign switches are those of the single-stage core,
+which ``pi_quadrant.py`` and the quadrant-crossing review bench passed at
+typical: every code change across 15/16, 31/32, 47/48 and 63/0 moved only the
+two select nets of one cell, with no output edge added or lost.
+``pi_quadrant.py`` still runs a single core on ``clk_rx`` with capacitive
+loads and was not rerun on the new core.
+QUADRANT
+
+Benches are run from the project root, each with at most two ngspice runs:
 
 - ``.venv/bin/python benches/clocks/pi_phase.py --corner typical``
   (``--first-quadrant`` runs codes 0 to 16 only)
-- ``.venv/bin/python benches/clocks/pi_monitor.py --corner typical --pi-codes 0,21 --stride 8``
-  (``--stride 4`` for the figures above)
+- ``.venv/bin/python benches/clocks/pi_monitor.py --corner typical``
+  (``--pi-codes`` and ``--stride`` as in the table above)
 - ``.venv/bin/python benches/clocks/pi_quadrant.py --corner typical``
 - ``.venv/bin/python benches/clocks/input_capacitance.py --corner typical``
 - ``.venv/bin/python -m pytest tests/test_clock_measure.py``

@@ -191,3 +191,26 @@ Swing is the differential peak (half the peak-to-peak of ``outp - outn``).
 - The weights were then set for the least worst error over the four
   first-quadrant curves of the 64-fin core (cells 3, 5, 3, 4, 3, 3, 5, 4, 3,
   5, 5, 5, 4, 5, 4 and 3 fins). This is the design in the block notes.
+
+With these weights the full runs give an INL of 0.38, 0.94, 0.46 and 0.83
+steps at typical, slow, slow cold and fast, and a swing of at least 0.388,
+0.330, 0.334 and 0.399 V (``pi_phase.py``, all 64 codes, ``build/pi/<corner>``).
+Slow has the least margin, since its curve is the straightest and its
+quadrants that start on the Q axis sit 0.1 step high.
+
+Monitor spread over pi_code
+---------------------------
+
+With the buffered cores the monitor core's M minus I at typical stays within
+0.38 step of its mean over ``pi_code`` 0, 11, 21, 32, 42 and 53, against a
+1.6-step change with the single-stage core. Its peak-to-peak over those codes
+is still 0.67 step (1.76 ps) at ``hcode`` 20 and above half a step at
+``hcode`` 12 to 20 and 44 to 52 (``pi_monitor.py``, typical, stride 4). Q
+after I is 41.96 ps at ``pi_code`` 0 and 32 and 41.04 ps at 21 and 53, so the
+M core mixes two inputs whose spacing moves by a third of a step, and M moves
+by more than that in the first half of each quadrant. Q after I is 16 steps
+plus the difference of the INL of neighbouring quadrants, and at typical the
+quadrants that start on the Q axis differ from those that start on the I axis
+by up to 0.18 step at the same position. One suspect, not yet checked, is
+``clk_rx``, whose I tail has 84 fins and whose Q tail has 78, so its I and Q
+outputs differ in amplitude. This is not fixed.
