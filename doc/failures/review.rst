@@ -22,10 +22,67 @@ meant to remove.
   extra cycle. Its word boundaries, and so the bits of each monitor word, lie one cycle later than
   the data words'. The data streams are aligned with each other (the odd bit n follows the even
   bit n in the same word), and no partner jumped by more than one bit between steps.
-- The fix belongs to the logic or to the divider chain, not to the monitor path: either the sweep
-  compares the monitor word with the data delayed by one even bit (candidates even n + 1,
-  odd n + 1 and even n + 2 in terms of the words as captured), or the monitor divider starts on
-  the same count as the I divider.
+- Fix: the monitor divider now starts on the same count as the I divider. The lane releases it
+  from ``rst_qb | b`` of the Qb divider, one cycle before ``rst_qb`` (the divider design notes,
+  monitor words one cycle behind the data words). The sweep below shows the result.
 - The three runs of that bench were built minutes apart while ``pi_core``, ``clk_div`` and
   ``demux14`` were still being edited, so they used different versions of those cells. All three
   show the same one-cycle offset.
+
+Monitor path after the release fix
+----------------------------------
+
+The same bench, with the cells of the fix, stepped ``hcode`` from 0 to 63 and back to 0 one code
+at a time at each corner (transistors, runs ``build/digital/monitor_<corner>``). In every run the
+partner moved from the even bit n to the odd bit n and then to the even bit n + 1 on the way up,
+and back on the way down, one bit at a time.
+
+======================================  ===========  ===========  ===========  ===========
+figure                                  typical      slow         slow_cold    fast
+======================================  ===========  ===========  ===========  ===========
+partner changes going up (hcode)        10, 42       5, 35        5, 35        not run
+partner changes going down (hcode)      39, 7        34, 3        34, 3        not run
+largest partner step (bits)             1            1            1            not run
+partner jumps                           0            0            0            not run
+codes outside the three candidates      0            0            0            not run
+data errors (bits)                      0 of 544     0 of 544     0 of 544     not run
+smallest retiming margin (ps)           158.9        155.4        156.2        not run
+stream and side of that margin          de hold      de hold      de hold      not run
+monitor setup margin, smallest (ps)     315.2        308.3        307.1        not run
+M clock after I at hcode 0 (ps)         34.1         36.6         36.4         not run
+transient runs                          1            1            1            not run
+CPU time, probe and sweep (s)           2053         1984         2075         not run
+======================================  ===========  ===========  ===========  ===========
+
+The smallest margin is the hold side of the data words, the time from the clk1p5 rising edge
+at the retiming flops to the next I word change. It is set by the divider's clk1p5 delay and
+does not depend on ``hcode``. The monitor's setup side is smallest at ``hcode`` 63 and stays
+above 300 ps.
+
+Monitor-path bench cost
+-----------------------
+
+The bench first held each code for one 750 MHz word (8 monitor bits a code) and cost about
+1.9 CPU hours at typical in two runs. It now holds each code for two 6 GHz cycles, so each code
+gives two monitor bits and the sweep gives 254 scored bits in 127 steps of one code. The partner
+at each code is judged over a window of four codes either side, about 18 bits, and a jump is
+still caught as a move of more than one bit between neighbouring codes. The retiming margins are
+taken at every clk1p5 capture of the run on the data even, data odd and monitor streams, so
+``hcode`` 0 and 63, where the window is tightest, are covered. The data streams are still
+compared with the bits sent. By default the whole sweep runs as one transient of 51 ns, about
+34 CPU minutes at typical, and the corners run as separate processes, two at a time. The fast
+corner ran as two transients of 34 ns side by side (``--segments 2 --jobs 2``), which costs more
+CPU time for the second release and ramp but ends sooner. At fast the transient first stops
+about 0.5 ns into the run with a collapsed time step at the bias node ``nbias``, and the bench
+then reruns it with a 2 ps step ceiling instead of 3 ps.
+
+The per-code column of the logic's own choice now rests on two bits a code and mostly holds
+the previous choice. It is for reading only and takes no part in the figures above.
+
+The bench can also pass the codes where the partner cannot change at one code a cycle and score
+only codes near the predicted changes (``--zone-codes``), predicted from the M clock's offset
+against I in the probe run. At typical that prediction (codes 2.9 and 34.9) missed the changes
+found (10 and 42) by seven codes, more than the five-code zone we had planned, because the
+monitor slicer's decision instant and the data edges at the slicers differ from the clock
+edges. Scoring every code at two bits also costs less than scoring zones at four bits (51 ns
+against 55 ns of transient), so every code is scored by default.
