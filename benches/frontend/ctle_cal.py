@@ -3,7 +3,7 @@ import sys
 
 from frontend_common import FOLDER, cells, corner_header, front_end, spice, supply
 
-NODES = ["inp", "inn", "mid1p", "mid1n", "ctlep", "ctlen", "x1.srcp", "x1.srcn", "x2.srcp", "x2.srcn", "vmid"]
+NODES = ["inp", "inn", "mid1p", "mid1n", "ctlep", "ctlen", "x1.srcp", "x1.srcn", "x2.srcp", "x2.srcn"]
 
 
 def deck(corner, cal, differential, imbalance):

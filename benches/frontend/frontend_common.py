@@ -42,12 +42,12 @@ def front_end(cal="0", load=True):
     """rx_term, bias_gen and the two CTLE stages from pads inp/inn to ctlep/ctlen."""
     lines = [
         "Iref vdd iref 20u",
-        "Xbias iref nbias nref vmid vdd vss bias_gen",
+        "Xbias iref nbias nref vmid_unused vdd vss bias_gen",
         "Xterm inp inn vcm_ac vss rx_term",
         f"X1 inp inn mid1p mid1n {cal} vss nbias vdd vss ctle_stage {CTLE1}",
         f"X2 mid1p mid1n ctlep ctlen vss {cal} nbias vdd vss ctle_stage {CTLE2}",
     ]
-    lines += [f"Cw_{net} {net} vss {{0.15f*cscale}}" for net in ("mid1p", "mid1n", "ctlep", "ctlen", "vcm_ac", "nbias", "nref", "vmid")]
+    lines += [f"Cw_{net} {net} vss {{0.15f*cscale}}" for net in ("mid1p", "mid1n", "ctlep", "ctlen", "vcm_ac", "nbias", "nref")]
     if load:
         lines += [
             f"Cslp ctlep vss {{{SLICER_LOAD}*cscale}}",

@@ -5,6 +5,4 @@ Vn nbias_i vss 0.42
 Rn nbias_i nbias 1k
 Vr nref_i vss 0.40
 Rr nref_i nref 1k
-Vm vmid_i vss 0.55
-Rm vmid_i vmid 10k
 .ends bias_gen
