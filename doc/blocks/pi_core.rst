@@ -159,11 +159,11 @@ figure                                 typical         slow        slow_cold   f
 ``pi_code`` values                     0, 11, 21, 32,  36, 55      36, 55      4, 52
                                        42, 53
 ``hcode`` stride                       4               8           8           8
-spread of M - I, steps                 0.67            0.71        0.82        FASTSP
-spread at the CMOS clocks, steps       0.59            0.69        0.71        FASTSPC
-largest distance from the mean, steps  0.38            0.35        0.41        FASTDEV
-M core INL against ``hcode``, steps    0.52            0.51        0.66        FASTINL
-M core swing, V (least)                0.418           0.339       0.354        FASTSW
+spread of M - I, steps                 0.67            0.71        0.82        0.39
+spread at the CMOS clocks, steps       0.59            0.69        0.71        0.37
+largest distance from the mean, steps  0.38            0.35        0.41        0.20
+M core INL against ``hcode``, steps    0.52            0.51        0.66        0.62
+M core swing, V (least)                0.418           0.339       0.354       0.426
 =====================================  ==============  ==========  ==========  ==========
 
 Runs: ``pi_monitor.py --corner typical`` and ``pi_monitor.py --corner
@@ -179,6 +179,10 @@ is 41.96 ps at ``pi_code`` 0 and 32 but 41.04 ps at 21 and 53, because the
 I and Q cores then sit at different points of their own INL. Each core's
 output buffer holds the edge shape, so the spread is no longer set by the
 swing of the I and Q outputs (1.6 steps with the single-stage core).
+At the other corners the two ``pi_code`` values at the ends of the range of Q
+after I give a spread of 0.71 step at slow, 0.82 step at slow cold and
+0.39 step at fast, so the half-step window is missed at slow and slow cold as
+well. The swing and INL of every core meet their aims at all four corners.
 
 Quadrant crossings
 ------------------

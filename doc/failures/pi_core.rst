@@ -214,3 +214,8 @@ quadrants that start on the Q axis differ from those that start on the I axis
 by up to 0.18 step at the same position. One suspect, not yet checked, is
 ``clk_rx``, whose I tail has 84 fins and whose Q tail has 78, so its I and Q
 outputs differ in amplitude. This is not fixed.
+
+At the other corners, with the two ``pi_code`` values at the ends of the
+range of Q after I and ``hcode`` in steps of 8, the peak-to-peak spread is
+0.71 step at slow (``pi_code`` 36 and 55), 0.82 step at slow cold (36 and
+55) and 0.39 step at fast (4 and 52).
