@@ -30,14 +30,14 @@ The buffer is an ``nmos_slvt`` nfin=160 pair on a 400 uA ``nmos_rvt`` tail
 with 1.35 kohm loads. Its low current density keeps a gain near 3 at the hot
 corner, where the pair sits close to triode, and it restores the swing that
 the mixing poles take away. Because it limits, every core delivers nearly the
-same edge whatever its code, so the monitor core sees the same inputs at
-every ``pi_code``.
+same edge and swing whatever its code, so the inputs of the monitor core keep
+their shape at every ``pi_code``.
 
 The Gray code ``g5..g0`` is sampled by six dynamic transmission-gate flops on
-``ckr``, a clock taken from the buffer output ``outp`` through a 2 fF coupling capacitor, a
-self-biased inverter, a skewed inverter and three more stages, so the register
-runs on the core's own output. The skewed stage holds the register clock on a
-rail at the operating point. A 2 fF capacitor and inverter on ``outn`` balance
+``ckr``, a clock taken from the buffer output ``outp`` through a 2 fF
+coupling capacitor, a self-biased inverter, a skewed inverter and three more
+stages, so the register runs on the core's own output. The skewed stage holds
+the register clock on a rail at the operating point. A 2 fF capacitor and inverter on ``outn`` balance
 the load. After the register:
 
 - ``g4`` and ``g5`` drive the sign switches of the I and Q axes directly. They
@@ -143,7 +143,9 @@ to 31 and 48 to 63) sit about 0.1 step above the others, and the curve within
 each quadrant is straighter than at typical, because the ``clk_rx`` edges are
 slower there. The output common mode at slow is 0.38 to 0.40 V, because
 the buffer's 400 uA and 1.62 kohm would drop 0.65 V if fully switched. The
-pair then runs near triode, which also caps its swing at 0.33 V there.
+pair then runs near triode, which also caps its swing at 0.33 V there. At
+fast the ``cml2cmos`` adds up to 0.15 step, and the INL at ``clki`` reaches
+0.98 step.
 
 ``pi_monitor.py`` holds ``pi_code`` and steps ``hcode`` (three cycles a
 code) and measures M minus I on the core outputs and on the CMOS clocks
