@@ -64,8 +64,8 @@ Xcell15 s15 sb15 ti tq nbias vss pi_core_cell fins=4 ; 40 uA
 Xcell16 h hb ti tq nbias vss pi_core_cell fins=3 ; 30 uA
 
 * OUTPUT BUFFER
-* A limiting stage gives every core the same output edge whatever its code, so the monitor core
-* sees the same inputs at every pi_code.
+* A limiting stage gives every core nearly the same output edge and swing whatever its code, so
+* the monitor core's inputs keep their shape at every pi_code.
 Nbfa outn mixp tbuf vss nmos_slvt l=20n nfin=160 ; 2.5 uA/fin, a gain near 3 that holds up at the hot corner
 Nbfb outp mixn tbuf vss nmos_slvt l=20n nfin=160 ; matches Nbfa
 Nbft tbuf nbias vss vss nmos_rvt l=20n nfin=40 ; 400 uA

@@ -37,8 +37,8 @@ The Gray code ``g5..g0`` is sampled by six dynamic transmission-gate flops on
 ``ckr``, a clock taken from the buffer output ``outp`` through a 2 fF
 coupling capacitor, a self-biased inverter, a skewed inverter and three more
 stages, so the register runs on the core's own output. The skewed stage holds
-the register clock on a rail at the operating point. A 2 fF capacitor and inverter on ``outn`` balance
-the load. After the register:
+the register clock on a rail at the operating point. A 2 fF capacitor and
+inverter on ``outn`` balance the load. After the register:
 
 - ``g4`` and ``g5`` drive the sign switches of the I and Q axes directly. They
   change only at codes 16, 32, 48 and 0, on the axis whose weight is then zero.
