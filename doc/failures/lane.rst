@@ -35,23 +35,28 @@ draw converges in 6.5 CPU s.
   went on to 342 ps. The latches resolve and the bias settles long before the first compared
   word at 2.7 ns.
 
-Trained code samples late
--------------------------
+Trained code away from the lane's own lock point
+-------------------------------------------------
 
-Run ``full2`` is the whole lane at typical on the codes that training found on the model of the
-same corner and draw (``pi_code`` 13, trims 39, 31, 38, 31 and 39, ``icode`` 25). Its data and edge
-streams carry no error, but the eye at the data slicers' decision instants is 19.4 mVppd
-(transistors), and the model gives 17.6 mVppd at the same instants. Every one of the 64 edge
-votes of the run says late. Moving the decision instants earlier in the same waveform opens the
-eye to 58.5 mVppd at 10 ps, 80.4 mVppd at 20 ps and 87.7 mVppd at 30 ps.
+The lane runs on the codes that training finds on the model of the same corner and draw, and the
+lane bench counts the edge slicers' votes on them. In both whole-lane runs with trained codes
+every vote pointed the same way, so a loop closed on the transistor lane would move the code by
+several steps.
 
-- Cause: the model's loop settles where the edge votes balance on its own clock table, which puts
-  ``pi_code`` 13 at the crossings, while in the transistor lane code 13 samples about 25 to
-  30 ps (10 to 12 steps) after the eye centre. The I clock pin crosses 99.7 ps after the bench
-  clock's crossing at code 13 in the lane (86.4 ps at code 11 in run ``base1``), and the bits are
-  decided 1,365.7 ps after their launch.
-- Status: open. The lane bench reports it as measured. The clock table of the characterisation
-  and the model's loop have to be checked against these instants.
+- Run ``full2`` (``pi_core`` as edited at 11:20, ``pi_code`` 13): all 64 votes late. The eye at
+  the decision instants was 19.4 mVppd (transistors) and 17.6 mVppd (model at the same instants).
+  In the same waveform it opens to 58.5 mVppd 10 ps earlier and to 87.7 mVppd 30 ps earlier.
+- Run ``full3`` (``pi_core`` with the cell weights of commit 68a68b9, ``pi_code`` 61): all 64
+  votes early. The eye was 81.0 mVppd (transistors) and 82.0 mVppd (model), and it opens to
+  88.9 mVppd 10 ps later.
+- Cause: the model's loop settles where the votes balance on the clock table of the
+  characterisation, and that table places the lane's clock a few steps away from where the
+  transistor lane puts it. The error changed sign with the interpolator's weights, so the table
+  and the lane were built from different cells or read the clock at different points.
+- Status: open. The lane bench reports the eye at the trained code as measured. The
+  characterisation's clock table has to be checked against the lane's own instants (the I clock
+  pin crosses 99.7 ps after the bench clock's crossing at code 13 in ``full2``, and bits are decided
+  1,365.7 ps after their launch there).
 
 Monitor against the even data bits
 ----------------------------------
@@ -60,9 +65,9 @@ The lane bench compares each monitor decision ``m_j`` with the even data bit ``d
 word at ``hcode`` 0 and ``vcode`` 64. On the behavioural test views the monitor matched the even
 bit n + 1 (4 of 64 differ against it, 32 against ``de_j``), which is the one-cycle-late monitor
 word of the review notes. In the transistor lane the monitor clock crosses 35.0 ps after the I
-clock at ``hcode`` 0 (run ``full2``), so with the late data phase above it decides near the next
-transition. Run ``full2`` gives 35 errors in 64 (``base1``, trims at mid code and ``pi_code`` 11,
-gave 23). The monitor check can pass only once the data phase is right.
+clock at ``hcode`` 0. Run ``full2``, with its late data phase, gave 35 errors in 64 (``base1``,
+trims at mid code and ``pi_code`` 11, gave 23). Run ``full3``, with the monitor trimmed and the
+divider release of commit c4e0e84, gave 1 error in 64.
 
 CPU cost of the whole lane
 --------------------------
@@ -87,10 +92,52 @@ CPU cost of a lane point
 
 A lane point is the characterisation of the blocks for the corner and the draw, the training on
 the model, and one transient of the whole lane (2,700 devices) over 170 bits. It must cost at
-most 12 CPU minutes on an idle machine. Run ``full2`` at typical cost 20.4 CPU minutes: 446 s of
-characterisation, 12 s of training and 766 s for the lane (7,550 time points, 31,558 Newton
-iterations). The row is missed. The characterisation alone takes 62% of the budget, and the lane
-transient at the settings below cannot be made cheaper without losing the run.
+most 12 CPU minutes on an idle machine, and it is missed. The runs named in these notes are
+folders of ``build/lane_dev``.
+
+.. list-table:: Lane points at typical, seed 1, trained codes
+   :header-rows: 1
+
+   * - run
+     - settings
+     - characterisation, s
+     - training, s
+     - lane, s
+     - time points
+     - iterations
+     - point, CPU minutes
+   * - ``full2``
+     - tanh-of-sine clocks, 2 ps ceiling
+     - 446
+     - 12
+     - 766
+     - 7,550
+     - 31,558
+     - 20.4
+   * - ``full4``
+     - tanh-of-sine clocks, 2 ps ceiling
+     - 385
+     - 11
+     - 744
+     - 7,550
+     - 31,669
+     - 19.0
+   * - ``full3``
+     - tanh-of-sine clocks, 2.5 ps ceiling
+     - 393
+     - 8
+     - 646
+     - 6,177
+     - 27,716
+     - 17.5
+
+Runs ``full3`` and ``full4`` ran side by side on the same cells and codes. Their decision instants
+differ by at most 0.18 ps, the CTLE output at them by at most 0.11 mV, every data, edge and monitor
+word is the same, and the eye is 81.0 against 80.7 mVppd, so the lane keeps the 2.5 ps ceiling.
+The characterisation alone takes 55% of the budget. The first lane bench (186 bits with a phase
+probe run and PULSE clocks) cost about 17 CPU minutes, and run ``base1`` of this bench (170 bits,
+PULSE clocks, 2 ps) cost 1,004 s for the lane alone with 41,020 iterations.
+The CPU seconds were all taken with seven other simulations on the machine.
 
 We compared transient settings on one frozen 80-bit deck (cells of the working tree at 10:50,
 ``pi_code`` 11, trims at mid code, seed-1 draw) against a tighter run at a 1 ps ceiling and
@@ -230,6 +277,7 @@ Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
   the integration order. The bench clocks are therefore a tanh of a sine with the slope of the
   25 ps linear edge at the crossing. That saves 33% of the time points and 22% of the iterations
   and moves the decision instants by at most 0.14 ps.
-- A ceiling above 2 ps stops the run sooner or later with "timestep too small" (at ``iref`` or
-  ``inp``). The 170-bit run ``full1`` at 3 ps with PULSE clocks stopped at 3.84 ns, so the lane
-  keeps the 2 ps ceiling.
+- A ceiling of 3 ps or more stops the run sooner or later with "timestep too small" (at ``iref``
+  or ``inp``), and 50 fF on ``iref`` does not help. The 170-bit run ``full1`` at 3 ps with PULSE
+  clocks stopped at 3.84 ns. At 2.5 ps the 80-bit run and the 170-bit run ``full3`` finished, so the
+  lane uses 2.5 ps, which has been tried at typical only.
