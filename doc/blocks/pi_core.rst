@@ -189,13 +189,25 @@ well. The swing and INL of every core meet their aims at all four corners.
 Quadrant crossings
 ------------------
 
-The register, decode and sign switches are those of the single-stage core,
-which ``pi_quadrant.py`` and the quadrant-crossing review bench passed at
-typical: every code change across 15/16, 31/32, 47/48 and 63/0 moved only the
-two select nets of one cell, with no output edge added or lost.
-``pi_quadrant.py`` still runs a single core on ``clk_rx`` with capacitive
-loads and was not rerun on the new core.
-QUADRANT
+The register, decode and sign switches are those of the single-stage core.
+The quadrant-crossing review bench (``quadrant_crossing.py --corner typical``,
+folder ``build/pi/review_quadrant``) steps the new I core across each
+boundary and back with the update swept over a cycle and up to 10 ps of bit
+skew, through ``cml2cmos`` and both dividers.
+
+=========  =============  =============  =============  ======  ==========  ==========
+crossing   clk edges      clkb edges     core edges     slips   step error  period err
+=========  =============  =============  =============  ======  ==========  ==========
+15/16      58 of 58       58 of 58       58 of 58       0       0.09 step   2.95 ps
+31/32      59 of 59       58 of 58       59 of 59       0       0.09 step   2.96 ps
+47/48      58 of 58       58 of 58       58 of 58       0       0.10 step   2.95 ps
+63/0       58 of 58       59 of 59       58 of 58       0       0.04 step   2.95 ps
+=========  =============  =============  =============  ======  ==========  ==========
+
+No clock edge is added or lost and no divider slips. The bench measures a
+``pi_core`` input capacitance of 2.26 fF. ``pi_quadrant.py`` still runs a
+single core on ``clk_rx`` with capacitive loads and was not rerun on the new
+core, and the other corners were not run.
 
 Benches are run from the project root, each with at most two ngspice runs:
 
