@@ -209,6 +209,9 @@ No clock edge is added or lost and no divider slips. The bench measures a
 single core on ``clk_rx`` with capacitive loads and was not rerun on the new
 core, and the other corners were not run.
 
+Rerun
+-----
+
 Benches are run from the project root, each with at most two ngspice runs:
 
 - ``.venv/bin/python benches/clocks/pi_phase.py --corner typical``
