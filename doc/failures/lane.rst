@@ -25,9 +25,9 @@ again (dynamic gmin, true gmin and source stepping, then "Transient op failed" w
 ``iref``), on the committed cells and on the cells being edited alike. The same deck without the
 draw converges in 6.5 CPU s.
 
-- Cause: every latch, flop and StrongARM now carries its own offset, so none of them sits at the
-  symmetric point that the stepping methods start from. The bias generator with the draw alone
-  converges at once.
+- Cause, as far as we can tell: every latch, flop and StrongARM now carries its own offset, so
+  none of them sits at the symmetric point that the stepping methods start from. The bias
+  generator with the draw alone converges at once.
 - Fix: the operating point is found without the draw, and the draw goes in during the first
   picoseconds of the transient (``stop when``, ``alter``, ``delete all``, ``resume`` in the
   control section). Applied in one step at 1 ps, it stalled a run at ``reltol=5e-3`` and a 5 ps
@@ -49,10 +49,10 @@ several steps.
 - Run ``full3`` (``pi_core`` with the cell weights of commit 68a68b9, ``pi_code`` 61): all 64
   votes early. The eye was 81.0 mVppd (transistors) and 82.0 mVppd (model), and it opens to
   88.9 mVppd 10 ps later.
-- Cause: the model's loop settles where the votes balance on the clock table of the
-  characterisation, and that table places the lane's clock a few steps away from where the
-  transistor lane puts it. The error changed sign with the interpolator's weights, so the table
-  and the lane were built from different cells or read the clock at different points.
+- Cause: not found yet. The model's loop settles where the votes balance on the clock table of
+  the characterisation, so that table places the lane's clock some steps away from where the
+  transistor lane puts it. The error changed sign when the interpolator's weights changed, which
+  points at the clock table against the lane's own clock path.
 - Status: open. The lane bench reports the eye at the trained code as measured. The
   characterisation's clock table has to be checked against the lane's own instants (the I clock
   pin crosses 99.7 ps after the bench clock's crossing at code 13 in ``full2``, and bits are decided
@@ -62,12 +62,12 @@ Monitor against the even data bits
 ----------------------------------
 
 The lane bench compares each monitor decision ``m_j`` with the even data bit ``de_j`` of the same
-word at ``hcode`` 0 and ``vcode`` 64. On the behavioural test views the monitor matched the even
-bit n + 1 (4 of 64 differ against it, 32 against ``de_j``), which is the one-cycle-late monitor
-word of the review notes. In the transistor lane the monitor clock crosses 35.0 ps after the I
-clock at ``hcode`` 0. Run ``full2``, with its late data phase, gave 35 errors in 64 (``base1``,
-trims at mid code and ``pi_code`` 11, gave 23). Run ``full3``, with the monitor trimmed and the
-divider release of commit c4e0e84, gave 1 error in 64.
+word at ``hcode`` 0 and ``vcode`` 64. On the behavioural test views before the divider release was
+repaired, the monitor matched the even bit n + 1 (4 of 64 differ against it, 32 against ``de_j``),
+which is the one-cycle-late monitor word of the review notes. In the transistor lane the monitor
+clock crosses 35.0 ps after the I clock at ``hcode`` 0. Run ``full2``, with its late data phase,
+gave 35 errors in 64 (``base1``, trims at mid code and ``pi_code`` 11, gave 23). Run ``full3``,
+with the same trims and a data phase near the eye centre, gave 1 error in 64.
 
 CPU cost of the whole lane
 --------------------------
