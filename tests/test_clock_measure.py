@@ -69,3 +69,36 @@ def test_gray_code_changes_one_bit_a_step():
     for code in range(64):
         change = clocks.gray(code) ^ clocks.gray((code + 1) % 64)
         assert bin(change).count("1") == 1
+
+
+def test_differential_peak_is_half_the_peak_to_peak():
+    time, wave = sine(0.0)
+    assert clocks.differential_peak(0.5 + 0.2 * wave, 0.5 - 0.2 * wave) == pytest.approx(0.4, rel=1e-3)
+    assert clocks.differential_peak(0.5 + 0.1 * wave, 0.5 - 0.1 * wave) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_differential_peak_needs_a_waveform():
+    with pytest.raises(ValueError):
+        clocks.differential_peak([0.5], [0.5])
+
+
+def test_spread_is_peak_to_peak_over_pi_code_in_either_order():
+    import pi_monitor
+
+    rows = np.array([[10e-12, 20e-12], [12e-12, 17e-12], [11e-12, 20e-12]])
+    assert pi_monitor.spread(rows) == pytest.approx([2e-12, 3e-12])
+    assert pi_monitor.spread(rows[::-1]) == pytest.approx([2e-12, 3e-12])
+
+
+def test_spread_unwraps_across_the_clock_period():
+    import pi_monitor
+
+    rows = np.array([[PERIOD - 1e-12], [1e-12]])
+    assert pi_monitor.spread(rows) == pytest.approx([2e-12])
+
+
+def test_spread_needs_two_pi_codes():
+    import pi_monitor
+
+    with pytest.raises(ValueError):
+        pi_monitor.spread(np.array([[1e-12, 2e-12]]))
