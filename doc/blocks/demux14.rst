@@ -88,7 +88,9 @@ setup. Margins are the smallest time between a data change and the capturing clo
 inside the cell, over every capture in the run and all five streams. The output flop setup
 and hold come from ``flop_timing.py --flop demux14_outflop --load 0.75e-15`` at the same
 corner, the worse of its two input directions, and the retiming rows subtract them (a
-negative hold adds nothing).
+negative hold adds nothing). The output flop's longer setup is on a rising word bit, which
+the master pulls down through two stacked 1-fin nmos, and it leaves the setup side of the
+retiming near 300 ps.
 
 A held output is a d output on the same side of mid-rail 300 ps before and 400 ps after a
 clk1p5 rising edge at the demultiplexer pin, and its excursion is its largest distance from
@@ -109,9 +111,9 @@ shift register to word, setup (ps)             109.3    117.8    114.6      103.
 shift register to word, hold (ps)              51.2     40.8     44.5       58.0
 word to clk1p5, setup (ps)                     336.0    335.2    335.4      336.9
 word to clk1p5, hold (ps)                      162.4    162.1    161.7      163.1
-output flop setup at 10% push-out (ps)         25.1     39.0     36.0       22.1
-output flop hold (ps)                          -9.1     -12.0    -11.0      -7.1
-retiming, setup side after flop setup (ps)     310.9    296.2    299.4      314.8
+output flop setup at 10% push-out (ps)         30.0     39.0     36.0       23.1
+output flop hold (ps)                          -9.0     -12.0    -11.0      -7.1
+retiming, setup side after flop setup (ps)     306.0    296.2    299.4      313.8
 retiming, hold side after flop hold (ps)       162.4    162.1    161.7      163.1
 held outputs checked, ones and zeros           26, 16   26, 16   26, 16     26, 16
 largest excursion of a held output (mV)        1.7      1.2      1.3        2.4

@@ -40,24 +40,27 @@ and back on the way down, one bit at a time.
 ======================================  ===========  ===========  ===========  ===========
 figure                                  typical      slow         slow_cold    fast
 ======================================  ===========  ===========  ===========  ===========
-partner changes going up (hcode)        10, 42       5, 35        5, 35        not run
-partner changes going down (hcode)      39, 7        34, 3        34, 3        not run
-largest partner step (bits)             1            1            1            not run
-partner jumps                           0            0            0            not run
-codes outside the three candidates      0            0            0            not run
-data errors (bits)                      0 of 544     0 of 544     0 of 544     not run
-smallest retiming margin (ps)           158.9        155.4        156.2        not run
-stream and side of that margin          de hold      de hold      de hold      not run
-monitor setup margin, smallest (ps)     315.2        308.3        307.1        not run
-M clock after I at hcode 0 (ps)         34.1         36.6         36.4         not run
-transient runs                          1            1            1            not run
-CPU time, probe and sweep (s)           2053         1984         2075         not run
+partner changes going up (hcode)        10, 42       5, 35        5, 35        7, 39
+partner changes going down (hcode)      39, 7        34, 3        34, 3        34, 4
+largest partner step (bits)             1            1            1            1
+partner jumps                           0            0            0            0
+codes outside the three candidates      0            0            0            0
+data errors (bits)                      0 of 544     0 of 544     0 of 544     0 of 672
+smallest retiming margin (ps)           158.9        155.4        156.2        160.4
+stream and side of that margin          de hold      de hold      de hold      de hold
+monitor setup margin, smallest (ps)     315.2        308.3        307.1        304.7
+M clock after I at hcode 0 (ps)         34.1         36.6         36.4         34.3
+transient runs                          1            1            1            2
+CPU time, probe and sweep (s)           2053         1984         2075         3618
 ======================================  ===========  ===========  ===========  ===========
 
-The smallest margin is the hold side of the data words, the time from the clk1p5 rising edge
-at the retiming flops to the next I word change. It is set by the divider's clk1p5 delay and
-does not depend on ``hcode``. The monitor's setup side is smallest at ``hcode`` 63 and stays
-above 300 ps.
+The smallest retiming margin over the four corners is 155.4 ps (slow), so every corner keeps
+the 150 ps. It is the hold side of the data words (de hold), the time from the clk1p5 rising
+edge at the retiming flops to the next I word change, which the divider's clk1p5 delay sets
+whatever the ``hcode``. The monitor's setup side is smallest at ``hcode`` 63 and stays above
+300 ps. The fast figures include its first transients, which stopped on a collapsed time step
+and were rerun (see below), and the second release and ramp of its two runs. The sweep covers
+544 to 672 data bits against the bits sent, with no error.
 
 Monitor-path bench cost
 -----------------------
