@@ -137,3 +137,22 @@ the falling-edge capture of ``sync1``, and every other divider follows it by the
 The hop margins are the same at every point (85.5 ps launch to capture on the hop to M, 58.9 ps
 hold). Release sweeps at slow, slow_cold and fast were run on the first version of the cell
 only and have not been repeated since.
+
+The monitor-path review bench runs the interpolators, clock buffers, slicers, dividers and
+demultiplexers of the data even, data odd and monitor streams on transistors with PRBS7 in,
+and steps hcode from 0 to 63 and back one code at a time, two 6 GHz cycles a code
+(``monitor_path.py``, runs ``build/digital/monitor_<corner>``). At every corner the monitor bit's
+partner stays among even n, odd n and even n + 1 and moves one bit at a time with no jump.
+
+==========================================  =======  =======  =========  =======
+figure                                      typical  slow     slow_cold  fast
+==========================================  =======  =======  =========  =======
+partner changes going up (hcode)            10, 42   5, 35    5, 35      7, 39
+partner changes going down (hcode)          39, 7    34, 3    34, 3      34, 4
+partner jumps                               0        0        0          0
+smallest retiming margin (ps)               158.9    155.4    156.2      160.4
+CPU time (s)                                2053     1984     2075       3618
+==========================================  =======  =======  =========  =======
+
+The fast corner ran as two transients with a 2 ps step ceiling, which costs more CPU time. The
+review bench notes give the rest of the figures.
