@@ -130,10 +130,21 @@ folders of ``build/lane_dev``.
      - 6,177
      - 27,716
      - 17.5
+   * - ``final``
+     - as ``full3``, the committed bench
+     - 392
+     - 11
+     - 609
+     - 6,177
+     - 27,716
+     - 16.9
 
 Runs ``full3`` and ``full4`` ran side by side on the same cells and codes. Their decision instants
 differ by at most 0.18 ps, the CTLE output at them by at most 0.11 mV, every data, edge and monitor
 word is the same, and the eye is 81.0 against 80.7 mVppd, so the lane keeps the 2.5 ps ceiling.
+Run ``final`` repeats ``full3`` with the committed bench: 0 errors in 128 data bits, 0 edge errors
+in 64, 1 monitor error in 64, an eye of 81.0 mVppd against 81.8 mVppd from the model (1.0%),
+0.472 pJ/bit, all from transistors except the model's eye.
 The characterisation alone takes 55% of the budget. The first lane bench (186 bits with a phase
 probe run and PULSE clocks) cost about 17 CPU minutes, and run ``base1`` of this bench (170 bits,
 PULSE clocks, 2 ps) cost 1,004 s for the lane alone with 41,020 iterations.
