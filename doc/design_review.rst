@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and who read only the
 specification, the plan and the limits. A second reading of the plan and the specification added
-cases 13 to 16. Each row gives the failing case in short, its severity, the fix that the design
+cases 13 to 16. Cases 17 to 24 come from a review of the first transistor lane and cases 25 to 29
+from a review of the plan as changed after it. Each row gives the failing case in short, its severity, the fix that the design
 carries, and the run or test that covers it. Where that run or test does not exist yet we say so,
 and the part stands on the pending list of the sign-off configuration.
 
@@ -25,12 +26,12 @@ and the part stands on the pending list of the sign-off configuration.
        retimed onto ``clk1p5`` opposite their boundaries, ``hcode`` steps one code at a time and
        never wraps, and the sweep picks the partner bit (even n, odd n, even n + 1) at the middle
        ``vcode`` of each column.
-     - Monitor-path bench ``make review-monitor`` at typical (transistors, run ``monitor_final``):
-       from ``hcode`` 0 to 63 and back the partner moves one bit at a time (even n + 1, odd n + 1
-       at 12, even n + 2 at 45, back at 44 and 12), with no jump and at least 157 ps of retiming
-       margin. The monitor words lie
-       one cycle behind the data words, so the logic's candidates must shift by one even bit; the
-       logic is not written yet. Other corners and the logic-bench case are not built yet.
+     - Monitor-path bench ``make review-monitor`` at every corner (transistors, runs
+       ``build/digital/monitor_<corner>``): from ``hcode`` 0 to 63 and back the partner moves from
+       even n to odd n to even n + 1 and back one bit at a time, with no jump, no code outside the
+       three candidates, no data error, and a smallest retiming margin of 158.9, 155.4, 156.2 and
+       160.4 ps (typical, slow, slow_cold, fast). Logic testbench case h places the partner change
+       mid-eye and the sweep follows it (RTL on the model).
    * - 2
      - With P at tap k and N at tap 127 - k the string holds 64 mV, so a top tied to the common
        mode plus 63.5 mV puts both aux inputs 31.75 mV high and the aux-to-main gain ratio at
@@ -46,21 +47,29 @@ and the part stands on the pending list of the sign-off configuration.
      - Calibration runs after offset trim with the reference at the CTLE output common mode, the
        unit resistor puts rscale 1.0 near ``icode`` 25, and a search that ends on code 0 or 63
        raises the failure flag.
-     - Not built yet (RDAC and monitor-slicer bench, logic-bench cases).
+     - Logic testbench cases c and d (the ``logic`` bench of the sign-off configuration, RTL on
+       the model): rscale 0.8 and 1.2 with +7 mV of monitor offset calibrate without the flag
+       and within 0.6 code of ideal, rscale 0.6 and 1.7 raise it. The RDAC and monitor-slicer row
+       bench is not built yet.
    * - 4
      - First-past-threshold searches rounded half up bias the calibrated code by up to 1.5 codes
        (+1.64% span at rscale 1.2).
      - moderate
      - The calibrated code is (c1 + c2 - 1) / 2 rounded to the nearest code, and INL is taken
        against (k - 63.5) mV.
-     - Not built yet (``rdac_cal`` unit case).
+     - Logic testbench case e: ideal codes 5.03 and 9.51 with zero and half a code of offset of
+       either sign, every chosen code within 0.6 code of ideal (RTL on the model). The RDAC bench's
+       chosen-against-best print is not built yet.
    * - 5
      - Mismatch drawn in netlist order gives a slicer one offset in its bench and another in the
        lane, so the model's trims leave 11.3 mV sigma.
      - serious
      - Each device's ``delvtrand`` comes from the seed and its instance path in ``rx_lane``, and
        the model takes the lane's own offsets from a ``cal_short`` run.
-     - Not built yet. The first-cut lane runs without mismatch.
+     - ``riceye.mismatch`` draws each value from the seed and the device's lane instance path, and
+       its tests check that a slicer's devices get the same value in a block bench and in the lane.
+       The characterisation runs each slicer and CTLE2 under ``cal_short`` with the lane's seed-1
+       draw, and the lane bench applies the same draw to the whole lane.
    * - 6
      - With CTLE2's input pair off, the slicers saw the split-tail mismatch and never CTLE2's
        input pair, leaving about 5 mV sigma after trim.
@@ -77,12 +86,14 @@ and the part stands on the pending list of the sign-off configuration.
        ``hcode`` alone, and interpolator INL is held to one step.
      - Interpolator block bench ``benches/clocks/pi_monitor.py`` (M against I for ``pi_code`` 0
        and 21, transistors, typical): M minus I still moves with ``pi_code`` by up to 1.6 steps, so
-       this case is still open and listed. The model sweep at 300 ppm is not built yet.
+       this case is still open and listed. The model sweep at 300 ppm with the measured tables
+       runs in the ``model`` bench at every corner (report_width).
    * - 8
      - 2^16 words of 8 bits give 524,288 comparisons, and a 16-bit count wraps.
      - moderate
      - The count saturates at 65,535 in ``eye_sweep`` and in the model.
-     - Not built yet.
+     - Logic testbench case h: a point counted past 2^19 comparisons reads 65,535 (RTL). The
+       model's sweep saturates the same way (model tests).
    * - 9
      - A binary 31 to 32 change into a static decoder briefly shows 63 or 0, the clock crosses
        twice and a divider slips.
@@ -127,7 +138,7 @@ and the part stands on the pending list of the sign-off configuration.
      - The code reaches each core Gray-coded, is registered on the core's own clock and is
        decoded after the register, so a late sample gives the old or the new code only.
      - Interpolator review bench with the Gray bits launched at swept times (transistors,
-       typical). The CDR's Gray output is not written yet.
+       typical). ``rx_logic`` drives ``pi_gray``, ``pq_gray`` and ``h_gray`` from registers.
    * - 15
      - The ``cal_short`` trim moves the monitor to cancel CTLE2's offset, and range calibration
        with ``mon_mux`` on the bench reference then sees that offset, which pushes a search out
@@ -136,11 +147,141 @@ and the part stands on the pending list of the sign-off configuration.
      - ``mon_mux`` has a fourth state tying both monitor inputs to the reference common mode, so
        the monitor is trimmed on its own before range calibration and the ``cal_short`` trim is
        restored afterwards.
-     - Built into ``mon_mux``. The sequence is in the logic, which is not written yet.
+     - Built into ``mon_mux``, and the sequencer trims the monitor with select 3 after the
+       ``cal_short`` trims, which it keeps (logic testbench case b).
    * - 16
      - Back-channel slots counted from each chip's own reset overlap, and one parity bit misses an
        even number of corrupted bits.
      - serious
      - The controller drives a start marker on the shared line, each chip restarts its slot count
        on it and stays silent until it has seen one.
-     - Not built yet (``bc_serial`` and a two-chip bench with different reset times).
+     - Logic testbench case k: two ``rx_logic`` instances on one line with different reset
+       times, counts of 0 and 65,535 and a line held low, every frame decoded with a good CRC in
+       its own slot and none accepted from the stuck line (see also case 26).
+
+   * - 17
+     - The 8-fin IREF diode mirrored straight into the current DAC's 8-high stacks moves the DAC
+       current by 10 to 13% per sigma, so at fast with rscale 0.8 half a sigma pins both
+       calibration searches at code 63.
+     - serious
+     - The reference is a copy of a DAC branch (a 36-fin switch over an 8-high stack, 36 LSB of
+       fins) and every device grew to 18 fins per LSB.
+     - ``benches/rdac/idac_mismatch.py`` over 32 seeds with mismatch on all 72 reference and DAC
+       devices (transistors, every corner): current sigma at most 0.95% (fast, code 0). The ideal
+       calibrated code spans 48.7 to 54.2 at rscale 0.8 and 5.2 to 9.3 at rscale 1.2 over the
+       seeds and corners, at least 2.2 codes inside codes 3 to 57. The RDAC row bench's
+       calibration over seeds is not built yet.
+   * - 18
+     - The bench reference sits at 0.55 V while the CTLE output common mode is 0.56 to 0.65 V, so
+       calibration sets the span 4.5% wide at typical.
+     - serious
+     - ``vmid`` is brought to a test pin and the lane bench centres VREF on it. The replica that
+       made ``vmid`` drifted from the CTLE output common mode by 6 to 7.6 mV sigma with mismatch,
+       so ``vmid`` is now sensed on the CTLE2 outputs through two 50 kohm resistors into 1 pF.
+     - ``benches/rdac/rdac_vmid.py`` (transistors, every corner, 32 seeds on CTLE1, CTLE2 and the
+       RDAC): ``vmid`` within 2 uV of the CTLE output common mode. The RDAC's centre-hold
+       amplifier still offsets the aux inputs by 6.8 mV sigma, which is open and listed. The RDAC
+       row bench at the operating common mode is not built yet.
+   * - 19
+     - The dividers stop clk1p5 while held, so a sequencer that resets them stops its own clock,
+       and a synchronously reset ``hcode`` is undefined when the monitor divider leaves reset.
+     - serious
+     - ``rx_logic`` has no divider reset. Every code register, the mux select, ``cal_short`` and
+       the back-channel driver reset asynchronously from ``rst_n``, and a lock step that times
+       out ends the sequence without touching the dividers.
+     - Reset test in Icarus with clk1p5 held still during reset (the ``logic`` bench,
+       ``logic.unknown_outputs``): 0 unknown bits of 90 outputs in reset and after release.
+       Logic testbench case i (a step that times out). The lane bench releases ``rst_n`` with
+       ``hcode`` at 0 before the dividers run.
+   * - 20
+     - The lane bench reads only the data words at mid-code trims without mismatch and measures
+       the eye at an instant chosen from the pulse response, so a dead edge or monitor slicer or
+       a reversed trim passes.
+     - serious
+     - The lane runs on the codes that ``rx_logic`` finds on the model for the lane's own seed-1
+       draw, compares data and edge streams with the bits sent, checks the monitor stream
+       against the even data bits, and measures the eye at the CDR's decision instants.
+     - The lane bench prints errors of the data, edge and monitor streams, the codes used and the
+       eye at the decision instants. Run ``final`` at typical (transistors, seed 1, trained codes):
+       0 data errors in 128 bits, 0 edge errors in 64, 1 monitor error in 64 and an eye of
+       81.0 mVppd. Every corner runs in CI through ``signoff run``. The planted slip in a slicer
+       comes with the slicer bench, which is not built yet.
+   * - 21
+     - A lane point costs about 17 CPU minutes and its 30-minute wall-clock time-out failed under
+       a loaded CI.
+     - serious
+     - No bench limits a run by wall-clock time below its sign-off minutes. The lane runs one
+       transient with no probe run, on codes from the model and the logic.
+     - The lane bench sets no time-out of its own, and the sign-off configuration gives the lane
+       point 100 minutes. The CPU time of every bench point of the whole CI run is recorded in the
+       lane's failure notes.
+   * - 22
+     - Interpolator INL reaches 1.8 steps and swing falls below 0.25 V at the slow and fast
+       corners, and M minus I moves with ``pi_code`` by up to 1.6 steps.
+     - serious
+     - ``pi_core`` is a mixing stage with two MOS-capacitor poles, whose gate capacitance moves
+       against the resistor spread, and an nfin=160 limiting buffer. Its weights minimise the
+       worst error over the four corners.
+     - ``benches/clocks/pi_phase.py`` and ``pi_monitor.py`` in the lane's clock path
+       (transistors, every corner): INL at ``clki`` 0.43, 0.85, 0.46 and 0.98 steps and least
+       swing 0.388, 0.330, 0.334 and 0.399 V (typical, slow, slow_cold, fast). M minus I spreads
+       by 0.67, 0.71, 0.82 and 0.39 step peak to peak over ``pi_code``, within 0.41 step of its
+       mean, so half a step peak to peak is missed and listed. The model's sweep at +300 ppm uses
+       these tables.
+   * - 23
+     - Held-high demultiplexer outputs drop to ground for 9 to 14 ps after each clk1p5 edge.
+     - serious
+     - The output flop is a master-slave pair of clocked inverters with a static output inverter,
+       and reset clears the master, so no pull-up is shared.
+     - ``benches/digital/streams.py`` at hcode 63 (transistors, every corner): largest excursion of
+       a held output 1.7, 1.2, 1.3 and 2.4 mV (at most 0.33% of the supply), and the word ports
+       change 11.6 to 53.4 ps after clk1p5. The flow's hold check is not built yet.
+   * - 24
+     - The monitor's aux pair kicks ``refp`` and ``refn`` by 1.3 to 1.8 mV at the decision
+       instant.
+     - serious
+     - Not fixed. Decoupling on the RDAC outputs that meets 0.25 mV does not settle within a word,
+       so an output buffer or a neutralised aux pair is needed.
+     - ``benches/rdac/rdac_kickback.py`` (transistors, every corner): the threshold at code 127 is
+       low by 5.0, 2.7, 3.9 and 7.7 mV at the decision instant. Open and listed.
+   * - 25
+     - A monitor word one 6 GHz cycle behind the data words leaves the clk1p5 capture 5 to 10 ps of
+       slack at ``hcode`` 63.
+     - serious
+     - The monitor divider is released by ``rst_qb | b`` of the Qb divider, one cycle earlier, so
+       its words line up with the data words and the partner candidates are even n, odd n and
+       even n + 1.
+     - Monitor-path bench at every corner (see case 1): the monitor's setup side keeps more than
+       300 ps. The smallest margin is now the data words' hold side, 155 to 160 ps, which a
+       capture point about 75 ps earlier would centre.
+   * - 26
+     - A count of 0 holds the back-channel line low as long as the marker, so another chip
+       restarts its slot count mid-frame.
+     - serious
+     - A frame releases the line for one bit after every eight, the marker is at least 12 bit
+       times low, and the CRC-8 starts from all ones.
+     - Logic testbench case k (RTL): counts of 0 and 65,535 from two chips with different reset
+       times, and a line held low, with no collision and no bad frame accepted.
+   * - 27
+     - With clk1p5 stopped in reset, the back-channel driver and the status outputs stay unknown.
+     - serious
+     - ``bc_pull`` resets asynchronously with the code registers.
+     - Reset test in Icarus (case 19): 0 unknown output bits.
+   * - 28
+     - At rscale 1.2 with no offset both searches return 6 for an ideal code of 5.03, and the
+       rounding leaves a whole code of error.
+     - serious
+     - Each flip is interpolated from the decision counts at the two codes around it, in
+       sixteenths of a code, before the two flips are averaged.
+     - Logic testbench case e (RTL on the model): ideal codes 5.03 and 9.51 with zero and half a
+       code of offset of either sign, every chosen code within 0.6 code. The RDAC bench's print
+       of the chosen code against the best one is not built yet.
+   * - 29
+     - The lane's 180 bits at 5.5 CPU s a bit and the other benches come to about 270 CPU
+       minutes, about 70 minutes of wall time on a loaded machine.
+     - serious
+     - Faults run only on short benches, the lane sends about 170 bits in one transient, and the
+       CPU time of every bench point is recorded from the whole CI run.
+     - Run ``final`` at typical costs 16.9 CPU minutes a point (392 s of characterisation, 11 s of
+       training, 609 s of lane transient), against 12, so this row is missed and listed. The CPU
+       time of every bench point of the whole CI run is recorded in the lane's failure notes.

@@ -24,32 +24,51 @@ statistical model is Python.
 ## Results
 
 Figures below are from the runs named beside them. "Transistors" means the lane or block netlist of
-kit devices in ngspice. No figure here comes from the model yet.
+kit devices in ngspice, "model" the statistical model on block tables measured on transistors at the
+same corner, and "RTL" the logic in Icarus. Every model rate is an estimate that assumes 1 mV rms
+slicer noise and 1 ps rms random jitter.
 
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
-| PRBS7 errors, typical | 0 in 144 bits compared (186 sent) | 0 errors, at least 127 bits | transistors | `make lane`, typical, run `full3` |
-| inner eye height at the CTLE output, typical | 83.9 mVppd | at least 40 mVppd | transistors | `make lane`, typical, run `full3` |
-| energy per bit with the monitor running, typical | 0.44 pJ/bit (7.6 mA from 0.70 V) | at most 1.5 pJ/bit | transistors | `make lane`, typical, run `full3` |
-| PRBS7 and inner eye at every corner, wire loads 1x / 2x | 0 errors in 144 bits everywhere; eye 83.9 / 84.2 (typical), 87.9 / 90.8 (slow), 96.5 / 96.7 (slow_cold), 67.6 / 67.5 (fast) mVppd | 0 errors, at least 40 mVppd | transistors | `signoff run signoff/lane.toml` in CI at commit a24c03a |
-| energy per bit at the other corners | 0.38 (slow), 0.29 (slow_cold), 0.55 (fast) pJ/bit | the row is set at typical | transistors | same CI run |
-| sampling code, typical | `pi_code` 11, decision 4.07 ps after the clock pin, placed within 1.2 ps of the eye centre | | transistors | `make lane`, typical, run `full3` |
-| devices in `rx_lane` | 2,668 | | netlist | count of `cells/` with every subcircuit expanded |
+| PRBS7 errors, typical, data streams | 0 in 128 bits compared (170 sent) | 0 errors, at least 127 bits | transistors | lane bench at typical, seed-1 draw, trained codes, run `final` |
+| edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
+| inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
+| model against transistors, eye height on the same bits and instants, typical | 81.8 against 81.0 mVppd, 1.0% | at most 20% | model and transistors | run `final` |
+| energy per bit with the monitor running, typical | 0.47 pJ/bit | at most 1.5 pJ/bit | transistors | run `final` |
+| codes found by training on the model, typical | `pi_code` 61, trims 39, 31, 38, 31, 39 (de, do, ee, eo, m), `icode` 25, no calibration flag | | RTL on the model | run `final` |
+| reported eye against statistical eye, height | -0.18, -0.35, -0.30, +0.10% (typical, slow, slow_cold, fast) | within 10% | model | model bench, runs `model_final`, `slow`, `slow_cold`, `fast` |
+| reported eye against statistical eye, width | -0.075, -0.045, -0.028, -0.044 UI | within 0.12 UI | model | same runs |
+| jitter tolerance at 4 MHz, +300 ppm, estimated 1e-9 | 0.508, 0.477, 0.516, 0.531 UIpp | at least 0.3 UIpp | model | same runs |
+| eye width at an estimated 1e-12 (stretch) | 0.818, 0.819, 0.805, 0.812 UI | at least 0.3 UI | model | same runs |
+| logic testbench | 11 of 11 cases pass, 3.7 CPU minutes | 0 failures | RTL on the model | `signoff sim signoff/lane.toml logic` |
+| reset test, clk1p5 stopped in reset | 0 unknown bits of 90 outputs | 0 | RTL | same run |
+| RTL lint and synthesis | Verilator `-Wall` clean, Yosys `check -assert` clean, 6,845 generic cells, 896 flops | | RTL | `make rtl-lint` |
+| interpolator INL at `clki` and least swing | 0.43, 0.85, 0.46, 0.98 steps; 0.388, 0.330, 0.334, 0.399 V | 1 step, 0.3 V | transistors | `benches/clocks/pi_phase.py` at each corner |
+| monitor path, `hcode` 0 to 63 and back | partner even n, odd n, even n + 1 at every corner, no jump; smallest retiming margin 158.9, 155.4, 156.2, 160.4 ps | at least 150 ps | transistors | `make review-monitor` at each corner |
+| held demultiplexer output excursion | 1.7, 1.2, 1.3, 2.4 mV | at most 10% of the supply | transistors | `benches/digital/streams.py` at each corner |
+| current DAC current sigma over 32 seeds | at most 0.95% | at most 1% | transistors | `benches/rdac/idac_mismatch.py` at each corner |
 | channel loss at 6 GHz | 16.00 dB (2.49 dB at DC, 11.61 dB at 3 GHz) | 16 dB | model | `make channel` |
-| interpolator quadrant crossings (15/16, 31/32, 47/48, 63/0, both ways, 8 launch times, 0 to 10 ps bit skew) | 0 added or lost clock edges, 0 divider slips | none | transistors | `make review-interpolator`, typical, run `quadrant_final` |
-| monitor path, `hcode` 0 to 63 and back | partner moves one bit at a time (even n+1, odd n+1 from 12, even n+2 from 45, and back at 44 and 12), 4 changes, no jump; 0 data errors in 2,464 bits; smallest retiming margin 157.3 ps | retiming margin at least 150 ps | transistors | `make review-monitor`, typical, run `monitor_final` |
 
-Run `full3` is the whole transistor lane at commit 01637a9, 186 bits at typical without mismatch,
-and cost about 17 CPU minutes with its phase probe and the slicer's decision bench.
-The slow, slow_cold and fast corners and the doubled-wire study run in CI through `signoff run`,
-where the lane bench costs about 29 minutes of wall time for its eight points on 8 cores. These
-first-cut figures carry no mismatch, and the sampling code comes from the stand-in described
-below, not from a CDR. Block figures are in the block notes
-listed below, each with its own bench and corners.
+Run `final` is one lane point as sign-off runs it (`python -m riceye.lane` at typical): the block
+characterisation for the corner and the seed-1 draw (392 CPU s), training on the model (11 CPU s) and
+one transient of 170 bits (609 CPU s, 6,177 time points), 16.9 CPU minutes in all on a loaded
+machine, against 12 planned. The slow, slow_cold and fast lane points and the doubled-wire points run
+in CI through `signoff run`. Block figures are in the block notes listed below, each with its own bench
+and corners. The rows still open, with their reasons, are in `signoff/pending`.
 
-The eye at the CTLE output at typical, from run `full3` (written by `python -m riceye.lane --plot`):
+The eye at the CTLE output at typical, from run `final` (drawn by `riceye.plots.eye`):
 
 ![CTLE-output eye at typical](doc/eye_typical.png)
+
+The statistical eye with its bathtub at 0 mV, on the tables of run `final` (model, written by
+`python -m model.report TABLES --plot`):
+
+![Statistical eye and bathtub at typical](doc/statistical_eye.png)
+
+Training from reset on the model of the same corner and draw, run `final` (written by
+`python -m riceye.plots training`):
+
+![Training trace at typical](doc/training_typical.png)
 
 The channel's differential loss, written by `make channel`:
 
@@ -72,7 +91,9 @@ The channel's differential loss, written by `make channel`:
 | demultiplexer | `demux14` | [doc/blocks/demux14.rst](doc/blocks/demux14.rst) |
 | RDAC | `rdac` | [doc/blocks/rdac.rst](doc/blocks/rdac.rst) |
 | current DAC | `idac` | [doc/blocks/idac.rst](doc/blocks/idac.rst) |
-| lane top | `rx_lane` | instantiates the blocks above, with the CTLE-to-slicer and RDAC route loads |
+| lane top | `rx_lane` | instantiates the blocks above, with the CTLE-to-slicer and RDAC route loads and the `vmid` sense network |
+| logic | `rx_logic` | [doc/blocks/rx_logic.rst](doc/blocks/rx_logic.rst), testbench in [doc/logic_bench.rst](doc/logic_bench.rst) |
+| model | `model/` | [doc/model.rst](doc/model.rst) |
 | channel | `channel/channel.sp` | [doc/channel.rst](doc/channel.rst), generated by `make channel` |
 
 Design failures met so far, with cause and fix, are in `doc/failures/`. The review of the plan and
@@ -84,35 +105,42 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` o
 
 | command | what it does |
 | --- | --- |
-| `make lane` | runs the transistor lane at typical (`CORNER=slow` and so on for others) and prints its PRBS result, eye height and energy |
-| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/` |
+| `make lane` | runs one transistor lane point at typical (`CORNER=slow` and so on for others): characterisation, training and the lane transient, and prints its figures |
+| `make test` | runs the unit tests, lints the RTL, then `signoff run` on each configuration in `signoff/` |
 
 `signoff` is a tool that the project needs, installed on the machine (`signoff help`). Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list
-in `signoff/pending`, which CI prints.
+in `signoff/pending`, which CI prints. The logic needs Icarus Verilog, Verilator and Yosys with
+`read_slang`, and cocotb from PyPI.
+
+| command | what it does |
+| --- | --- |
+| `python -m riceye.model_bench` | the `model` bench: characterises the blocks at `SIGNOFF_CORNER` and prints the model's figures |
+| `python -m riceye.logic_bench` | the `logic` bench: every testbench case and the reset test |
+| `python -m riceye.characterise --corner C --folder F` | the block tables of one corner and draw |
+| `python -m riceye.train --tables T --out codes.json` | the codes that `rx_logic` finds on the model of those tables |
+| `make rtl-lint` | Verilator lint and Yosys synthesis of `rx_logic` |
 
 Other targets: `make lane-behavioural` closes the lane on the behavioural test views of
 `tests/behavioural/`, `make channel` regenerates the channel netlist and its loss plot, and
-`make review-monitor` and `make review-interpolator` run the two review benches below (each takes
-`CORNER=`). The monitor review bench simulates about 230 ns of the monitor path in four runs and
-costs about 1.9 CPU hours at typical, so it is a make target outside CI.
-
-The monitor words lie one 6 GHz cycle behind the data words, because the monitor divider starts
-one cycle later in phase. The sweep's partner candidates are therefore even n+1, odd n+1 and
-even n+2 of the words as captured. The logic that makes this choice is not written yet.
+`make review-monitor` and `make review-interpolator` run the two review benches (each takes
+`CORNER=`). The monitor review bench steps `hcode` 0 to 63 and back in one transient and costs
+about 34 CPU minutes at typical, so it is a make target outside CI.
 
 ## Lane bench
 
-The lane bench (`python -m riceye.lane`) sends PRBS7 at 12 Gb/s from a bench transmitter (500 mVppd
-into a matched 100 ohm load from 50 ohm on each side, 25 ps edges, common mode 0.45 V) through
-`channel/channel.sp` into `rx_lane`. Bench quadrature clocks at 6 GHz enter through 50 ohm with 25 ps
-edges, IREF is 20 uA, and VREF is 63.5 mV through 1 kohm. The monitor runs at `hcode` 32 and
-`vcode` 64 with `icode` 25. All trims sit at mid code, and the lane carries no mismatch yet.
+The lane bench (`python -m riceye.lane`) is one sign-off point. It first measures the blocks at the
+corner with the lane's own mismatch draw (seed 1, `delvtrand` from each device's instance path in
+`rx_lane`, sigma 15 mV / sqrt(fins)): the front end's response, each slicer's threshold against trim
+code, the slicers' decision instant, the interpolators' instants and the RDAC. It then runs
+`rx_logic`'s sequence (trims, monitor trim, range calibration and lock at 0 ppm) in Icarus on the
+model of those tables, and one transient of the whole lane with the codes found and the same draw.
 
-Until the logic exists, the sampling code does not come from a CDR. The bench takes it from the
-decision instant measured on the slicer at the same corner (`benches/slicers/decision.py`) and from
-the CTLE's pulse response, which a short run of the same lane at code 0 gives by a least-squares fit
-to the bits sent. The code puts the data slicers' decision instants at the widest peak-distortion
-eye of that pulse response. The lane run then compares the demultiplexer words of both data
-streams, retimed on `clk1p5`, with the bits sent, and reports the inner eye height of the CTLE
-output at the decision instants and the supply energy per bit over the compared window.
+The bench transmitter sends PRBS7 at 12 Gb/s (500 mVppd into a matched 100 ohm load from 50 ohm on
+each side, 25 ps edges, common mode 0.45 V) through `channel/channel.sp` into `rx_lane`. Bench
+quadrature clocks at 6 GHz enter through 50 ohm with the slope of a 25 ps edge at their crossings,
+IREF is 20 uA, and VREF (63.5 mV) is centred on the `vmid` pin. `rst_n` rises before clk1p5 runs, with
+`hcode` at 0 and `vcode` at 64. The bench compares the data and edge words, retimed on `clk1p5`, with
+the bits sent (an edge sample counts where its two neighbours agree), checks the monitor words
+against the even data bits, and measures the inner eye of the CTLE output at the data slicers'
+decision instants, the supply energy per bit and the model's eye on the same bits and instants.
