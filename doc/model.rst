@@ -220,3 +220,60 @@ Limits
   left out of the votes.
 - The sweep takes the data decisions as the sent bits.
 - Duty-cycle error of the half-rate clocks is not modelled, so Ib and Qb sit exactly one UI after I and Q.
+
+Model-bench fault
+-----------------
+
+``tests/faults/circuit_pi_decode_swap.patch`` swaps the two data inputs of the select multiplexer
+``Xm14`` in ``pi_core``, a slip that is easy to make when copying the decode lines. The select ``s14``
+then takes ``s12`` where it should take ``h`` and the other way round, cells 13, 14 and 15 are steered
+from the wrong selects, and codes 12 to 15 of every quadrant come out in reverse order, about 3 steps
+from their places at both ends. The fault is aimed at ``report_width``. The core's output swing moves
+by 1% or less, so every block table is still found.
+
+We ran the two interpolator decks on transistors with the patch at each corner and replaced only the
+``pi`` section of that corner's tables. The other sections are those of the unpatched
+characterisation, since no other deck holds ``pi_core``. The model then ran on those tables as the
+model bench runs it. The width figures without the fault come from the same unpatched tables.
+
+.. list-table:: Model estimates with the fault, interpolator tables from transistors
+   :header-rows: 1
+
+   * - corner
+     - INL
+     - reported width error
+     - without the fault
+     - reported height error
+     - jitter tolerance
+   * - typical
+     - 3.07 steps
+     - -0.263 UI
+     - -0.075 UI
+     - -3.9%
+     - 0.453 UIpp
+   * - slow
+     - 3.73 steps
+     - -0.327 UI
+     - -0.045 UI
+     - -10.5%
+     - 0.414 UIpp
+   * - slow_cold
+     - 3.21 steps
+     - -0.247 UI
+     - -0.028 UI
+     - -8.6%
+     - 0.422 UIpp
+   * - fast
+     - 2.98 steps
+     - -0.231 UI
+     - -0.044 UI
+     - -1.4%
+     - 0.430 UIpp
+
+The reported width error reaches -0.23 UI or beyond at every corner, well past the 0.12 UI limit.
+The height limit is missed too at slow, and the jitter tolerance stays above its limit.
+
+At fast and slow_cold, the two corners nearest the limit, the whole model bench also ran on a copy
+of the project with the patch applied (``SIGNOFF_CORNER=fast .venv/bin/python -m
+riceye.model_bench`` and the same for slow_cold). Both runs printed every figure finite and exited
+with 0, and their widths equal those in the table (451 and 339 CPU seconds).
