@@ -367,14 +367,21 @@ def received_bits(data, vdd, start):
 
 
 def check_reset(data, vdd):
-    """clk1p5 stays still while rst_n is low and runs after it rises."""
+    """clk1p5 stays still while rst_n is low and runs after it rises.
+
+    The dividers hold clk1p5 high in reset. A start from an operating point with clk1p5 low gives one
+    rise to that level before the first clock edges reach the dividers, which is not a cycle.
+    """
     time = data["time"]
     release = measure.crossings(time, data["v(rst_n)"], vdd / 2, rising=True)
     if not len(release):
         raise spice.SimulationError("rst_n never rose")
-    edges = measure.crossings(time, data["v(clk1p5)"], vdd / 2, rising=True)
-    if np.any(edges < release[0]):
-        raise spice.SimulationError(f"clk1p5 ran {np.count_nonzero(edges < release[0])} cycles before rst_n rose")
+    rises = measure.crossings(time, data["v(clk1p5)"], vdd / 2, rising=True)
+    falls = measure.crossings(time, data["v(clk1p5)"], vdd / 2, rising=False)
+    early = np.count_nonzero(falls < release[0])
+    if early or np.count_nonzero(rises < release[0]) > 1:
+        raise spice.SimulationError(f"clk1p5 ran {max(early, 1)} cycles before rst_n rose")
+    edges = rises[rises > release[0]]
     if not len(edges):
         raise spice.SimulationError("clk1p5 never ran")
     return edges[0] - release[0]

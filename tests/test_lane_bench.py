@@ -63,9 +63,19 @@ def test_clk1p5_starts_after_reset():
     assert lane.check_reset(reset_waveforms(1.2e-9), VDD) == pytest.approx(0.9e-9, abs=2e-12)
 
 
+def test_clk1p5_settling_high_in_reset_is_no_cycle():
+    data = reset_waveforms(1.2e-9)
+    time = data["time"]
+    running = (time - 1.2e-9) % PERIOD >= PERIOD / 2
+    data["v(clk1p5)"] = np.where(time < 0.29e-9, 0.0, np.where((time < 1.2e-9) | running, VDD, 0.0))
+    assert lane.check_reset(data, VDD) == pytest.approx(1.2e-9 + PERIOD / 2 - 0.3e-9, abs=2e-12)
+
+
 def test_clk1p5_running_in_reset_fails():
+    running = reset_waveforms(0.0)
+    running["v(rst_n)"] = np.where(running["time"] > 1.5e-9, VDD, 0.0)
     with pytest.raises(spice.SimulationError):
-        lane.check_reset(reset_waveforms(0.0), VDD)
+        lane.check_reset(running, VDD)
     still = reset_waveforms(1.2e-9)
     still["v(clk1p5)"] = np.zeros_like(still["time"])
     with pytest.raises(spice.SimulationError):
