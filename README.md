@@ -19,6 +19,9 @@ statistical model is Python.
                          vref --------------^           ^ refp/refn <-- rdac <-- idac <-- bias_gen (IREF)
  ckip/ckin, ckqp/ckqn --> clk_rx --> pi_core I, pi_core Q --> pi_core M (between I and Q)
                                      --> cml2cmos (I, Ib, Q, Qb, M) --> slicers and clk_div chain I, Q, Ib, Qb, M
+ ctlep, ctlen --50k--+--50k-- vmid (1 pF) --> rdac centre and the vmid test pin
+ d<19:0>, clk1p5 --> rx_logic: deser2, cdr_filter, offset_trim, rdac_cal, eye_sweep, prbs_check, sequencer,
+                     regs, bc_serial --> Gray pi/pq/h codes, trims, icode, vcode, msel, cal_short, bc_pull
 ```
 
 ## Results
