@@ -133,7 +133,10 @@ def test_tables_give_the_decision_offset(tmp_path):
 
 
 def test_missing_model_fails(monkeypatch):
+    import model
+
     monkeypatch.setitem(sys.modules, "model.agreement", None)
+    monkeypatch.delattr(model, "agreement", raising=False)
     with pytest.raises(lane.BenchError):
         lane.model_height("tables.json", [0, 1], [10e-12, 10e-12])
 
