@@ -291,4 +291,9 @@ Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
 - A ceiling of 3 ps or more stops the run sooner or later with "timestep too small" (at ``iref``
   or ``inp``), and 50 fF on ``iref`` does not help. The 170-bit run ``full1`` at 3 ps with PULSE
   clocks stopped at 3.84 ns. At 2.5 ps the 80-bit run and the 170-bit run ``full3`` finished, so the
-  lane uses 2.5 ps, which has been tried at typical only.
+  lane used 2.5 ps, which had been tried at typical only.
+- In the first whole CI run with the trained codes, both fast points (``wire_scale`` 1 and 2) stopped
+  at 2.5 ps with "timestep too small" at ``iref``, 0.44 and 0.78 ns into the run, after a singular
+  matrix warning at the drain node of a MOS capacitor in the monitor interpolator. The other six
+  points finished. The same two decks at a 2 ps ceiling ran past both places, so the lane is back at
+  2 ps at every corner.
