@@ -38,7 +38,7 @@ MISMATCH_TIME = 1e-12     # first step of the draw, then one a picosecond
 MISMATCH_STAGES = 4
 
 # Transient settings, chosen against a tighter run in the lane's failure notes.
-MAX_STEP = 2e-12
+MAX_STEP = 1.5e-12
 OPTIONS = {"method": "gear", "reltol": "2e-3", "klu": None, "rshunt": "1e9"}
 
 FIGURES = ["prbs_errors", "prbs_bits", "edge_errors", "edge_bits", "monitor_errors", "monitor_bits", "eye_height_mv",

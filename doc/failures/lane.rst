@@ -295,5 +295,10 @@ Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
 - In the first whole CI run with the trained codes, both fast points (``wire_scale`` 1 and 2) stopped
   at 2.5 ps with "timestep too small" at ``iref``, 0.44 and 0.78 ns into the run, after a singular
   matrix warning at the drain node of a MOS capacitor in the monitor interpolator. The other six
-  points finished. The same two decks at a 2 ps ceiling ran past both places, so the lane is back at
-  2 ps at every corner.
+  points finished. The same two decks at a 2 ps ceiling ran past both places, but in the next whole
+  CI run both fast points stopped again at 7.117 ns with a time step of 2.5e-24 s, at ``inp`` and
+  ``iref``. The step collapses at one instant whatever the options: the fast deck stopped there with
+  ``reltol=1e-3``, with Sparse in place of KLU, with ``gmin=1e-10``, with a 100 Mohm shunt and (at
+  4.45 ns) with the trapezoidal rule, while a 1.5 ps ceiling ran past it (decks cut at 7.6 ns, run in
+  ``/tmp/fv``). The lane therefore runs at a 1.5 ps ceiling at every corner. The six other points of
+  that run, at 2 ps, carried no error (figures below).

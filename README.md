@@ -47,6 +47,7 @@ slicer noise and 1 ps rms random jitter.
 | reset test, clk1p5 stopped in reset | 0 unknown bits of 90 outputs | 0 | RTL | same run |
 | RTL lint and synthesis | Verilator `-Wall` clean, Yosys `check -assert` clean, 6,845 generic cells, 896 flops | | RTL | `make rtl-lint` |
 | interpolator INL at `clki` and least swing | 0.43, 0.85, 0.46, 0.98 steps; 0.388, 0.330, 0.334, 0.399 V | 1 step, 0.3 V | transistors | `benches/clocks/pi_phase.py` at each corner |
+| interpolator INL in the model bench's tables | 0.61, 0.96, 0.62, 1.04 steps (its decks run at a 5 ps step ceiling, which moves instants by up to 0.29 step) | 1 step | transistors | model bench in the whole CI run |
 | monitor path, `hcode` 0 to 63 and back | partner even n, odd n, even n + 1 at every corner, no jump; smallest retiming margin 158.9, 155.4, 156.2, 160.4 ps | at least 150 ps | transistors | `make review-monitor` at each corner |
 | held demultiplexer output excursion | 1.7, 1.2, 1.3, 2.4 mV | at most 10% of the supply | transistors | `benches/digital/streams.py` at each corner |
 | current DAC current sigma over 32 seeds | at most 0.95% | at most 1% | transistors | `benches/rdac/idac_mismatch.py` at each corner |
