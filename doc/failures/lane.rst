@@ -299,6 +299,86 @@ Every run used KLU and ``rshunt=1e9``. We draw these conclusions:
   CI run both fast points stopped again at 7.117 ns with a time step of 2.5e-24 s, at ``inp`` and
   ``iref``. The step collapses at one instant whatever the options: the fast deck stopped there with
   ``reltol=1e-3``, with Sparse in place of KLU, with ``gmin=1e-10``, with a 100 Mohm shunt and (at
-  4.45 ns) with the trapezoidal rule, while a 1.5 ps ceiling ran past it (decks cut at 7.6 ns, run in
-  ``/tmp/fv``). The lane therefore runs at a 1.5 ps ceiling at every corner. The six other points of
+  4.45 ns) with the trapezoidal rule, while a 1.5 ps ceiling ran past it (decks cut at 7.6 ns). The lane therefore runs at a 1.5 ps ceiling at every corner. The six other points of
   that run, at 2 ps, carried no error (figures below).
+
+CPU time of the whole CI run
+----------------------------
+
+The whole CI run at commit 102ac89 (``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores,
+2 ps step ceiling) took 27.1 minutes of wall time and 146 CPU minutes. Sign-off ran seven bench points
+at a time. Each lane point prints its own CPU time: the characterisation, the training in Icarus and
+the ngspice transient.
+
+.. list-table:: Lane points of the CI run at commit 102ac89 (transistors, seed 1, trained codes)
+   :header-rows: 1
+
+   * - point
+     - data errors / bits
+     - edge errors / bits
+     - eye, mVppd
+     - model error, %
+     - pJ/bit
+     - ``pi_code``, ``icode``
+     - CPU s (characterisation, training, transient, point)
+   * - typical
+     - 0 / 128
+     - 0 / 64
+     - 80.7
+     - 1.2
+     - 0.471
+     - 61, 25
+     - 240, 6, 537, 783
+   * - typical, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 82.0
+     - 1.2
+     - 0.470
+     - 62, 25
+     - 255, 8, 545, 809
+   * - slow
+     - 0 / 128
+     - 0 / 64
+     - 78.7
+     - 3.9
+     - 0.405
+     - 57, 7
+     - 231, 7, 534, 772
+   * - slow, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 80.0
+     - 3.6
+     - 0.405
+     - 58, 7
+     - 249, 7, 535, 791
+   * - slow_cold
+     - 0 / 128
+     - 0 / 64
+     - 90.1
+     - 0.6
+     - 0.315
+     - 57, 8
+     - 233, 7, 525, 766
+   * - slow_cold, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 87.9
+     - 0.6
+     - 0.315
+     - 57, 8
+     - 259, 7, 520, 787
+   * - fast, wires x1 and x2
+     - stopped at 7.117 ns
+     -
+     -
+     -
+     -
+     -
+     -
+
+Every monitor stream gave 1 error in 64 against the even data bits at ``hcode`` 0. The model bench
+points cost 254, 245, 243 and 306 CPU s (typical, slow, slow_cold, fast) and the logic bench 2.6
+CPU minutes. The fault runs took 479 s of wall time. A lane point of 13 CPU minutes at the 2 ps
+ceiling misses the 12 planned, and the 1.5 ps ceiling adds about a third to the transient.
