@@ -382,3 +382,85 @@ Every monitor stream gave 1 error in 64 against the even data bits at ``hcode`` 
 points cost 254, 245, 243 and 306 CPU s (typical, slow, slow_cold, fast) and the logic bench 2.6
 CPU minutes. The fault runs took 479 s of wall time. A lane point of 13 CPU minutes at the 2 ps
 ceiling misses the 12 planned, and the 1.5 ps ceiling adds about a third to the transient.
+
+The whole CI run at commit f478805 (1.5 ps ceiling, the same clean-clone conditions) took
+34.0 minutes of wall time and 188 CPU minutes, and every point finished.
+
+.. list-table:: Lane points of the CI run at commit f478805 (transistors, seed 1, trained codes)
+   :header-rows: 1
+
+   * - point
+     - data errors / bits
+     - edge errors / bits
+     - eye, mVppd
+     - model error, %
+     - pJ/bit
+     - ``pi_code``, ``icode``
+     - CPU s (characterisation, training, transient, point)
+   * - typical
+     - 0 / 128
+     - 0 / 64
+     - 80.4
+     - 1.4
+     - 0.471
+     - 61, 25
+     - 294, 7, 723, 1024
+   * - typical, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 81.7
+     - 1.3
+     - 0.470
+     - 62, 25
+     - 255, 9, 755, 1020
+   * - slow
+     - 0 / 128
+     - 0 / 64
+     - 78.4
+     - 4.1
+     - 0.405
+     - 57, 7
+     - 266, 6, 694, 967
+   * - slow, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 79.6
+     - 3.8
+     - 0.405
+     - 58, 7
+     - 255, 8, 758, 1021
+   * - slow_cold
+     - 0 / 128
+     - 0 / 64
+     - 89.7
+     - 0.8
+     - 0.315
+     - 57, 8
+     - 283, 6, 721, 1011
+   * - slow_cold, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 87.5
+     - 0.8
+     - 0.315
+     - 57, 8
+     - 257, 7, 757, 1021
+   * - fast
+     - 0 / 128
+     - 0 / 64
+     - 66.3
+     - 3.3
+     - 0.592
+     - 1, 51
+     - 352, 7, 765, 1124
+   * - fast, wires x2
+     - 0 / 128
+     - 0 / 64
+     - 67.1
+     - 3.3
+     - 0.593
+     - 2, 51
+     - 326, 8, 810, 1145
+
+Every monitor stream again gave 1 error in 64 at ``hcode`` 0. The model bench points cost 292, 292,
+283 and 357 CPU s (typical, slow, slow_cold, fast) and the logic bench 2.9 CPU minutes.

@@ -34,6 +34,9 @@ slicer noise and 1 ps rms random jitter.
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
 | PRBS7 errors, typical, data streams | 0 in 128 bits compared (170 sent) | 0 errors, at least 127 bits | transistors | lane bench at typical, seed-1 draw, trained codes, run `final` |
+| PRBS7 and eye at every corner, wire loads 1x / 2x | 0 data and 0 edge errors in 128 / 64 bits at all eight points; eye 80.4 / 81.7 (typical), 78.4 / 79.6 (slow), 89.7 / 87.5 (slow_cold), 66.3 / 67.1 (fast) mVppd | 0 errors, at least 127 bits, at least 40 mVppd | transistors | whole CI run at commit f478805, seed 1, trained codes |
+| model against transistors at every corner, wire loads 1x / 2x | 1.4 / 1.3, 4.1 / 3.8, 0.8 / 0.8, 3.3 / 3.3% | at most 20% | model and transistors | same run |
+| energy at the other corners | 0.41 (slow), 0.31 (slow_cold), 0.59 (fast) pJ/bit | the row is set at typical | transistors | same run |
 | edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
 | inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
 | model against transistors, eye height on the same bits and instants, typical | 81.8 against 81.0 mVppd, 1.0% | at most 20% | model and transistors | run `final` |
@@ -56,8 +59,9 @@ slicer noise and 1 ps rms random jitter.
 Run `final` is one lane point as sign-off runs it (`python -m riceye.lane` at typical): the block
 characterisation for the corner and the seed-1 draw (392 CPU s), training on the model (11 CPU s) and
 one transient of 170 bits (609 CPU s, 6,177 time points), 16.9 CPU minutes in all on a loaded
-machine, against 12 planned. The slow, slow_cold and fast lane points and the doubled-wire points run
-in CI through `signoff run`. Block figures are in the block notes listed below, each with its own bench
+machine, against 12 planned. In the whole CI run at commit f478805 (1.5 ps step ceiling) a lane point
+cost 16.1 to 19.1 CPU minutes and the run took 34.0 minutes of wall time on 8 cores; every point's
+figures and CPU time are in the lane's failure notes. Block figures are in the block notes listed below, each with its own bench
 and corners. The rows still open, with their reasons, are in `signoff/pending`.
 
 The eye at the CTLE output at typical, from run `final` (drawn by `riceye.plots.eye`):
