@@ -283,7 +283,7 @@ and the part stands on the pending list of the sign-off configuration.
      - Faults run only on short benches, the lane sends about 170 bits in one transient, and the
        CPU time of every bench point is recorded from the whole CI run.
      - Run ``final`` at typical costs 16.9 CPU minutes a point (392 s of characterisation, 11 s of
-       training, 609 s of lane transient), against 12. In the whole CI run at commit 102ac89 a lane
-       point cost 12.8 to 13.5 CPU minutes at a 2 ps step ceiling and the run took 27 minutes on 8
-       cores, but the fast points need 1.5 ps, so the budget is missed and listed. The CPU time of
+       training, 609 s of lane transient), against 12. In the whole CI run at commit f478805, at the 1.5 ps
+       step ceiling that the fast points need, a lane point cost 16.1 to 19.1 CPU minutes and the
+       run took 34 minutes on 8 cores, so the budget is missed and listed. The CPU time of
        every bench point is recorded in the lane's failure notes.
