@@ -4,7 +4,7 @@ VENV := .venv/installed
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator
+.PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator wire-study
 
 # ENVIRONMENT
 $(VENV): pyproject.toml
@@ -37,6 +37,11 @@ lane: $(VENV)
 
 lane-behavioural: $(VENV)
 	$(PYTHON) -m riceye.lane --corner $(CORNER) --behavioural --decision-offset-ps 0 --folder build/lane/behavioural
+
+# DOUBLED-WIRE STUDY
+# Reads the table of figures that the last whole signoff run left.
+wire-study: $(VENV)
+	$(PYTHON) -m riceye.wire_study build/signoff/lane/spec/values.csv doc/wire_study.png
 
 # CHANNEL
 channel: $(VENV)
