@@ -25,7 +25,45 @@ def pdk_root():
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    found = {corner["name"]: corner for corner in table["corner"]}
+    for name, corner in project_corners().items():
+        found.setdefault(name, corner)
+    return found
+
+
+# PROJECT CORNERS
+# Corners for runs outside sign-off, read beside the locked ones. A locked name always wins.
+PROJECT_CORNERS = ROOT / "benches" / "crossed" / "corners.toml"
+SPECIFIED_RANGES = {"vdd": (0.665, 0.735), "temp": (-20, 105), "rscale": (0.8, 1.2), "cscale": (0.9, 1.1)}
+
+
+def project_corners(path=None):
+    path = Path(path or PROJECT_CORNERS)
+    if not path.exists():
+        return {}
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path}: {error}") from error
+    found = {}
+    for corner in table.get("corner", []):
+        name = corner.get("name")
+        if not name or name in found:
+            raise SimulationError(f"{path}: a corner without a name or named twice ({name})")
+        if corner.get("process") not in PROCESS_MODELS:
+            raise SimulationError(f"{path}: corner {name} has no process of {sorted(PROCESS_MODELS)}")
+        params = corner.get("params", {})
+        values = {"vdd": corner.get("vdd"), "temp": corner.get("temp"),
+                  "rscale": params.get("rscale"), "cscale": params.get("cscale")}
+        for key, value in values.items():
+            low, high = SPECIFIED_RANGES[key]
+            if not isinstance(value, (int, float)) or not low - 1e-9 <= value <= high + 1e-9:
+                raise SimulationError(f"{path}: corner {name} has {key} = {value}, outside {low} to {high}")
+        if not isinstance(params.get("wire_scale"), (int, float)):
+            raise SimulationError(f"{path}: corner {name} has no wire_scale")
+        found[name] = corner
+    return found
 
 
 def header(corner_name, **overrides):
