@@ -41,8 +41,8 @@ Xdn1 tb5 tb1 dn vdd vss strongarm_trim_unit params: fins=2 drive=1 ; mirror of X
 Xdn0 tb5 tb0 dn vdd vss strongarm_trim_unit params: fins=1 drive=1 ; mirror of Xup0
 Xdnx tb5 tb5 dn vdd vss strongarm_trim_unit params: fins=1 drive=1 ; the 32nd unit below code 32
 Ncdp vdd dp vdd vss nmos_lvt l=20n nfin=1 ; always off, matches Xdnx's off load on dp
-Nbase1 vss dp vss vss nmos_lvt l=20n nfin=20 ; base load, sets the trim step near 1.2 mV and the range near 33 mV at typical
-Nbase2 vss dn vss vss nmos_lvt l=20n nfin=20 ; matched to Nbase1
+Nbase1 vss dp vss vss nmos_lvt l=20n nfin=36 ; base load, sets the trim step near 1.37 mV at fast and the range near 26 mV at slow_cold at the lane's common mode
+Nbase2 vss dn vss vss nmos_lvt l=20n nfin=36 ; matched to Nbase1
 
 * SR LATCH
 * Each output is pulled up by its own falling comparator node and pulled down by the other
