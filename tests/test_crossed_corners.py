@@ -1,4 +1,6 @@
+import sys
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -101,3 +103,49 @@ def test_corner_named_twice_fails(tmp_path, monkeypatch):
 def test_no_project_file_leaves_the_locked_corners(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "PROJECT_CORNERS", tmp_path / "absent.toml")
     assert spice.corners() == locked()
+
+
+# START-UP BENCH MEASURES
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "crossed"))
+import startup  # noqa: E402
+
+PERIOD = startup.PERIOD
+
+
+def lane_edges(monitor_cycles=16.0):
+    start = 131e-9
+    return {"i": start, "q": start + 4.25 * PERIOD, "ib": start + 8.5 * PERIOD, "qb": start + 12.75 * PERIOD,
+            "m": start + monitor_cycles * PERIOD}
+
+
+def test_chain_in_phase_counts_whole_words():
+    assert startup.count_phases(lane_edges()) == {"i": 0, "q": 4, "ib": 8, "qb": 12, "m": 16}
+
+
+def test_monitor_a_cycle_late_is_seen():
+    cycles = startup.count_phases(lane_edges(17.0))
+    assert cycles["m"] % 4 == 1 and all(cycles[s] % 4 == 0 for s in ("q", "ib", "qb"))
+
+
+def test_swapped_streams_fall_off_the_clock_edges():
+    edges = lane_edges()
+    edges["q"], edges["ib"] = edges["ib"], edges["q"]
+    with pytest.raises(ValueError):
+        startup.count_phases(edges)
+
+
+def test_missing_stream_fails():
+    edges = lane_edges()
+    del edges["m"]
+    with pytest.raises(ValueError):
+        startup.count_phases(edges)
+
+
+def test_measured_reads_meas_lines_only():
+    log = ("div_i_first         =  1.312000e-07\n"
+           "div_i_before        =  2.100000e-03 at=  1.250000e-07\n"
+           "vdd#branch = 4.0e-05\n"
+           "Reference value :  1.0e-09\n"
+           "meas tran nbias_end find v(nbias) at=1.2u failed!\n")
+    assert startup.measured(log) == {"div_i_first": 1.312e-07, "div_i_before": 2.1e-03}

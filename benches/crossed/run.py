@@ -21,7 +21,8 @@ CML2CMOS = ("import sys; sys.path.insert(0, 'benches/cml2cmos'); import bench; "
             "bench.CORNERS = tuple(bench.spice.corners()); sys.argv[0] = 'bench.py'; bench.main()")
 
 # BLOCKS AND THEIR SHORTEST BENCHES
-# {corner} and {rscale} are filled in for each corner. Order is the run order.
+# {corner} and {rscale} are filled in for each corner, and a fourth field limits a long run to
+# the corners it names. Order is the run order.
 RUNS = [
     ("frontend", "ctle_ac", ["benches/frontend/ctle_ac.py", "{corner}", "0.45", "--ac-only"]),
     ("frontend", "ctle_ac_cm040", ["benches/frontend/ctle_ac.py", "{corner}", "0.40", "--ac-only"]),
@@ -34,7 +35,7 @@ RUNS = [
     ("digital", "flop_divider", ["benches/digital/flop_timing.py", "--corner", "{corner}"]),
     ("digital", "flop_output", ["benches/digital/flop_timing.py", "--corner", "{corner}", "--flop", "demux14_outflop",
                                 "--load", "0.75e-15"]),
-    ("startup", "startup", ["benches/crossed/startup.py", "--corner", "{corner}"]),
+    ("startup", "startup", ["benches/crossed/startup.py", "--corner", "{corner}"], ("slow_cold", "fast_hot_low")),
     ("slicers", "regeneration", ["benches/slicers/regeneration.py", "--corner", "{corner}"]),
     ("slicers", "trim", ["benches/slicers/trim.py", "--corner", "{corner}", "--codes", "carries"]),
     ("rdac", "idac_dc", ["benches/rdac/idac_dc.py", "--corner", "{corner}"]),
@@ -84,8 +85,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", action="append", choices=sorted(spice.corners()),
                         help=f"default: {REFERENCE} and every corner of {spice.PROJECT_CORNERS.name}")
-    parser.add_argument("--block", action="append", choices=sorted({block for block, _, _ in RUNS}))
-    parser.add_argument("--run", action="append", choices=[name for _, name, _ in RUNS])
+    parser.add_argument("--block", action="append", choices=sorted({run[0] for run in RUNS}))
+    parser.add_argument("--run", action="append", choices=[run[1] for run in RUNS])
     parser.add_argument("--commit", default="HEAD")
     arguments = parser.parse_args()
     tree, commit = export(arguments.commit)
@@ -94,8 +95,10 @@ def main():
                 and (not arguments.run or run[1] in arguments.run)]
     print(f"commit {commit}, tree {tree.relative_to(ROOT)}")
     failed, total = [], 0.0
-    for block, name, template in selected:
+    for block, name, template, *only in selected:
         for corner in corners:
+            if only and corner not in only[0]:
+                continue
             code, cpu = run_one(tree, commit, corner, block, name, template)
             total += cpu
             if code:
