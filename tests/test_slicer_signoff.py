@@ -75,3 +75,210 @@ def test_full_transfer_interpolates_between_measured_codes():
     assert table[63] == pytest.approx(33.0)
     with pytest.raises(SearchError):
         searches.full_transfer([4, 32, 63], [-30.0, 2.0, 33.0])
+
+
+# THRESHOLDS FROM THE REGENERATION IMBALANCE
+
+from riceye import slicer_bench as bench  # noqa: E402
+from riceye.slicer_bench import BenchError  # noqa: E402
+
+VDD = 0.7
+TAUS = np.arange(0.0, 35e-12, 0.25e-12)
+
+
+def imbalance(level, threshold, offset=0.0):
+    """xn - xp of a latch growing from its input less its threshold, with a start-up term that dies away."""
+    gain = 2.0 * np.exp(TAUS / 4e-12)
+    return np.clip(gain * (level - threshold) + offset * np.exp(-TAUS / 3e-12), -VDD, VDD)
+
+
+@pytest.mark.parametrize("threshold", [3e-3, -4.5e-3, 0.2e-3])
+def test_pair_gives_the_threshold(threshold):
+    found = bench.line_zero(-6e-3, imbalance(-6e-3, threshold), 6e-3, imbalance(6e-3, threshold), VDD)
+    assert found == pytest.approx(threshold, abs=1e-6)
+
+
+def test_pair_outside_its_levels_is_extrapolated():
+    found = bench.line_zero(-6e-3, imbalance(-6e-3, 9e-3), 6e-3, imbalance(6e-3, 9e-3), VDD)
+    assert found == pytest.approx(9e-3, abs=1e-6)
+
+
+def test_codes_give_the_threshold_with_falling_imbalance():
+    # Two codes whose model thresholds are 1.2 mV apart; the true thresholds sit 0.5 mV higher.
+    model_a, model_b = -0.4e-3, 0.8e-3
+    shift = 0.5e-3
+    found = bench.line_zero(model_a, imbalance(0.0, model_a + shift), model_b, imbalance(0.0, model_b + shift), VDD,
+                            rising=False)
+    assert -found == pytest.approx(shift, abs=1e-6)
+
+
+def test_a_swapped_sign_fails():
+    with pytest.raises(BenchError):
+        bench.line_zero(-6e-3, imbalance(6e-3, 0.0), 6e-3, imbalance(-6e-3, 0.0), VDD)
+    with pytest.raises(BenchError):
+        bench.line_zero(-1e-3, imbalance(0.0, -1e-3), 1e-3, imbalance(0.0, 1e-3), VDD)
+
+
+def test_an_unresolved_pair_fails():
+    flat = np.full(TAUS.shape, 1e-3)
+    with pytest.raises(BenchError):
+        bench.line_zero(-6e-3, flat, 6e-3, -flat, VDD)
+
+
+@pytest.mark.parametrize("garbled", [np.full(TAUS.shape, np.nan), np.zeros(3), np.array([])])
+def test_a_garbled_record_fails(garbled):
+    with pytest.raises(BenchError):
+        bench.line_zero(-6e-3, imbalance(-6e-3, 0.0), 6e-3, garbled, VDD)
+
+
+def test_imbalances_read_at_each_clock_crossing():
+    time = np.arange(0.0, 260e-12, 0.5e-12)
+    data = {"time": time}
+    crossings = {}
+    for slicer, clock in bench.CLOCKS.items():
+        crossings[slicer] = 40e-12 + 20e-12 * bench.SLICERS.index(slicer)
+        data[f"v(x0.{clock})"] = VDD * (time > crossings[slicer] - 1e-12) * np.clip((time - crossings[slicer] + 1e-12) / 2e-12, 0, 1)
+    data["v(x0.ctlep)"] = 0.6 + 1.5e-3 + 0 * time
+    data["v(x0.ctlen)"] = 0.6 - 1.5e-3 + 0 * time
+    for slicer in bench.SLICERS:
+        growth = np.where(time > crossings[slicer], (time - crossings[slicer]) * 1e9, 0.0)
+        sign = 1 if slicer != "eo" else -1
+        data[f"v(x0.{bench.INSTANCES[slicer]}.xn)"] = VDD / 2 + sign * growth / 2
+        data[f"v(x0.{bench.INSTANCES[slicer]}.xp)"] = VDD / 2 - sign * growth / 2
+    read = bench.imbalances(data, [None], VDD)
+    for slicer in bench.SLICERS:
+        level, values = read[0][slicer]
+        assert level == pytest.approx(3e-3)
+        assert values[40] == pytest.approx((1 if slicer != "eo" else -1) * 40 * bench.TAU_STEP * 1e9, rel=1e-3)
+
+
+def test_imbalances_fail_when_the_run_ends_early():
+    time = np.arange(0.0, 60e-12, 0.5e-12)
+    data = {"time": time, **{f"v(x0.{clock})": VDD * (time > 40e-12) for clock in bench.CLOCKS.values()}}
+    with pytest.raises(BenchError):
+        bench.imbalances(data, [None], VDD)
+
+
+# WORST AND SPREAD
+
+@pytest.mark.parametrize("values", [[1.0, -5.0, 3.0], [-5.0, 3.0, 1.0], [3.0, 1.0, -5.0]])
+def test_worst_magnitude_in_any_order(values):
+    assert bench.worst_magnitude(values) == 5.0
+
+
+@pytest.mark.parametrize("values", [[2.0, -7.5], [-7.5, 2.0]])
+def test_worst_magnitude_of_two(values):
+    assert bench.worst_magnitude(values) == 7.5
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_magnitude_refuses_missing_values(values):
+    with pytest.raises(BenchError):
+        bench.worst_magnitude(values)
+
+
+def test_spread_is_the_sample_sigma():
+    assert bench.spread([-2.0, 0.0, 2.0]) == pytest.approx(2.0)
+    with pytest.raises(BenchError):
+        bench.spread([1.0])
+
+
+# TRIM SHAPE
+
+def shape_points(low, high, compression_low, compression_high):
+    points = {32: 0.0}
+    points[0] = -low
+    points[63] = high
+    points[31] = -low * bench.compressed(1 / 32, compression_low)
+    points[33] = high * bench.compressed(1 / 31, compression_high)
+    return points
+
+
+def test_trim_shape_follows_the_compression_law():
+    shape = bench.trim_shape(shape_points(34e-3, 31e-3, 0.6, 0.4))
+    assert shape[0] == pytest.approx(-34e-3)
+    assert shape[63] == pytest.approx(31e-3)
+    assert shape[48] == pytest.approx(31e-3 * bench.compressed(16 / 31, 0.4))
+    assert shape[16] == pytest.approx(-34e-3 * bench.compressed(16 / 32, 0.6))
+    steps = np.diff(shape)
+    assert np.all(steps > 0)
+    assert steps[32] > steps[60]
+
+
+def test_trim_shape_refuses_a_reversed_or_incomplete_trim():
+    reversed_points = {code: -value for code, value in shape_points(34e-3, 31e-3, 0.6, 0.4).items()}
+    with pytest.raises(BenchError):
+        bench.trim_shape(reversed_points)
+    points = shape_points(34e-3, 31e-3, 0.6, 0.4)
+    del points[33]
+    with pytest.raises(BenchError):
+        bench.trim_shape(points)
+
+
+def test_neighbour_looks_across_zero():
+    assert bench.neighbour(40, 0.5e-3) == 39
+    assert bench.neighbour(40, -0.5e-3) == 41
+    assert bench.neighbour(63, -0.5e-3) == 62
+    assert bench.neighbour(0, 0.5e-3) == 1
+
+
+# KICKBACK
+
+def test_kickback_is_the_largest_excursion_from_the_settled_value():
+    time = np.arange(0.0, 200e-12, 1e-12)
+    differential = np.full(time.shape, 2e-3)
+    differential[(time > 50e-12) & (time < 55e-12)] = 3.5e-3
+    differential[(time > 120e-12) & (time < 125e-12)] = 1.3e-3
+    assert bench.kickback(time, differential, settle_before=20e-12) == pytest.approx(1.5e-3)
+    differential[(time > 150e-12) & (time < 152e-12)] = -0.5e-3
+    assert bench.kickback(time, differential, settle_before=20e-12) == pytest.approx(2.5e-3)
+
+
+def test_kickback_refuses_a_garbled_waveform():
+    with pytest.raises(BenchError):
+        bench.kickback(np.arange(3.0), np.array([0.0, np.nan, 0.0]), settle_before=1.0)
+    with pytest.raises(BenchError):
+        bench.kickback(np.arange(3.0), np.zeros(3), settle_before=0.0)
+
+
+# PRINTED VALUES AND SETUP
+
+def test_printed_values_must_all_be_there():
+    log = "ctle_cm_v = 6.11e-01\nvmid_v = 0.611\n"
+    assert bench.printed(log, ["ctle_cm_v"]) == {"ctle_cm_v": pytest.approx(0.611)}
+    with pytest.raises(BenchError):
+        bench.printed(log, ["ctle_cm_v", "c1_cm_v"])
+    with pytest.raises(BenchError):
+        bench.printed("ctle_cm_v = 0.6 V\n", ["ctle_cm_v"])
+
+
+def test_a_missing_header_or_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "nothing.inc"))
+    with pytest.raises(BenchError):
+        bench.Setup("typical", tmp_path)
+    header = tmp_path / "header.inc"
+    header.write_text(".param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nothing.sp"))
+    with pytest.raises(BenchError):
+        bench.Setup("typical", tmp_path)
+
+
+def test_a_header_without_vdd_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.inc"
+    header.write_text(".temp 25\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(BenchError):
+        bench.Setup("typical", tmp_path)
+
+
+def test_scales_reach_the_header(tmp_path, monkeypatch):
+    header = tmp_path / "header.inc"
+    header.write_text(".param vdd=0.7 wire_scale=1\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", "2")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    setup = bench.Setup("typical", tmp_path)
+    assert setup.header.strip().endswith(".param wire_scale=2.0")
+    assert setup.vdd == 0.7
