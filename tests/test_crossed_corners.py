@@ -149,3 +149,29 @@ def test_measured_reads_meas_lines_only():
            "Reference value :  1.0e-09\n"
            "meas tran nbias_end find v(nbias) at=1.2u failed!\n")
     assert startup.measured(log) == {"div_i_first": 1.312e-07, "div_i_before": 2.1e-03}
+
+
+# CLOCK RECEIVER READOUT
+
+import numpy as np  # noqa: E402
+
+import clock_receiver  # noqa: E402
+
+
+def test_receiver_figures_of_a_known_clock():
+    time = np.arange(0, 4e-9, 1e-13)
+    wave = np.sin(2 * np.pi * 6e9 * time)
+    early = np.where(time < 2e-9, 2.0, 1.0)
+    figures = clock_receiver.receiver_figures(time, 0.55 + 0.14 * wave * early, 0.55 - 0.14 * wave * early)
+    assert figures["swing_pp_v"] == pytest.approx(0.28, rel=1e-3)
+    assert figures["differential_peak_v"] == pytest.approx(0.28, rel=1e-3)
+    assert figures["common_mode_v"] == pytest.approx(0.55, abs=1e-4)
+    unequal = clock_receiver.receiver_figures(time, 0.60 + 0.10 * wave, 0.50 - 0.10 * wave)
+    assert unequal["common_mode_v"] == pytest.approx(0.55, abs=1e-3)
+    assert unequal["swing_pp_v"] == pytest.approx(0.20, rel=1e-3)
+
+
+def test_receiver_figures_need_samples_after_the_settling_time():
+    time = np.arange(0, 1e-9, 1e-13)
+    with pytest.raises(ValueError):
+        clock_receiver.receiver_figures(time, time, time)

@@ -29,6 +29,7 @@ RUNS = [
     ("frontend", "ctle_eye", ["benches/frontend/ctle_tran.py", "{corner}", "eye"]),
     ("frontend", "bias_gen", ["benches/frontend/bias_gen.py", "{corner}"]),
     ("clocks", "pi_quadrant0", ["benches/clocks/pi_phase.py", "--corner", "{corner}", "--first-quadrant", "--jobs", "1"]),
+    ("clocks", "clock_receiver", ["benches/crossed/clock_receiver.py", "--corner", "{corner}"]),
     ("clocks", "clock_input", ["benches/clocks/input_capacitance.py", "--corner", "{corner}"]),
     ("cml2cmos", "cml2cmos", ["-c", CML2CMOS, "--corner", "{corner}"]),
     ("digital", "streams_h63", ["benches/digital/streams.py", "--corner", "{corner}", "--hcode", "63"]),
