@@ -77,3 +77,57 @@ def test_flip_rejects_a_sweep_that_flips_twice():
     assert decision.flip(delays, [1, 1, 0, 0, 0, 0]) == (1e-12, 2e-12)
     with pytest.raises(SimulationError):
         decision.flip(delays, [1, 0, 1, 0, 0, 0])
+
+
+# PRINTED VALUES
+
+def test_printed_takes_the_last_value():
+    log = "lane_cm = 6.0e-01\nother = 3\nlane_cm = 6.11e-01\n"
+    assert bench.printed(log, "lane_cm") == pytest.approx(0.611)
+
+
+def test_printed_missing_or_garbled_fails():
+    with pytest.raises(SimulationError):
+        bench.printed("other = 3\n", "lane_cm")
+    with pytest.raises(SimulationError):
+        bench.printed("lane_cm = abc\n", "lane_cm")
+    with pytest.raises(SimulationError):
+        bench.printed("lane_cm = nan\n", "lane_cm")
+
+
+def test_route_only_with_the_lane_drive(monkeypatch):
+    monkeypatch.setattr(bench, "ROUTED", False)
+    assert bench.route_lines("inp", "inn") == ""
+    monkeypatch.setattr(bench, "ROUTED", True)
+    lines = bench.route_lines("inp3", "inn3", 3).splitlines()
+    assert lines[0].split()[:3] == ["Croutep3", "inp3", "0"] and lines[1].split()[:3] == ["Crouten3", "inn3", "0"]
+
+
+# KICKBACK
+
+def test_kick_is_clocked_less_held_on_any_grid():
+    import kickback
+    held_time = np.linspace(0, 100e-12, 401)
+    clocked_time = np.linspace(0, 100e-12, 1001)
+    signal = 0.04 * np.sin(2 * np.pi * 6e9 * held_time)
+    spike = np.where(np.abs(clocked_time - 60e-12) < 2e-12, -0.002, 0.0)
+    held = {"time": held_time, "v(ctlep)": 0.6 + signal / 2, "v(ctlen)": 0.6 - signal / 2}
+    clocked_signal = 0.04 * np.sin(2 * np.pi * 6e9 * clocked_time) + spike
+    clocked = {"time": clocked_time, "v(ctlep)": 0.6 + clocked_signal / 2, "v(ctlen)": 0.6 - clocked_signal / 2}
+    moments, kicks, common = kickback.kick(clocked, held, 20e-12)
+    assert moments[0] >= 20e-12
+    assert common == pytest.approx(0.6)
+    assert np.min(kicks) == pytest.approx(-0.002, abs=5e-5)
+    assert np.max(kicks) == pytest.approx(0.0, abs=5e-5)
+    swapped = kickback.kick(held, clocked, 20e-12)[1]
+    assert np.max(swapped) == pytest.approx(0.002, abs=5e-5)
+
+
+def test_rising_edges_of_a_clock():
+    import kickback
+    time = np.linspace(0, 500e-12, 5001)
+    clock = np.where((time % bench.PERIOD) < bench.PERIOD / 2, 0.7, 0.0)
+    edges = kickback.rising_edges(time, clock, 0.35, 10e-12)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(bench.PERIOD, abs=0.2e-12)
+    assert edges[1] == pytest.approx(2 * bench.PERIOD, abs=0.2e-12)

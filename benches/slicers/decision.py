@@ -4,7 +4,8 @@ python benches/slicers/decision.py --corner slow
 
 A 10 mV differential step (-5 to +5 mV) is placed at a different time in each cycle, so one
 transient sweeps it across the clock edge. The decision flips where half of the comparator's
-sampling weight lies on each side of the step; that step time is the decision instant.
+sampling weight lies on each side of the step; that step time is the decision instant. The
+step sits on the lane's CTLE output common mode of the corner unless --common-mode sets one.
 """
 import os
 import sys
@@ -105,8 +106,7 @@ def measure(corner):
 
 def main(argv):
     corner = bench.corner_argument(argv)
-    if "--common-mode" in argv:
-        bench.INPUT_CM = float(argv[argv.index("--common-mode") + 1])
+    bench.lane_drive(corner, argv)
     pin_delay, offset = measure(corner)
     print(f"clock_pin_delay_ps = {pin_delay * 1e12:.2f}")
     print(f"decision_offset_ps = {offset * 1e12:.2f}")

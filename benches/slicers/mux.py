@@ -1,6 +1,9 @@
 """mon_mux: select function, series resistance, and loss at 6 GHz into the monitor slicer.
 
-python benches/slicers/mux.py --corner slow
+python benches/slicers/mux.py --corner slow [--common-mode 0.54]
+
+The CTLE net sits at the lane's CTLE output common mode of the corner behind CTLE2's output
+resistance, unless --common-mode sets a common mode and the old 600 ohm source.
 """
 import sys
 
@@ -8,7 +11,7 @@ import numpy as np
 
 import slicer_deck as bench
 
-CTLE = (0.565, 0.515)
+CTLE_DIFFERENTIAL = 0.05
 REFERENCE_DIFFERENTIAL = 0.0635
 EXPECTED = {0: ("ctlep", "ctlen"), 1: ("vrefp", "vrefn"), 2: ("vrefn", "vrefp"), 3: ("middle", "middle")}
 REFERENCE_OHMS = 1000
@@ -20,8 +23,8 @@ def deck(corner, select, analysis, name):
     reference_n = bench.INPUT_CM - REFERENCE_DIFFERENTIAL / 2
     lines = ["* mon_mux bench", bench.header(corner), bench.netlist(["mon_mux", "strongarm_mon"]),
              "Vdd vdd 0 {vdd}",
-             f"Vcp cp 0 dc {CTLE[0]} ac 0.5", f"Rcp cp ctlep {bench.CTLE_OHMS}",
-             f"Vcn cn 0 dc {CTLE[1]} ac -0.5", f"Rcn cn ctlen {bench.CTLE_OHMS}",
+             f"Vcp cp 0 dc {bench.INPUT_CM + CTLE_DIFFERENTIAL / 2} ac 0.5", f"Rcp cp ctlep {bench.CTLE_OHMS}",
+             f"Vcn cn 0 dc {bench.INPUT_CM - CTLE_DIFFERENTIAL / 2} ac -0.5", f"Rcn cn ctlen {bench.CTLE_OHMS}",
              f"Vrp rp 0 {reference_p}", f"Rrp rp vrefp {REFERENCE_OHMS}", "Crp vrefp 0 {200f*cscale}",
              f"Vrn rn 0 {reference_n}", f"Rrn rn vrefn {REFERENCE_OHMS}", "Crn vrefn 0 {200f*cscale}",
              f"Vs1 s1 0 {'{vdd}' if high else 0}", f"Vs0 s0 0 {'{vdd}' if low else 0}",
@@ -36,7 +39,7 @@ def deck(corner, select, analysis, name):
 
 
 def monitor_kickback(corner):
-    """Differential kickback of the clocked monitor on the CTLE net (600 ohm, 10 fF a side) through the mux."""
+    """Differential kickback of the clocked monitor alone on the CTLE net (10 fF of route a side) through the mux."""
     differentials = [0.02, -0.02] * 4
     text, stop = bench.slicer_deck(corner, "strongarm_mon", differentials, [32] * len(differentials),
                                    [0.0] * len(differentials), title="monitor kickback through mon_mux",
@@ -56,6 +59,7 @@ def monitor_kickback(corner):
 
 def main(argv):
     corner = bench.corner_argument(argv)
+    bench.lane_drive(corner, argv)
     failures = 0
     for select, (want_p, want_n) in EXPECTED.items():
         name = f"mux_op_{select}_{corner}"

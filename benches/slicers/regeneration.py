@@ -4,7 +4,9 @@ python benches/slicers/regeneration.py --corner slow [--cell strongarm_mon] [--c
 
 The regeneration time runs from the 50% rising crossing of clk at the pin to the comparator
 nodes parting by half the supply, and the clock-to-output time to the SR latch output's 50%
-crossing. Inputs alternate in sign, so every decision toggles the latch.
+crossing. Inputs alternate in sign, so every decision toggles the latch. They come from CTLE2's
+output resistance with the lane's route, at the lane's CTLE output common mode of the corner,
+unless --common-mode sets a common mode and the old 600 ohm source without route.
 """
 import sys
 
@@ -13,7 +15,6 @@ import numpy as np
 import slicer_deck as bench
 
 AMPLITUDES_MV = [1, 2, 5, 10, 20, 50]
-ROUTE_LOAD = "Croutep inp 0 {10f*wire_scale*cscale}\nCrouten inn 0 {10f*wire_scale*cscale}\n"
 WARM_UP = 2
 
 
@@ -51,7 +52,7 @@ def transient(corner, extra="", name="regeneration", cell="strongarm"):
 
 
 def kickback(data, differentials):
-    """Largest excursion of the input pins from their 600 ohm sources, differential and common mode.
+    """Largest excursion of the input pins from their sources, differential and common mode.
 
     Each cycle is judged from just before its rising edge until just before its input moves in
     the precharge half, so the input steps themselves are left out.
@@ -92,8 +93,7 @@ def input_capacitance(corner, cell="strongarm"):
 
 def main(argv):
     corner = bench.corner_argument(argv)
-    if "--common-mode" in argv:
-        bench.INPUT_CM = float(argv[argv.index("--common-mode") + 1])
+    bench.lane_drive(corner, argv)
     supply = bench.spice.corners()[corner]["vdd"]
     cell = argv[argv.index("--cell") + 1] if "--cell" in argv else "strongarm"
     bench.MONITOR_THROUGH_MUX = False
@@ -113,10 +113,6 @@ def main(argv):
     differential_kick, common_kick = kickback(data, differentials)
     print(f"kickback_differential_mv = {differential_kick * 1e3:.2f}")
     print(f"kickback_common_mode_mv = {common_kick * 1e3:.2f}")
-    routed, _ = transient(corner, ROUTE_LOAD, "kickback_routed", cell)
-    differential_kick, common_kick = kickback(routed, differentials)
-    print(f"kickback_routed_differential_mv = {differential_kick * 1e3:.2f}")
-    print(f"kickback_routed_common_mode_mv = {common_kick * 1e3:.2f}")
     for state, value in input_capacitance(corner, cell).items():
         print(f"input_capacitance_{state}_ff = {value * 1e15:.3f}")
 

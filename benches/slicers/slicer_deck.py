@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ CLOCK_SOURCE_OHMS = 100
 CTLE_OHMS = 600
 INPUT_CM = 0.54
 REFERENCE_OHMS = 1000
+ROUTED = False
 MONITOR_THROUGH_MUX = True
 OUTPUT_LOAD = 1.5e-15
 FIRST_EDGE = 100e-12
@@ -45,12 +47,84 @@ def netlist(names):
 
 
 def corner_argument(argv):
-    """--corner NAME, or the corner that signoff sets."""
+    """--corner NAME, or the corner that signoff sets. --wire-scale passes on to every deck's header."""
+    if "--wire-scale" in argv:
+        os.environ["SIGNOFF_WIRE_SCALE"] = argv[argv.index("--wire-scale") + 1]
     if "--corner" in argv:
         return argv[argv.index("--corner") + 1]
     if os.environ.get("SIGNOFF_CORNER"):
         return os.environ["SIGNOFF_CORNER"]
     return "typical"
+
+
+def lane_drive(corner, argv=()):
+    """Set INPUT_CM and CTLE_OHMS to the lane's CTLE output at the corner, unless --common-mode is given.
+
+    The figures come from an operating point of the lane's own front end (pads at the bench
+    transmitter's common mode through 50 ohm, slicers in precharge) and the differential half-circuit
+    output resistance of CTLE2 at 1 MHz.
+    """
+    global INPUT_CM, CTLE_OHMS, ROUTED
+    if "--common-mode" in argv:
+        INPUT_CM = float(argv[argv.index("--common-mode") + 1])
+        return INPUT_CM, CTLE_OHMS
+    INPUT_CM, CTLE_OHMS = lane_common_mode(corner)
+    ROUTED = True
+    print(f"lane_ctle_common_mode_v = {INPUT_CM:.4f}")
+    print(f"ctle_output_ohms = {CTLE_OHMS:.1f}")
+    return INPUT_CM, CTLE_OHMS
+
+
+# LANE FRONT END
+
+TX_COMMON_MODE = 0.45
+LANE_CELLS = ["rx_term", "ctle_stage", "bias_gen", "strongarm", "strongarm_mon", "mon_mux", "cml2cmos", "rdac", "idac"]
+LANE_CONTROLS = {"cal": 0, "msel1": 0, "msel0": 0, **{f"vc{bit}": int(bit == 6) for bit in range(7)},
+                 **{f"ic{bit}": (25 >> bit) & 1 for bit in range(6)},
+                 **{f"t{kind}{bit}": int(bit == 5) for kind in ("de", "do", "ee", "eo", "m") for bit in range(6)}}
+
+
+def lane_lines(sections, passive_sections=()):
+    """Instance lines of the named rx_lane sections, with the wire loads of their nets."""
+    from riceye.characterise import lane_lines as extract
+    return extract(sections, passive_sections)
+
+
+def control_lines():
+    """Static codes of the lane at reset: trims 32, msel 0, cal_short off, vcode 64, icode 25."""
+    return "\n".join(f"V{net} {net} 0 {'{vdd}' if level else '0'}" for net, level in LANE_CONTROLS.items()) + "\n"
+
+
+def printed(log, name):
+    """Last value that a run printed as `name = number`; a missing or garbled one fails."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M | re.I)
+    try:
+        value = float(found[-1])
+    except (IndexError, ValueError):
+        raise spice.SimulationError(f"the run printed no number for {name}") from None
+    if not np.isfinite(value):
+        raise spice.SimulationError(f"{name} is {value}")
+    return value
+
+
+def lane_common_mode(corner):
+    """CTLE output common mode and differential half-circuit output resistance of the lane's front end at the corner."""
+    clocks = "\n".join(f"V{net} {net} 0 0" for net in ("clki", "clkib", "clkq", "clkqb", "clkm")) + "\n"
+    lines = ["* lane CTLE output common mode", header(corner), netlist(LANE_CELLS),
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vbench vbench 0 {vdd}", "Iref vbench iref 20u",
+             f"Vtxp txp 0 {TX_COMMON_MODE}", "Rtxp txp inp 50", f"Vtxn txn 0 {TX_COMMON_MODE}", "Rtxn txn inn 50",
+             clocks, control_lines(),
+             "Vrefp refp vmid 0", "Vrefn refn vmid 0", "Vvrefp vrefp vmid 0", "Vvrefn vrefn vmid 0",
+             "Iprobep 0 ctlep dc 0 ac 1", "Iproben ctlen 0 dc 0 ac 1",
+             lane_lines(["FRONT END", "SLICERS"], ["MONITOR THRESHOLD"]),
+             ".control", "op", "let lane_cm = (v(ctlep) + v(ctlen)) / 2", "print lane_cm",
+             "ac lin 1 1e6 1e6", "let lane_ohms = real(v(ctlep) - v(ctlen)) / 2", "print lane_ohms", ".endc"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", RUN_FOLDER / "runs"))
+    log = spice.run("\n".join(lines) + "\n", folder, f"lane_common_mode_{corner}", minutes=5)
+    values = {name: printed(log, name) for name in ("lane_cm", "lane_ohms")}
+    if not 0.4 < values["lane_cm"] < 0.7 or not 10 < values["lane_ohms"] < 1000:
+        raise spice.SimulationError(f"lane front end at {corner}: implausible {values}")
+    return values["lane_cm"], values["lane_ohms"]
 
 
 def edge_time(cycle):
@@ -88,6 +162,14 @@ def trim_lines(codes):
         points = " ".join(f"{time:.6e} {'{vdd}' if level else '0'}" for time, level in zip(times, levels))
         lines.append(f"Vt{bit} t{bit} 0 pwl({points})")
     return "\n".join(lines) + "\n"
+
+
+def route_lines(node_p, node_n, tag=""):
+    """The lane's CTLE-to-slicer route on both inputs once lane_drive has set the lane's drive."""
+    if not ROUTED:
+        return ""
+    return (f"Croutep{tag} {node_p} 0 {{10f*wire_scale*cscale}}\n"
+            f"Crouten{tag} {node_n} 0 {{10f*wire_scale*cscale}}\n")
 
 
 def differential_lines(name_p, name_n, node_p, node_n, differentials, common_mode, ohms):
@@ -148,7 +230,7 @@ def slicer_deck(corner, cell, differentials, codes, references=None, title="slic
                      "Vs1 s1 0 0\nVs0 s0 0 0\nVvrp vrefp 0 {INPUT_CM}\nVvrn vrefn 0 {INPUT_CM}\n"
                      "Xmux ctlep ctlen vrefp vrefn s1 s0 inp inn vdd 0 mon_mux".replace("{INPUT_CM}", str(INPUT_CM)))
     else:
-        lines.append(differential_lines("ip", "in", "inp", "inn", differentials, INPUT_CM, CTLE_OHMS))
+        lines.append(differential_lines("ip", "in", "inp", "inn", differentials, INPUT_CM, CTLE_OHMS) + route_lines("inp", "inn"))
     if monitor:
         lines.append(differential_lines("rp", "rn", "refp", "refn", list(references), INPUT_CM, REFERENCE_OHMS))
         lines.append("Crp refp 0 {5f*wire_scale*cscale}\nCrn refn 0 {5f*wire_scale*cscale}")
