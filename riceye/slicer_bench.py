@@ -1,6 +1,7 @@
 """Slicer sign-off bench: residual offset after the logic's own trim search over the lane's mismatch seeds."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -38,6 +39,8 @@ MAX_STEP = 2e-12
 # Trapezoidal integration at a 2 ps ceiling lands within 0.4 mV of a 1 ps run, where gear is
 # 1.4 mV off for the monitor.
 OPTIONS = ".options method=trap reltol=2e-3 klu rshunt=1e9"
+MISMATCH_STAGES = (1e-12, 2e-12)
+CHUNK = 4
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
 TAU_STEP = 0.25e-12
 IMBALANCE_LIMIT = 0.2     # of vdd: the pair is read where the larger imbalance first reaches this
@@ -45,8 +48,13 @@ RESOLVE_LIMIT = 0.5       # of vdd: a decision counts as resolved once its imbal
 
 # LEVELS (V AT THE CTLE NET)
 UNTRIMMED_LEVELS = (-6e-3, 6e-3)
+FIRST_SPAN = 45e-3        # the first pair only places the second, which must land within EXTRAPOLATION_LIMIT
+REFINE_BEYOND = 9e-3      # untrimmed thresholds this far out are measured again at levels beside them
+REFINE_HALF = 3e-3
+REFINE_WIDTH = 6e-3       # slicers sharing a refinement copy lie within this of each other
 END_GUESS_LEVELS = (-36e-3, 36e-3)
 END_REFINE_HALF = 3e-3
+REFINE_WIDTH = 6e-3       # slicers sharing a refinement copy lie within this of each other
 MIDDLE_LEVELS = (-2.5e-3, 2.5e-3)
 EXTRAPOLATION_LIMIT = 15e-3
 SEARCH_ROUNDS = 4
@@ -252,6 +260,26 @@ def mismatch_lines(setup, copies):
     return lines
 
 
+def staged(alters, stop):
+    """Transient lines that step the draw in over the first picoseconds, before any clock edge.
+
+    The operating point is found without the draw: with every latch carrying its own offset it
+    takes four times the gmin-stepping iterations, which in a deck of many copies costs more
+    than the transient.
+    """
+    tran = f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"
+    if not alters:
+        return [tran]
+    lines = []
+    for stage, at in enumerate(MISMATCH_STAGES, start=1):
+        lines += [f"stop when time > {at:.3e}", tran if stage == 1 else "resume"]
+        for alter in alters:
+            name, value = alter.rsplit("=", 1)
+            lines.append(f"{name}={float(value) * stage / len(MISMATCH_STAGES):.6e}")
+        lines.append("delete all")
+    return lines + ["resume"]
+
+
 def slicer_deck(setup, front, copies, name, stop, extra_probes=()):
     vdd = setup.vdd
     body = [f"riceye slicer sign-off, {len(copies)} lane slicer copies", setup.header, setup.netlist(DECK_CELLS),
@@ -272,14 +300,26 @@ def slicer_deck(setup, front, copies, name, stop, extra_probes=()):
         for slicer in SLICERS:
             probes += [f"v(x{index}.{INSTANCES[slicer]}.xp)", f"v(x{index}.{INSTANCES[slicer]}.xn)"]
     alters = mismatch_lines(setup, copies)
-    body += [OPTIONS, ".options acct", ".control", "set filetype=binary", *alters,
-             f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+    body += [OPTIONS, ".options acct", ".control", "set filetype=binary", *staged(alters, stop),
              "rusage tranpoints traniter trantime", f"write {name}.raw {' '.join(probes)}", ".endc"]
     return "\n".join(body) + "\n"
 
 
 def decision_stop():
     return FIRST_EDGE + 3 * PERIOD / 4 + 30e-12 + READ_WINDOW
+
+
+def read_copies(setup, front, copies, name):
+    """Imbalances of every copy, run in decks of CHUNK copies one after another.
+
+    A deck's CPU time per copy grows with the number of copies it holds (3.1 s at four, 4.6 s
+    at sixteen, well over 10 s at 74, typical corner on a loaded machine), so small decks win.
+    """
+    read = []
+    for part, start in enumerate(range(0, len(copies), CHUNK)):
+        chunk = copies[start:start + CHUNK]
+        read += imbalances(run_copies(setup, front, chunk, f"{name}_{part}"), chunk, setup.vdd)
+    return read
 
 
 def run_copies(setup, front, copies, name, stop=None, extra_probes=()):
@@ -372,22 +412,25 @@ def trim_shape(points):
     """Threshold against code from thresholds at codes 0, 31, 32, 33 and 63, relative to code 32.
 
     Each side follows the capacitive compression law through its end, with the compression set
-    by its first step from code 32.
+    by its first step from code 32. A trim that does not rise on both sides is taken straight
+    through the measured codes instead, so a broken trim still reaches the search and shows
+    in its residuals.
     """
     needed = (0, 31, 32, 33, 63)
     missing = [code for code in needed if code not in points]
     if missing:
         raise BenchError(f"the trim shape needs codes {missing}")
+    values = np.array([points[code] for code in needed], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a nominal threshold is not a number")
     middle = points[32]
     low, high = middle - points[0], points[63] - middle
     first_low, first_high = middle - points[31], points[33] - middle
-    if min(low, high, first_low, first_high) <= 0:
-        raise BenchError("the nominal trim does not raise the threshold with code on both sides")
+    if not (0 < first_low < low and 0 < first_high < high):
+        return np.interp(np.arange(64), needed, values) - middle
     shape = np.zeros(64)
     for side, span, first, units in (("low", low, first_low, 32), ("high", high, first_high, 31)):
         ratio = first / span
-        if not 0 < ratio < 1:
-            raise BenchError("the first trim step is not smaller than the whole side")
         compression = max((ratio * units - 1) / (1 - ratio), -0.9)
         for step in range(1, units + 1):
             value = span * compressed(step / units, compression)
@@ -396,6 +439,23 @@ def trim_shape(points):
             else:
                 shape[32 + step] = value
     return shape
+
+
+def group_rows(values, width):
+    """Rows of at most one (seed, slicer) key of each slicer, whose values lie within width of the row's first."""
+    left = sorted(values, key=values.get)
+    rows = []
+    while left:
+        start = values[left[0]]
+        row = {}
+        for key in list(left):
+            if values[key] > start + width:
+                break
+            if key[1] not in row:
+                row[key[1]] = key
+                left.remove(key)
+        rows.append(row)
+    return rows
 
 
 def neighbour(code, threshold):
@@ -476,12 +536,12 @@ class Point:
             for level in MIDDLE_LEVELS:
                 codes = {"de": 31, "do": 32, "ee": 33, "eo": 32, "m": monitor_code}
                 copies.append(Copy(level, codes, label=f"nominal near code 32, monitor at {monitor_code}"))
-        read = imbalances(run_copies(self.setup, self.front, copies, "untrimmed"), copies, self.vdd)
+        read = read_copies(self.setup, self.front, copies, "untrimmed")
 
         for seed in self.seeds:
             first = pairs[("seed", seed)]
             for name in SLICERS:
-                self.untrimmed[(seed, name)] = self.pair_threshold(read, first, first + 1, name)
+                self.untrimmed[(seed, name)] = self.pair_threshold(read, first, first + 1, name, FIRST_SPAN)
         for monitor_code in (31, 32, 33):
             first = pairs[("middle", monitor_code)]
             self.nominal["strongarm_mon"][monitor_code] = self.pair_threshold(read, first, first + 1, "m")
@@ -493,6 +553,25 @@ class Point:
             for cell in self.nominal:
                 self.nominal[cell][code] = self.cell_threshold(read, first, first + 1, cell, limit=None)
         self.update_shape()
+
+    def refine_untrimmed(self):
+        """Thresholds at code 32 far outside the first pair's levels, again at levels on either side of them."""
+        far = {key: value for key, value in self.untrimmed.items() if abs(value) > REFINE_BEYOND}
+        rows = group_rows(far, REFINE_WIDTH)
+        if not rows:
+            return 0
+        copies = []
+        for row in rows:
+            level = float(np.mean([far[key] for key in row.values()]))
+            seeds = {slicer: key[0] for slicer, key in row.items()}
+            for offset in (-REFINE_HALF, REFINE_HALF):
+                copies.append(Copy(level + offset, {name: 32 for name in SLICERS}, seeds,
+                                   ", ".join(f"{name} seed {seed}" for name, seed in seeds.items())))
+        read = read_copies(self.setup, self.front, copies, "untrimmed_far")
+        for index, row in enumerate(rows):
+            for slicer, key in row.items():
+                self.untrimmed[key] = self.pair_threshold(read, 2 * index, 2 * index + 1, slicer)
+        return len(rows)
 
     def update_shape(self):
         self.shape = {cell: trim_shape(points) for cell, points in self.nominal.items()}
@@ -519,14 +598,18 @@ class Point:
     # level of zero, with the nominal ends refined beside them.
 
     def local_round(self, codes, name, refine_ends=False):
-        jobs = {}
+        jobs, models = {}, {}
         for key, code in codes.items():
-            model = self.model(*key)
-            jobs[key] = (code, neighbour(code, model[code]))
-        per_slicer = {slicer: sorted(key for key in jobs if key[1] == slicer) for slicer in SLICERS}
+            models[key] = self.model(*key)
+            jobs[key] = (code, neighbour(code, models[key][code]))
+        per_slicer = {slicer: sorted((key for key in jobs if key[1] == slicer), key=lambda key: models[key][jobs[key][0]])
+                      for slicer in SLICERS}
         width = max(len(keys) for keys in per_slicer.values())
-        copies = []
+        copies, levels = [], []
         for row in range(width):
+            members = [per_slicer[slicer][row] for slicer in SLICERS if row < len(per_slicer[slicer])]
+            level = float(np.median([models[key][jobs[key][0]] for key in members]))
+            levels.append(level)
             for side in (0, 1):
                 row_codes, seeds, labels = {}, {}, []
                 for slicer in SLICERS:
@@ -537,7 +620,7 @@ class Point:
                         labels.append(f"{slicer} seed {keys[row][0]}")
                     else:
                         row_codes[slicer] = 32
-                copies.append(Copy(0.0, row_codes, seeds, ", ".join(labels)))
+                copies.append(Copy(level, row_codes, seeds, ", ".join(labels)))
         ends = {}
         if refine_ends:
             for cell in self.nominal:
@@ -546,7 +629,7 @@ class Point:
                     for level in (-END_REFINE_HALF, END_REFINE_HALF):
                         copies.append(Copy(self.nominal[cell][code] + level, {slicer: code for slicer in SLICERS},
                                            label=f"nominal at code {code}"))
-        read = imbalances(run_copies(self.setup, self.front, copies, name), copies, self.vdd)
+        read = read_copies(self.setup, self.front, copies, name)
 
         for row in range(width):
             for slicer in SLICERS:
@@ -555,7 +638,7 @@ class Point:
                     continue
                 key = keys[row]
                 code, other = jobs[key]
-                model = self.model(*key)
+                model = models[key]
                 level_a, imbalance_a = read[2 * row][slicer]
                 level_b, imbalance_b = read[2 * row + 1][slicer]
                 zero = line_zero(model[code] - level_a, imbalance_a, model[other] - level_b, imbalance_b, self.vdd,
@@ -601,8 +684,21 @@ class Point:
     def measure(self):
         self.front = front_end(self.setup)
         self.first_round()
+        self.refine_untrimmed()
         self.trim()
         self.measure_kickback()
+
+    def record(self):
+        """Per-slicer results beside the run's decks, for reading after the run; nothing reads it back."""
+        rows = {f"{seed} {name}": {"untrimmed_mv": self.untrimmed[(seed, name)] * 1e3, "code": self.found[(seed, name)],
+                                   "measured_mv": {str(code): value * 1e3
+                                                   for code, value in self.measured[(seed, name)].items()},
+                                   "shape_untrimmed_mv": (self.residual((seed, name)) - self.shape[CELL_OF[name]][
+                                       self.found[(seed, name)]]) * 1e3}
+                for seed in self.seeds for name in SLICERS}
+        nominal = {cell: {str(code): value * 1e3 for code, value in points.items()} for cell, points in self.nominal.items()}
+        (self.setup.folder / "slicers.json").write_text(json.dumps({"slicers": rows, "nominal_mv": nominal,
+                                                                  "front": self.front}, indent=1))
 
     def residual(self, key):
         return self.measured[key][self.found[key]]
@@ -673,6 +769,7 @@ def main(argv=None):
         point = Point(setup, SEEDS[:options.seeds])
         point.measure()
         rows = point.figures()
+        point.record()
     except (BenchError, spice.SimulationError, searches.SearchError, OSError, ValueError, KeyError) as error:
         print(f"slicer bench: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -205,10 +205,15 @@ def test_trim_shape_follows_the_compression_law():
     assert steps[32] > steps[60]
 
 
-def test_trim_shape_refuses_a_reversed_or_incomplete_trim():
-    reversed_points = {code: -value for code, value in shape_points(34e-3, 31e-3, 0.6, 0.4).items()}
-    with pytest.raises(BenchError):
-        bench.trim_shape(reversed_points)
+def test_a_reversed_trim_falls_through_its_measured_codes():
+    reversed_points = {code: 5e-3 - value for code, value in shape_points(34e-3, 31e-3, 0.6, 0.4).items()}
+    shape = bench.trim_shape(reversed_points)
+    assert shape[0] == pytest.approx(34e-3)
+    assert shape[63] == pytest.approx(-31e-3)
+    assert np.all(np.diff(shape) <= 0)
+
+
+def test_trim_shape_refuses_an_incomplete_trim():
     points = shape_points(34e-3, 31e-3, 0.6, 0.4)
     del points[33]
     with pytest.raises(BenchError):
@@ -282,3 +287,15 @@ def test_scales_reach_the_header(tmp_path, monkeypatch):
     setup = bench.Setup("typical", tmp_path)
     assert setup.header.strip().endswith(".param wire_scale=2.0")
     assert setup.vdd == 0.7
+
+
+def test_group_rows_keeps_one_slicer_of_each_kind_within_the_width():
+    values = {(1, "m"): -27e-3, (2, "m"): -25e-3, (3, "de"): -24e-3, (4, "de"): -11e-3, (5, "eo"): 14e-3,
+              (6, "m"): 13e-3}
+    rows = bench.group_rows(values, 6e-3)
+    assert sorted(len(row) for row in rows) == [1, 1, 2, 2]
+    for row in rows:
+        found = [values[key] for key in row.values()]
+        assert max(found) - min(found) <= 6e-3
+        assert all(slicer == key[1] for slicer, key in row.items())
+    assert sum(len(row) for row in rows) == len(values)
