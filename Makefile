@@ -54,6 +54,11 @@ review-monitor: $(VENV)
 review-interpolator: $(VENV)
 	$(PYTHON) benches/review/quadrant_crossing.py --corner $(CORNER)
 
+# CROSSED CORNERS
+.PHONY: crossed-corners
+crossed-corners: $(VENV)
+	$(PYTHON) benches/crossed/run.py
+
 # LOGIC
 .PHONY: rtl-lint
 rtl-lint:
