@@ -1,0 +1,1186 @@
+"""RDAC and monitor-slicer sign-off bench: range calibration over mismatch seeds, span, INL and DNL."""
+
+import argparse
+import math
+import os
+import queue
+import re
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+
+from riceye import characterise, mismatch, searches, spice
+
+ROOT = spice.ROOT
+BENCHES = ROOT / "benches" / "rdac"
+CAL_BENCH = BENCHES / "cal_tb.sv"
+LEAF_CELLS = characterise.LEAF_CELLS
+
+SEEDS = range(1, 33)
+SIGMA_ONE_FIN = 15e-3     # V, delvtrand of a one-fin device
+NOISE_MV = 1.0            # rms, input-referred, on every counted decision
+VREF_MV = 63.5            # bench reference, centred on vmid
+LSB_MV = 1.0
+FULL_SCALE_MV = 127.0
+CODES = 128
+ICODES = 64
+RESET_ICODE = 25
+TRIM_MID = 32
+TX_COMMON_MODE = 0.45
+WINDOW = (3, 57)          # calibrated icode, so that neither search clips with 2 mV of offset
+MAX_CODE_ERROR = 0.6
+
+# STRING SEED PATHS
+# Each lane instance path takes its draw on the bench instance of the same name.
+FRONT_PATHS = ("xlane.xctle1", "xlane.xctle2", "xlane.xbias")
+STRING_PATHS = ("xlane.xbias", "xlane.xidac", "xlane.xrdac")
+MONITOR_PATHS = ("xlane.xbias", "xlane.xidac", "xlane.xrdac", "xlane.xmux", "xlane.xsa_m")
+
+# CLOCKED DECISIONS
+PERIOD = 1 / 6e9
+CLOCK_START = 100e-12     # rising crossing of the bench clock's first cycle
+CLOCK_SWING = 0.3
+CLOCK_COMMON_MODE = 0.5
+CLOCK_EDGE = 25e-12
+INPUT_CHANGE = PERIOD / 2 + 30e-12   # after a rising crossing, inside the monitor's precharge
+TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so one template fits all
+TEMPLATE_SWITCH = 10e-12
+MAX_STEP = 1.5e-12         # xp - xn is read between time points, and 3 ps moved the thresholds by a millivolt
+READ_BEFORE_EDGE = 8e-12
+IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
+IMBALANCE_LIMIT = 0.15    # V of xp - xn, where regeneration is still linear in the input
+IMBALANCE_FLOOR = 0.5e-3  # V, below it the sign of xp - xn is not yet the decision's
+READ_FLOOR = 15e-3        # V of xp - xn, above which a read cycle's imbalance is its input's
+MIN_OFFSETS = 3
+SPREAD_LIMIT_MV = 0.25    # between the imbalance offsets that give one threshold
+SLOPE_STEP_MV = 2.0       # between the two levels of a full measure
+HISTORY_STEP_MV = 6.0     # from the guess, for cycles that set the next cycle's history
+STATIC_CYCLES = 3
+RECENTRE_MV = 1.0         # a read further from its threshold than this is read again about it
+DC_COPIES = 3
+STATIC_SPREAD_MV = 0.5    # a seed's untrimmed offset is read far from its input
+MIN_SLOPE = 8e-3          # V of xp - xn per mV of input, below which an offset is too early to read
+RETRIES = 3
+SHAPE_CODES = (16, 32, 48, 80, 96, 112)
+END_CODES = (0, 64, 127)
+TRIM_CURVE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def own_seconds():
+    usage = os.times()
+    return usage.user + usage.system
+
+
+def child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def bits(value, width):
+    """Supply names for the bits of value, most significant first."""
+    return ["vdd" if (value >> bit) & 1 else "0" for bit in range(width - 1, -1, -1)]
+
+
+# POINT
+
+class Point:
+    """Corner header, netlist and scales of one sign-off point, and the runs made for it."""
+
+    def __init__(self, corner, folder, rscale=None, wire_scale=None):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        table = spice.corners().get(corner)
+        params = dict(table.get("params", {})) if table else {}
+        overrides = {}
+        for name, value in (("rscale", rscale), ("wire_scale", wire_scale)):
+            text = os.environ.get(f"SIGNOFF_{name.upper()}") if value is None else str(value)
+            if text:
+                try:
+                    overrides[name] = float(text)
+                except ValueError:
+                    raise BenchError(f"{name} {text!r} is not a number") from None
+        header_path = os.environ.get("SIGNOFF_HEADER")
+        if header_path:
+            if not Path(header_path).is_file():
+                raise BenchError(f"SIGNOFF_HEADER names a missing file {header_path}")
+            header_text = Path(header_path).read_text()
+            self.header = f".include {header_path}\n"
+        else:
+            if not table:
+                raise BenchError(f"no corner {corner} in {spice.LIMITS.name}")
+            self.header = spice.header(corner, **overrides)
+            header_text = self.header
+        for name in ("rscale", "wire_scale", "cscale"):
+            if name not in overrides:
+                found = characterise.header_value(header_text, name)
+                overrides.setdefault(name, found if found is not None else float(params.get(name, 1.0)))
+        self.params = overrides
+        self.header += "".join(f".param {name}={value:g}\n" for name, value in overrides.items())
+        self.vdd = characterise.header_value(header_text, "vdd") or (table or {}).get("vdd")
+        if not self.vdd:
+            raise BenchError("the header gives no vdd")
+        netlist_path = os.environ.get("SIGNOFF_NETLIST")
+        if netlist_path:
+            if not Path(netlist_path).is_file():
+                raise BenchError(f"SIGNOFF_NETLIST names a missing file {netlist_path}")
+            self.netlist = f".include {netlist_path}\n"
+            self.netlist_text = Path(netlist_path).read_text()
+        else:
+            self.netlist_text = spice.leaf_netlist(LEAF_CELLS)
+            self.netlist = self.netlist_text
+        self.runs = []
+
+    def run(self, deck, name, lines, control, stop_time=None, raw=None, folder=None):
+        """Title, header, cells, the deck's body, extra lines and a control section; returns the log
+        and, with raw, the vectors written there.
+
+        Runs side by side need folders of their own, since each run writes its folder's .spiceinit.
+        """
+        folder = Path(folder or self.folder)
+        text = (BENCHES / deck).read_text()
+        title, _, body = text.partition("\n")
+        parts = [title, self.header, self.netlist, body, *lines, ".control", *control, ".endc", ".end"]
+        raw_path = folder / raw if raw else None
+        if raw_path and raw_path.exists():
+            raw_path.unlink()
+        before = child_seconds()
+        try:
+            log = spice.run("\n".join(parts), folder, name, minutes=60)
+        finally:
+            self.runs.append((name, child_seconds() - before))
+        if not raw_path:
+            return log, None
+        if not raw_path.exists():
+            raise BenchError(f"{name} wrote no {raw}")
+        data = spice.read_raw(raw_path)
+        if stop_time is not None and ("time" not in data or data["time"][-1] < stop_time * (1 - 1e-6)):
+            reached = data["time"][-1] if "time" in data and len(data["time"]) else None
+            raise BenchError(f"{name} stopped at {reached} s, short of {stop_time:.4e} s")
+        return log, data
+
+    def alters(self, paths, prefix, seed):
+        """alter lines putting seed's lane draw on the devices under prefix (a bench instance path)."""
+        if seed == 0:
+            return []
+        lines = []
+        for lane_path in paths:
+            bench = f"{prefix}.{lane_path.split('.')[-1]}" if prefix else lane_path.split(".")[-1]
+            try:
+                found = mismatch.alter_lines(self.netlist_text, "rx_lane", lane_path, bench, seed, SIGMA_ONE_FIN)
+            except mismatch.MismatchError as error:
+                raise BenchError(f"mismatch of {lane_path}: {error}") from error
+            if not found:
+                raise BenchError(f"no mismatch lines for {lane_path}")
+            lines += found
+        return lines
+
+
+def printed_values(log, names):
+    try:
+        return characterise.printed(log, names)
+    except characterise.CharacterisationError as error:
+        raise BenchError(str(error)) from error
+
+
+# FRONT END
+
+def front_end(point, seeds):
+    """CTLE output common mode and vmid of each seed (0 is the draw-free lane), in volts."""
+    lines = characterise.lane_lines(["FRONT END"], ["MONITOR THRESHOLD"])
+    (point.folder / "sign_front_lane.inc").write_text(lines)
+    control = []
+    for seed in [0, *seeds]:
+        control += point.alters(FRONT_PATHS, "", seed)
+        control += ["op", f"let ctle_cm_{seed} = (v(ctlep) + v(ctlen)) / 2", f"let vmid_{seed} = v(vmid)",
+                    f"print ctle_cm_{seed} vmid_{seed}"]
+    log, _ = point.run("sign_front.sp", "front", [], control)
+    names = [f"{kind}_{seed}" for seed in [0, *seeds] for kind in ("ctle_cm", "vmid")]
+    values = printed_values(log, names)
+    common = {seed: values[f"ctle_cm_{seed}"] for seed in [0, *seeds]}
+    vmid = {seed: values[f"vmid_{seed}"] for seed in [0, *seeds]}
+    for seed, value in common.items():
+        if not 0.3 < value < point.vdd:
+            raise BenchError(f"seed {seed}: CTLE output common mode {value:.4f} V is implausible")
+    return common, vmid
+
+
+# STRING TAPS
+
+def tap_name(prefix, code):
+    return f"v({prefix}.xrdac.xgroup{code // 8}.tap{code % 8})"
+
+
+def nodeset_lines(values, prefix):
+    """.nodeset lines giving every node of one copy under prefix the voltage of a draw-free copy."""
+    entries = [f"v({prefix}.{name})={value:.6g}" for name, value in values.items()]
+    return [".nodeset " + " ".join(entries[start:start + 40]) for start in range(0, len(entries), 40)]
+
+
+def node_voltages(log, prefix):
+    """Node voltages under prefix from a `print all` of an operating point, names without the prefix."""
+    found = {}
+    for match in re.finditer(rf"^{re.escape(prefix)}\.(\S+)\s+=\s+(\S+)$", log, re.M):
+        if "#" not in match[1]:
+            found[match[1]] = float(match[2])
+    if not found:
+        raise BenchError(f"the operating point printed no node of {prefix}")
+    return found
+
+
+def string_copy(name, icode, vcode, vmid):
+    code_bits = " ".join(bits(icode, 6) + bits(vcode, 7))
+    return [f"Vmid_{name} vmid_{name} 0 {vmid:.6f}",
+            f"X{name} {code_bits} vmid_{name} refp_{name} refn_{name} vdd 0 sign_string"]
+
+
+def seed_taps(point, seed, icodes, vmid, templates, check=True, folder=None):
+    """Taps in volts of one seed at each icode, one operating point for all, and the selector miss.
+
+    With check, a copy at icode 25 and vcode 0 joins, so the selectors are checked at both end
+    codes; its taps serve icode 25 as well.
+    """
+    copies = [(icode, 127) for icode in sorted(set(icodes))] + ([(RESET_ICODE, 0)] if check else [])
+    lines, control = [], ["set filetype=binary"]
+    for icode, vcode in copies:
+        copy = f"s{seed}_{icode}_{vcode}"
+        lines += string_copy(copy, icode, vcode, vmid)
+        lines += nodeset_lines(string_nodeset(templates, vcode, icode), f"x{copy}")
+        control += point.alters(STRING_PATHS, f"x{copy}", seed)
+    name = f"taps_s{seed}_" + "_".join(f"{icode}v{vcode}" for icode, vcode in copies)
+    control += ["op", f"write {name}.raw"]
+    log, data = point.run("sign_taps.sp", name, lines, control, raw=f"{name}.raw", folder=folder)
+    taps, selector = {}, 0.0
+    for icode, vcode in copies:
+        copy = f"s{seed}_{icode}_{vcode}"
+        try:
+            table = np.array([float(data[tap_name(f"x{copy}", code)][0]) for code in range(CODES)])
+            refp, refn = float(data[f"v(refp_{copy})"][0]), float(data[f"v(refn_{copy})"][0])
+        except (KeyError, IndexError) as error:
+            raise BenchError(f"the tap run holds no {error}") from None
+        if not np.all(np.isfinite(table)) or not np.all(np.diff(table) > 0):
+            raise BenchError(f"seed {seed} icode {icode}: the taps do not rise along the string")
+        selector = max(selector, abs(refp - table[vcode]), abs(refn - table[CODES - 1 - vcode]))
+        taps.setdefault(icode, table)
+    return taps, selector
+
+
+def string_taps(point, requests, vmid, templates, checks=()):
+    """{seed: {icode: taps}} for every (seed, icodes) in requests, and the worst selector miss.
+
+    Decks hold at most DC_COPIES operating points, because .nodeset costs ngspice time in
+    proportion to the nodes it names times all the nodes of the deck, and two run at a time.
+    Seeds in checks also get the selector check at vcode 0.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    jobs = []
+    for seed, icodes in sorted(requests.items()):
+        codes = sorted(set(icodes))
+        check = seed in checks
+        chunks = [codes[start:start + DC_COPIES] for start in range(0, len(codes), DC_COPIES)] or [[]]
+        for index, chunk in enumerate(chunks):
+            if chunk or (check and index == 0):
+                jobs.append((seed, chunk, check and index == 0))
+    folders = queue.Queue()
+    for worker in range(2):
+        folders.put(point.folder / f"dc{worker}")
+
+    def job(seed, chunk, check):
+        folder = folders.get()
+        try:
+            return seed_taps(point, seed, chunk, vmid[seed], templates, check, folder)
+        finally:
+            folders.put(folder)
+
+    found, miss = {}, 0.0
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [(seed, pool.submit(job, seed, chunk, check)) for seed, chunk, check in jobs]
+        for seed, future in futures:
+            taps, selector = future.result()
+            found.setdefault(seed, {}).update(taps)
+            miss = max(miss, selector)
+    return found, miss
+
+
+def tap_threshold(table):
+    """refp - refn at every vcode, P at tap k and N at tap 127 - k, from (..., 128) taps."""
+    table = np.asarray(table, dtype=float)
+    return table - table[..., ::-1]
+
+
+def span_code(spans_mv, target_mv=FULL_SCALE_MV):
+    """Fractional icode at which a span rising with icode meets the target, by linear interpolation."""
+    spans_mv = np.asarray(spans_mv, dtype=float)
+    if spans_mv.shape != (ICODES,) or not np.all(np.isfinite(spans_mv)):
+        raise BenchError("a span is needed at each of the 64 icodes")
+    if np.any(np.diff(spans_mv) <= 0):
+        raise BenchError("the span does not rise with icode")
+    if not spans_mv[0] <= target_mv <= spans_mv[-1]:
+        return None
+    code = int(np.searchsorted(spans_mv, target_mv)) - 1
+    code = min(max(code, 0), ICODES - 2)
+    return code + (target_mv - spans_mv[code]) / (spans_mv[code + 1] - spans_mv[code])
+
+
+# CLOCKED DECISIONS
+
+class Chain:
+    """One monitor threshold slice in a clocked deck: a seed's draw, its codes and the input of each cycle.
+
+    blocks holds (name, kind, select, guess) in order. Select 0 drives the main pair through the
+    CTLE path, 1 and 2 through the reference straight and crossed (the level is then vrefp - vrefn
+    or vrefn - vrefp), and 3 ties both inputs to the reference common mode. The monitor remembers
+    its last decision, so every read cycle follows a cycle that decided a known bit, HISTORY_STEP
+    from the guess.
+
+    - full: the guess after a 0 and after a 1, then the same SLOPE_STEP higher, which gives the
+      slope of xp - xn against the input for either history.
+    - pair: the guess after a 0 and after a 1, read against the chain's slopes.
+    - static: the bench reference (select 1 or 2, VREF) or the common mode (select 3) held for
+      STATIC_CYCLES, as range calibration and offset trim apply them, each cycle after the first
+      read against the slopes of a select-0 chain at the same codes with the history it met.
+    """
+
+    KINDS = {
+        "full": [(0, -1, 0), (0, 0, None), (0, 1, 1), (0, 0, None),
+                 (0, -1, 0, 1), (0, 0, None, 1), (0, 1, 1, 1), (0, 0, None, 1)],
+        "pair": [(0, -1, 0), (0, 0, None), (0, 1, 1), (0, 0, None)],
+    }
+
+    def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV):
+        self.label = label
+        self.spread = spread
+        self.seed = seed
+        self.vcode = vcode
+        self.icode = icode
+        self.trim = trim
+        self.common_mode = common_mode
+        self.blocks = [tuple(block) for block in blocks]
+        self.slopes = slopes            # V of xp - xn per mV at each offset after a 0 and a 1, when given
+        self.cycles = []
+        self.expected = []
+        self.spans = {}
+        for name, kind, select, guess in self.blocks:
+            first = len(self.cycles)
+            if kind == "static":
+                level = {1: VREF_MV, 2: -VREF_MV, 3: 0.0}.get(select)
+                if level is None:
+                    raise BenchError("a static measure holds select 1, 2 or 3")
+                self.cycles += [(select, level)] * STATIC_CYCLES
+                self.expected += [None] * STATIC_CYCLES
+                self.spans[name] = (kind, first, len(self.cycles))
+                continue
+            if kind not in self.KINDS:
+                raise BenchError(f"no measure kind {kind}")
+            for entry in self.KINDS[kind]:
+                own, history, bit = entry[:3]
+                shift = SLOPE_STEP_MV if len(entry) > 3 else 0.0
+                level = guess + shift + history * HISTORY_STEP_MV
+                self.cycles.append((select, level))
+                self.expected.append(bit)
+            self.spans[name] = (kind, first, len(self.cycles))
+
+    def retuned(self, guesses):
+        """The same chain with new guesses {name: guess}."""
+        blocks = [(name, kind, select, guesses.get(name, guess)) for name, kind, select, guess in self.blocks]
+        return Chain(self.label, self.seed, self.vcode, self.icode, self.trim, self.common_mode, blocks, self.slopes,
+                     self.spread)
+
+
+def clock_parameters():
+    omega = 2 * np.pi / PERIOD
+    sharpness = 2.0
+    for _ in range(20):
+        sharpness = 2 / (omega * CLOCK_EDGE) * np.tanh(sharpness)
+    return {"clock_cm": CLOCK_COMMON_MODE, "clock_swing": CLOCK_SWING, "clock_sharpness": f"{sharpness:.5f}",
+            "clock_omega": f"{omega:.6e}", "clock_start": f"{CLOCK_START:.6e}"}
+
+
+def staircase(values):
+    """PWL points holding values[k] through cycle k, each change inside the precharge half."""
+    points = [(0.0, values[0])]
+    for cycle in range(1, len(values)):
+        change = CLOCK_START + (cycle - 1) * PERIOD + INPUT_CHANGE
+        points += [(change, values[cycle - 1]), (change + 5e-12, values[cycle])]
+    return "pwl(" + " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points) + ")"
+
+
+def chain_lines(index, chain, vmid, vdd, count):
+    """Instance and sources of one chain, its cycles padded to count with its last cycle."""
+    cycles = chain.cycles + [chain.cycles[-1]] * (count - len(chain.cycles))
+    ctle_p, ctle_n, ref_p, ref_n, select_1, select_0 = [], [], [], [], [], []
+    for select, level in cycles:
+        volts = level * 1e-3
+        main = volts if select == 0 else 0.0
+        reference = {1: volts, 2: -volts}.get(select, 0.0)
+        ctle_p.append(chain.common_mode + main / 2)
+        ctle_n.append(chain.common_mode - main / 2)
+        ref_p.append(vmid + reference / 2)
+        ref_n.append(vmid - reference / 2)
+        select_1.append(vdd if select & 2 else 0.0)
+        select_0.append(vdd if select & 1 else 0.0)
+    name = f"c{index}"
+    lines = [f"Vcp_{name} cp_{name} 0 {staircase(ctle_p)}", f"Vcn_{name} cn_{name} 0 {staircase(ctle_n)}",
+             f"Vrp_{name} rp_{name} 0 {staircase(ref_p)}", f"Vrn_{name} rn_{name} 0 {staircase(ref_n)}",
+             f"Vs1_{name} s1_{name} 0 {switched(0.0, select_1)}", f"Vs0_{name} s0_{name} 0 {switched(0.0, select_0)}"]
+    trim_nets = []
+    for bit, level in zip(range(5, -1, -1), bits(chain.trim, 6)):
+        start = vdd if (TEMPLATE_TRIM >> bit) & 1 else 0.0
+        final = vdd if level == "vdd" else 0.0
+        if start == final:
+            trim_nets.append(level)
+        else:
+            lines.append(f"Vt{bit}_{name} t{bit}_{name} 0 pwl(0 {start} {TEMPLATE_SWITCH:.3e} {start} "
+                         f"{TEMPLATE_SWITCH + 10e-12:.3e} {final})")
+            trim_nets.append(f"t{bit}_{name}")
+    code_bits = bits(chain.vcode, 7) + bits(chain.icode, 6) + trim_nets
+    lines.append(f"X{name} ckp ckn cp_{name} cn_{name} rp_{name} rn_{name} s1_{name} s0_{name} {' '.join(code_bits)} "
+                 f"smp_{name} smn_{name} vdd 0 sign_chain")
+    return lines
+
+
+def switched(start, values):
+    """A staircase whose operating point sits at start and which moves to values[0] at TEMPLATE_SWITCH."""
+    text = staircase(values)
+    if start == values[0]:
+        return text
+    return text.replace(f"pwl(0.000000e+00 {values[0]:.6f}",
+                        f"pwl(0 {start:.6f} {TEMPLATE_SWITCH:.3e} {start:.6f} {TEMPLATE_SWITCH + 10e-12:.3e} "
+                        f"{values[0]:.6f}", 1)
+
+
+def chain_vectors(index):
+    name = f"c{index}"
+    return [f"v(x{name}.clkm)", f"v(x{name}.xsa_m.xp)", f"v(x{name}.xsa_m.xn)", f"v(smp_{name})", f"v(smn_{name})",
+            f"v(x{name}.refp)", f"v(x{name}.refn)", f"v(x{name}.mm_p)", f"v(x{name}.mm_n)"]
+
+
+def clocked_deck_lines(chains, vmid, vdd, nodesets):
+    count = max(len(chain.cycles) for chain in chains) + 1
+    lines = [".param " + " ".join(f"{key}={value}" for key, value in clock_parameters().items())]
+    for index, chain in enumerate(chains):
+        lines += chain_lines(index, chain, vmid[chain.seed], vdd, count)
+        if nodesets is not None:
+            lines += nodeset_lines(nodesets[index], f"xc{index}")
+    stop = CLOCK_START + (count - 1) * PERIOD + 40e-12
+    return lines, count - 1, stop
+
+
+def chain_templates(point, vcodes, common_mode, vmid):
+    """Node voltages of draw-free chains at each vcode with every current DAC branch on, and of one
+    at vcode 127 with every branch off, each found once by gmin stepping: {vcode or "off": values}."""
+    keys = sorted(set(vcodes)) + ["off"]
+    chains = [Chain(f"template {key}", 0, 127 if key == "off" else key, 0 if key == "off" else ICODES - 1,
+                    TEMPLATE_TRIM, common_mode, [("template", "pair", 0, 0.0)], slopes="none") for key in keys]
+    lines, _, _ = clocked_deck_lines(chains, {0: vmid}, point.vdd, None)
+    log, _ = point.run("sign_clocked.sp", "templates", lines, ["op", "print all"])
+    return {key: node_voltages(log, f"xc{index}") for index, key in enumerate(keys)}
+
+
+def chain_nodeset(templates, vcode, icode):
+    """A chain's node voltages at vcode and icode from the templates, with each branch in its state."""
+    if vcode not in templates:
+        raise BenchError(f"no template chain at vcode {vcode}")
+    values = dict(templates[vcode])
+    for bit in range(6):
+        if not (icode >> bit) & 1:
+            values.update({name: value for name, value in templates["off"].items() if f"xidac.xbit{bit}." in name})
+    return values
+
+
+def string_nodeset(templates, vcode, icode):
+    """The nodes of a sign_string copy, taken from a chain's nodeset."""
+    values = chain_nodeset(templates, vcode, icode)
+    kept = ("xbias.", "xidac.", "xrdac.")
+    # The string's own nodes follow in a few iterations without a guess, and every name on a
+    # .nodeset line costs a pass over all the deck's nodes in each early iteration.
+    string = re.compile(r"xrdac\.(xgroup\d+\.(tap\d|group)|node\d+|centre|top|upper|lower)$")
+    return {name: value for name, value in values.items()
+            if (name.startswith(kept) or name in ("iref", "nbias", "nref", "bias_vmid", "idac_out", "vmid"))
+            and not string.search(name)}
+
+
+def run_chains(point, chains, vmid, templates, name):
+    """One transient of every chain; returns the raw vectors and the cycle count.
+
+    A chain at a vcode with no template gets no .nodeset, and the deck's operating point then
+    falls back on gmin stepping.
+    """
+    nodesets = [chain_nodeset(templates, chain.vcode, chain.icode) if chain.vcode in templates else {}
+                for chain in chains]
+    lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets)
+    saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
+    lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
+    control = ["set filetype=binary"]
+    for index, chain in enumerate(chains):
+        control += point.alters(MONITOR_PATHS, f"xc{index}", chain.seed)
+    control += [f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", f"write {name}.raw"]
+    _, data = point.run("sign_clocked.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw")
+    return data, count
+
+
+# READING DECISIONS
+
+def rising_crossings(time, signal, level):
+    time, signal = np.asarray(time), np.asarray(signal)
+    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def cycle_readings(time, clock, xp, xn, outp, outn, vdd, cycles):
+    """Clock edge, decision and xp - xn at each imbalance offset for every cycle of one chain.
+
+    The decision is the SR latch's bit just before the next edge, and it must be resolved. The
+    monitor's clock pin edges must be one a period, each within its own cycle.
+    """
+    edges = rising_crossings(time, clock, vdd / 2)
+    found = []
+    for cycle in range(cycles):
+        start = CLOCK_START + cycle * PERIOD - 20e-12
+        inside = edges[(edges > start) & (edges < start + PERIOD)]
+        if len(inside) != 1:
+            raise BenchError(f"cycle {cycle}: {len(inside)} monitor clock edges")
+        found.append(inside[0])
+    edges = np.array(found)
+    if np.any(np.diff(edges) < 0.8 * PERIOD):
+        raise BenchError("the monitor clock edges are not a period apart")
+    readings = []
+    for cycle, edge in enumerate(edges):
+        read = edge + PERIOD - READ_BEFORE_EDGE
+        if read > time[-1]:
+            raise BenchError(f"cycle {cycle}: the run ends before its decision is read")
+        level = np.interp(read, time, np.asarray(outp) - np.asarray(outn))
+        if abs(level) < 0.5 * vdd:
+            raise BenchError(f"cycle {cycle}: decision not resolved ({level:.3f} V)")
+        imbalance = np.interp(edge + IMBALANCE_OFFSETS, time, np.asarray(xp) - np.asarray(xn))
+        readings.append({"edge": float(edge), "bit": int(level > 0), "imbalance": imbalance})
+    return readings
+
+
+class Unresolved(BenchError):
+    estimate = None
+
+
+def history_estimates(level, reading, slope):
+    """Threshold in mV at each offset from one read cycle, xp - xn being slope x (threshold - level)."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return level + reading["imbalance"] / slope
+
+
+def agreed(estimates, usable, what, spread=SPREAD_LIMIT_MV):
+    """The mean over usable offsets, which must be enough and agree.
+
+    When they do not, the median of the last usable offsets, nearest the exponential regime,
+    goes with the failure as the next guess.
+    """
+    count = np.count_nonzero(usable)
+    if count >= MIN_OFFSETS and np.ptp(estimates[usable]) <= spread:
+        return float(np.mean(estimates[usable]))
+    failure = Unresolved(f"{what}: {count} imbalance offsets usable, spread "
+                         f"{np.ptp(estimates[usable]) if count else float('nan'):.3f} mV")
+    if count:
+        failure.estimate = float(np.median(estimates[usable][-3:]))
+    raise failure
+
+
+def linear(*readings):
+    usable = np.ones(len(IMBALANCE_OFFSETS), dtype=bool)
+    for reading in readings:
+        usable &= np.abs(reading["imbalance"]) < IMBALANCE_LIMIT
+    return usable
+
+
+def read_offsets(reading, slope):
+    """Offsets at which a read cycle's xp - xn is large enough to be the input's own and still linear.
+
+    Early in regeneration xp - xn also carries the kickback of the select in force, which the
+    slopes of another select do not share. A read within a few microvolts of its threshold never
+    grows past the floor inside the linear range, and its last offsets stand in.
+    """
+    linear_here = linear(reading) & np.isfinite(slope)
+    usable = linear_here & (np.abs(reading["imbalance"]) >= READ_FLOOR)
+    if np.count_nonzero(usable) < MIN_OFFSETS and np.any(linear_here):
+        usable = np.zeros_like(linear_here)
+        usable[np.nonzero(linear_here)[0][-MIN_OFFSETS:]] = True
+    return usable
+
+
+def block_result(chain, kind, cycles, readings, slopes, spread=SPREAD_LIMIT_MV):
+    """({"after0", "after1", "mean", "split"} thresholds in mV, slopes or None) of one block.
+
+    slopes is {"slope": [after a 0, after a 1], "split": mV}. Every cycle that sets a history must
+    have decided the bit it was there for. A static block that met one history only takes the
+    other from the split of the chain whose slopes it reads.
+    """
+    found = [readings[index] for index in cycles]
+    levels = [chain.cycles[index][1] for index in cycles]
+    for reading, expected in zip(found, [chain.expected[index] for index in cycles]):
+        if expected is not None and reading["bit"] != expected:
+            raise Unresolved("a history cycle decided the other bit")
+    own = None
+    if kind == "full":
+        pairs = []
+        for low, high in ((1, 5), (3, 7)):
+            slope = (found[low]["imbalance"] - found[high]["imbalance"]) / SLOPE_STEP_MV
+            pairs.append(np.where(linear(found[low], found[high]) & (slope > MIN_SLOPE), slope, np.nan))
+        slopes = {"slope": pairs, "split": None}
+    if slopes is None:
+        raise BenchError(f"{chain.label}: a {kind} measure needs slopes from a full measure")
+    if kind == "static":
+        reads = [(index, readings[cycles[index] - 1]["bit"]) for index in range(1, len(cycles))]
+    else:
+        reads = [(1, 0), (3, 1)]
+    estimates, failures = {0: [], 1: []}, []
+    for index, history in reads:
+        slope = slopes["slope"][history]
+        values = history_estimates(levels[index], found[index], slope)
+        try:
+            estimates[history].append(agreed(values, read_offsets(found[index], slope), f"{kind} after {history}",
+                                             spread))
+        except Unresolved as failure:
+            failures.append(failure)
+            if failure.estimate is not None:
+                estimates[history].append(failure.estimate)
+    values = {f"after{history}": float(np.mean(found_values)) for history, found_values in estimates.items()
+              if found_values}
+    if failures:
+        failure = failures[0]
+        failure.estimate = float(np.mean(list(values.values()))) if values else None
+        raise failure
+    if "after0" not in values or "after1" not in values:
+        split = slopes["split"]
+        if split is None:
+            raise BenchError(f"{chain.label}: one history only, and no split to complete it")
+        if "after0" in values:
+            values["after1"] = values["after0"] + split
+        else:
+            values["after0"] = values["after1"] - split
+    values["mean"] = (values["after0"] + values["after1"]) / 2
+    values["split"] = values["after1"] - values["after0"]
+    if kind == "full":
+        slopes = {"slope": slopes["slope"], "split": values["split"]}
+    return values, (slopes if kind == "full" else None)
+
+
+def rough_guess(chain, cycles, readings, slopes, guess):
+    """A new guess for a block that did not resolve, from its read cycles or where its decisions fell."""
+    for index in cycles:
+        if chain.expected[index] is None and slopes is not None:
+            for history, slope in enumerate(slopes["slope"]):
+                estimates = history_estimates(chain.cycles[index][1], readings[index], slope)
+                usable = linear(readings[index]) & np.isfinite(slope)
+                if np.any(usable):
+                    return float(np.median(estimates[usable]))
+    bits = [readings[index]["bit"] for index in cycles if chain.expected[index] is not None]
+    expected = [chain.expected[index] for index in cycles if chain.expected[index] is not None]
+    wrong = [bit for bit, want in zip(bits, expected) if bit != want]
+    if wrong and all(bit == 1 for bit in wrong):
+        return guess - HISTORY_STEP_MV
+    if wrong and all(bit == 0 for bit in wrong):
+        return guess + HISTORY_STEP_MV
+    return guess
+
+
+def chain_results(chain, readings, slopes=None):
+    """{name: thresholds} of one chain, the slopes it found, and {name: new guess} for blocks that
+    did not resolve."""
+    results, retry = {}, {}
+    for name, kind, select, guess in chain.blocks:
+        _, first, last = chain.spans[name]
+        cycles = list(range(first, last))
+        try:
+            values, found_slopes = block_result(chain, kind, cycles, readings, slopes, chain.spread)
+        except Unresolved as failure:
+            if failure.estimate is not None and abs(failure.estimate - guess) < 3 * HISTORY_STEP_MV:
+                retry[name] = failure.estimate
+            else:
+                retry[name] = rough_guess(chain, cycles, readings, slopes, guess)
+            if kind == "full":
+                break
+            continue
+        if kind in ("full", "pair") and abs(values["mean"] - guess) > RECENTRE_MV:
+            retry[name] = values["mean"]
+            if kind == "full":
+                break
+            continue
+        results[name] = values
+        if found_slopes is not None:
+            slopes = found_slopes
+    return results, slopes, retry
+
+
+def measure(point, chains, vmid, templates, name, known=None):
+    """Thresholds of every chain, {label: {measure: thresholds}}, and each chain's slopes,
+    retrying the blocks whose cycles missed their guess.
+
+    A chain's slopes may name another chain's label, in this batch or in known.
+    """
+    results, slopes = {}, dict(known or {})
+    pending = list(chains)
+    for attempt in range(RETRIES + 1):
+        if not pending:
+            return results, slopes
+        data, count = run_chains(point, pending, vmid, templates, f"{name}_{attempt}")
+        readings = {}
+        for index, chain in enumerate(pending):
+            prefix = f"c{index}"
+            try:
+                readings[chain.label] = cycle_readings(
+                    data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
+                    data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"], data[f"v(smn_{prefix})"], point.vdd,
+                    count)
+            except KeyError as error:
+                raise BenchError(f"{name}: the run holds no {error}") from None
+            except BenchError as error:
+                raise BenchError(f"{name}, {chain.label}: {error}") from None
+        again = []
+        ordered = sorted(pending, key=lambda chain: isinstance(chain.slopes, str))
+        for chain in ordered:
+            given = chain.slopes
+            if isinstance(given, str):
+                if given not in slopes:
+                    again.append(chain)
+                    continue
+                given = slopes[given]
+            found, chain_slopes, retry = chain_results(chain, readings[chain.label], given)
+            if retry:
+                guesses = {key: value["mean" if "mean" in value else "after0"] for key, value in found.items()}
+                again.append(chain.retuned({**guesses, **retry}))
+                continue
+            results[chain.label] = found
+            slopes[chain.label] = chain_slopes
+        pending = again
+    raise BenchError(f"{name}: {', '.join(chain.label for chain in pending)} never resolved their thresholds")
+
+
+# RANGE CALIBRATION IN ICARUS
+
+def calibration_file(transfers):
+    """Lines of the testbench's transfer file, in microvolts: per lane 64 straight thresholds and
+    the straight split, then 64 crossed thresholds and the crossed split."""
+    lines = []
+    for lane, transfer in enumerate(transfers):
+        for side in ("straight", "crossed"):
+            values = np.asarray(transfer[side], dtype=float)
+            if values.shape != (ICODES,) or not np.all(np.isfinite(values)):
+                raise BenchError(f"lane {lane}: the {side} transfer needs 64 finite thresholds")
+            split = float(transfer.get(f"{side}_split", 0.0))
+            if not math.isfinite(split):
+                raise BenchError(f"lane {lane}: the {side} split is not a number")
+            lines += [str(int(round(value * 1e3))) for value in values] + [str(int(round(split * 1e3)))]
+    return "\n".join(lines) + "\n"
+
+
+def parse_calibration(log, lanes):
+    if not re.search(r"^cal_tb finished", log, re.M):
+        error = re.search(r"^cal_tb error: .*$", log, re.M)
+        raise BenchError(error[0] if error else "the range calibration did not reach its end")
+    found = {}
+    for match in re.finditer(r"^found lane (\d+) icode (\d+) flips (\d+) (\d+) cal_fail (\d) decisions (\d+)$", log, re.M):
+        found[int(match[1])] = {"icode": int(match[2]), "flip_straight": int(match[3]) / 16,
+                                "flip_crossed": int(match[4]) / 16, "cal_fail": bool(int(match[5])),
+                                "decisions": int(match[6])}
+    missing = [lane for lane in range(lanes) if lane not in found]
+    if missing:
+        raise BenchError(f"the range calibration reported nothing for lane {missing[0]}")
+    visited = {lane: set() for lane in range(lanes)}
+    for match in re.finditer(r"^apply lane (\d+) icode (\d+)$", log, re.M):
+        visited.setdefault(int(match[1]), set()).add(int(match[2]))
+    for lane in range(lanes):
+        found[lane]["visited"] = visited[lane]
+    return [found[lane] for lane in range(lanes)]
+
+
+def calibrate(transfers, folder, noise_mv=NOISE_MV, vref_mv=VREF_MV, seed=1, rtl=ROOT / "rtl"):
+    """What rtl/rdac_cal.sv finds for each lane's transfer: icode, both flips in codes, cal_fail and
+    the icodes it applied. Each counted decision is 1 when the reference plus a Gaussian draw of
+    noise_mv rms exceeds the threshold at the codes in force."""
+    source = Path(rtl) / "rdac_cal.sv"
+    for path in (source, CAL_BENCH):
+        if not path.is_file():
+            raise BenchError(f"no {path}")
+    text = calibration_file(transfers)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=folder) as scratch:
+        scratch = Path(scratch)
+        (scratch / "transfers.txt").write_text(text)
+        image = scratch / "cal_tb.vvp"
+        command = ["iverilog", "-g2012", f"-Pcal_tb.LANES={len(transfers)}", "-s", "cal_tb", "-o", str(image),
+                   str(CAL_BENCH), str(source)]
+        try:
+            build = subprocess.run(command, capture_output=True, text=True)
+            if build.returncode != 0 or not image.exists():
+                raise BenchError(f"Icarus build of the range calibration failed: {(build.stdout + build.stderr).strip()}")
+            run = subprocess.run(["vvp", "-n", str(image), f"+transfers={scratch / 'transfers.txt'}",
+                                  f"+vref_uv={round(vref_mv * 1e3)}", f"+noise_uv={round(noise_mv * 1e3)}",
+                                  f"+seed={int(seed)}"], capture_output=True, text=True)
+        except FileNotFoundError as error:
+            raise BenchError(f"{error.filename} is not installed") from None
+    log = run.stdout + run.stderr
+    (Path(folder) / "calibration.log").write_text(log)
+    if run.returncode != 0:
+        raise BenchError(f"the range calibration stopped with exit code {run.returncode}")
+    return parse_calibration(log, len(transfers))
+
+
+# FIGURES
+
+def worst(values):
+    """The value of largest magnitude, sign kept; every value must be a number."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("a figure is missing or not a number")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def linearity(threshold_mv, offset_mv):
+    """Span error in % of full scale, and the worst INL and DNL in LSB, of 128 thresholds in mV
+    after the offset, against the nominal line (k - 63.5) mV."""
+    threshold = np.asarray(threshold_mv, dtype=float) - float(offset_mv)
+    if threshold.shape != (CODES,) or not np.all(np.isfinite(threshold)):
+        raise BenchError("linearity needs 128 finite thresholds")
+    codes = np.arange(CODES)
+    inl = (threshold - (codes - 63.5) * LSB_MV) / LSB_MV
+    dnl = np.diff(threshold) / LSB_MV - 1
+    span = (threshold[-1] - threshold[0]) / FULL_SCALE_MV - 1
+    return {"span_error_pct": span * 100, "inl_lsb": float(np.max(np.abs(inl))), "dnl_lsb": float(np.max(np.abs(dnl)))}
+
+
+def interpolated(codes, values, count=CODES):
+    """Values at every code from a few measured codes, linear between them; both ends must be measured."""
+    codes = np.asarray(codes, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if codes.shape != values.shape or codes.size < 2 or np.any(np.diff(codes) <= 0):
+        raise BenchError("measured codes must rise, one value each")
+    if codes[0] != 0 or codes[-1] != count - 1 or not np.all(np.isfinite(values)):
+        raise BenchError("the measured codes must reach both ends with finite values")
+    return np.interp(np.arange(count), codes, values)
+
+
+def scaled(threshold_mv, offset_mv, seed_offset_mv, taps_mv, reference_taps_mv):
+    """A draw-free transfer moved to a seed and its current: the part beyond the draw-free offset
+    follows the ratio of the seed's DC tap differential to the draw-free one's at each code, and the
+    seed's own offset is added."""
+    taps_mv = np.asarray(taps_mv, dtype=float)
+    reference_taps_mv = np.asarray(reference_taps_mv, dtype=float)
+    if np.any(np.abs(reference_taps_mv) < 0.1 * LSB_MV) or np.any(np.sign(taps_mv) != np.sign(reference_taps_mv)):
+        raise BenchError("the tap differentials to scale by change sign or vanish")
+    return seed_offset_mv + (np.asarray(threshold_mv, dtype=float) - offset_mv) * taps_mv / reference_taps_mv
+
+
+# SIGN-OFF POINT
+
+TRIM_CURVE = (0, 16, 48, 63)   # besides the middle code, on the draw-free lane
+TRIM_STEP_GUESS_MV = 1.15
+KICK_GUESS_MV = 3.0
+
+
+def tap_mv(taps, icode):
+    if icode not in taps:
+        raise BenchError(f"no tap operating point at icode {icode}")
+    return tap_threshold(taps[icode]) * 1e3
+
+
+def predicted_taps(taps):
+    """refp - refn in mV at every icode and vcode, from the icodes measured: a measured icode keeps its
+    own taps, and the others scale the nearest measured one by the span, linear in icode between
+    measured codes. Only guesses and unmeasured search steps use the prediction."""
+    measured = sorted(taps)
+    spans = [tap_mv(taps, icode)[-1] - tap_mv(taps, icode)[0] for icode in measured]
+    if len(measured) < 2:
+        raise BenchError("the prediction needs taps at two icodes or more")
+    codes = np.arange(ICODES)
+    span = np.interp(codes, measured, spans)
+    low = (spans[1] - spans[0]) / (measured[1] - measured[0])
+    high = (spans[-1] - spans[-2]) / (measured[-1] - measured[-2])
+    span = np.where(codes < measured[0], spans[0] + low * (codes - measured[0]), span)
+    span = np.where(codes > measured[-1], spans[-1] + high * (codes - measured[-1]), span)
+    table = np.zeros((ICODES, CODES))
+    for icode in range(ICODES):
+        if icode in taps:
+            table[icode] = tap_mv(taps, icode)
+            continue
+        nearest = min(measured, key=lambda code: abs(code - icode))
+        table[icode] = tap_mv(taps, nearest) * span[icode] / (spans[measured.index(nearest)])
+    return table
+
+
+def ideal_icode(spans_mv):
+    found = span_code(spans_mv)
+    if found is None:
+        raise BenchError("the full-scale span lies outside the current DAC's range")
+    return found
+
+
+def offset_guess(point, seed):
+    """The monitor's offset from its input pairs' draw alone, in mV, for the first guess."""
+    draw = mismatch.draw(point.netlist_text, "rx_lane", "xlane.xsa_m", seed, SIGMA_ONE_FIN)
+    try:
+        return -(draw["xsa_m.nin1"] - draw["xsa_m.nin2"] + draw["xsa_m.nax1"] - draw["xsa_m.nax2"]) * 1e3
+    except KeyError as error:
+        raise BenchError(f"the monitor has no device {error}") from None
+
+
+def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
+    """Each seed's monitor threshold in mV at select 3, vcode 64 and icode 25 (the offset trim's
+    condition) at a trim code near its own: {seed: (code, threshold)}.
+
+    The inputs of select 3 are always at zero, so a seed whose threshold lies beyond what the
+    imbalance reads moves its trim code along the draw-free trim curve.
+    """
+    step = (curve[48] - curve[16]) / 32
+    if not step > 0:
+        raise BenchError("the monitor's threshold does not rise with its trim code")
+    codes = {seed: TRIM_MID for seed in seeds}
+    found = {}
+    for attempt in range(RETRIES + 1):
+        pending = [seed for seed in seeds if seed not in found]
+        if not pending:
+            return found
+        chains = [Chain(f"s{seed}", seed, 64, RESET_ICODE, codes[seed], common[seed], [("offset", "static", 3, 0.0)],
+                        slopes=slopes, spread=STATIC_SPREAD_MV) for seed in pending]
+        data, count = run_chains(point, chains, vmid, templates, f"offsets_{attempt}")
+        for index, (seed, chain) in enumerate(zip(pending, chains)):
+            prefix = f"c{index}"
+            readings = cycle_readings(data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
+                                      data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"],
+                                      data[f"v(smn_{prefix})"], point.vdd, count)
+            try:
+                values, _ = block_result(chain, "static", list(range(count)), readings, slopes, chain.spread)
+            except Unresolved as failure:
+                estimate = failure.estimate
+                if estimate is None:
+                    estimate = -4 * step if readings[-1]["bit"] else 4 * step
+                moved = int(np.clip(codes[seed] - round(estimate / step), 0, ICODES - 1))
+                if moved == codes[seed]:
+                    moved = int(np.clip(codes[seed] - np.sign(estimate), 0, ICODES - 1))
+                codes[seed] = moved
+                continue
+            found[seed] = (codes[seed], values["mean"])
+    raise BenchError(f"seeds {', '.join(str(seed) for seed in seeds if seed not in found)}: the offset never came "
+                     "within the imbalance's linear range")
+
+
+def run_point(point, seeds):
+    """Every figure of one sign-off point, {name: value}."""
+    started = own_seconds() + child_seconds()
+    all_seeds = [0, *seeds]
+
+    # FRONT END
+    common, vmid = front_end(point, seeds)
+
+    # TEMPLATES AND FIRST TAPS
+    templates = chain_templates(point, [0, 64, 127, *SHAPE_CODES], common[0], vmid[0])
+    taps = {seed: {} for seed in all_seeds}
+
+    def add_taps(wanted, checks=()):
+        wanted = {seed: set(codes) - set(taps[seed]) for seed, codes in wanted.items()}
+        found, miss = string_taps(point, {seed: codes for seed, codes in wanted.items() if codes or seed in checks},
+                                  vmid, templates, checks)
+        for seed, table in found.items():
+            taps[seed].update(table)
+        return miss
+
+    selector = add_taps({seed: {32} for seed in all_seeds}, checks=all_seeds)
+    nominal_table = predicted_taps(taps[0])
+    dc_icode = int(np.clip(round(ideal_icode(nominal_table[:, -1] - nominal_table[:, 0])), 0, ICODES - 1))
+    selector = max(selector, add_taps({0: {dc_icode}}))
+    nominal_table = predicted_taps(taps[0])
+
+    # DRAW-FREE LANE: SLOPES AND THRESHOLDS WITH THE INPUTS OPEN
+    middle = float(nominal_table[RESET_ICODE, 64])
+    fulls = [Chain("F64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("open", "full", 0, middle)]),
+             Chain("F127", 0, 127, dc_icode, TRIM_MID, common[0],
+                   [("open", "full", 0, nominal_table[dc_icode, 127] - KICK_GUESS_MV)]),
+             Chain("F0", 0, 0, dc_icode, TRIM_MID, common[0],
+                   [("open", "full", 0, nominal_table[dc_icode, 0] + KICK_GUESS_MV)])]
+    found, slopes = measure(point, fulls, vmid, templates, "nominal_open")
+    open_middle = found["F64"]["open"]["mean"]
+
+    # DRAW-FREE LANE: TRIM CURVE, TRIM CONDITION AND CALIBRATION POINTS
+    # The trim curve is read with the inputs open at select 0, since far from its own code the
+    # threshold at select 3 lies beyond what the imbalance reads. Select 3 differs from select 0 by
+    # the middle code's difference.
+    reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64"),
+             Chain("S127", 0, 127, dc_icode, TRIM_MID, common[0], [("cal", "static", 1, 0.0)], slopes="F127",
+                   spread=STATIC_SPREAD_MV),
+             Chain("S0", 0, 0, dc_icode, TRIM_MID, common[0], [("cal", "static", 2, 0.0)], slopes="F0",
+                   spread=STATIC_SPREAD_MV)]
+    reads += [Chain(f"W{code}", 0, 64, RESET_ICODE, code, common[0],
+                    [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64")
+              for code in TRIM_CURVE]
+    found_reads, _ = measure(point, reads, vmid, templates, "nominal_reads", known=slopes)
+    short_middle = found_reads["S64"]["short"]["mean"]
+    curve = {TRIM_MID: short_middle}
+    curve.update({code: found_reads[f"W{code}"]["open"]["mean"] + short_middle - open_middle for code in TRIM_CURVE})
+    trim_codes = sorted(curve)
+    trim_curve = interpolated(trim_codes, [curve[code] for code in trim_codes], ICODES)
+
+    # OFFSET TRIM OF EVERY SEED
+    offsets = seed_offsets(point, seeds, common, vmid, templates, slopes["F64"], dict(zip(range(ICODES), trim_curve)))
+    transfers = [{"m": trim_curve}]
+    transfers += [{"m": offsets[seed][1] + trim_curve - trim_curve[offsets[seed][0]]} for seed in seeds]
+    try:
+        trims = [entry["m"] for entry in searches.offset_trim(transfers, mode="monitor", noise_mv=NOISE_MV,
+                                                              folder=point.folder)]
+    except searches.SearchError as error:
+        raise BenchError(f"offset trim: {error}") from error
+    trim = dict(zip(all_seeds, trims))
+    trimmed = {seed: float(transfer["m"][trim[seed]]) for seed, transfer in zip(all_seeds, transfers)}
+
+    # DRAW-FREE TRANSFER NEAR ITS CALIBRATED CODE
+    calibration_span = found_reads["S127"]["cal"]["mean"] - found_reads["S0"]["cal"]["mean"]
+    spans = (nominal_table[:, 127] - nominal_table[:, 0]) * calibration_span \
+        / (nominal_table[dc_icode, 127] - nominal_table[dc_icode, 0])
+    run_icode = int(np.clip(round(ideal_icode(spans)), 0, ICODES - 1))
+    selector = max(selector, add_taps({0: {run_icode}}))
+    reference = tap_mv(taps[0], run_icode)
+    kick_top = found["F127"]["open"]["mean"] - nominal_table[dc_icode, 127]
+    kick_bottom = found["F0"]["open"]["mean"] - nominal_table[dc_icode, 0]
+    base = trimmed[0]
+    ends = [Chain("N127", 0, 127, run_icode, trim[0], common[0], [("op", "full", 0, reference[127] + kick_top)]),
+            Chain("N0", 0, 0, run_icode, trim[0], common[0], [("op", "full", 0, reference[0] + kick_bottom)]),
+            Chain("N64", 0, 64, run_icode, trim[0], common[0], [("op", "full", 0, reference[64] + base)])]
+    found_ends, slopes_ends = measure(point, ends, vmid, templates, "nominal_ends")
+    codes = [Chain("C127", 0, 127, run_icode, trim[0], common[0], [("cal", "static", 1, 0.0)], slopes="N127"),
+             Chain("C0", 0, 0, run_icode, trim[0], common[0], [("cal", "static", 2, 0.0)], slopes="N0"),
+             Chain("C64", 0, 64, run_icode, trim[0], common[0], [("short", "static", 3, 0.0)], slopes="N64")]
+    for code in SHAPE_CODES:
+        kick = kick_top if code > 64 else kick_bottom
+        guess = reference[code] + base + kick * abs(code - 63.5) / 63.5
+        nearest = "N127" if code > 96 else ("N0" if code < 32 else "N64")
+        codes.append(Chain(f"K{code}", 0, code, run_icode, trim[0], common[0], [("op", "pair", 0, guess)],
+                           slopes=nearest))
+    found_codes, _ = measure(point, codes, vmid, templates, "nominal_codes", known=slopes_ends)
+    # The trim condition's threshold holds the tap differential of code 64, and the offset that
+    # the specification's INL subtracts is the monitor's own, the threshold at zero differential.
+    offset_nominal = found_codes["C64"]["short"]["mean"] - reference[64]
+    operation = {0: found_ends["N0"]["op"]["mean"], 64: found_ends["N64"]["op"]["mean"],
+                 127: found_ends["N127"]["op"]["mean"]}
+    operation.update({code: found_codes[f"K{code}"]["op"]["mean"] for code in SHAPE_CODES})
+    op_codes = sorted(operation)
+    correction = interpolated(op_codes, [operation[code] - reference[code] for code in op_codes])
+    nominal_operation = reference + correction
+    straight = found_codes["C127"]["cal"]
+    crossed = found_codes["C0"]["cal"]
+    point.nominal = {"run_icode": run_icode, "trim": trim[0], "offset_mv": offset_nominal, "operation_mv": operation,
+                     "straight": straight, "crossed": crossed, "trim_curve": curve, "dc_icode": dc_icode,
+                     "first_calibration": (found_reads["S127"]["cal"], found_reads["S0"]["cal"])}
+
+    # RANGE CALIBRATION OF EVERY SEED
+    seed_offset = {0: offset_nominal}
+    for seed in seeds:
+        own = trimmed[seed] - tap_mv(taps[seed], RESET_ICODE)[64]
+        seed_offset[seed] = offset_nominal + own - (trimmed[0] - tap_mv(taps[0], RESET_ICODE)[64])
+    for round_index in range(6):
+        calibration_transfers = []
+        for seed in all_seeds:
+            table = predicted_taps(taps[seed])
+            calibration_transfers.append({
+                "straight": scaled(np.full(ICODES, straight["mean"]), offset_nominal, seed_offset[seed],
+                                   table[:, 127], np.full(ICODES, reference[127])),
+                "crossed": scaled(np.full(ICODES, crossed["mean"]), offset_nominal, seed_offset[seed],
+                                  table[:, 0], np.full(ICODES, reference[0])),
+                "straight_split": straight["split"], "crossed_split": crossed["split"]})
+        results = calibrate(calibration_transfers, point.folder)
+        wanted = {}
+        for seed, result in zip(all_seeds, results):
+            icode = result["icode"]
+            needed = result["visited"] | {icode, max(icode - 1, 0), min(icode + 1, ICODES - 1)}
+            missing = needed - set(taps[seed])
+            if missing:
+                wanted[seed] = missing
+        if not wanted:
+            break
+        selector = max(selector, add_taps(wanted))
+    else:
+        raise BenchError("the calibration kept visiting icodes with no tap operating point")
+
+    # FIGURES OF EVERY SEED
+    rows = []
+    for seed, result in zip(all_seeds, results):
+        icode = result["icode"]
+        taps_here = tap_mv(taps[seed], icode)
+        threshold = scaled(nominal_operation, offset_nominal, seed_offset[seed], taps_here, reference)
+        row = linearity(threshold, seed_offset[seed])
+        span_at = []
+        for code in (icode - 1, icode, icode + 1):
+            if 0 <= code < ICODES:
+                here = scaled(nominal_operation, offset_nominal, seed_offset[seed], tap_mv(taps[seed], code), reference)
+                span_at.append((code, here[-1] - here[0]))
+        codes, span_values = zip(*span_at)
+        best = float(np.interp(FULL_SCALE_MV, span_values, codes)) if span_values[0] <= FULL_SCALE_MV <= span_values[-1] \
+            else (codes[0] if FULL_SCALE_MV < span_values[0] else codes[-1])
+        centre = taps[seed][icode]
+        cm_error = [((centre[code] + centre[CODES - 1 - code]) / 2 - common[seed]) * 1e3 for code in END_CODES]
+        row.update({"seed": seed, "icode": icode, "cal_fail": result["cal_fail"], "best": best,
+                    "code_error": abs(icode - best), "cm_error": cm_error,
+                    "kick": [threshold[code] - seed_offset[seed] - taps_here[code] for code in (0, 127)],
+                    "gain": (threshold[-1] - threshold[0]) / (taps_here[-1] - taps_here[0]),
+                    "offset": seed_offset[seed]})
+        rows.append(row)
+    seed_rows = [row for row in rows if row["seed"] != 0]
+
+    cm = np.array([row["cm_error"] for row in seed_rows])
+    figures = {
+        "span_error_pct": worst([row["span_error_pct"] for row in seed_rows]),
+        "inl_lsb": worst([row["inl_lsb"] for row in seed_rows]),
+        "dnl_lsb": worst([row["dnl_lsb"] for row in seed_rows]),
+        "code_margin_low": min(row["icode"] for row in seed_rows) - WINDOW[0],
+        "code_margin_high": WINDOW[1] - max(row["icode"] for row in seed_rows),
+        "code_error": max(row["code_error"] for row in seed_rows),
+        "aux_cm_error_mv": worst(cm.ravel()),
+        "aux_cm_sigma_mv": float(np.max(np.std(cm, axis=0))),
+        "aux_gain_ratio": 1 + worst([row["gain"] - 1 for row in seed_rows]),
+        "kick_shift_mv": worst([value for row in seed_rows for value in row["kick"]]),
+        "history_split_mv": straight["after1"] - straight["after0"],
+        "monitor_offset_mv": worst([row["offset"] for row in seed_rows]),
+        "cal_fail": sum(row["cal_fail"] for row in seed_rows),
+        "selector_error_uv": selector * 1e6,
+        "ctle_cm_v": common[0],
+        "vmid_v": vmid[0],
+        "seeds": len(seeds),
+        "sigma_one_fin_mv": SIGMA_ONE_FIN * 1e3,
+        "noise_mv": NOISE_MV,
+    }
+    point.rows = rows
+    figures["cpu_seconds_point"] = own_seconds() + child_seconds() - started
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m riceye.rdac_bench")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typical"))
+    parser.add_argument("--rscale", type=float, default=None, help="in place of SIGNOFF_RSCALE")
+    parser.add_argument("--wire-scale", type=float, default=None, help="in place of SIGNOFF_WIRE_SCALE")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="fewer seeds while working on the bench")
+    args = parser.parse_args(argv)
+    folder = Path(args.folder) if args.folder else ROOT / "build" / "rdac_bench" / args.corner
+    try:
+        point = Point(args.corner, folder, rscale=args.rscale, wire_scale=args.wire_scale)
+        figures = run_point(point, list(SEEDS)[:args.seeds] if args.seeds <= len(SEEDS) else list(range(1, args.seeds + 1)))
+        for name, value in figures.items():
+            if not math.isfinite(float(value)):
+                raise BenchError(f"{name} is not a number")
+    except (BenchError, spice.SimulationError, searches.SearchError, mismatch.MismatchError, OSError, ValueError,
+            KeyError) as error:
+        print(f"rdac bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
