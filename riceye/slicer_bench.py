@@ -24,7 +24,6 @@ SEEDS = tuple(range(1, 33))
 SIGMA_ONE_FIN = 15e-3
 SLICERS = searches.SLICERS
 INSTANCES = {"de": "xsa_de", "do": "xsa_do", "ee": "xsa_ee", "eo": "xsa_eo", "m": "xsa_m"}
-TRIM_PORTS = {"de": "tde", "do": "tdo", "ee": "tee", "eo": "teo", "m": "tm"}
 OUTPUTS = {"de": "sde", "do": "sdo", "ee": "see", "eo": "seo", "m": "sm"}
 CLOCKS = {"de": "clki", "do": "clkib", "ee": "clkq", "eo": "clkqb", "m": "clkm"}
 KINDS = {"data": ("de", "do"), "edge": ("ee", "eo"), "monitor": ("m",)}
@@ -44,19 +43,18 @@ CHUNK = 4
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
 TAU_STEP = 0.25e-12
 IMBALANCE_LIMIT = 0.2     # of vdd: the pair is read where the larger imbalance first reaches this
-RESOLVE_LIMIT = 0.5       # of vdd: a decision counts as resolved once its imbalance passes this
 
 # LEVELS (V AT THE CTLE NET)
 UNTRIMMED_LEVELS = (-6e-3, 6e-3)
-FIRST_SPAN = 45e-3        # the first pair only places the second, which must land within EXTRAPOLATION_LIMIT
+FIRST_SPAN = 45e-3        # a first estimate only places the levels of the second pair
 REFINE_BEYOND = 9e-3      # untrimmed thresholds this far out are measured again at levels beside them
 REFINE_HALF = 3e-3
 REFINE_WIDTH = 6e-3       # slicers sharing a refinement copy lie within this of each other
 END_GUESS_LEVELS = (-36e-3, 36e-3)
 END_REFINE_HALF = 3e-3
-REFINE_WIDTH = 6e-3       # slicers sharing a refinement copy lie within this of each other
 MIDDLE_LEVELS = (-2.5e-3, 2.5e-3)
 EXTRAPOLATION_LIMIT = 15e-3
+PARTNER_APART = 1e-3      # two decisions closer than this in the prior's units make no pair
 SEARCH_ROUNDS = 4
 NOISE_MV = searches.NOISE_MV
 SEARCH_SEED = 1
@@ -280,7 +278,7 @@ def staged(alters, stop):
     return lines + ["resume"]
 
 
-def slicer_deck(setup, front, copies, name, stop, extra_probes=()):
+def slicer_deck(setup, front, copies, name, stop):
     vdd = setup.vdd
     body = [f"riceye slicer sign-off, {len(copies)} lane slicer copies", setup.header, setup.netlist(DECK_CELLS),
             (BENCHES / "lane_slicers.sp").read_text(),
@@ -294,7 +292,7 @@ def slicer_deck(setup, front, copies, name, stop, extra_probes=()):
             "* COPIES"]
     for index, copy in enumerate(copies):
         body += copy_lines(index, copy, front["c1_cm_v"], front["ctle2_gain"], vdd)
-    probes = ["v(x0.clki)", "v(x0.clkib)", "v(x0.clkq)", "v(x0.clkqb)", "v(x0.clkm)", *extra_probes]
+    probes = ["v(x0.clki)", "v(x0.clkib)", "v(x0.clkq)", "v(x0.clkqb)", "v(x0.clkm)"]
     for index in range(len(copies)):
         probes += [f"v(x{index}.ctlep)", f"v(x{index}.ctlen)"]
         for slicer in SLICERS:
@@ -322,11 +320,11 @@ def read_copies(setup, front, copies, name):
     return read
 
 
-def run_copies(setup, front, copies, name, stop=None, extra_probes=()):
+def run_copies(setup, front, copies, name, stop=None):
     stop = stop or decision_stop()
     raw = setup.folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    setup.run(slicer_deck(setup, front, copies, name, stop, extra_probes), name, stop_time=stop)
+    setup.run(slicer_deck(setup, front, copies, name, stop), name, stop_time=stop)
     if not raw.exists():
         raise BenchError(f"{name} wrote no waveforms")
     return spice.read_raw(raw)
@@ -397,10 +395,6 @@ def line_zero(x_a, imbalance_a, x_b, imbalance_b, vdd, rising=True):
     return float(x_a - imbalance_a[at] / slope)
 
 
-def resolved(imbalance, vdd):
-    return bool(np.max(np.abs(imbalance)) >= RESOLVE_LIMIT * vdd)
-
-
 # TRIM TRANSFER
 
 def compressed(fraction, compression):
@@ -458,12 +452,6 @@ def group_rows(values, width):
     return rows
 
 
-def neighbour(code, threshold):
-    """The code one step toward the other side of zero, or the inner one at a rail."""
-    toward = code - 1 if threshold > 0 else code + 1
-    return toward if 0 <= toward <= 63 else code + (1 if code == 0 else -1)
-
-
 # WORST AND SPREAD
 
 def worst_magnitude(values):
@@ -498,6 +486,7 @@ class Point:
         self.nominal = {"strongarm": {}, "strongarm_mon": {}}   # cell: {code: threshold, V}
         self.shape = {}          # cell: 64 thresholds relative to code 32, V
         self.measured = {}       # (seed, slicer): {code: threshold, V}
+        self.decisions = {}      # (seed, slicer): [(code, level, imbalance)]
         self.found = {}          # (seed, slicer): final code
         self.rounds = 0
         self.kickback = None
@@ -542,6 +531,7 @@ class Point:
             first = pairs[("seed", seed)]
             for name in SLICERS:
                 self.untrimmed[(seed, name)] = self.pair_threshold(read, first, first + 1, name, FIRST_SPAN)
+                self.keep((seed, name), 32, read[first][name], read[first + 1][name])
         for monitor_code in (31, 32, 33):
             first = pairs[("middle", monitor_code)]
             self.nominal["strongarm_mon"][monitor_code] = self.pair_threshold(read, first, first + 1, "m")
@@ -571,16 +561,24 @@ class Point:
         for index, row in enumerate(rows):
             for slicer, key in row.items():
                 self.untrimmed[key] = self.pair_threshold(read, 2 * index, 2 * index + 1, slicer)
+                self.keep(key, 32, read[2 * index][slicer], read[2 * index + 1][slicer])
         return len(rows)
+
+    def keep(self, key, code, *readings):
+        self.decisions.setdefault(key, []).extend((code, level, imbalance) for level, imbalance in readings)
 
     def update_shape(self):
         self.shape = {cell: trim_shape(points) for cell, points in self.nominal.items()}
 
     # TRANSFERS AND THE LOGIC'S SEARCH
 
+    def prior(self, seed, slicer):
+        """Thresholds in V at every code: the untrimmed threshold on the nominal shape."""
+        return self.untrimmed[(seed, slicer)] + self.shape[CELL_OF[slicer]]
+
     def model(self, seed, slicer):
-        """Thresholds in V at every code: the untrimmed threshold on the nominal shape, moved to every local measurement."""
-        model = self.untrimmed[(seed, slicer)] + self.shape[CELL_OF[slicer]]
+        """The prior moved to every local measurement, as the search sees it."""
+        model = self.prior(seed, slicer)
         local = self.measured.get((seed, slicer), {})
         if local:
             codes = sorted(local)
@@ -594,33 +592,23 @@ class Point:
         return {(seed, name): lane[name] for seed, lane in zip(self.seeds, found) for name in SLICERS}
 
     # LOCAL ROUNDS
-    # Each slicer that needs it at its found code and at the neighbour across zero, both at a
-    # level of zero, with the nominal ends refined beside them.
+    # Each slicer that needs it at its found code, at a level near its predicted threshold there.
+    # The decision pairs with the slicer's earlier decision nearest its own threshold, in units of
+    # the prior (prior threshold at the code less the level), and the pair's zero moves the prior.
 
     def local_round(self, codes, name, refine_ends=False):
-        jobs, models = {}, {}
-        for key, code in codes.items():
-            models[key] = self.model(*key)
-            jobs[key] = (code, neighbour(code, models[key][code]))
-        per_slicer = {slicer: sorted((key for key in jobs if key[1] == slicer), key=lambda key: models[key][jobs[key][0]])
+        predicted = {key: self.model(*key)[code] for key, code in codes.items()}
+        per_slicer = {slicer: sorted((key for key in codes if key[1] == slicer), key=predicted.get)
                       for slicer in SLICERS}
         width = max(len(keys) for keys in per_slicer.values())
-        copies, levels = [], []
+        copies = []
         for row in range(width):
             members = [per_slicer[slicer][row] for slicer in SLICERS if row < len(per_slicer[slicer])]
-            level = float(np.median([models[key][jobs[key][0]] for key in members]))
-            levels.append(level)
-            for side in (0, 1):
-                row_codes, seeds, labels = {}, {}, []
-                for slicer in SLICERS:
-                    keys = per_slicer[slicer]
-                    if row < len(keys):
-                        row_codes[slicer] = jobs[keys[row]][side]
-                        seeds[slicer] = keys[row][0]
-                        labels.append(f"{slicer} seed {keys[row][0]}")
-                    else:
-                        row_codes[slicer] = 32
-                copies.append(Copy(level, row_codes, seeds, ", ".join(labels)))
+            level = float(np.median([predicted[key] for key in members]))
+            row_codes = {slicer: 32 for slicer in SLICERS}
+            row_codes.update({key[1]: codes[key] for key in members})
+            copies.append(Copy(level, row_codes, {key[1]: key[0] for key in members},
+                               ", ".join(f"{key[1]} seed {key[0]}" for key in members)))
         ends = {}
         if refine_ends:
             for cell in self.nominal:
@@ -631,28 +619,33 @@ class Point:
                                            label=f"nominal at code {code}"))
         read = read_copies(self.setup, self.front, copies, name)
 
-        for row in range(width):
-            for slicer in SLICERS:
-                keys = per_slicer[slicer]
-                if row >= len(keys):
-                    continue
-                key = keys[row]
-                code, other = jobs[key]
-                model = models[key]
-                level_a, imbalance_a = read[2 * row][slicer]
-                level_b, imbalance_b = read[2 * row + 1][slicer]
-                zero = line_zero(model[code] - level_a, imbalance_a, model[other] - level_b, imbalance_b, self.vdd,
-                                 rising=False)
-                if abs(zero) > EXTRAPOLATION_LIMIT:
-                    raise BenchError(f"seed {key[0]} {slicer}: the threshold near code {code} lies {-zero * 1e3:.1f} mV "
-                                     f"from its model, outside the searched span")
-                local = self.measured.setdefault(key, {})
-                local[code] = model[code] - zero
-                local[other] = model[other] - zero
         for (cell, code), first in ends.items():
             self.nominal[cell][code] = self.cell_threshold(read, first, first + 1, cell)
         if ends:
             self.update_shape()
+        for row in range(width):
+            for slicer in SLICERS:
+                if row < len(per_slicer[slicer]):
+                    key = per_slicer[slicer][row]
+                    self.place(key, codes[key], read[row][slicer])
+
+    def place(self, key, code, reading):
+        """The threshold at code from a new decision and the best earlier one of the same slicer."""
+        prior = self.prior(*key)
+        level, imbalance = reading
+        offset = prior[code] - level
+        earlier = [(prior[other] - other_level, other_imbalance)
+                   for other, other_level, other_imbalance in self.decisions.get(key, [])
+                   if abs(prior[other] - other_level - offset) >= PARTNER_APART]
+        if not earlier:
+            raise BenchError(f"seed {key[0]} {key[1]}: no earlier decision to pair with at code {code}")
+        partner_offset, partner_imbalance = min(earlier, key=lambda item: abs(item[0]))
+        zero = line_zero(offset, imbalance, partner_offset, partner_imbalance, self.vdd, rising=False)
+        if abs(zero) > EXTRAPOLATION_LIMIT:
+            raise BenchError(f"seed {key[0]} {key[1]}: the threshold at code {code} lies {-zero * 1e3:.1f} mV "
+                             f"from its prior, outside the searched span")
+        self.measured.setdefault(key, {})[code] = prior[code] - zero
+        self.keep(key, code, reading)
 
     def trim(self):
         """The logic's search on the transfers, repeated until every found code has been measured."""
