@@ -49,12 +49,11 @@ UNTRIMMED_LEVELS = (-6e-3, 6e-3)
 FIRST_SPAN = 45e-3        # a first estimate only places the levels of the second pair
 REFINE_BEYOND = 9e-3      # untrimmed thresholds this far out are measured again at levels beside them
 REFINE_HALF = 3e-3
-REFINE_WIDTH = 6e-3       # slicers sharing a refinement copy lie within this of each other
+REFINE_WIDTH = 6e-3       # predicted thresholds of slicers sharing a copy lie within this of each other
 END_GUESS_LEVELS = (-36e-3, 36e-3)
 END_REFINE_HALF = 3e-3
 MIDDLE_LEVELS = (-2.5e-3, 2.5e-3)
 EXTRAPOLATION_LIMIT = 15e-3
-PARTNER_APART = 1e-3      # two decisions closer than this in the prior's units make no pair
 SEARCH_ROUNDS = 4
 NOISE_MV = searches.NOISE_MV
 SEARCH_SEED = 1
@@ -452,6 +451,12 @@ def group_rows(values, width):
     return rows
 
 
+def neighbour(code, threshold):
+    """The code one step toward the other side of zero, or the inner one at a rail."""
+    toward = code - 1 if threshold > 0 else code + 1
+    return toward if 0 <= toward <= 63 else code + (1 if code == 0 else -1)
+
+
 # WORST AND SPREAD
 
 def worst_magnitude(values):
@@ -486,7 +491,6 @@ class Point:
         self.nominal = {"strongarm": {}, "strongarm_mon": {}}   # cell: {code: threshold, V}
         self.shape = {}          # cell: 64 thresholds relative to code 32, V
         self.measured = {}       # (seed, slicer): {code: threshold, V}
-        self.decisions = {}      # (seed, slicer): [(code, level, imbalance)]
         self.found = {}          # (seed, slicer): final code
         self.rounds = 0
         self.kickback = None
@@ -531,7 +535,6 @@ class Point:
             first = pairs[("seed", seed)]
             for name in SLICERS:
                 self.untrimmed[(seed, name)] = self.pair_threshold(read, first, first + 1, name, FIRST_SPAN)
-                self.keep((seed, name), 32, read[first][name], read[first + 1][name])
         for monitor_code in (31, 32, 33):
             first = pairs[("middle", monitor_code)]
             self.nominal["strongarm_mon"][monitor_code] = self.pair_threshold(read, first, first + 1, "m")
@@ -561,24 +564,16 @@ class Point:
         for index, row in enumerate(rows):
             for slicer, key in row.items():
                 self.untrimmed[key] = self.pair_threshold(read, 2 * index, 2 * index + 1, slicer)
-                self.keep(key, 32, read[2 * index][slicer], read[2 * index + 1][slicer])
         return len(rows)
-
-    def keep(self, key, code, *readings):
-        self.decisions.setdefault(key, []).extend((code, level, imbalance) for level, imbalance in readings)
 
     def update_shape(self):
         self.shape = {cell: trim_shape(points) for cell, points in self.nominal.items()}
 
     # TRANSFERS AND THE LOGIC'S SEARCH
 
-    def prior(self, seed, slicer):
-        """Thresholds in V at every code: the untrimmed threshold on the nominal shape."""
-        return self.untrimmed[(seed, slicer)] + self.shape[CELL_OF[slicer]]
-
     def model(self, seed, slicer):
-        """The prior moved to every local measurement, as the search sees it."""
-        model = self.prior(seed, slicer)
+        """Thresholds in V at every code: the untrimmed threshold on the nominal shape, moved to every local measurement."""
+        model = self.untrimmed[(seed, slicer)] + self.shape[CELL_OF[slicer]]
         local = self.measured.get((seed, slicer), {})
         if local:
             codes = sorted(local)
@@ -592,23 +587,26 @@ class Point:
         return {(seed, name): lane[name] for seed, lane in zip(self.seeds, found) for name in SLICERS}
 
     # LOCAL ROUNDS
-    # Each slicer that needs it at its found code, at a level near its predicted threshold there.
-    # The decision pairs with the slicer's earlier decision nearest its own threshold, in units of
-    # the prior (prior threshold at the code less the level), and the pair's zero moves the prior.
+    # Each slicer that needs it at its found code and at the neighbour across zero, both at a
+    # level near their predicted thresholds, with the nominal ends refined beside them. Slicers
+    # share a copy only where their predicted thresholds lie within REFINE_WIDTH of each other.
 
     def local_round(self, codes, name, refine_ends=False):
-        predicted = {key: self.model(*key)[code] for key, code in codes.items()}
-        per_slicer = {slicer: sorted((key for key in codes if key[1] == slicer), key=predicted.get)
-                      for slicer in SLICERS}
-        width = max(len(keys) for keys in per_slicer.values())
+        jobs, models, predicted = {}, {}, {}
+        for key, code in codes.items():
+            models[key] = self.model(*key)
+            jobs[key] = (code, neighbour(code, models[key][code]))
+            predicted[key] = models[key][code]
+        rows = group_rows(predicted, REFINE_WIDTH)
         copies = []
-        for row in range(width):
-            members = [per_slicer[slicer][row] for slicer in SLICERS if row < len(per_slicer[slicer])]
-            level = float(np.median([predicted[key] for key in members]))
-            row_codes = {slicer: 32 for slicer in SLICERS}
-            row_codes.update({key[1]: codes[key] for key in members})
-            copies.append(Copy(level, row_codes, {key[1]: key[0] for key in members},
-                               ", ".join(f"{key[1]} seed {key[0]}" for key in members)))
+        for row in rows:
+            level = float(np.mean([predicted[key] for key in row.values()]))
+            seeds = {slicer: key[0] for slicer, key in row.items()}
+            for side in (0, 1):
+                row_codes = {slicer: 32 for slicer in SLICERS}
+                row_codes.update({slicer: jobs[key][side] for slicer, key in row.items()})
+                copies.append(Copy(level, row_codes, seeds, ", ".join(f"{slicer} seed {key[0]}"
+                                                                      for slicer, key in row.items())))
         ends = {}
         if refine_ends:
             for cell in self.nominal:
@@ -619,33 +617,24 @@ class Point:
                                            label=f"nominal at code {code}"))
         read = read_copies(self.setup, self.front, copies, name)
 
+        for index, row in enumerate(rows):
+            for slicer, key in row.items():
+                code, other = jobs[key]
+                model = models[key]
+                level_a, imbalance_a = read[2 * index][slicer]
+                level_b, imbalance_b = read[2 * index + 1][slicer]
+                zero = line_zero(model[code] - level_a, imbalance_a, model[other] - level_b, imbalance_b, self.vdd,
+                                 rising=False)
+                if abs(zero) > EXTRAPOLATION_LIMIT:
+                    raise BenchError(f"seed {key[0]} {slicer}: the threshold near code {code} lies {-zero * 1e3:.1f} mV "
+                                     f"from its model, outside the searched span")
+                local = self.measured.setdefault(key, {})
+                local[code] = model[code] - zero
+                local[other] = model[other] - zero
         for (cell, code), first in ends.items():
             self.nominal[cell][code] = self.cell_threshold(read, first, first + 1, cell)
         if ends:
             self.update_shape()
-        for row in range(width):
-            for slicer in SLICERS:
-                if row < len(per_slicer[slicer]):
-                    key = per_slicer[slicer][row]
-                    self.place(key, codes[key], read[row][slicer])
-
-    def place(self, key, code, reading):
-        """The threshold at code from a new decision and the best earlier one of the same slicer."""
-        prior = self.prior(*key)
-        level, imbalance = reading
-        offset = prior[code] - level
-        earlier = [(prior[other] - other_level, other_imbalance)
-                   for other, other_level, other_imbalance in self.decisions.get(key, [])
-                   if abs(prior[other] - other_level - offset) >= PARTNER_APART]
-        if not earlier:
-            raise BenchError(f"seed {key[0]} {key[1]}: no earlier decision to pair with at code {code}")
-        partner_offset, partner_imbalance = min(earlier, key=lambda item: abs(item[0]))
-        zero = line_zero(offset, imbalance, partner_offset, partner_imbalance, self.vdd, rising=False)
-        if abs(zero) > EXTRAPOLATION_LIMIT:
-            raise BenchError(f"seed {key[0]} {key[1]}: the threshold at code {code} lies {-zero * 1e3:.1f} mV "
-                             f"from its prior, outside the searched span")
-        self.measured.setdefault(key, {})[code] = prior[code] - zero
-        self.keep(key, code, reading)
 
     def trim(self):
         """The logic's search on the transfers, repeated until every found code has been measured."""

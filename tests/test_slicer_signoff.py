@@ -220,6 +220,13 @@ def test_trim_shape_refuses_an_incomplete_trim():
         bench.trim_shape(points)
 
 
+def test_neighbour_looks_across_zero():
+    assert bench.neighbour(40, 0.5e-3) == 39
+    assert bench.neighbour(40, -0.5e-3) == 41
+    assert bench.neighbour(63, -0.5e-3) == 62
+    assert bench.neighbour(0, 0.5e-3) == 1
+
+
 # KICKBACK
 
 def test_kickback_is_the_largest_excursion_from_the_settled_value():
@@ -292,45 +299,3 @@ def test_group_rows_keeps_one_slicer_of_each_kind_within_the_width():
         assert max(found) - min(found) <= 6e-3
         assert all(slicer == key[1] for slicer, key in row.items())
     assert sum(len(row) for row in rows) == len(values)
-
-
-# PLACING A FOUND CODE
-
-def bare_point(untrimmed, slope):
-    point = bench.Point.__new__(bench.Point)
-    point.vdd = VDD
-    point.untrimmed = {(1, "de"): untrimmed}
-    point.shape = {"strongarm": slope * (np.arange(64) - 32)}
-    point.measured, point.decisions = {}, {}
-    return point
-
-
-@pytest.mark.parametrize("shift", [0.0, 0.4e-3, -0.5e-3])
-def test_found_code_threshold_from_the_earlier_pair(shift):
-    # The pair assumes one shift from the prior at both codes, so a shift at code 40 alone reads
-    # about a fifth small here.
-    point = bare_point(-9e-3, 1.2e-3)
-    key = (1, "de")
-    point.keep(key, 32, (-6e-3, imbalance(-6e-3, -9e-3)), (6e-3, imbalance(6e-3, -9e-3)))
-    true = -9e-3 + 8 * 1.2e-3 + shift
-    point.place(key, 40, (0.6e-3, imbalance(0.6e-3, true)))
-    assert point.measured[key][40] == pytest.approx(true, abs=0.12e-3)
-    assert point.decisions[key][-1][0] == 40
-
-
-def test_found_code_measured_twice_pairs_at_the_same_code():
-    point = bare_point(-9e-3, 1.2e-3)
-    key = (1, "de")
-    true = -9e-3 + 8 * 1.2e-3 + 0.7e-3
-    point.keep(key, 32, (-6e-3, imbalance(-6e-3, -9e-3)), (6e-3, imbalance(6e-3, -9e-3)))
-    point.keep(key, 40, (-1.5e-3, imbalance(-1.5e-3, true)))
-    point.place(key, 40, (2e-3, imbalance(2e-3, true)))
-    assert point.measured[key][40] == pytest.approx(true, abs=1e-6)
-
-
-def test_found_code_without_a_partner_fails():
-    point = bare_point(0.0, 1.2e-3)
-    key = (1, "de")
-    point.keep(key, 32, (0.0, imbalance(0.0, 0.2e-3)))
-    with pytest.raises(BenchError):
-        point.place(key, 32, (0.3e-3, imbalance(0.3e-3, 0.2e-3)))
