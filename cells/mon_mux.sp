@@ -12,7 +12,7 @@ Npr2 nrmid s1 vdd vdd pmos_rvt l=20n nfin=1 ; static decode
 Xinv2 ectl ectlb vdd vss mon_mux_inverter
 
 * CTLE PATH
-* The common mode of 0.50 to 0.58 V leaves the NMOS little overdrive at 0.665 V, so the
+* The common mode of 0.56 to 0.65 V leaves the NMOS little overdrive at 0.665 V, so the
 * PMOS carries most of the signal.
 Xtgp ctlep outp ectl ectlb vdd vss mon_mux_gate
 Xtgn ctlen outn ectl ectlb vdd vss mon_mux_gate

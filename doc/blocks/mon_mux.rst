@@ -47,7 +47,11 @@ Results
 -------
 
 All figures are from transistors (schematic with estimated wire loads), with ``strongarm_mon``
-as the load, the CTLE net driven from 600 ohm and the reference from 1 kohm with 200 fF.
+as the load and the reference from 1 kohm with 200 fF. The CTLE net sits at the lane's CTLE
+output common mode of the corner, from an operating point of the lane's own front end, behind
+CTLE2's differential half-circuit output resistance with 10 fF times ``wire_scale`` of route on
+each pin. The bench is ``benches/slicers/mux.py`` at commit 22b645f, and the cell's devices are
+those it was first committed with.
 
 .. list-table::
    :header-rows: 1
@@ -57,32 +61,48 @@ as the load, the CTLE net driven from 600 ohm and the reference from 1 kohm with
      - slow
      - slow_cold
      - fast
-   * - Series resistance at 0.54 V (ohm)
-     - 483
-     - 691
-     - 546
-     - 360
+   * - CTLE output common mode (V)
+     - 0.611
+     - 0.562
+     - 0.595
+     - 0.652
+   * - Series resistance at that common mode (ohm)
+     - 437
+     - 667
+     - 502
+     - 318
    * - Loss from the CTLE net to the monitor pins at 6 GHz, monitor precharged (dB)
      - 0.005
-     - 0.012
-     - 0.006
+     - 0.013
+     - 0.005
      - 0.003
    * - Capacitance on each CTLE pin with the monitor behind it (fF)
-     - 1.24
-     - 1.11
+     - 1.26
      - 1.12
-     - 1.41
-   * - Monitor's differential kickback on the CTLE net with 10 fF of route (mV)
-     - 1.58
-     - 1.21
-     - 1.47
-     - 2.00
+     - 1.13
+     - 1.44
+   * - Monitor's own differential kickback on the CTLE net, wire_scale 1 (mV)
+     - 0.51
+     - 0.40
+     - 0.55
+     - 0.59
+   * - Monitor's own differential kickback on the CTLE net, wire_scale 2 (mV)
+     - 0.47
+     - 0.37
+     - 0.49
+     - 0.54
    * - Largest routing error over the four selects (mV)
-     - 0.03
-     - 0.06
-     - 0.05
      - 0.02
+     - 0.06
+     - 0.03
+     - 0.01
 
 The routing error compares each output with the pin it should follow, and for select 3 with the
-mean of the two reference pins. The outputs' difference at select 3 is below 3 uV. The bench is
-``benches/slicers/mux.py``.
+mean of the two reference pins. The outputs' difference at select 3 is below 6 uV. The other
+figures do not depend on ``wire_scale``.
+
+In the lane the monitor's kick adds to the four data and edge slicers' kicks on the same net.
+Their sum, with the mux at select 0 and the monitor's clock swept across the data clock, is at
+most 1.88 mV at a data slicer's input at every corner with wire_scale 1 and 2 (the StrongARM
+slicer note, Kickback on the CTLE net), so the mux needs no change for the 3 mV of the
+architecture.

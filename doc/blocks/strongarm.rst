@@ -21,9 +21,11 @@ integrating nodes. Above code 32 the units of ``code - 32`` switch on at ``dp``,
 those of ``32 - code`` at ``dn``, so the threshold rises monotonically with code and code 32
 loads both nodes equally. A unit is switched by driving its channel to ``vss`` (on) or ``vdd``
 (off) from a NAND driver sized with the unit, and each line carries 0.8 fF a fin, so the nodes'
-swing does not move it and the weights stay binary. A base load of 20 fins on each node sets the
+swing does not move it and the weights stay binary. A base load of 36 fins on each node sets the
 step. Because a unit adds to the load it trims, the step is largest near code 32 and shrinks
-toward the ends of the range.
+toward the ends of the range. The step also grows with the input pair's overdrive, so it is
+largest at the fast corner, where the CTLE output common mode is highest, and the range is
+smallest at slow_cold. The base load is chosen for those two ends.
 
 The slicer decides on its input a few picoseconds after the clock pin crosses 50%. That
 decision offset is the sampling instant that the model and the lane's codes use.
@@ -39,7 +41,7 @@ Ports
      - Description
    * - ``inp``, ``inn``
      - in
-     - CTLE output, common mode 0.50 to 0.61 V
+     - CTLE output, common mode 0.56 to 0.65 V
    * - ``clk``
      - in
      - CMOS clock, rising edge evaluates
@@ -56,9 +58,14 @@ Ports
 Results
 -------
 
-All figures are from transistors (schematic with estimated wire loads), at an input common
-mode of 0.54 V, with the clock from a 15 ps CMOS edge through 100 ohm and 1.5 fF on each output.
-Inputs are driven through 600 ohm except in the decision bench (50 ohm, 2 ps step).
+All figures are from transistors (schematic with estimated wire loads), with the cell at commit
+7634a6f and the benches in ``benches/slicers`` at commit 22b645f, wire_scale 1 unless a row says
+otherwise. Each bench first runs an operating point of the lane's own front end at the corner
+(pads at the transmitter's 0.45 V common mode, slicers in precharge) and drives the slicer at
+that CTLE output common mode, through CTLE2's differential half-circuit output resistance with
+the route of 10 fF times ``wire_scale`` on each input. The clock comes from a 15 ps CMOS edge
+through 100 ohm, and each output carries 1.5 fF. The decision bench drives a 2 ps step from
+50 ohm instead.
 
 .. list-table::
    :header-rows: 1
@@ -69,83 +76,162 @@ Inputs are driven through 600 ohm except in the decision bench (50 ohm, 2 ps ste
      - slow_cold
      - fast
      - Bench
+   * - CTLE output common mode of the lane (V)
+     - 0.611
+     - 0.562
+     - 0.595
+     - 0.652
+     - every bench
+   * - CTLE2 output resistance, half circuit (ohm)
+     - 90.3
+     - 107.9
+     - 108.8
+     - 72.3
+     - every bench
    * - Clock to comparator at half rail, 5 mV (ps)
-     - 17.0
-     - 21.8
-     - 20.0
-     - 13.9
+     - 17.8
+     - 22.9
+     - 20.9
+     - 14.6
      - ``regeneration.py``
    * - Clock to latch output, 5 mV (ps)
-     - 24.5
-     - 32.2
-     - 29.5
-     - 19.4
+     - 25.2
+     - 33.4
+     - 30.3
+     - 19.9
      - ``regeneration.py``
    * - Clock to latch output, 1 mV (ps)
-     - 27.6
-     - 36.1
-     - 33.7
-     - 21.8
+     - 28.3
+     - 37.3
+     - 34.5
+     - 22.3
      - ``regeneration.py``
    * - Decision instant after the clock pin's 50% crossing (ps)
-     - 4.07
-     - 5.02
-     - 5.14
+     - 4.37
+     - 5.72
+     - 5.44
      - 3.32
      - ``decision.py``
    * - Trim step, smallest to largest (mV)
-     - 0.88 to 1.27
-     - 0.88 to 1.27
-     - 0.78 to 1.07
-     - 0.98 to 1.47
+     - 0.85 to 1.15
+     - 0.76 to 1.00
+     - 0.76 to 0.95
+     - 1.00 to 1.37
      - ``trim.py --codes carries``
-   * - Trim range, smaller side (mV)
-     - 33.6
-     - 31.8
-     - 28.8
-     - 37.5
+   * - Trim range, smaller side against code 32 (mV)
+     - 31.0
+     - 27.0
+     - 26.2
+     - 36.6
      - ``trim.py --codes carries``
+   * - Untrimmed offset sigma, 32 seeds (mV)
+     - 5.21
+     - 5.30
+     - 5.23
+     - 5.11
+     - ``offset_sigma.py``
+   * - Largest untrimmed offset of the 32 seeds (mV)
+     - 10.8
+     - 11.0
+     - 10.7
+     - 10.8
+     - ``offset_sigma.py``
+   * - Trim range over offset sigma
+     - 5.94
+     - 5.08
+     - 5.00
+     - 7.17
+     - both above
+   * - Threshold change between one and three cycles after a code jump (mV)
+     -
+     - 1.25
+     - 0.49
+     -
+     - ``trim.py --settle``
    * - Energy per decision (fJ)
-     - 5.02
-     - 4.36
-     - 4.08
-     - 6.03
+     - 5.89
+     - 4.95
+     - 4.74
+     - 7.30
      - ``regeneration.py``
    * - Input capacitance, precharge / evaluate (fF)
-     - 0.39 / 1.26
-     - 0.37 / 1.06
-     - 0.37 / 1.10
-     - 0.42 / 1.57
+     - 0.39 / 1.30
+     - 0.37 / 1.07
+     - 0.37 / 1.12
+     - 0.42 / 1.64
      - ``regeneration.py``
    * - Clock pin capacitance, charge per rising edge over vdd (fF)
-     - 2.46
-     - 2.19
-     - 2.11
-     - 2.88
+     - 2.48
+     - 2.20
+     - 2.13
+     - 2.92
      - ``regeneration.py``
-   * - Differential kickback, 600 ohm only (mV)
-     - 10.4
-     - 7.0
-     - 9.2
-     - 14.0
+   * - Differential kickback of one slicer at its own input (mV)
+     - 1.42
+     - 1.03
+     - 1.35
+     - 1.79
      - ``regeneration.py``
-   * - Differential kickback, 600 ohm and 10 fF route (mV)
-     - 3.27
-     - 2.49
-     - 3.13
-     - 4.23
-     - ``regeneration.py``
-   * - Common-mode kickback, 600 ohm and 10 fF route (mV)
-     - 18.3
-     - 13.2
-     - 14.3
-     - 25.1
+   * - Common-mode kickback of one slicer at its own input (mV)
+     - 4.86
+     - 3.59
+     - 4.47
+     - 5.90
      - ``regeneration.py``
 
-The untrimmed offset sigma is 5.40 mV over 24 mismatch seeds (seed 1, typical,
-``offset_sigma.py``), with the worst draw at 9.2 mV. The trim range is then 5.3 sigma at
-slow_cold and 6.2 sigma at typical. The power at 6 GHz is 30 uW at typical, plus 7 uW in the
-clock driver for the clock pin.
+The offset spread uses the lane's own mismatch draw of ``xsa_de`` for seeds 1 to 32 on every
+device of the cell, trim units and latch included, with 15 mV sigma for one fin. With
+wire_scale 2 the trim figures move by at most 0.03 mV (the same runs with ``--wire-scale 2``), and
+the offset sigma at slow_cold is 5.22 mV, so the smallest trim range over sigma stays at 5.0.
+The power at 6 GHz is 35 uW at typical, plus the clock driver's charge on the clock pin.
+
+Kickback on the CTLE net
+------------------------
+
+``kickback.py`` runs the lane's own front end, the four slicers, ``mon_mux`` at select 0 with
+``strongarm_mon`` behind it, the RDAC and the route, taken from ``rx_lane`` as they are. Three
+``cml2cmos`` buffers clock the slicers at the lane's phases from CML sources behind the
+interpolator's 1.35 kohm loads. The monitor's clock slips one interpolator step a cycle and
+passes I from 8 steps before to 8 steps after, since its kick lands at a time that moves with
+``hcode``. The pads carry either the alternating pattern as a 6 GHz sine (39 to 56 mV peak at the
+CTLE output over the corners), or PRBS7 from the bench transmitter through the channel. A second
+run holds every slicer clock low, and the kickback is the difference of the two CTLE
+differentials. The table gives its peak over 17 cycles, and in brackets its largest value 4 ps
+after a data or edge slicer's clock edge, near that slicer's decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kickback (mV)
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - wire_scale 1, alternating pattern
+     - 1.76 (1.20)
+     - 1.47 (1.33)
+     - 1.88 (1.68)
+     - 1.67 (0.93)
+   * - wire_scale 1, PRBS7 through the channel
+     - 1.78 (1.56)
+     - 1.51 (1.17)
+     - 1.77 (1.31)
+     - 1.84 (1.64)
+   * - wire_scale 2, alternating pattern
+     - 1.48 (1.08)
+     - 1.25 (1.19)
+     - 1.57 (1.50)
+     - 1.50 (0.87)
+   * - wire_scale 2, PRBS7 through the channel
+     - 1.56 (1.35)
+     - 1.34 (0.98)
+     - 1.63 (1.04)
+     - 1.67 (1.50)
+
+The largest figure, 1.88 mV at slow_cold, is below the 3 mV that the architecture allows at a
+data slicer's input. The monitor alone puts 0.40 to 0.59 mV on the net through the mux (the
+monitor input mux note, Results). A run costs 140 to 290 CPU seconds for the clocked and held
+runs together.
 
 Notes
 -----
@@ -153,13 +239,9 @@ Notes
 - The threshold keeps a memory of the previous bit of about 0.33 mV (typical). The trim bench
   precedes each counted decision with decisions of 0 and the decision bench does the same in its
   fine sweep, so their figures hold for a previous 0.
-- The trim step grows with the input common mode. At 0.61 V (the CTLE output common mode at
-  typical) the step reaches 1.47 mV and the range 38.8 mV (typical, ``trim.py --common-mode
-  0.61``). At fast and 0.61 V it is expected to pass 1.5 mV, which was not run.
-- The kickback figures are at the slicer's own input. In the lane the CTLE net also carries the
-  other slicers and the mux, so the figure with 10 fF of route alone is an upper estimate.
-- Clock to output at slow and 0.61 V common mode is 32.0 ps for 5 mV.
-- The full 64-code sweep at typical (``trim.py`` without ``--codes``) is monotonic with steps of
-  0.88 to 1.27 mV and a range of -34.8 to +33.6 mV. It writes the transfer as a CSV in the run
-  folder for the model. It costs about 5 CPU minutes, over the plan's 3 a point, so the carry
-  codes (the 21 codes either side of every bit change) are the routine check.
+- A constant input understates the kickback. Every clock edge starts one slicer's evaluation and
+  the opposite phase's precharge, and when both slicers decided alike their kicks cancel in part
+  (0.46 mV at typical with the 20-fin base load), while on the alternating pattern they add.
+- The carry codes (the 21 codes either side of every bit change) are the routine check of the
+  trim. The full 64-code sweep was last run with the 20-fin base load at 0.54 V and has not been
+  repeated with the 36-fin base load.

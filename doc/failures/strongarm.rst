@@ -91,3 +91,83 @@ output for 5 mV (typical, regeneration bench).
   node's buffer, with a weak keeper. Clock to output fell to 23.6 ps. A small memory remains:
   the threshold moves 0.33 mV between a previous 1 and a previous 0 (typical), which the trim
   and decision benches handle by fixing the previous bit.
+
+Trim step above 1.5 mV at the lane's common mode
+------------------------------------------------
+
+The trim figures above were taken at 0.54 V from a 600 ohm source. The slicer benches now drive
+the data slicer at the lane's own CTLE output common mode, from an operating point of the lane's
+front end at each corner (0.562 V at slow, 0.595 V at slow_cold, 0.611 V at typical and
+0.652 V at fast), through CTLE2's output resistance with the route on the inputs. With the
+20-fin base load the largest step at fast was 1.86 mV with a range of 45.9 mV, against the plan's
+1.5 mV. Typical gave 1.47 mV, and slow_cold 1.27 mV with a range of 32.4 mV (``trim.py --codes
+carries``, wire_scale 1, 0.098 mV search resolution).
+
+- Cause: a capacitive trim moves the threshold in proportion to the input pair's overdrive, and
+  the fast corner's common mode sits 0.11 V above the old bench's. The range shrinks the same way
+  at slow_cold, so one base load has to serve both ends.
+- First attempt: a 32-fin base load gave 1.47 mV at fast (1.27 to 1.47 mV) and a range of 27.4 mV
+  at slow_cold, with the step only one search resolution below the limit.
+- Fix: a 36-fin base load. The trim search now runs 12 iterations (0.024 mV). The step is 1.00 to
+  1.37 mV at fast and the range 26.2 mV at slow_cold, 5.0 times the 5.23 mV offset sigma there.
+  Every corner with wire_scale 1 and 2 is in the StrongARM slicer note, Results.
+
+The larger base load costs little elsewhere, as the same benches show with the old and the new
+cell at the lane's common mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 20 fins
+     - 36 fins
+     - Run
+   * - Clock to latch output, 5 mV, slow (ps)
+     - 31.9
+     - 33.4
+     - ``regeneration.py --corner slow``
+   * - Clock to latch output, 5 mV, slow_cold (ps)
+     - 29.1
+     - 30.3
+     - ``regeneration.py --corner slow_cold``
+   * - Energy per decision, typical (fJ)
+     - 5.18
+     - 5.89
+     - ``regeneration.py --corner typical``
+   * - Untrimmed offset sigma, slow_cold, 32 seeds (mV)
+     - 5.49
+     - 5.23
+     - ``offset_sigma.py --corner slow_cold``
+   * - Threshold change between one and three cycles after a code jump, slow (mV)
+     - 1.39
+     - 1.25
+     - ``trim.py --corner slow --settle``
+
+The extra 0.7 fJ a decision on four slicers at 6 GHz is 17 uW, about 0.0014 pJ/bit against the
+lane's 0.47 pJ/bit. This is an estimate from the block figures, and the lane's energy was not
+rerun. The offset spread now uses the lane's own mismatch draw of ``xsa_de`` for seeds 1 to 32
+on every device of the cell. The draw of the earlier 24 samples left out the trim units, buffers
+and keepers.
+
+Kickback measured from a 600 ohm source
+---------------------------------------
+
+The kickback figures of 3.27 mV at typical and 4.23 mV at fast came from one slicer driven from
+600 ohm with 10 fF of route, and 1.21 to 2.00 mV for the monitor through ``mon_mux``, at 0.54 V.
+The lane's CTLE net is driven by CTLE2 itself, 72 to 109 ohm in the differential half circuit,
+and carries all five slicers.
+
+- Cause: the 600 ohm source is five to eight times CTLE2's output resistance, so the old benches
+  overstated the kick of each slicer, and they could not show how the kicks of the five slicers
+  add on the shared net.
+- Fix: ``kickback.py`` runs the lane's front end, slicers, mux at select 0, monitor and RDAC from
+  ``rx_lane``, clocked by three ``cml2cmos`` at the lane's phases, with the monitor's clock swept
+  from 8 steps before to 8 steps after I. With the 20-fin base load the peak was 1.80 mV at
+  typical and 1.89 mV at fast on PRBS7 through the channel. With the 36-fin base load it is at
+  most 1.88 mV over every corner, both patterns and wire_scale 1 and 2, so no kickback repair was
+  needed in the cell.
+- A first version drove the pads with a constant differential and took the kick against the
+  operating point. It read only 0.46 mV at typical, because the evaluation kick of one slicer and
+  the precharge kick of the slicer on the opposite phase cancel in part when both decided alike.
+  The bench therefore drives the alternating pattern and PRBS7, and takes a second run with every
+  slicer clock held low as the reference.
