@@ -49,7 +49,7 @@ CLOCK_EDGE = 25e-12
 INPUT_CHANGE = PERIOD / 2 + 30e-12   # after a rising crossing, inside the monitor's precharge
 TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so one template fits all
 TEMPLATE_SWITCH = 10e-12
-MAX_STEP = 1.5e-12         # xp - xn is read between time points, and 3 ps moved the thresholds by a millivolt
+MAX_STEP = 2e-12          # 3 ps moved the regeneration and the thresholds by half a millivolt, 2 ps by 0.03 mV
 READ_BEFORE_EDGE = 8e-12
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
 IMBALANCE_LIMIT = 0.15    # V of xp - xn, where regeneration is still linear in the input
@@ -59,10 +59,12 @@ MIN_OFFSETS = 3
 SPREAD_LIMIT_MV = 0.25    # between the imbalance offsets that give one threshold
 SLOPE_STEP_MV = 2.0       # between the two levels of a full measure
 HISTORY_STEP_MV = 6.0     # from the guess, for cycles that set the next cycle's history
-STATIC_CYCLES = 3
-RECENTRE_MV = 1.0         # a read further from its threshold than this is read again about it
+STATIC_CYCLES = 2
+STARTUP_CYCLES = 2
+RECENTRE_MV = 2.0         # a read further from its threshold than this is read again about it
 DC_COPIES = 3
-STATIC_SPREAD_MV = 0.5    # a seed's untrimmed offset is read far from its input
+CLOCKED_CHAINS = 4
+STATIC_SPREAD_MV = 1.5    # a seed's untrimmed offset is read far from its input, for the trim search alone
 MIN_SLOPE = 8e-3          # V of xp - xn per mV of input, below which an offset is too early to read
 RETRIES = 3
 SHAPE_CODES = (16, 32, 48, 80, 96, 112)
@@ -345,9 +347,9 @@ class Chain:
     - full: the guess after a 0 and after a 1, then the same SLOPE_STEP higher, which gives the
       slope of xp - xn against the input for either history.
     - pair: the guess after a 0 and after a 1, read against the chain's slopes.
-    - static: the bench reference (select 1 or 2, VREF) or the common mode (select 3) held for
-      STATIC_CYCLES, as range calibration and offset trim apply them, each cycle after the first
-      read against the slopes of a select-0 chain at the same codes with the history it met.
+    - static: the bench reference (select 1 or 2, VREF) or the common mode (select 3) held, as
+      range calibration and offset trim apply them, each read cycle read against the slopes of a
+      select-0 chain at the same codes with the history it met.
     """
 
     KINDS = {
@@ -356,9 +358,12 @@ class Chain:
         "pair": [(0, -1, 0), (0, 0, None), (0, 1, 1), (0, 0, None)],
     }
 
-    def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV):
+    def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV,
+                 startup=STARTUP_CYCLES, reads=STATIC_CYCLES):
         self.label = label
         self.spread = spread
+        self.startup = startup
+        self.reads = reads
         self.seed = seed
         self.vcode = vcode
         self.icode = icode
@@ -366,8 +371,15 @@ class Chain:
         self.common_mode = common_mode
         self.blocks = [tuple(block) for block in blocks]
         self.slopes = slopes            # V of xp - xn per mV at each offset after a 0 and a 1, when given
-        self.cycles = []
-        self.expected = []
+        # The first cycles after the operating point only bring the reference's kickback and the
+        # clock buffer's self-bias to their running state, and are never read.
+        _, kind, select, guess = self.blocks[0]
+        if kind == "static":
+            start = (select, {1: VREF_MV, 2: -VREF_MV}.get(select, 0.0))
+        else:
+            start = (select, guess - HISTORY_STEP_MV)
+        self.cycles = [start] * startup
+        self.expected = [None] * startup
         self.spans = {}
         for name, kind, select, guess in self.blocks:
             first = len(self.cycles)
@@ -375,8 +387,8 @@ class Chain:
                 level = {1: VREF_MV, 2: -VREF_MV, 3: 0.0}.get(select)
                 if level is None:
                     raise BenchError("a static measure holds select 1, 2 or 3")
-                self.cycles += [(select, level)] * STATIC_CYCLES
-                self.expected += [None] * STATIC_CYCLES
+                self.cycles += [(select, level)] * reads
+                self.expected += [None] * reads
                 self.spans[name] = (kind, first, len(self.cycles))
                 continue
             if kind not in self.KINDS:
@@ -393,7 +405,7 @@ class Chain:
         """The same chain with new guesses {name: guess}."""
         blocks = [(name, kind, select, guesses.get(name, guess)) for name, kind, select, guess in self.blocks]
         return Chain(self.label, self.seed, self.vcode, self.icode, self.trim, self.common_mode, blocks, self.slopes,
-                     self.spread)
+                     self.spread, self.startup, self.reads)
 
 
 def clock_parameters():
@@ -509,14 +521,15 @@ def string_nodeset(templates, vcode, icode):
             and not string.search(name)}
 
 
-def run_chains(point, chains, vmid, templates, name):
+def run_chains(point, chains, vmid, templates, name, folder=None):
     """One transient of every chain; returns the raw vectors and the cycle count.
 
     A chain at a vcode with no template gets no .nodeset, and the deck's operating point then
     falls back on gmin stepping.
     """
-    nodesets = [chain_nodeset(templates, chain.vcode, chain.icode) if chain.vcode in templates else {}
-                for chain in chains]
+    string = re.compile(r"xrdac\.(xgroup\d+\.(tap\d|group)|node\d+|centre|top|upper|lower)$")
+    nodesets = [{node: value for node, value in chain_nodeset(templates, chain.vcode, chain.icode).items()
+                 if not string.search(node)} if chain.vcode in templates else {} for chain in chains]
     lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets)
     saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
     lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
@@ -524,8 +537,48 @@ def run_chains(point, chains, vmid, templates, name):
     for index, chain in enumerate(chains):
         control += point.alters(MONITOR_PATHS, f"xc{index}", chain.seed)
     control += [f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", f"write {name}.raw"]
-    _, data = point.run("sign_clocked.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw")
+    _, data = point.run("sign_clocked.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw", folder=folder)
     return data, count
+
+
+def chain_readings(point, chains, vmid, templates, name):
+    """{label: readings of every cycle} of all chains, CLOCKED_CHAINS to a deck and two decks at a time.
+
+    .nodeset costs ngspice time in proportion to the nodes it names times all the nodes of the deck,
+    so large decks spend longer on their operating point than on their cycles.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    groups = [chains[start:start + CLOCKED_CHAINS] for start in range(0, len(chains), CLOCKED_CHAINS)]
+    folders = queue.Queue()
+    for worker in range(2):
+        folders.put(point.folder / f"clocked{worker}")
+
+    def job(index, group):
+        folder = folders.get()
+        try:
+            data, count = run_chains(point, group, vmid, templates, f"{name}_{index}", folder)
+        finally:
+            folders.put(folder)
+        found = {}
+        for position, chain in enumerate(group):
+            prefix = f"c{position}"
+            try:
+                found[chain.label] = cycle_readings(
+                    data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
+                    data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"], data[f"v(smn_{prefix})"], point.vdd,
+                    count)
+            except KeyError as error:
+                raise BenchError(f"{name}: the run holds no {error}") from None
+            except BenchError as error:
+                raise BenchError(f"{name}, {chain.label}: {error}") from None
+        return found
+
+    readings = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for found in [pool.submit(job, index, group) for index, group in enumerate(groups)]:
+            readings.update(found.result())
+    return readings
 
 
 # READING DECISIONS
@@ -637,7 +690,7 @@ def block_result(chain, kind, cycles, readings, slopes, spread=SPREAD_LIMIT_MV):
     if slopes is None:
         raise BenchError(f"{chain.label}: a {kind} measure needs slopes from a full measure")
     if kind == "static":
-        reads = [(index, readings[cycles[index] - 1]["bit"]) for index in range(1, len(cycles))]
+        reads = [(index, readings[cycles[index] - 1]["bit"]) for index in range(len(cycles))]
     else:
         reads = [(1, 0), (3, 1)]
     estimates, failures = {0: [], 1: []}, []
@@ -730,19 +783,7 @@ def measure(point, chains, vmid, templates, name, known=None):
     for attempt in range(RETRIES + 1):
         if not pending:
             return results, slopes
-        data, count = run_chains(point, pending, vmid, templates, f"{name}_{attempt}")
-        readings = {}
-        for index, chain in enumerate(pending):
-            prefix = f"c{index}"
-            try:
-                readings[chain.label] = cycle_readings(
-                    data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
-                    data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"], data[f"v(smn_{prefix})"], point.vdd,
-                    count)
-            except KeyError as error:
-                raise BenchError(f"{name}: the run holds no {error}") from None
-            except BenchError as error:
-                raise BenchError(f"{name}, {chain.label}: {error}") from None
+        readings = chain_readings(point, pending, vmid, templates, f"{name}_{attempt}")
         again = []
         ordered = sorted(pending, key=lambda chain: isinstance(chain.slopes, str))
         for chain in ordered:
@@ -880,7 +921,7 @@ def scaled(threshold_mv, offset_mv, seed_offset_mv, taps_mv, reference_taps_mv):
 
 # SIGN-OFF POINT
 
-TRIM_CURVE = (0, 16, 48, 63)   # besides the middle code, on the draw-free lane
+TRIM_CURVE = (16, 48)     # besides the middle code, on the draw-free lane
 TRIM_STEP_GUESS_MV = 1.15
 KICK_GUESS_MV = 3.0
 
@@ -948,15 +989,13 @@ def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
         if not pending:
             return found
         chains = [Chain(f"s{seed}", seed, 64, RESET_ICODE, codes[seed], common[seed], [("offset", "static", 3, 0.0)],
-                        slopes=slopes, spread=STATIC_SPREAD_MV) for seed in pending]
-        data, count = run_chains(point, chains, vmid, templates, f"offsets_{attempt}")
-        for index, (seed, chain) in enumerate(zip(pending, chains)):
-            prefix = f"c{index}"
-            readings = cycle_readings(data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
-                                      data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"],
-                                      data[f"v(smn_{prefix})"], point.vdd, count)
+                        slopes=slopes, spread=STATIC_SPREAD_MV, startup=1, reads=1) for seed in pending]
+        found_readings = chain_readings(point, chains, vmid, templates, f"offsets_{attempt}")
+        for seed, chain in zip(pending, chains):
+            readings = found_readings[chain.label]
             try:
-                values, _ = block_result(chain, "static", list(range(count)), readings, slopes, chain.spread)
+                _, first, last = chain.spans["offset"]
+                values, _ = block_result(chain, "static", list(range(first, last)), readings, slopes, chain.spread)
             except Unresolved as failure:
                 estimate = failure.estimate
                 if estimate is None:
@@ -967,6 +1006,8 @@ def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
                 codes[seed] = moved
                 continue
             found[seed] = (codes[seed], values["mean"])
+    if len(found) == len(seeds):
+        return found
     raise BenchError(f"seeds {', '.join(str(seed) for seed in seeds if seed not in found)}: the offset never came "
                      "within the imbalance's linear range")
 
@@ -993,41 +1034,54 @@ def run_point(point, seeds):
 
     selector = add_taps({seed: {32} for seed in all_seeds}, checks=all_seeds)
     nominal_table = predicted_taps(taps[0])
-    dc_icode = int(np.clip(round(ideal_icode(nominal_table[:, -1] - nominal_table[:, 0])), 0, ICODES - 1))
-    selector = max(selector, add_taps({0: {dc_icode}}))
-    nominal_table = predicted_taps(taps[0])
+    guessed_spans = (nominal_table[:, 127] - nominal_table[:, 0]) * (1 - 2 * KICK_GUESS_MV / FULL_SCALE_MV)
+    run_icode = int(np.clip(round(ideal_icode(guessed_spans)), 0, ICODES - 1))
+    selector = max(selector, add_taps({0: {run_icode}}))
+    reference = tap_mv(taps[0], run_icode)
+    trim_taps = tap_mv(taps[0], RESET_ICODE)
 
-    # DRAW-FREE LANE: SLOPES AND THRESHOLDS WITH THE INPUTS OPEN
-    middle = float(nominal_table[RESET_ICODE, 64])
-    fulls = [Chain("F64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("open", "full", 0, middle)]),
-             Chain("F127", 0, 127, dc_icode, TRIM_MID, common[0],
-                   [("open", "full", 0, nominal_table[dc_icode, 127] - KICK_GUESS_MV)]),
-             Chain("F0", 0, 0, dc_icode, TRIM_MID, common[0],
-                   [("open", "full", 0, nominal_table[dc_icode, 0] + KICK_GUESS_MV)])]
+    # DRAW-FREE LANE WITH THE INPUTS OPEN
+    # Every draw-free threshold is taken at trim code 32. The trim adds an offset alone, which the
+    # transfers of the seeds take from their own trimmed offsets.
+    fulls = [Chain("F64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("open", "full", 0, trim_taps[64])]),
+             Chain("N127", 0, 127, run_icode, TRIM_MID, common[0],
+                   [("op", "full", 0, reference[127] - KICK_GUESS_MV)]),
+             Chain("N0", 0, 0, run_icode, TRIM_MID, common[0], [("op", "full", 0, reference[0] + KICK_GUESS_MV)])]
     found, slopes = measure(point, fulls, vmid, templates, "nominal_open")
     open_middle = found["F64"]["open"]["mean"]
+    kick_top = found["N127"]["op"]["mean"] - reference[127]
+    kick_bottom = found["N0"]["op"]["mean"] - reference[0]
 
-    # DRAW-FREE LANE: TRIM CURVE, TRIM CONDITION AND CALIBRATION POINTS
+    # DRAW-FREE LANE AT THE TRIM CONDITION, THE CALIBRATION POINTS AND THE OTHER CODES
     # The trim curve is read with the inputs open at select 0, since far from its own code the
     # threshold at select 3 lies beyond what the imbalance reads. Select 3 differs from select 0 by
     # the middle code's difference.
     reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64"),
-             Chain("S127", 0, 127, dc_icode, TRIM_MID, common[0], [("cal", "static", 1, 0.0)], slopes="F127",
-                   spread=STATIC_SPREAD_MV),
-             Chain("S0", 0, 0, dc_icode, TRIM_MID, common[0], [("cal", "static", 2, 0.0)], slopes="F0",
-                   spread=STATIC_SPREAD_MV)]
+             Chain("C127", 0, 127, run_icode, TRIM_MID, common[0], [("cal", "static", 1, 0.0)], slopes="N127"),
+             Chain("C0", 0, 0, run_icode, TRIM_MID, common[0], [("cal", "static", 2, 0.0)], slopes="N0")]
     reads += [Chain(f"W{code}", 0, 64, RESET_ICODE, code, common[0],
                     [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64")
               for code in TRIM_CURVE]
+    for code in SHAPE_CODES:
+        kick = kick_top if code > 64 else kick_bottom
+        guess = reference[code] + open_middle - trim_taps[64] + kick * abs(code - 63.5) / 63.5
+        nearest = "N127" if code > 96 else ("N0" if code < 32 else "F64")
+        reads.append(Chain(f"K{code}", 0, code, run_icode, TRIM_MID, common[0], [("op", "pair", 0, guess)],
+                           slopes=nearest))
     found_reads, _ = measure(point, reads, vmid, templates, "nominal_reads", known=slopes)
-    short_middle = found_reads["S64"]["short"]["mean"]
-    curve = {TRIM_MID: short_middle}
-    curve.update({code: found_reads[f"W{code}"]["open"]["mean"] + short_middle - open_middle for code in TRIM_CURVE})
-    trim_codes = sorted(curve)
-    trim_curve = interpolated(trim_codes, [curve[code] for code in trim_codes], ICODES)
+    short_middle = found_reads["S64"]["short"]
+    curve = {TRIM_MID: short_middle["mean"]}
+    curve.update({code: found_reads[f"W{code}"]["open"]["mean"] + short_middle["mean"] - open_middle
+                  for code in TRIM_CURVE})
+    known_codes = sorted(curve)
+    values = [curve[code] for code in known_codes]
+    low = values[0] + (values[1] - values[0]) / (known_codes[1] - known_codes[0]) * (0 - known_codes[0])
+    high = values[-1] + (values[-1] - values[-2]) / (known_codes[-1] - known_codes[-2]) * (ICODES - 1 - known_codes[-1])
+    trim_curve = interpolated([0, *known_codes, ICODES - 1], [low, *values, high], ICODES)
 
     # OFFSET TRIM OF EVERY SEED
-    offsets = seed_offsets(point, seeds, common, vmid, templates, slopes["F64"], dict(zip(range(ICODES), trim_curve)))
+    seed_slopes = {"slope": slopes["F64"]["slope"], "split": short_middle["split"]}
+    offsets = seed_offsets(point, seeds, common, vmid, templates, seed_slopes, dict(zip(range(ICODES), trim_curve)))
     transfers = [{"m": trim_curve}]
     transfers += [{"m": offsets[seed][1] + trim_curve - trim_curve[offsets[seed][0]]} for seed in seeds]
     try:
@@ -1036,52 +1090,24 @@ def run_point(point, seeds):
     except searches.SearchError as error:
         raise BenchError(f"offset trim: {error}") from error
     trim = dict(zip(all_seeds, trims))
-    trimmed = {seed: float(transfer["m"][trim[seed]]) for seed, transfer in zip(all_seeds, transfers)}
 
-    # DRAW-FREE TRANSFER NEAR ITS CALIBRATED CODE
-    calibration_span = found_reads["S127"]["cal"]["mean"] - found_reads["S0"]["cal"]["mean"]
-    spans = (nominal_table[:, 127] - nominal_table[:, 0]) * calibration_span \
-        / (nominal_table[dc_icode, 127] - nominal_table[dc_icode, 0])
-    run_icode = int(np.clip(round(ideal_icode(spans)), 0, ICODES - 1))
-    selector = max(selector, add_taps({0: {run_icode}}))
-    reference = tap_mv(taps[0], run_icode)
-    kick_top = found["F127"]["open"]["mean"] - nominal_table[dc_icode, 127]
-    kick_bottom = found["F0"]["open"]["mean"] - nominal_table[dc_icode, 0]
-    base = trimmed[0]
-    ends = [Chain("N127", 0, 127, run_icode, trim[0], common[0], [("op", "full", 0, reference[127] + kick_top)]),
-            Chain("N0", 0, 0, run_icode, trim[0], common[0], [("op", "full", 0, reference[0] + kick_bottom)]),
-            Chain("N64", 0, 64, run_icode, trim[0], common[0], [("op", "full", 0, reference[64] + base)])]
-    found_ends, slopes_ends = measure(point, ends, vmid, templates, "nominal_ends")
-    codes = [Chain("C127", 0, 127, run_icode, trim[0], common[0], [("cal", "static", 1, 0.0)], slopes="N127"),
-             Chain("C0", 0, 0, run_icode, trim[0], common[0], [("cal", "static", 2, 0.0)], slopes="N0"),
-             Chain("C64", 0, 64, run_icode, trim[0], common[0], [("short", "static", 3, 0.0)], slopes="N64")]
-    for code in SHAPE_CODES:
-        kick = kick_top if code > 64 else kick_bottom
-        guess = reference[code] + base + kick * abs(code - 63.5) / 63.5
-        nearest = "N127" if code > 96 else ("N0" if code < 32 else "N64")
-        codes.append(Chain(f"K{code}", 0, code, run_icode, trim[0], common[0], [("op", "pair", 0, guess)],
-                           slopes=nearest))
-    found_codes, _ = measure(point, codes, vmid, templates, "nominal_codes", known=slopes_ends)
     # The trim condition's threshold holds the tap differential of code 64, and the offset that
-    # the specification's INL subtracts is the monitor's own, the threshold at zero differential.
-    offset_nominal = found_codes["C64"]["short"]["mean"] - reference[64]
-    operation = {0: found_ends["N0"]["op"]["mean"], 64: found_ends["N64"]["op"]["mean"],
-                 127: found_ends["N127"]["op"]["mean"]}
-    operation.update({code: found_codes[f"K{code}"]["op"]["mean"] for code in SHAPE_CODES})
+    # the specification's INL subtracts is the monitor's own, its threshold at zero differential.
+    seed_offset = {seed: float(transfer["m"][trim[seed]]) - tap_mv(taps[seed], RESET_ICODE)[64]
+                   for seed, transfer in zip(all_seeds, transfers)}
+    offset_nominal = short_middle["mean"] - trim_taps[64]
+    operation = {0: found["N0"]["op"]["mean"], 127: found["N127"]["op"]["mean"],
+                 64: open_middle - trim_taps[64] + reference[64]}
+    operation.update({code: found_reads[f"K{code}"]["op"]["mean"] for code in SHAPE_CODES})
     op_codes = sorted(operation)
     correction = interpolated(op_codes, [operation[code] - reference[code] for code in op_codes])
     nominal_operation = reference + correction
-    straight = found_codes["C127"]["cal"]
-    crossed = found_codes["C0"]["cal"]
+    straight = found_reads["C127"]["cal"]
+    crossed = found_reads["C0"]["cal"]
     point.nominal = {"run_icode": run_icode, "trim": trim[0], "offset_mv": offset_nominal, "operation_mv": operation,
-                     "straight": straight, "crossed": crossed, "trim_curve": curve, "dc_icode": dc_icode,
-                     "first_calibration": (found_reads["S127"]["cal"], found_reads["S0"]["cal"])}
+                     "straight": straight, "crossed": crossed, "trim_curve": curve}
 
     # RANGE CALIBRATION OF EVERY SEED
-    seed_offset = {0: offset_nominal}
-    for seed in seeds:
-        own = trimmed[seed] - tap_mv(taps[seed], RESET_ICODE)[64]
-        seed_offset[seed] = offset_nominal + own - (trimmed[0] - tap_mv(taps[0], RESET_ICODE)[64])
     for round_index in range(6):
         calibration_transfers = []
         for seed in all_seeds:
@@ -1096,7 +1122,7 @@ def run_point(point, seeds):
         wanted = {}
         for seed, result in zip(all_seeds, results):
             icode = result["icode"]
-            needed = result["visited"] | {icode, max(icode - 1, 0), min(icode + 1, ICODES - 1)}
+            needed = result["visited"] | {icode}
             missing = needed - set(taps[seed])
             if missing:
                 wanted[seed] = missing
@@ -1113,14 +1139,12 @@ def run_point(point, seeds):
         taps_here = tap_mv(taps[seed], icode)
         threshold = scaled(nominal_operation, offset_nominal, seed_offset[seed], taps_here, reference)
         row = linearity(threshold, seed_offset[seed])
-        span_at = []
-        for code in (icode - 1, icode, icode + 1):
-            if 0 <= code < ICODES:
-                here = scaled(nominal_operation, offset_nominal, seed_offset[seed], tap_mv(taps[seed], code), reference)
-                span_at.append((code, here[-1] - here[0]))
-        codes, span_values = zip(*span_at)
-        best = float(np.interp(FULL_SCALE_MV, span_values, codes)) if span_values[0] <= FULL_SCALE_MV <= span_values[-1] \
-            else (codes[0] if FULL_SCALE_MV < span_values[0] else codes[-1])
+        table = predicted_taps(taps[seed])
+        spans = [scaled(nominal_operation, offset_nominal, seed_offset[seed], table[code], reference) for code in
+                 range(ICODES)]
+        best = span_code([span[-1] - span[0] for span in spans])
+        if best is None:
+            best = 0.0 if spans[0][-1] - spans[0][0] > FULL_SCALE_MV else ICODES - 1.0
         centre = taps[seed][icode]
         cm_error = [((centre[code] + centre[CODES - 1 - code]) / 2 - common[seed]) * 1e3 for code in END_CODES]
         row.update({"seed": seed, "icode": icode, "cal_fail": result["cal_fail"], "best": best,
@@ -1142,7 +1166,7 @@ def run_point(point, seeds):
         "aux_cm_error_mv": worst(cm.ravel()),
         "aux_cm_sigma_mv": float(np.max(np.std(cm, axis=0))),
         "aux_gain_ratio": 1 + worst([row["gain"] - 1 for row in seed_rows]),
-        "kick_shift_mv": worst([value for row in seed_rows for value in row["kick"]]),
+        "kick_shift_mv": abs(worst([value for row in seed_rows for value in row["kick"]])),
         "history_split_mv": straight["after1"] - straight["after0"],
         "monitor_offset_mv": worst([row["offset"] for row in seed_rows]),
         "cal_fail": sum(row["cal_fail"] for row in seed_rows),

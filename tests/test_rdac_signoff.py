@@ -124,7 +124,8 @@ def test_full_measure_finds_thresholds_and_slopes():
         history = readings[-1]["bit"] if readings else 0
         threshold = after1 if history else after0
         readings.append(reading(int(level > threshold), threshold - level))
-    values, slopes = bench.block_result(chain, "full", list(range(8)), readings, None)
+    _, first, last = chain.spans["open"]
+    values, slopes = bench.block_result(chain, "full", list(range(first, last)), readings, None)
     assert values["after0"] == pytest.approx(after0, abs=1e-6)
     assert values["after1"] == pytest.approx(after1, abs=1e-6)
     assert values["mean"] == pytest.approx(1.5, abs=1e-6)
@@ -133,24 +134,27 @@ def test_full_measure_finds_thresholds_and_slopes():
 
 def test_static_read_takes_the_missing_history_from_the_split():
     chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 0.0)])
-    readings = [reading(0, 0.8)] * 3
-    values, _ = bench.block_result(chain, "static", [0, 1, 2], readings, synthetic_slopes())
+    readings = [reading(0, 0.8)] * len(chain.cycles)
+    _, first, last = chain.spans["cal"]
+    values, _ = bench.block_result(chain, "static", list(range(first, last)), readings, synthetic_slopes())
     assert values["after0"] == pytest.approx(64.3, abs=1e-6)
     assert values["after1"] == pytest.approx(64.7, abs=1e-6)
 
 
 def test_sign_of_the_imbalance_sets_the_side():
     chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 0.0)])
-    above = [reading(1, -0.8)] * 3
-    values, _ = bench.block_result(chain, "static", [0, 1, 2], above, synthetic_slopes())
+    above = [reading(1, -0.8)] * len(chain.cycles)
+    _, first, last = chain.spans["cal"]
+    values, _ = bench.block_result(chain, "static", list(range(first, last)), above, synthetic_slopes())
     assert values["after1"] == pytest.approx(62.7, abs=1e-6)
 
 
 def test_history_cycle_with_the_wrong_bit_is_unresolved():
     chain = bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)])
-    readings = [reading(1, -1.0), reading(1, -0.5), reading(1, -7.0), reading(1, -0.5)]
+    readings = [reading(1, -1.0)] * 2 + [reading(1, -1.0), reading(1, -0.5), reading(1, -7.0), reading(1, -0.5)]
+    _, first, last = chain.spans["open"]
     with pytest.raises(bench.Unresolved):
-        bench.block_result(chain, "pair", [0, 1, 2, 3], readings, synthetic_slopes())
+        bench.block_result(chain, "pair", list(range(first, last)), readings, synthetic_slopes())
 
 
 def test_unresolved_decision_fails():

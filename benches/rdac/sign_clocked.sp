@@ -33,8 +33,8 @@ Croute_n ctlen vss {10f*wire_scale*cscale}
 Rsense_p ctlep vmid {50k*rscale}
 Rsense_n ctlen vmid {50k*rscale}
 Csense vmid vss {1p*cscale}
-Rref_p vref_src_p vrefp 1k
-Rref_n vref_src_n vrefn 1k
+Rref_p vref_src_p vrefp 50
+Rref_n vref_src_n vrefn 50
 Cref_p vrefp vss {200f*cscale} ; reference decoupling
 Cref_n vrefn vss {200f*cscale}
 Xmux ctlep ctlen vrefp vrefn ms1 ms0 mm_p mm_n vdd vss mon_mux
