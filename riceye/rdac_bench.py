@@ -1,6 +1,7 @@
 """RDAC and monitor-slicer sign-off bench: range calibration over mismatch seeds, span, INL and DNL."""
 
 import argparse
+import json
 import math
 import os
 import queue
@@ -564,10 +565,16 @@ def chain_readings(point, chains, vmid, templates, name):
         for position, chain in enumerate(group):
             prefix = f"c{position}"
             try:
-                found[chain.label] = cycle_readings(
+                readings = cycle_readings(
                     data["time"], data[f"v(x{prefix}.clkm)"], data[f"v(x{prefix}.xsa_m.xp)"],
                     data[f"v(x{prefix}.xsa_m.xn)"], data[f"v(smp_{prefix})"], data[f"v(smn_{prefix})"], point.vdd,
                     count)
+                before = np.array([reading["edge"] for reading in readings]) - 2e-12
+                common = (data[f"v(x{prefix}.refp)"] + data[f"v(x{prefix}.refn)"]) / 2 \
+                    - (data[f"v(x{prefix}.mm_p)"] + data[f"v(x{prefix}.mm_n)"]) / 2
+                for reading, value in zip(readings, np.interp(before, data["time"], common)):
+                    reading["aux_cm"] = float(value)
+                found[chain.label] = readings
             except KeyError as error:
                 raise BenchError(f"{name}: the run holds no {error}") from None
             except BenchError as error:
@@ -798,6 +805,9 @@ def measure(point, chains, vmid, templates, name, known=None):
                 guesses = {key: value["mean" if "mean" in value else "after0"] for key, value in found.items()}
                 again.append(chain.retuned({**guesses, **retry}))
                 continue
+            read_cycles = [index for index in range(chain.startup, len(chain.cycles))]
+            found["aux_cm_mv"] = float(np.mean([readings[chain.label][index].get("aux_cm", np.nan)
+                                                for index in read_cycles])) * 1e3
             results[chain.label] = found
             slopes[chain.label] = chain_slopes
         pending = again
@@ -1167,6 +1177,7 @@ def run_point(point, seeds):
         "aux_cm_sigma_mv": float(np.max(np.std(cm, axis=0))),
         "aux_gain_ratio": 1 + worst([row["gain"] - 1 for row in seed_rows]),
         "kick_shift_mv": abs(worst([value for row in seed_rows for value in row["kick"]])),
+        "aux_cm_clocked_mv": worst([found[label]["aux_cm_mv"] for label in ("N0", "F64", "N127")]),
         "history_split_mv": straight["after1"] - straight["after0"],
         "monitor_offset_mv": worst([row["offset"] for row in seed_rows]),
         "cal_fail": sum(row["cal_fail"] for row in seed_rows),
@@ -1179,6 +1190,8 @@ def run_point(point, seeds):
     }
     point.rows = rows
     figures["cpu_seconds_point"] = own_seconds() + child_seconds() - started
+    summary = {"figures": figures, "draw_free": point.nominal, "seeds": rows}
+    (point.folder / "rdac_point.json").write_text(json.dumps(summary, indent=1, default=float))
     return figures
 
 

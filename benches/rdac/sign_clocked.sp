@@ -30,6 +30,8 @@ Rctle_p ctle_src_p ctlep {92*rscale} ; CTLE2 load
 Rctle_n ctle_src_n ctlen {92*rscale}
 Croute_p ctlep vss {10f*wire_scale*cscale} ; CTLE-to-slicer route
 Croute_n ctlen vss {10f*wire_scale*cscale}
+Cload_p ctlep vss 15f ; CTLE2's drains (10 fF at 6 GHz) and the four data and edge slicers' inputs
+Cload_n ctlen vss 15f
 Rsense_p ctlep vmid {50k*rscale}
 Rsense_n ctlen vmid {50k*rscale}
 Csense vmid vss {1p*cscale}
