@@ -4,7 +4,7 @@ VENV := .venv/installed
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator wire-study
+.PHONY: test pytest signoff lane lane-behavioural channel review-monitor review-interpolator wire-study rdac-bench
 
 # ENVIRONMENT
 $(VENV): pyproject.toml
@@ -37,6 +37,15 @@ lane: $(VENV)
 
 lane-behavioural: $(VENV)
 	$(PYTHON) -m riceye.lane --corner $(CORNER) --behavioural --decision-offset-ps 0 --folder build/lane/behavioural
+
+# RDAC BENCH
+# One point of the RDAC and monitor-slicer bench over its 32 seeds. It stays out of the sign-off
+# configuration until its point cost comes down toward the 3 CPU minutes planned.
+RSCALE ?= 0.8
+WIRE_SCALE ?= 1
+rdac-bench: $(VENV)
+	$(PYTHON) -m riceye.rdac_bench --corner $(CORNER) --rscale $(RSCALE) --wire-scale $(WIRE_SCALE) \
+	    --folder build/rdac_bench/$(CORNER)_r$(RSCALE)_w$(WIRE_SCALE)
 
 # DOUBLED-WIRE STUDY
 # Reads the table of figures that the last whole signoff run left.
