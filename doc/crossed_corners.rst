@@ -421,7 +421,7 @@ Not run
 CPU time
 --------
 
-The runs above took 8,660 CPU seconds on one thread each: 170 for the front end, 6,736 for the
+The runs above took 8,666 CPU seconds on one thread each: 170 for the front end, 6,736 for the
 clocks, cml2cmos, dividers and start-up (3,153 of it start-up), 776 for the fast column, 979 for
 the slicer and RDAC benches, and 5 for the current DAC rerun. Trial runs of the start-up decks
 took about 2,950 more.
