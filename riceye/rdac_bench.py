@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 import tempfile
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +31,7 @@ CODES = 128
 ICODES = 64
 RESET_ICODE = 25
 TRIM_MID = 32
-TX_COMMON_MODE = 0.45
 WINDOW = (3, 57)          # calibrated icode, so that neither search clips with 2 mV of offset
-MAX_CODE_ERROR = 0.6
 
 # STRING SEED PATHS
 # Each lane instance path takes its draw on the bench instance of the same name.
@@ -54,7 +52,6 @@ MAX_STEP = 2e-12          # 3 ps moved the regeneration and the thresholds by ha
 READ_BEFORE_EDGE = 8e-12
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
 IMBALANCE_LIMIT = 0.15    # V of xp - xn, where regeneration is still linear in the input
-IMBALANCE_FLOOR = 0.5e-3  # V, below it the sign of xp - xn is not yet the decision's
 READ_FLOOR = 15e-3        # V of xp - xn, above which a read cycle's imbalance is its input's
 MIN_OFFSETS = 3
 SPREAD_LIMIT_MV = 0.25    # between the imbalance offsets that give one threshold
@@ -70,7 +67,6 @@ MIN_SLOPE = 8e-3          # V of xp - xn per mV of input, below which an offset 
 RETRIES = 3
 SHAPE_CODES = (16, 32, 48, 80, 96, 112)
 END_CODES = (0, 64, 127)
-TRIM_CURVE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
 class BenchError(RuntimeError):
@@ -283,8 +279,6 @@ def string_taps(point, requests, vmid, templates, checks=()):
     proportion to the nodes it names times all the nodes of the deck, and two run at a time.
     Seeds in checks also get the selector check at vcode 0.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
     jobs = []
     for seed, icodes in sorted(requests.items()):
         codes = sorted(set(icodes))
@@ -353,10 +347,10 @@ class Chain:
       select-0 chain at the same codes with the history it met.
     """
 
+    # (history steps from the guess, bit it must decide or None for a read, slope steps)
     KINDS = {
-        "full": [(0, -1, 0), (0, 0, None), (0, 1, 1), (0, 0, None),
-                 (0, -1, 0, 1), (0, 0, None, 1), (0, 1, 1, 1), (0, 0, None, 1)],
-        "pair": [(0, -1, 0), (0, 0, None), (0, 1, 1), (0, 0, None)],
+        "full": [(-1, 0, 0), (0, None, 0), (1, 1, 0), (0, None, 0), (-1, 0, 1), (0, None, 1), (1, 1, 1), (0, None, 1)],
+        "pair": [(-1, 0, 0), (0, None, 0), (1, 1, 0), (0, None, 0)],
     }
 
     def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV,
@@ -394,11 +388,8 @@ class Chain:
                 continue
             if kind not in self.KINDS:
                 raise BenchError(f"no measure kind {kind}")
-            for entry in self.KINDS[kind]:
-                own, history, bit = entry[:3]
-                shift = SLOPE_STEP_MV if len(entry) > 3 else 0.0
-                level = guess + shift + history * HISTORY_STEP_MV
-                self.cycles.append((select, level))
+            for history, bit, slope in self.KINDS[kind]:
+                self.cycles.append((select, guess + slope * SLOPE_STEP_MV + history * HISTORY_STEP_MV))
                 self.expected.append(bit)
             self.spans[name] = (kind, first, len(self.cycles))
 
@@ -514,12 +505,10 @@ def string_nodeset(templates, vcode, icode):
     """The nodes of a sign_string copy, taken from a chain's nodeset."""
     values = chain_nodeset(templates, vcode, icode)
     kept = ("xbias.", "xidac.", "xrdac.")
-    # The string's own nodes follow in a few iterations without a guess, and every name on a
-    # .nodeset line costs a pass over all the deck's nodes in each early iteration.
-    string = re.compile(r"xrdac\.(xgroup\d+\.(tap\d|group)|node\d+|centre|top|upper|lower)$")
+    # The string's own nodes converge without a guess at typical, but not at slow_cold, where
+    # every operating point then fell back on gmin stepping.
     return {name: value for name, value in values.items()
-            if (name.startswith(kept) or name in ("iref", "nbias", "nref", "bias_vmid", "idac_out", "vmid"))
-            and not string.search(name)}
+            if name.startswith(kept) or name in ("iref", "nbias", "nref", "bias_vmid", "idac_out", "vmid")}
 
 
 def run_chains(point, chains, vmid, templates, name, folder=None):
@@ -528,9 +517,8 @@ def run_chains(point, chains, vmid, templates, name, folder=None):
     A chain at a vcode with no template gets no .nodeset, and the deck's operating point then
     falls back on gmin stepping.
     """
-    string = re.compile(r"xrdac\.(xgroup\d+\.(tap\d|group)|node\d+|centre|top|upper|lower)$")
-    nodesets = [{node: value for node, value in chain_nodeset(templates, chain.vcode, chain.icode).items()
-                 if not string.search(node)} if chain.vcode in templates else {} for chain in chains]
+    nodesets = [chain_nodeset(templates, chain.vcode, chain.icode) if chain.vcode in templates else {}
+                for chain in chains]
     lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets)
     saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
     lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
@@ -548,8 +536,6 @@ def chain_readings(point, chains, vmid, templates, name):
     .nodeset costs ngspice time in proportion to the nodes it names times all the nodes of the deck,
     so large decks spend longer on their operating point than on their cycles.
     """
-    from concurrent.futures import ThreadPoolExecutor
-
     groups = [chains[start:start + CLOCKED_CHAINS] for start in range(0, len(chains), CLOCKED_CHAINS)]
     folders = queue.Queue()
     for worker in range(2):
@@ -687,7 +673,6 @@ def block_result(chain, kind, cycles, readings, slopes, spread=SPREAD_LIMIT_MV):
     for reading, expected in zip(found, [chain.expected[index] for index in cycles]):
         if expected is not None and reading["bit"] != expected:
             raise Unresolved("a history cycle decided the other bit")
-    own = None
     if kind == "full":
         pairs = []
         for low, high in ((1, 5), (3, 7)):
@@ -811,6 +796,8 @@ def measure(point, chains, vmid, templates, name, known=None):
             results[chain.label] = found
             slopes[chain.label] = chain_slopes
         pending = again
+    if not pending:
+        return results, slopes
     raise BenchError(f"{name}: {', '.join(chain.label for chain in pending)} never resolved their thresholds")
 
 
@@ -971,15 +958,6 @@ def ideal_icode(spans_mv):
     if found is None:
         raise BenchError("the full-scale span lies outside the current DAC's range")
     return found
-
-
-def offset_guess(point, seed):
-    """The monitor's offset from its input pairs' draw alone, in mV, for the first guess."""
-    draw = mismatch.draw(point.netlist_text, "rx_lane", "xlane.xsa_m", seed, SIGMA_ONE_FIN)
-    try:
-        return -(draw["xsa_m.nin1"] - draw["xsa_m.nin2"] + draw["xsa_m.nax1"] - draw["xsa_m.nax2"]) * 1e3
-    except KeyError as error:
-        raise BenchError(f"the monitor has no device {error}") from None
 
 
 def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
