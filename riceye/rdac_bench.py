@@ -49,7 +49,7 @@ INPUT_CHANGE = PERIOD / 2 + 30e-12   # after a rising crossing, inside the monit
 TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so one template fits all
 TEMPLATE_SWITCH = 10e-12
 MAX_STEP = 2e-12          # 3 ps moved the regeneration and the thresholds by half a millivolt, 2 ps by 0.03 mV
-READ_BEFORE_EDGE = 8e-12
+READ_AFTER_EDGE = 100e-12  # the SR latch holds the decision through precharge, 30 to 60 ps after the edge
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
 IMBALANCE_LIMIT = 0.15    # V of xp - xn, where regeneration is still linear in the input
 READ_FLOOR = 15e-3        # V of xp - xn, above which a read cycle's imbalance is its input's
@@ -475,7 +475,7 @@ def clocked_deck_lines(chains, vmid, vdd, nodesets):
         lines += chain_lines(index, chain, vmid[chain.seed], vdd, count)
         if nodesets is not None:
             lines += nodeset_lines(nodesets[index], f"xc{index}")
-    stop = CLOCK_START + (count - 1) * PERIOD + 40e-12
+    stop = CLOCK_START + (count - 2) * PERIOD + READ_AFTER_EDGE + 60e-12
     return lines, count - 1, stop
 
 
@@ -586,8 +586,8 @@ def rising_crossings(time, signal, level):
 def cycle_readings(time, clock, xp, xn, outp, outn, vdd, cycles):
     """Clock edge, decision and xp - xn at each imbalance offset for every cycle of one chain.
 
-    The decision is the SR latch's bit just before the next edge, and it must be resolved. The
-    monitor's clock pin edges must be one a period, each within its own cycle.
+    The decision is the SR latch's bit READ_AFTER_EDGE after the edge, and it must be resolved.
+    The monitor's clock pin edges must be one a period, each within its own cycle.
     """
     edges = rising_crossings(time, clock, vdd / 2)
     found = []
@@ -602,7 +602,7 @@ def cycle_readings(time, clock, xp, xn, outp, outn, vdd, cycles):
         raise BenchError("the monitor clock edges are not a period apart")
     readings = []
     for cycle, edge in enumerate(edges):
-        read = edge + PERIOD - READ_BEFORE_EDGE
+        read = edge + READ_AFTER_EDGE
         if read > time[-1]:
             raise BenchError(f"cycle {cycle}: the run ends before its decision is read")
         level = np.interp(read, time, np.asarray(outp) - np.asarray(outn))
