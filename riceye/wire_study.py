@@ -78,6 +78,12 @@ def plot(rows, path):
 
     figure, axes = plt.subplots(2, 2, figsize=(8, 5.5), dpi=90)
     for panel, (title, unit, series) in zip(axes.flat, PANELS):
+        panel.set_title(title, fontsize=9)
+        if not any(single in rows or doubled in rows for single, doubled, _ in series):
+            panel.text(0.5, 0.5, "not run by sign-off", ha="center", va="center", transform=panel.transAxes)
+            panel.set_xticks([])
+            panel.set_yticks([])
+            continue
         for index, (single, doubled, label) in enumerate(series):
             pick = min if single == "eye_height" else worst
             found = pairs(rows, single, doubled, pick)
@@ -87,7 +93,6 @@ def plot(rows, path):
             panel.plot(positions, [abs(found[corner][1]) for corner in CORNERS], "s", mfc="none", color=f"C{index}",
                        label=f"{label}, wire 2x")
         panel.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
-        panel.set_title(title, fontsize=9)
         panel.set_ylabel(unit, fontsize=8)
         panel.grid(alpha=0.3)
         panel.legend(fontsize=6)

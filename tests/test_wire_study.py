@@ -65,3 +65,19 @@ def test_plot_writes_a_png(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     assert wire_study.main([str(tmp_path / "none.csv"), str(tmp_path / "x.png")]) == 1
+
+
+def test_a_study_without_rdac_rows_marks_that_panel(tmp_path):
+    kept = [line for line in CASE.read_text().splitlines() if not line.startswith("rdac_")]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(kept) + "\n")
+    path = tmp_path / "study.png"
+    assert wire_study.main([str(values), str(path)]) == 0
+    assert path.is_file()
+
+
+def test_a_half_present_rdac_row_fails(tmp_path):
+    kept = [line for line in CASE.read_text().splitlines() if not line.startswith("rdac_inl_wire2,slow")]
+    values = tmp_path / "values.csv"
+    values.write_text("\n".join(kept) + "\n")
+    assert wire_study.main([str(values), str(tmp_path / "study.png")]) == 1
