@@ -169,8 +169,11 @@ and the part stands on the pending list of the sign-off configuration.
      - ``benches/rdac/idac_mismatch.py`` over 32 seeds with mismatch on all 72 reference and DAC
        devices (transistors, every corner): current sigma at most 0.95% (fast, code 0). The ideal
        calibrated code spans 48.7 to 54.2 at rscale 0.8 and 5.2 to 9.3 at rscale 1.2 over the
-       seeds and corners, at least 2.2 codes inside codes 3 to 57. The RDAC row bench's
-       calibration over seeds is not built yet.
+       seeds and corners, at least 2.2 codes inside codes 3 to 57. The RDAC bench (``make
+       rdac-bench``, transistors, 32 seeds, the logic's ``rdac_cal`` in Icarus) calibrates inside
+       the window at slow_cold with rscale 1.2 (3 codes to spare), but at typical with rscale 0.8
+       one seed's code reaches 58, outside it. Open and listed; the bench runs outside sign-off
+       until its point cost comes down.
    * - 18
      - The bench reference sits at 0.55 V while the CTLE output common mode is 0.56 to 0.65 V, so
        calibration sets the span 4.5% wide at typical.
@@ -181,7 +184,11 @@ and the part stands on the pending list of the sign-off configuration.
      - ``benches/rdac/rdac_vmid.py`` (transistors, every corner, 32 seeds on CTLE1, CTLE2 and the
        RDAC): ``vmid`` within 2 uV of the CTLE output common mode. The RDAC's centre-hold
        amplifier still offsets the aux inputs by 6.8 mV sigma, which is open and listed. The RDAC
-       row bench at the operating common mode is not built yet.
+       bench (``make rdac-bench``) calibrates on VREF centred on each seed's ``vmid`` and measures
+       the threshold with the main pair at the CTLE output common mode of the corner (0.610 V at
+       typical, 0.595 V at slow_cold). Calibration then lands 1.5 to 2.4 codes from the best
+       code at typical with rscale 0.8, because the reference path and the CTLE path give the
+       monitor thresholds 0.3 to 0.4 mV apart at code 127. Open and listed.
    * - 19
      - The dividers stop clk1p5 while held, so a sequencer that resets them stops its own clock,
        and a synchronously reset ``hcode`` is undefined when the monitor divider leaves reset.
@@ -204,8 +211,9 @@ and the part stands on the pending list of the sign-off configuration.
      - The lane bench prints errors of the data, edge and monitor streams, the codes used and the
        eye at the decision instants. Run ``final`` at typical (transistors, seed 1, trained codes):
        0 data errors in 128 bits, 0 edge errors in 64, 1 monitor error in 64 and an eye of
-       81.0 mVppd. Every corner runs in CI through ``signoff run``. The planted slip in a slicer
-       comes with the slicer bench, which is not built yet.
+       81.0 mVppd. Every corner runs in CI through ``signoff run``. The planted slip
+       ``circuit_slicer_trim_polarity`` (trim units on the opposite integrating nodes) runs on the
+       ``slicer`` bench at every corner in CI.
    * - 21
      - A lane point costs about 17 CPU minutes and its 30-minute wall-clock time-out failed under
        a loaded CI.
@@ -227,7 +235,8 @@ and the part stands on the pending list of the sign-off configuration.
        swing 0.388, 0.330, 0.334 and 0.399 V (typical, slow, slow_cold, fast). M minus I spreads
        by 0.67, 0.71, 0.82 and 0.39 step peak to peak over ``pi_code``, within 0.41 step of its
        mean, so half a step peak to peak is missed and listed. The model's sweep at +300 ppm uses
-       these tables.
+       these tables.  ``pi_phase.py --first-quadrant`` at the four crossed corners of the crossed-corner note
+       (transistors, codes 0 to 16 only): endpoint INL within 0.53 step and least swing 0.316 V.
    * - 23
      - Held-high demultiplexer outputs drop to ground for 9 to 14 ps after each clk1p5 edge.
      - serious
@@ -243,7 +252,10 @@ and the part stands on the pending list of the sign-off configuration.
      - Not fixed. Decoupling on the RDAC outputs that meets 0.25 mV does not settle within a word,
        so an output buffer or a neutralised aux pair is needed.
      - ``benches/rdac/rdac_kickback.py`` (transistors, every corner): the threshold at code 127 is
-       low by 5.0, 2.7, 3.9 and 7.7 mV at the decision instant. Open and listed.
+       low by 5.0, 2.7, 3.9 and 7.7 mV at the decision instant. The RDAC bench measures the
+       threshold with the monitor clocked at 6 GHz at its test codes: the kick moves it by 1.9 mV
+       at typical (rscale 0.8) and 2.2 mV at slow_cold (rscale 1.2), and the threshold depends on
+       the previous decision by 0.9 to 1.6 mV. Open and listed.
    * - 25
      - A monitor word one 6 GHz cycle behind the data words leaves the clk1p5 capture 5 to 10 ps of
        slack at ``hcode`` 63.
