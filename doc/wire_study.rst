@@ -45,7 +45,7 @@ at commit ccc721a, both on the same cells.
      - 0.48 / 0.44
 
 Doubling the route moves no residual by more than 0.1 mV, against a 12 mV limit, and the
-added capacitance damps the kickback by 5 to 12%.
+added capacitance damps the kickback by 8 to 12%.
 
 RDAC
 ----
