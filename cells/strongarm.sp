@@ -6,8 +6,8 @@ Nin2 dn inn tail vss nmos_lvt l=20n nfin=4 nf=5 ; matched to Nin1
 Ntail tail clk vss vss nmos_lvt l=20n nfin=4 nf=6 ; 24 fins, keeps tail Vds low so the pair sees most of the CM
 
 * CROSS-COUPLED LATCH
-Nln1 xp xn dp vss nmos_lvt l=20n nfin=4 nf=4 ; 16 fins, regeneration gm, holds the latch's share of the input offset sigma near 2.8 mV
-Nln2 xn xp dn vss nmos_lvt l=20n nfin=4 nf=4 ; matched to Nln1
+Nln1 xp xn dp vss nmos_lvt l=20n nfin=4 nf=2 ; 8 fins, regeneration gm, offset divided by pair gain
+Nln2 xn xp dn vss nmos_lvt l=20n nfin=4 nf=2 ; matched to Nln1
 Nlp1 xp xn vdd vdd pmos_lvt l=20n nfin=4 nf=2 ; 8 fins, pulls the losing side back to vdd
 Nlp2 xn xp vdd vdd pmos_lvt l=20n nfin=4 nf=2 ; matched to Nlp1
 
