@@ -178,4 +178,5 @@ Latch NMOS of 16 fins, not kept yet
 Latch NMOS of 16 fins in place of 8 cut the data slicer's untrimmed offset sigma by about 6% at
 slow_cold (offset spread bench, 32 seeds). The cell went back to 8 fins, because the wider latch
 had not yet run through the whole lane in CI, where the slicer's load and regeneration enter
-every stream. It is the first change to try for the monitor's trim range at slow_cold.
+every stream. The same change in ``strongarm_mon`` is a candidate for the monitor's trim range at
+slow_cold.
