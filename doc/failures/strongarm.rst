@@ -180,3 +180,53 @@ slow_cold (offset spread bench, 32 seeds). The cell went back to 8 fins, because
 had not yet run through the whole lane in CI, where the slicer's load and regeneration enter
 every stream. The same change in ``strongarm_mon`` is a candidate for the monitor's trim range at
 slow_cold.
+
+Monitor slicer
+--------------
+
+The kick of the monitor's input pairs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At each rising edge the aux channels fill from ``refp`` and ``refn``, about 0.8 fC each, and the
+device on the higher input takes more. On the RDAC outputs, which hold only a few femtofarads
+behind a few kohm, that moved the monitor's switching point by -3.83 mV at typical and -5.79 mV
+at fast at ``vcode`` 127 (the RDAC kickback bench with ``--switching``, ``wire_scale`` 1), against
+the 0.25 mV that the architecture allows.
+
+- Cause: the charge of an input channel depends on its gate voltage, so the differential part
+  grows with the threshold. It arrives in two steps, as the tail node falls and again as ``dp``
+  and ``dn`` fall and the devices go into triode. The drain overlap of each input device also
+  couples the decision in progress into its own gate.
+- Attempts: dummy channels on the gates whose source and drain rise at the edge, so they give
+  back what the input channels take. Dummies on ``clk`` alone over-corrected early in the
+  integration and under-corrected late, by an amount that moved with the corner (28 fins:
+  +0.24 mV at typical, -1.04 mV at fast). Dummies driven through two inverters from ``clk`` or
+  through an inverter of ``taux`` came too late (-2.3 and -2.7 mV at typical at the decision
+  instant), and ``slvt`` dummies on ``clk`` did no better than ``lvt`` ones. With clocked dummies
+  and late dummies on inverters of ``dp`` and ``dn`` on the aux pair alone, the switching shift
+  held within 0.18 mV, but the aux-to-main gain ratio rose to 1.040 to 1.056 (threshold bench at
+  the lane's CTLE output common mode and output resistance), since the main pair still lost gain
+  to its own kick through ``mon_mux``. The trials are listed in the RDAC failure notes.
+- Fix: both pairs carry 16 clocked and 9 late dummy fins on each gate, two inverters of ``dp``
+  and ``dn`` of 6 and 12 fins drive the late ones, and 0.35 fF joins each gate to the opposite
+  integrating node against the drain overlap. The switching shift at ``vcode`` 127 is within
+  0.11 mV at every corner with ``wire_scale`` 1 (the RDAC datasheet), and the gain ratio is back
+  near one (the monitor slicer datasheet).
+
+Trim step against range at the lane's common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the lane's CTLE output common mode (0.562 to 0.652 V from an operating point of the lane's
+front end) the trim is stronger at fast and weaker at slow_cold than at 0.54 V. With the
+neutralised cell and 44 base fins the step at fast was 1.42 mV and the range at slow_cold
+28.25 mV, 3.95 times the 7.15 mV sigma (trim bench with carry codes, offset spread bench over 32
+seeds). With 38 base fins they were 1.51 mV and 29.54 mV.
+
+- Cause: the trim moves the threshold by a fraction of the pair's overdrive, which is about 1.5
+  times larger at fast than at slow_cold, while the offset spread is set by threshold mismatch
+  and barely moves. The base load scales step and range together, so their ratio stays near 20.
+  The cell before the dummies had the same ratio (range 34.42 mV at slow_cold, and a range at
+  fast beyond the bench's 50 mV search span).
+- Fix: 40 base fins, which keeps the step at most 1.5 mV and the range at least 4 sigma (the
+  monitor slicer datasheet has the figures). A trim whose strength did not follow the
+  overdrive would give more room.
