@@ -230,3 +230,8 @@ seeds). With 38 base fins they were 1.51 mV and 29.54 mV.
 - Fix: 40 base fins, which keeps the step at most 1.5 mV and the range at least 4 sigma (the
   monitor slicer datasheet has the figures). A trim whose strength did not follow the
   overdrive would give more room.
+
+The dummy-channel monitor with 40 base fins has run on the block benches only. The cell in the
+lane stays the one that the whole CI run at commit 28ff728 checked (no dummies, 44 base fins)
+until the new cell has run through the lane, the slicer bench and the RDAC bench, so the figures
+above for the new cell are not yet those of sign-off.
