@@ -6,6 +6,7 @@ import re
 
 import numpy as np
 
+import rdac_vmid
 from rdac_common import FOLDER, corner_header, spice
 
 SIGMA_ONE_FIN = 15e-3
@@ -68,21 +69,29 @@ def unit_resistance():
     return float(found.group(1))
 
 
-def deck(corner, rscale, devices, seeds):
+def ctle_common_mode(corner, rscale, folder):
+    """CTLE output common mode of the lane's front end at the corner and rscale (V)."""
+    log = spice.run(rdac_vmid.deck(corner, 25, 0.45, "\n".join(rdac_vmid.probe("front")), rscale=rscale), folder,
+                    "front", minutes=10)
+    return rdac_vmid.errors(rdac_vmid.read_points(log)["front"])["ctle_cm_v"]
+
+
+def deck(corner, rscale, devices, seeds, common_mode):
     vdd = spice.corners()[corner]["vdd"]
     control = ["op"]
     for seed in seeds:
         control += [f"alter {name} delvtrand={shift:.6e}" for (name, _), shift in zip(devices, draws(devices, seed))]
         for code in BIT_CODES + CHECK_CODES:
             control += [f"alter vi{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
-            control += ["op", "print i(vout) v(nref) v(vmid)"]
+            control += ["op", "print i(vout) v(nref)"]
     control_text = "\n".join(control)
     return f"""idac mismatch over seeds
 {corner_header(corner, rscale=rscale)}
 {spice.leaf_netlist(["bias_gen", "idac"])}
 
 * BENCH
-* The output is held where the string's bottom end sits after calibration, 32 mV below vmid.
+* The output is held where the string's bottom end sits after calibration, 32 mV below the
+* lane's CTLE output common mode.
 .options rshunt=1e10
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 20u
@@ -93,7 +102,7 @@ Vi3 i3 0 0
 Vi2 i2 0 0
 Vi1 i1 0 0
 Vi0 i0 0 0
-Bhold held 0 v = v(vmid) - 0.032
+Vhold held 0 {common_mode - 0.032:.5f}
 Vout held iout 0
 X1 i5 i4 i3 i2 i1 i0 nref iout vdd 0 idac
 
@@ -127,14 +136,14 @@ def run(corner, rscale, seeds):
     devices = mismatched_devices()
     all_seeds = [0] + list(seeds)
     folder = FOLDER / f"mismatch_{corner}_r{rscale}"
-    log = spice.run(deck(corner, rscale, devices, all_seeds), folder, "mismatch", minutes=30)
+    common_mode = ctle_common_mode(corner, rscale, folder)
+    log = spice.run(deck(corner, rscale, devices, all_seeds, common_mode), folder, "mismatch", minutes=30)
     points = len(BIT_CODES) + len(CHECK_CODES)
     current = printed(log, "i(vout)")
     if len(current) != len(all_seeds) * points:
         raise spice.SimulationError(f"{folder}: {len(current)} currents printed, {len(all_seeds) * points} expected")
     current = current.reshape(len(all_seeds), points)
     nref = printed(log, "v(nref)").reshape(len(all_seeds), points)[:, 0]
-    vmid = printed(log, "v(vmid)").reshape(len(all_seeds), points)[:, 0]
     tables = np.array([table(row[:len(BIT_CODES)]) for row in current])
     superposition = np.max(np.abs(tables[:, CHECK_CODES] / current[:, len(BIT_CODES):] - 1))
     target = HALF_SPAN / (unit_resistance() * rscale)
@@ -142,7 +151,7 @@ def run(corner, rscale, seeds):
     spread = tables[1:] / tables[0] - 1
     return {
         "corner": corner, "rscale": rscale, "seeds": list(seeds), "devices": len(devices),
-        "nref_v": float(nref[0]), "vmid_v": float(vmid[0]),
+        "nref_v": float(nref[0]), "ctle_cm_v": float(common_mode),
         "target_ua": target * 1e6,
         "nominal_ua": {str(code): float(tables[0, code] * 1e6) for code in (0, 25, 63)},
         "sigma_pct": {str(code): float(np.std(spread[:, code]) * 100) for code in (0, 25, 63)},
@@ -166,7 +175,7 @@ def main():
         codes = np.array(result["ideal_code"])
         prefix = f"idac.{args.corner}.rscale{rscale}"
         print(f"{prefix}.nref_v = {result['nref_v']:.4f}")
-        print(f"{prefix}.vmid_v = {result['vmid_v']:.4f}")
+        print(f"{prefix}.ctle_cm_v = {result['ctle_cm_v']:.4f}")
         for code in ("0", "25", "63"):
             print(f"{prefix}.code{code}_ua = {result['nominal_ua'][code]:.3f}")
             print(f"{prefix}.code{code}_sigma_pct = {result['sigma_pct'][code]:.3f}")

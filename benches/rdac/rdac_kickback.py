@@ -217,6 +217,7 @@ def switching_shift(corner, icode, vcode, vmid, folder, hold=None, differential=
 
 
 def main():
+    global EDGE
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="typical")
     parser.add_argument("--icode", type=int, default=25)
@@ -224,12 +225,14 @@ def main():
     parser.add_argument("--vmid", type=float, default=VMID)
     parser.add_argument("--switching", action="store_true",
                         help="also search the monitor's switching point on the RDAC against stiff sources")
+    parser.add_argument("--edge", type=float, default=EDGE * 1e12, help="clock edge, 0 to 100 %%, in ps")
     parser.add_argument("--hold", help="hold capacitors on refp and refn in place of 6f, for studies")
     parser.add_argument("--differential", help="a capacitor between refp and refn, for studies")
     args = parser.parse_args()
+    EDGE = args.edge * 1e-12
     stop = START + CYCLES * PERIOD
     wire = os.environ.get("SIGNOFF_WIRE_SCALE", "1")
-    tag = capacitor_tag(args.hold, args.differential)
+    tag = capacitor_tag(args.hold, args.differential) + ("" if args.edge == 20 else f"_edge{args.edge:g}")
     folder = FOLDER / f"kickback_{args.corner}_i{args.icode}_v{args.vcode}_wire{wire}{tag}"
     log = spice.run(deck(args.corner, args.icode, args.vcode, args.vmid, stop, args.hold, args.differential), folder,
                     "kickback", minutes=20, stop_time=stop)

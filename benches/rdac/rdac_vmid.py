@@ -42,9 +42,9 @@ def lane_lines():
     return "\n".join(found[name] for name in LANE_LINES) + "\n" + "\n".join(wires) + "\n"
 
 
-def deck(corner, icode, common_mode, control):
+def deck(corner, icode, common_mode, control, **overrides):
     return f"""vmid and RDAC common mode against the CTLE output
-{corner_header(corner)}
+{corner_header(corner, **overrides)}
 {spice.leaf_netlist(["rx_term", "ctle_stage", "bias_gen", "idac", "rdac"])}
 
 * BENCH

@@ -87,18 +87,28 @@ output at 0.4924 V. The same deck ran at nearby voltages.
 - Fix: the current DAC bench sets ``rshunt`` to 10 Gohm like the RDAC benches, which moves the DNL
   from 0.0001 to 0.0015 LSB, and the calibration bench retries a failed table 2 mV away.
 
-Open: monitor-slicer kickback on the thresholds
------------------------------------------------
+Monitor-slicer kickback on the thresholds
+-----------------------------------------
 
 The aux pair of ``strongarm_mon`` kicks both outputs at every clock edge. At ``vcode`` 127 with the
 calibrated ``icode`` and ``bias_gen``'s ``vmid`` of each corner, the threshold at the slicer's
-decision instant is 5.00 mV low at typical, 2.73 mV at slow, 3.93 mV at slow_cold and 7.71 mV at
+decision instant was 5.00 mV low at typical, 2.73 mV at slow, 3.93 mV at slow_cold and 7.71 mV at
 fast (``rdac_kickback.py``, all corners, after the wider pass device). The common-mode ripple over
-a cycle is -35 to +32 mV at typical and -49 to +45 mV at fast. The architecture asks for at most 0.25 mV at the decision instant.
+a cycle was -35 to +32 mV at typical and -49 to +45 mV at fast. The architecture asks for at most
+0.25 mV.
 
-- Cause: the 32-fin aux gates inject charge at each edge into outputs whose source resistance is
-  a few kohm (selector path and string), and the charge depends on the aux inputs' own levels, so
-  the differential part grows with the threshold.
+- Cause: each aux channel fills from its gate as the tail pulls ``taux`` down, and fills further
+  as ``dp`` and ``dn`` fall and the device enters triode. Each takes about 0.8 fC a edge, and the
+  device on ``refp`` takes 0.08 fC more than the one on ``refn`` at code 127 (gate currents of
+  the two devices, typical), so the differential part grows with the threshold. The RDAC outputs
+  hold only their 6 fF, the route and the gates against it, and the selector path of a few kohm
+  lets them recover in about 50 ps. The charge goes back at the falling edge. The
+  common-mode kick also turns into a differential one while it recovers, because the selector
+  PMOS on ``refp`` sees 64 mV more gate drive than the one on ``refn``: an equal 0.7 fC taken
+  from both outputs left 0.6 mV of differential after 10 ps and 4.9 mV after 80 ps (typical, code
+  127, a current pulse on both outputs in place of the slicer). A capacitor on the string centre
+  did not change that (3.7 mV with 100 fF, 3.2 mV with 300 fF), so the string's ends are not the
+  cause.
 - Attempt: simple decoupling of the outputs, with the threshold shift at typical and the settling
   to 0.5 LSB at slow, ``wire_scale`` 1 (``rdac_kickback.py --hold/--differential`` at typical,
   ``rdac_settle.py --hold/--differential`` at slow with ``icode`` 7, both with the 240-fin pass
@@ -136,19 +146,127 @@ a cycle is -35 to +32 mV at typical and -49 to +45 mV at fast. The architecture 
        - beyond the 3 ns window
        - 690
 
-  No value reaches 0.25 mV within one clk1p5 cycle (667 ps), or even within one 750 MHz word
-  (1333 ps) for a full-scale step. A capacitor between the outputs holds the threshold best for
-  its size, but the crossbar swap then has to reverse its whole charge through the selectors. At
-  fast the shift is 1.6 times that at typical, so each value would need to be larger still. A
-  capacitor at each end of the string (200 fF at ``top`` and at ``iin``) only cut the shift at the
-  clock edge from 1.75 to 1.07 mV (one trial of the kickback deck at typical with ``vmid`` at
-  0.53 V, not kept as a bench option), because the two outputs'
-  source resistances are not what makes the kick differential.
-- Fix: none in the RDAC. The cell keeps its 6 fF capacitors. The options left are outside simple
-  decoupling: a unity-gain buffer or source follower per output (offset and supply current), a
-  neutralizing pair cross-coupled to the aux drains or smaller aux devices in ``strongarm_mon``, or
-  a wait after full-scale steps with larger capacitors, since single sweep steps settle far faster
-  than full-scale ones.
+  A capacitor at each end of the string (200 fF at ``top`` and at ``iin``) only cut the shift at
+  the clock edge from 1.75 to 1.07 mV (one trial of the kickback deck at typical with ``vmid`` at
+  0.53 V). With 20 fF on each output in place of 6 fF a full-scale step takes 1185 ps at slow with
+  ``wire_scale`` 2 and the step 31 to 32 takes 445 ps (``rdac_settle.py``), which would leave
+  no margin in the word for the larger values.
+- Attempt: wider selectors, so that a larger capacitor settles within the word. With every
+  selector device twice as wide and 20 fF on each output, or three times as wide and 30 fF, the
+  step 31 to 32 at slow with ``wire_scale`` 2 took 785 and 1125 ps against 445 ps before
+  (``rdac_settle.py --codes 31 32``), because the 2-fin decoder gates charge the larger gates
+  more slowly and the wrong taps are selected for longer. Not kept.
+- Attempt: a measure of what the slicer applies. The instant that the datasheet gives is
+  where a step at the input lands, but the slicer integrates its inputs over several ps, and the
+  common-mode kick also changes the aux pair's gain (-0.054 % per mV of aux common mode at slow,
+  from switching points of ``strongarm_mon`` with stiff aux inputs 10 mV above the main pair's
+  common mode). ``rdac_kickback.py --switching`` therefore searches the main input at which the
+  monitor flips, once on the RDAC and once on stiff sources at the RDAC's DC taps, after a decided
+  0 and after a decided 1. The cell then had a switching shift of -3.83 mV at typical and -5.79 mV
+  at fast, where the instantaneous shift was -5.00 and -7.71 mV.
+- Attempt: dummy channels in ``strongarm_mon`` that empty as the aux channels fill, so the charge
+  comes back from the same gates. Their source and drain sit on a node that rises at the edge.
+  All trials at ``vcode`` 127, the calibrated ``icode``, ``wire_scale`` 1, 20 ps clock edges,
+  with the two figures after a decided 0 and a decided 1 (``rdac_kickback.py`` on the trial cell,
+  instantaneous at the decision instant unless marked switching):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Dummies on each input
+       - typical (mV)
+       - fast (mV)
+     * - 16 fins on ``clk``
+       - -1.38, -1.88
+       -
+     * - 24 fins on ``clk``
+       - +0.10, -0.39
+       - -0.53, -1.07
+     * - 32 fins on ``clk``
+       - +1.51, +1.03
+       -
+     * - 24 fins on ``clk``, 0.3 fF from each input to the opposite integrating node
+       - -0.48, -0.61
+       -
+     * - 24 fins on ``clk``, 0.8 fF to the opposite node
+       - -1.42, -0.99
+       -
+     * - 28 fins on ``clk``, 0.35 fF to the opposite node, switching
+       - +0.24, +0.30
+       - -1.04, -0.99
+     * - 32 fins on ``clk`` through two inverters
+       - -2.30, -2.75
+       -
+     * - 32 fins on an inverter of ``taux`` (4 and 6 fins)
+       - -2.72, -3.18
+       -
+     * - 16 ``slvt`` fins on ``clk``, 8 on inverters of ``dp`` and ``dn``, 0.35 fF
+       - -1.09, -1.12
+       - -1.73, -1.80
+     * - 24 fins on ``clk``, 8 on inverters of ``dp`` and ``dn``, 0.35 fF, switching
+       - +1.11, +1.15
+       - +1.04, +1.09
+     * - 16 fins on ``clk``, 8 on inverters of ``dp`` and ``dn``, 0.35 fF, switching
+       - -0.16, -0.12
+       - -0.18, -0.13
+
+  The clocked dummies alone empty before the tail has turned on, so they over-correct early in
+  the integration and under-correct late, and the balance moves with the corner (+0.24 mV at
+  typical and -1.04 mV at fast for 28 fins). A buffered clock or an inverter of ``taux`` came too
+  late, because it has to lift some 3 fF of dummy channel within a few ps. Dummies on inverters
+  of ``dp`` and ``dn`` follow the aux devices into triode. The capacitors to the opposite
+  integrating node take out the part that follows the decision in progress (0.49 mV between the
+  two histories at typical with 24 clocked fins alone, 0.05 mV with the capacitors and the late
+  dummies).
+- Attempt: the last set on the aux pair alone, as a cell. The switching shift was -0.164,
+  +0.141, +0.059 and -0.094 mV at typical, slow, slow_cold and fast with ``wire_scale`` 1, and at
+  most 0.18 mV with ``wire_scale`` 2 (``rdac_kickback.py --switching``). But the aux pair then
+  lost no gain to its kick while the main pair still lost its own through ``mon_mux``, and the
+  aux-to-main gain ratio went from 0.976 to 0.990 over the corners to 1.040 to 1.056 (the
+  monitor slicer's threshold bench at the lane's CTLE output common mode and output resistance,
+  all corners).
+  That would move the calibrated code down by four to six codes and clip the searches at
+  rscale 1.2, where the ideal code is 5.2 to 9.3. Not kept.
+- Attempt: the same set on both pairs, so that their gains match whatever drives them, with
+  the inverters of ``dp`` and ``dn`` doubled for twice the dummies. Switching shifts at
+  ``wire_scale`` 1 (``rdac_kickback.py --switching`` on the trial cell):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Clocked fins, late fins, on each gate
+       - typical (mV)
+       - slow (mV)
+       - slow_cold (mV)
+       - fast (mV)
+     * - 16, 8
+       - -0.18
+       -
+       -
+       - -0.39
+     * - 14, 10
+       - -0.20
+       - -0.21
+       - -0.33
+       - -0.08
+     * - 16, 9
+       - +0.02
+       - +0.04
+       - -0.15
+       - -0.07
+
+  The late dummies act about twice as strongly at fast as at typical (0.32 against 0.14 mV a
+  fin), the clocked ones about equally, which fixes both sizes.
+- Attempt: more hold capacitance on top of the dummies (aux pair only). 12 fF and 40 fF on each
+  output left the switching shift at slow at +0.21 and +0.20 mV (+0.19 with 6 fF), and even 200 fF
+  without the dummies left +0.25 mV, because with a slow recovery each output sits half a kick
+  above its DC level when the edge comes. The cell keeps 6 fF.
+- Fix: 16 clocked and 9 late dummy fins on every input of ``strongarm_mon`` and 0.35 fF to the
+  opposite integrating node (see the monitor slicer's failure notes), nothing in the RDAC. The
+  switching shift and the instantaneous differential at every corner are in the RDAC datasheet.
+  The settling is unchanged. The outputs are not held still: the dummies balance the charge,
+  not the node, so the instantaneous differential at the datasheet's decision instant stays near
+  1 mV with a ripple of a few mV over the cycle.
 
 Common-mode error at slow_cold with the real vmid
 -------------------------------------------------
