@@ -65,7 +65,9 @@ Vtm0 tm0 0 0
 .include mismatch_front.inc
 
 .param tx_cm=0.45
-.options rshunt=1e10
+* KLU, as in the lane deck: Sparse 1.3 lost its pivots at fast (-20 C) once the slicers' base
+* load grew to 36 fins, and gmin and source stepping both failed.
+.options rshunt=1e10 klu
 
 .control
 op
