@@ -12,6 +12,35 @@ Nax1 dp refn taux vss nmos_lvt l=20n nfin=4 nf=8 ; same as Nin1 for unit aux-to-
 Nax2 dn refp taux vss nmos_lvt l=20n nfin=4 nf=8 ; same as Nin2
 Ntaux taux clk vss vss nmos_lvt l=20n nfin=4 nf=10 ; same as Ntail
 
+* KICKBACK NEUTRALISATION
+* Each pair's channels fill from its gates at every rising edge, the higher gate giving more
+* charge, so an input behind some resistance dips in proportion to the differential. Dummy
+* channels on the same gates empty at the same moments and hand the charge back: the clocked
+* ones as the tails turn on, the late ones as dp and dn fall and the pairs go into triode. Both
+* pairs carry the same set, so their gains stay matched whatever source drives them.
+Ndc1 clk refn clk vss nmos_lvt l=20n nfin=4 nf=4 ; 16 fins, half an input device, sized with the late dummies for no shift of the switching point on the RDAC
+Ndc2 clk refp clk vss nmos_lvt l=20n nfin=4 nf=4 ; matched to Ndc1
+Ndc3 clk inp clk vss nmos_lvt l=20n nfin=4 nf=4 ; same on the main pair
+Ndc4 clk inn clk vss nmos_lvt l=20n nfin=4 nf=4 ; matched to Ndc3
+Nlate1 late_p dp vss vss nmos_lvt l=20n nfin=6 ; inverter of dp, trips as dp falls through mid-rail
+Nlate2 late_p dp vdd vdd pmos_lvt l=20n nfin=12 ; lifts its four late dummies within about 2 ps
+Nlate3 late_n dn vss vss nmos_lvt l=20n nfin=6 ; matched to Nlate1
+Nlate4 late_n dn vdd vdd pmos_lvt l=20n nfin=12 ; matched to Nlate2
+Ndl1 late_p refn late_p vss nmos_lvt l=20n nfin=3 nf=3 ; 9 fins on each node, about the extra charge of an input device in triode
+Ndl2 late_p refp late_p vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl1
+Ndl3 late_p inp late_p vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl1
+Ndl4 late_p inn late_p vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl1
+Ndl5 late_n refn late_n vss nmos_lvt l=20n nfin=3 nf=3 ; same on dn, so every gate sees both nodes
+Ndl6 late_n refp late_n vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl5
+Ndl7 late_n inp late_n vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl5
+Ndl8 late_n inn late_n vss nmos_lvt l=20n nfin=3 nf=3 ; matched to Ndl5
+* Each input device's drain couples into its own gate. The same coupling from the other drain
+* leaves only the common part, so the decision in progress does not move the threshold.
+Cx1 refp dp {0.35f*cscale} ; about the drain overlap of Nax2 on dn
+Cx2 refn dn {0.35f*cscale} ; matched to Cx1
+Cx3 inp dn {0.35f*cscale} ; same for Nin1 on dp
+Cx4 inn dp {0.35f*cscale} ; matched to Cx3
+
 * CROSS-COUPLED LATCH
 Nln1 xp xn dp vss nmos_lvt l=20n nfin=4 nf=3 ; 12 fins, regeneration gm for the larger dp load, offset divided by pair gain
 Nln2 xn xp dn vss nmos_lvt l=20n nfin=4 nf=3 ; matched to Nln1
@@ -48,8 +77,8 @@ Xdn1 tb5 tb1 dn vdd vss strongarm_mon_trim_unit params: fins=2 drive=1 ; mirror 
 Xdn0 tb5 tb0 dn vdd vss strongarm_mon_trim_unit params: fins=1 drive=1 ; mirror of Xup0
 Xdnx tb5 tb5 dn vdd vss strongarm_mon_trim_unit params: fins=1 drive=1 ; the 32nd unit below code 32
 Ncdp vdd dp vdd vss nmos_lvt l=20n nfin=1 ; always off, matches Xdnx's off load on dp
-Nbase1 vss dp vss vss nmos_lvt l=20n nfin=44 ; base load, larger than the data slicer because both pairs feed dp, sets the trim step near 1.2 mV and the range near 32 mV at slow_cold
-Nbase2 vss dn vss vss nmos_lvt l=20n nfin=44 ; matched to Nbase1
+Nbase1 vss dp vss vss nmos_lvt l=20n nfin=40 ; base load, sets the trim step at most 1.5 mV at fast and the range above 4 sigma at slow_cold, both at the lane common mode
+Nbase2 vss dn vss vss nmos_lvt l=20n nfin=40 ; matched to Nbase1
 
 * SR LATCH
 * Each output is pulled up by its own falling comparator node and pulled down by the other
@@ -67,6 +96,8 @@ Xkeepn outp outn vdd vss strongarm_mon_keeper
 * WIRE LOAD
 Cw_tail tail vss {0.15f*cscale}
 Cw_taux taux vss {0.15f*cscale}
+Cw_late_p late_p vss {0.15f*cscale}
+Cw_late_n late_n vss {0.15f*cscale}
 Cw_dp dp vss {0.15f*cscale}
 Cw_dn dn vss {0.15f*cscale}
 Cw_xp xp vss {0.15f*cscale}
