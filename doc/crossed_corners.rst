@@ -331,7 +331,7 @@ locked fast corner from the same benches.
      - 1.778 / 0.265
      - 1.778 / 0.265
      - 1.771 / 0.33
-     - **failed**, 1.771 / 0.33 at 0.502 V
+     - 1.771 / 0.33 (output at 0.502 V)
      - 1.778 / 0.345
      - 1.778 / 0.345
 
@@ -402,8 +402,9 @@ What failed or missed
 - ``idac_dc.py`` failed at fast_hot_low_high_r. Its operating point did not converge with the
   output held at 0.5 V (ngspice stopped with a time step too small). With ``--vout 0.502`` it ran
   (ratio 1.771, compliance 0.33 V), and ``rdac_dc.py`` at the same corner passed because its own
-  current DAC table already steps 2 mV away on a failure. This is the bench, not the cell, and the
-  bench needs the same retry.
+  current DAC table already steps 2 mV away on a failure. This is the bench, not the cell.
+  ``idac_dc.py`` now retries 2 mV away in the same way. Rerun at that corner with the retry (same
+  cell), it chose 0.502 V and gave ratio 1.771 and compliance 0.325 / 0.330 V at codes 63 / 0.
 
 Every other figure meets its budget at every crossed corner.
 

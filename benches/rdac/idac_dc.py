@@ -58,7 +58,18 @@ def main():
     parser.add_argument("--vout", type=float, default=0.5)
     args = parser.parse_args()
     folder = FOLDER / "idac"
-    spice.run(deck(args.corner, args.vout), folder, f"idac_{args.corner}", minutes=5)
+
+    # The operating point did not converge with the output at 0.5 V at ff, 0.665 V, 105 C with
+    # rscale 1.2, so a failed run is retried 2 mV away, as in the RDAC bench's own table.
+    for shift in (0.0, 2e-3, -2e-3):
+        output_voltage = args.vout + shift
+        try:
+            spice.run(deck(args.corner, output_voltage), folder, f"idac_{args.corner}", minutes=5)
+            break
+        except spice.SimulationError:
+            continue
+    else:
+        raise spice.SimulationError(f"idac deck at {args.corner} failed at {args.vout} V and 2 mV either side")
     table = spice.read_raw(folder / f"idac_table_{args.corner}.raw")
     current = -table["i(vout)"]
     if len(current) != 64:
@@ -67,13 +78,14 @@ def main():
     lsb = (current[63] - current[0]) / 63
     result = {
         "corner": args.corner,
+        "output_v": output_voltage,
         "current_code0_ua": current[0] * 1e6,
         "current_code25_ua": current[25] * 1e6,
         "current_code63_ua": current[63] * 1e6,
         "ratio_63_to_0": current[63] / current[0],
         "dnl_lsb_worst": float(np.max(np.abs(steps / lsb - 1))),
-        "compliance_code63_v": compliance(folder / f"idac_compliance63_{args.corner}.raw", args.vout),
-        "compliance_code0_v": compliance(folder / f"idac_compliance0_{args.corner}.raw", args.vout),
+        "compliance_code63_v": compliance(folder / f"idac_compliance63_{args.corner}.raw", output_voltage),
+        "compliance_code0_v": compliance(folder / f"idac_compliance0_{args.corner}.raw", output_voltage),
         "table_ua": [round(value * 1e6, 4) for value in current],
     }
     (folder / f"idac_{args.corner}.json").write_text(json.dumps(result, indent=1))
