@@ -35,6 +35,20 @@ draw converges in 6.5 CPU s.
   went on to 342 ps. The latches resolve and the bias settles long before the first compared
   word at 2.7 ns.
 
+Front-end operating point at fast
+---------------------------------
+
+In the whole CI run at commit 28ff728 both fast lane points and the fast model point stopped in
+the front-end characterisation. The operating point of ``frontend.sp`` failed, gmin and source
+stepping included, and every node read NaN. Rerun alone, the same deck failed the same way after
+240 CPU s.
+
+- Cause: the solver, not the circuit. The failure came with the slicers' base load of 36 fins in
+  place of 20, under the Sparse 1.3 solver. The deck passed with 20 fins, at 0 C in place of -20 C, and with the KLU solver (CTLE output
+  common mode 0.6524 V in both passing runs at fast). The lane deck already ran on KLU.
+- Fix: the front-end deck runs on KLU too. The whole characterisation then passed at fast
+  (458 CPU s, run alone).
+
 Trained code away from the lane's own lock point
 -------------------------------------------------
 
