@@ -408,6 +408,17 @@ What failed or missed
 
 Every other figure meets its budget at every crossed corner.
 
+Transistor lane at slow_cold_fast_rc
+------------------------------------
+
+The crossing with the smallest CTLE eye was then run through the whole transistor lane once
+(``python -m riceye.lane --corner slow_cold_fast_rc`` at commit ``16bd5d2``, seed 1, trained
+codes, wire_scale 1). It carried PRBS7 with 0 errors in 128 data bits and 0 in 64 edge bits, and
+the inner eye at the CDR's decision instants was 40.2 mVppd against the specification's 40
+(model 42.7 mVppd, 6.2% apart). Calibration found ``icode`` 52 with no failure. The point took
+1,288 CPU s. So the lane works at this crossing, but with 0.2 mV of margin on the eye, and the
+case stays open as ``crossed-ctle-eye``.
+
 Not run
 -------
 
@@ -416,8 +427,8 @@ Not run
   ``pi_monitor.py``.
 - ``slicers/kickback.py``, which runs two ngspice processes at once, ``offset_sigma.py`` (32
   seeds), the monitor slicer and ``mon_mux`` benches, and the sign-off slicer and RDAC benches.
-- ``rdac_codes.py``, ``rdac_settle.py``, ``rdac_kickback.py``, ``ctle_cal.py`` and the
-  transistor lane.
+- ``rdac_codes.py``, ``rdac_settle.py``, ``rdac_kickback.py``, ``ctle_cal.py``, and the
+  transistor lane at the other three crossings.
 
 CPU time
 --------
