@@ -28,6 +28,7 @@ OUTPUTS = {"de": "sde", "do": "sdo", "ee": "see", "eo": "seo", "m": "sm"}
 CLOCKS = {"de": "clki", "do": "clkib", "ee": "clkq", "eo": "clkqb", "m": "clkm"}
 KINDS = {"data": ("de", "do"), "edge": ("ee", "eo"), "monitor": ("m",)}
 CELL_OF = {"de": "strongarm", "do": "strongarm", "ee": "strongarm", "eo": "strongarm", "m": "strongarm_mon"}
+CELL_SLICERS = {"strongarm": ("de", "do", "ee", "eo"), "strongarm_mon": ("m",)}
 
 # BENCH CLOCKS AND TRANSIENT
 PERIOD = 1 / 6e9
@@ -41,6 +42,7 @@ OPTIONS = ".options method=trap reltol=2e-3 klu rshunt=1e9"
 MISMATCH_STAGES = (1e-12, 2e-12)
 CHUNK = 4
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
+STOP_MARGIN = 3e-12       # after the last crossing's read window, for clock crossings that move between decks
 TAU_STEP = 0.25e-12
 IMBALANCE_LIMIT = 0.2     # of vdd: the pair is read where the larger imbalance first reaches this
 
@@ -105,6 +107,7 @@ class Setup:
             self.netlist_path = None
         self.cpu_seconds = 0.0
         self.runs = []
+        self.draws = {}          # (instance, seed): alter lines under a placeholder copy
 
     def netlist(self, cells):
         if self.netlist_path:
@@ -197,7 +200,7 @@ def front_end(setup):
 class Copy:
     """One lane neighbourhood in the deck: a level on the CTLE net, a code and a draw for each slicer."""
 
-    def __init__(self, level, codes, seeds=None, label=""):
+    def __init__(self, level, codes, seeds=None, label="", read=SLICERS):
         self.level = float(level)
         self.codes = {name: int(codes[name]) for name in SLICERS}
         for name, code in self.codes.items():
@@ -205,6 +208,9 @@ class Copy:
                 raise BenchError(f"code {code} for {name} is outside 0 to 63")
         self.seeds = dict(seeds) if seeds else {}
         self.label = label
+        self.read = tuple(name for name in SLICERS if name in read)   # decisions the point uses
+        if not self.read:
+            raise BenchError(f"copy {label!r} reads no slicer")
 
 
 def clock_source(name, plus, minus, delay, vdd):
@@ -246,15 +252,26 @@ def mismatch_lines(setup, copies):
         for name, seed in copy.seeds.items():
             paths = [INSTANCES[name]] + (["xmux"] if name == "m" else [])
             for path in paths:
-                try:
-                    found = mismatch.alter_lines(setup.netlist_text, "rx_lane", f"xlane.{path}", f"x{index}.{path}",
-                                                 seed, sigma_one_fin=SIGMA_ONE_FIN)
-                except mismatch.MismatchError as error:
-                    raise BenchError(f"mismatch of xlane.{path}, seed {seed}: {error}") from error
-                if not found:
-                    raise BenchError(f"no mismatch lines for xlane.{path}")
-                lines += found
+                lines += [line.replace(DRAW_PREFIX, f"x{index}.") for line in lane_draw(setup, path, seed)]
     return lines
+
+
+DRAW_PREFIX = "xdrawcopy."
+
+
+def lane_draw(setup, path, seed):
+    """The lane's draw on one instance, named under a placeholder copy; each draw is made once a point."""
+    draws = setup.draws
+    if (path, seed) not in draws:
+        try:
+            found = mismatch.alter_lines(setup.netlist_text, "rx_lane", f"xlane.{path}", DRAW_PREFIX + path, seed,
+                                         sigma_one_fin=SIGMA_ONE_FIN)
+        except mismatch.MismatchError as error:
+            raise BenchError(f"mismatch of xlane.{path}, seed {seed}: {error}") from error
+        if not found or not all(DRAW_PREFIX + path in line for line in found):
+            raise BenchError(f"no mismatch lines for xlane.{path}")
+        draws[(path, seed)] = found
+    return draws[(path, seed)]
 
 
 def staged(alters, stop):
@@ -277,7 +294,7 @@ def staged(alters, stop):
     return lines + ["resume"]
 
 
-def slicer_deck(setup, front, copies, name, stop):
+def slicer_deck(setup, front, copies, name, control, guess=None):
     vdd = setup.vdd
     body = [f"riceye slicer sign-off, {len(copies)} lane slicer copies", setup.header, setup.netlist(DECK_CELLS),
             (BENCHES / "lane_slicers.sp").read_text(),
@@ -291,39 +308,121 @@ def slicer_deck(setup, front, copies, name, stop):
             "* COPIES"]
     for index, copy in enumerate(copies):
         body += copy_lines(index, copy, front["c1_cm_v"], front["ctle2_gain"], vdd)
+    if guess:
+        body += ["* OPERATING POINT GUESS"] + nodeset_lines(guess, copies)
+    body += [OPTIONS, ".options acct", ".control", "set filetype=binary", *control, ".endc"]
+    return "\n".join(body) + "\n"
+
+
+def transient_control(setup, copies, name, stop):
     probes = ["v(x0.clki)", "v(x0.clkib)", "v(x0.clkq)", "v(x0.clkqb)", "v(x0.clkm)"]
     for index in range(len(copies)):
         probes += [f"v(x{index}.ctlep)", f"v(x{index}.ctlen)"]
         for slicer in SLICERS:
             probes += [f"v(x{index}.{INSTANCES[slicer]}.xp)", f"v(x{index}.{INSTANCES[slicer]}.xn)"]
-    alters = mismatch_lines(setup, copies)
-    body += [OPTIONS, ".options acct", ".control", "set filetype=binary", *staged(alters, stop),
-             "rusage tranpoints traniter trantime", f"write {name}.raw {' '.join(probes)}", ".endc"]
-    return "\n".join(body) + "\n"
+    return [*staged(mismatch_lines(setup, copies), stop), "rusage tranpoints traniter trantime",
+            f"write {name}.raw {' '.join(probes)}"]
 
 
-def decision_stop():
-    return FIRST_EDGE + 3 * PERIOD / 4 + 30e-12 + READ_WINDOW
+# OPERATING POINT GUESS
+# Newton from a zero start fails on a deck of copies, and the gmin stepping that follows costs
+# as much as half the transient. Every deck therefore starts from node voltages of nominal
+# copies at level zero. A trim unit's nodes depend on bit 5 and its own bit, so the guess holds
+# one copy for each of their four pairs.
+
+GUESS_STOP = 1e-12         # the transient's own operating point keeps the held latch outputs
+GUESS_CODES = {(0, 0): 0, (0, 1): 31, (1, 0): 32, (1, 1): 63}
+TRIM_NODE = re.compile(r"^xsa_(?:de|do|ee|eo|m)\.(?:x(?:up|dn|bar)(\d)\.|tb(\d)$|(xdnx)\.)")
 
 
-def read_copies(setup, front, copies, name):
-    """Imbalances of every copy, run in decks of CHUNK copies one after another.
+def operating_guess(setup, front):
+    """Node voltages {code: {node: V}} of nominal copies, nodes within a copy named without its prefix."""
+    codes = sorted(GUESS_CODES.values())
+    copies = [Copy(0.0, {name: code for name in SLICERS}, label=f"guess at code {code}") for code in codes]
+    name = "guess"
+    raw = setup.folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    control = [f"tran 1p {GUESS_STOP:.1e}", f"write {name}.raw all"]
+    setup.run(slicer_deck(setup, front, copies, name, control), name, stop_time=GUESS_STOP)
+    if not raw.exists():
+        raise BenchError("the operating point guess wrote no node voltages")
+    return guess_table(spice.read_raw(raw), codes)
 
-    A deck's CPU time per copy grows with the number of copies it holds (3.1 s at four, 4.6 s
-    at sixteen, well over 10 s at 74, typical corner on a loaded machine), so small decks win.
+
+def guess_table(data, codes):
+    table = {code: {} for code in codes}
+    shared = {}
+    for vector, values in data.items():
+        node = vector[2:-1] if vector.startswith("v(") and vector.endswith(")") else vector
+        if "#" in node or not len(values) or not math.isfinite(float(values[0])):
+            continue
+        found = re.fullmatch(r"(n\.)?x(\d+)\.(.+)", node)
+        source = re.fullmatch(r"src([pn])(\d+)", node)
+        if found and int(found[2]) < len(codes):
+            table[codes[int(found[2])]][(found[1] or "") + found[3]] = float(values[0])
+        elif source and int(source[2]) < len(codes):
+            table[codes[int(source[2])]][f"src{source[1]}"] = float(values[0])
+        elif not found and not source:
+            shared[node] = float(values[0])
+    if not shared or any(len(nodes) < 10 for nodes in table.values()):
+        raise BenchError("the operating point guess holds too few nodes")
+    return {"shared": shared, "copies": table}
+
+
+def guess_code(node, codes):
+    """The guess copy whose trim bits match a node's own bits, or the mid code for a node of no bit."""
+    local = node[2:] if node.startswith("n.") else node
+    found = TRIM_NODE.match(local)
+    if not found:
+        return 32
+    code = codes[next(slicer for slicer, instance in INSTANCES.items() if local.startswith(instance + "."))]
+    top = (code >> 5) & 1
+    bit = top if found[3] else (code >> int(found[1] or found[2])) & 1
+    return GUESS_CODES[(top, bit)]
+
+
+def nodeset_lines(guess, copies):
+    settings = [f"v({node})={value:.6g}" for node, value in guess["shared"].items()]
+    for index, copy in enumerate(copies):
+        for node, value in guess["copies"][32].items():
+            code = guess_code(node, copy.codes)
+            value = guess["copies"][code].get(node, value)
+            if node.startswith("src"):
+                settings.append(f"v({node}{index})={value:.6g}")
+            elif node.startswith("n."):
+                settings.append(f"v(n.x{index}.{node[2:]})={value:.6g}")
+            else:
+                settings.append(f"v(x{index}.{node})={value:.6g}")
+    return [".nodeset " + " ".join(settings[start:start + 16]) for start in range(0, len(settings), 16)]
+
+
+def deck_stop(crossings, copies):
+    """End of a deck: the last first clock crossing of the slicers it reads, plus the read window."""
+    return max(crossings[name] for copy in copies for name in copy.read) + READ_WINDOW + STOP_MARGIN
+
+
+def read_copies(setup, front, copies, name, crossings, guess=None):
+    """Imbalances of every copy, in its own order, run in decks of CHUNK copies one after another.
+
+    Copies that read only early slicers go last and share decks, which stop after their last read.
+    The others keep their order, so that their decks hold the same copies as with a common stop.
     """
-    read = []
+    order = sorted(range(len(copies)), key=lambda index: -deck_stop(crossings, [copies[index]]))
+    read = [None] * len(copies)
     for part, start in enumerate(range(0, len(copies), CHUNK)):
-        chunk = copies[start:start + CHUNK]
-        read += imbalances(run_copies(setup, front, chunk, f"{name}_{part}"), chunk, setup.vdd)
+        indices = order[start:start + CHUNK]
+        chunk = [copies[index] for index in indices]
+        data = run_copies(setup, front, chunk, f"{name}_{part}", deck_stop(crossings, chunk), guess)
+        for index, entry in zip(indices, imbalances(data, chunk, setup.vdd)):
+            read[index] = entry
     return read
 
 
-def run_copies(setup, front, copies, name, stop=None):
-    stop = stop or decision_stop()
+def run_copies(setup, front, copies, name, stop, guess=None):
     raw = setup.folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    setup.run(slicer_deck(setup, front, copies, name, stop), name, stop_time=stop)
+    control = transient_control(setup, copies, name, stop)
+    setup.run(slicer_deck(setup, front, copies, name, control, guess), name, stop_time=stop)
     if not raw.exists():
         raise BenchError(f"{name} wrote no waveforms")
     return spice.read_raw(raw)
@@ -339,10 +438,12 @@ def rising_crossings(time, value, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def first_edges(data, vdd):
+def first_edges(data, vdd, slicers=SLICERS):
     """Each slicer's first clock crossing at vdd/2."""
     edges = {}
     for slicer, clock in CLOCKS.items():
+        if slicer not in slicers:
+            continue
         found = rising_crossings(data["time"], data[f"v(x0.{clock})"], vdd / 2)
         found = found[found > FIRST_EDGE]
         if not len(found):
@@ -354,15 +455,15 @@ def first_edges(data, vdd):
 
 
 def imbalances(data, copies, vdd):
-    """Per copy and slicer: the net differential at the clock crossing and xn - xp over the read window."""
-    edges = first_edges(data, vdd)
+    """Per copy and slicer it reads: the net differential at the clock crossing and xn - xp over the read window."""
+    edges = first_edges(data, vdd, {name for copy in copies for name in copy.read})
     taus = np.arange(0.0, READ_WINDOW + TAU_STEP / 2, TAU_STEP)
     time = data["time"]
     result = []
     for index in range(len(copies)):
         net = data[f"v(x{index}.ctlep)"] - data[f"v(x{index}.ctlen)"]
         entry = {}
-        for slicer in SLICERS:
+        for slicer in copies[index].read:
             edge = edges[slicer]
             difference = data[f"v(x{index}.{INSTANCES[slicer]}.xn)"] - data[f"v(x{index}.{INSTANCES[slicer]}.xp)"]
             entry[slicer] = (float(np.interp(edge, time, net)), np.interp(edge + taus, time, difference))
@@ -487,6 +588,8 @@ class Point:
         self.setup = setup
         self.vdd = setup.vdd
         self.front = None
+        self.guess = None
+        self.crossings = None    # first clock crossing of each slicer, from the kickback run
         self.untrimmed = {}      # (seed, slicer): threshold at code 32, V
         self.nominal = {"strongarm": {}, "strongarm_mon": {}}   # cell: {code: threshold, V}
         self.shape = {}          # cell: 64 thresholds relative to code 32, V
@@ -506,7 +609,7 @@ class Point:
 
     def cell_threshold(self, read, first, second, cell, limit=EXTRAPOLATION_LIMIT):
         """A nominal cell's threshold, from the monitor or as the mean of the four identical strongarms."""
-        names = ("m",) if cell == "strongarm_mon" else ("de", "do", "ee", "eo")
+        names = CELL_SLICERS[cell]
         return float(np.mean([self.pair_threshold(read, first, second, name, limit) for name in names]))
 
     # FIRST ROUND
@@ -528,8 +631,10 @@ class Point:
             pairs[("middle", monitor_code)] = len(copies)
             for level in MIDDLE_LEVELS:
                 codes = {"de": 31, "do": 32, "ee": 33, "eo": 32, "m": monitor_code}
-                copies.append(Copy(level, codes, label=f"nominal near code 32, monitor at {monitor_code}"))
-        read = read_copies(self.setup, self.front, copies, "untrimmed")
+                used = ("de", "do", "ee", "m") if monitor_code == 32 else ("m",)
+                copies.append(Copy(level, codes, label=f"nominal near code 32, monitor at {monitor_code}",
+                                   read=used))
+        read = read_copies(self.setup, self.front, copies, "untrimmed", self.crossings, self.guess)
 
         for seed in self.seeds:
             first = pairs[("seed", seed)]
@@ -559,8 +664,8 @@ class Point:
             seeds = {slicer: key[0] for slicer, key in row.items()}
             for offset in (-REFINE_HALF, REFINE_HALF):
                 copies.append(Copy(level + offset, {name: 32 for name in SLICERS}, seeds,
-                                   ", ".join(f"{name} seed {seed}" for name, seed in seeds.items())))
-        read = read_copies(self.setup, self.front, copies, "untrimmed_far")
+                                   ", ".join(f"{name} seed {seed}" for name, seed in seeds.items()), read=row))
+        read = read_copies(self.setup, self.front, copies, "untrimmed_far", self.crossings, self.guess)
         for index, row in enumerate(rows):
             for slicer, key in row.items():
                 self.untrimmed[key] = self.pair_threshold(read, 2 * index, 2 * index + 1, slicer)
@@ -606,7 +711,7 @@ class Point:
                 row_codes = {slicer: 32 for slicer in SLICERS}
                 row_codes.update({slicer: jobs[key][side] for slicer, key in row.items()})
                 copies.append(Copy(level, row_codes, seeds, ", ".join(f"{slicer} seed {key[0]}"
-                                                                      for slicer, key in row.items())))
+                                                                      for slicer, key in row.items()), read=row))
         ends = {}
         if refine_ends:
             for cell in self.nominal:
@@ -614,8 +719,8 @@ class Point:
                     ends[(cell, code)] = len(copies)
                     for level in (-END_REFINE_HALF, END_REFINE_HALF):
                         copies.append(Copy(self.nominal[cell][code] + level, {slicer: code for slicer in SLICERS},
-                                           label=f"nominal at code {code}"))
-        read = read_copies(self.setup, self.front, copies, name)
+                                           label=f"nominal at code {code}", read=CELL_SLICERS[cell]))
+        read = read_copies(self.setup, self.front, copies, name, self.crossings, self.guess)
 
         for index, row in enumerate(rows):
             for slicer, key in row.items():
@@ -657,18 +762,20 @@ class Point:
         """Largest excursion of the CTLE net differential from its settled value, all five slicers clocking."""
         copies = [Copy(0.0, {name: 32 for name in SLICERS}, {name: 1 for name in SLICERS}, "seed 1 clocking")]
         stop = FIRST_EDGE + KICKBACK_CYCLES * PERIOD
-        data = run_copies(self.setup, self.front, copies, "kickback", stop=stop)
+        data = run_copies(self.setup, self.front, copies, "kickback", stop, self.guess)
         self.kickback = kickback(data["time"], data["v(x0.ctlep)"] - data["v(x0.ctlen)"])
+        self.crossings = first_edges(data, self.vdd)
         return data
 
     # WHOLE POINT
 
     def measure(self):
         self.front = front_end(self.setup)
+        self.guess = operating_guess(self.setup, self.front)
+        self.measure_kickback()
         self.first_round()
         self.refine_untrimmed()
         self.trim()
-        self.measure_kickback()
 
     def record(self):
         """Per-slicer results beside the run's decks, for reading after the run; nothing reads it back."""

@@ -84,6 +84,7 @@ from riceye.slicer_bench import BenchError  # noqa: E402
 
 VDD = 0.7
 TAUS = np.arange(0.0, 35e-12, 0.25e-12)
+MID = {name: 32 for name in bench.SLICERS}
 
 
 def imbalance(level, threshold, offset=0.0):
@@ -145,7 +146,7 @@ def test_imbalances_read_at_each_clock_crossing():
         sign = 1 if slicer != "eo" else -1
         data[f"v(x0.{bench.INSTANCES[slicer]}.xn)"] = VDD / 2 + sign * growth / 2
         data[f"v(x0.{bench.INSTANCES[slicer]}.xp)"] = VDD / 2 - sign * growth / 2
-    read = bench.imbalances(data, [None], VDD)
+    read = bench.imbalances(data, [bench.Copy(0.0, MID)], VDD)
     for slicer in bench.SLICERS:
         level, values = read[0][slicer]
         assert level == pytest.approx(3e-3)
@@ -156,7 +157,7 @@ def test_imbalances_fail_when_the_run_ends_early():
     time = np.arange(0.0, 60e-12, 0.5e-12)
     data = {"time": time, **{f"v(x0.{clock})": VDD * (time > 40e-12) for clock in bench.CLOCKS.values()}}
     with pytest.raises(BenchError):
-        bench.imbalances(data, [None], VDD)
+        bench.imbalances(data, [bench.Copy(0.0, MID)], VDD)
 
 
 # WORST AND SPREAD
@@ -299,3 +300,144 @@ def test_group_rows_keeps_one_slicer_of_each_kind_within_the_width():
         assert max(found) - min(found) <= 6e-3
         assert all(slicer == key[1] for slicer, key in row.items())
     assert sum(len(row) for row in rows) == len(values)
+
+
+# OPERATING POINT GUESS
+
+def test_trim_nodes_take_the_guess_with_their_own_bits():
+    codes = {"de": 16, "do": 48, "ee": 32, "eo": 31, "m": 36}
+    assert bench.guess_code("xsa_de.xup4.line", codes) == 31
+    assert bench.guess_code("xsa_de.xup3.line", codes) == 0
+    assert bench.guess_code("xsa_do.xdn4.mid", codes) == 63
+    assert bench.guess_code("xsa_do.tb0", codes) == 32
+    assert bench.guess_code("xsa_eo.xdnx.line", codes) == 0
+    assert bench.guess_code("xsa_m.tb2", codes) == 63
+    assert bench.guess_code("xsa_m.xbar5.y", codes) == 63
+    assert bench.guess_code("ctlep", codes) == 32
+    assert bench.guess_code("xsa_ee.xp", codes) == 32
+
+
+def guess_data():
+    data = {"vdd": np.array([0.7, 0.7]), "nbias": np.array([0.45, 0.45]), "vdd#branch": np.array([-1e-3, -1e-3]),
+            "n.x0.xsa_de.nin1#di": np.array([0.1, 0.1])}
+    for index, code in enumerate((0, 31, 32, 63)):
+        data[f"srcp{index}"] = np.array([0.6 + index * 1e-3] * 2)
+        data[f"x{index}.ctlep"] = np.array([0.59, 0.59])
+        for slicer in bench.SLICERS:
+            for bit in range(6):
+                data[f"x{index}.{bench.INSTANCES[slicer]}.tb{bit}"] = np.array([0.7 * (1 - ((code >> bit) & 1))] * 2)
+            data[f"x{index}.{bench.INSTANCES[slicer]}.xup2.line"] = np.array([code * 1e-3] * 2)
+    return data
+
+
+def test_guess_table_files_each_node_under_its_code():
+    guess = bench.guess_table(guess_data(), [0, 31, 32, 63])
+    assert guess["shared"] == {"vdd": 0.7, "nbias": 0.45}
+    assert guess["copies"][63]["srcp"] == pytest.approx(0.603)
+    assert guess["copies"][31]["xsa_de.xup2.line"] == pytest.approx(0.031)
+    assert guess["copies"][0]["xsa_m.tb4"] == pytest.approx(0.7)
+
+
+def test_nodesets_follow_each_copy_and_code():
+    guess = bench.guess_table(guess_data(), [0, 31, 32, 63])
+    copies = [bench.Copy(0.0, {name: 32 for name in bench.SLICERS}),
+              bench.Copy(3e-3, {"de": 4, "do": 63, "ee": 32, "eo": 0, "m": 20})]
+    settings = " ".join(bench.nodeset_lines(guess, copies)).split()
+    assert all(word == ".nodeset" or word.startswith("v(") for word in settings)
+    values = dict(word.split("=") for word in settings if word != ".nodeset")
+    assert values["v(vdd)"] == "0.7"
+    assert float(values["v(srcp1)"]) == pytest.approx(0.602)
+    assert float(values["v(x1.xsa_de.xup2.line)"]) == pytest.approx(0.031)
+    assert float(values["v(x1.xsa_do.xup2.line)"]) == pytest.approx(0.063)
+    assert float(values["v(x1.xsa_eo.xup2.line)"]) == pytest.approx(0.0)
+    assert float(values["v(x1.xsa_m.xup2.line)"]) == pytest.approx(0.031)
+    assert float(values["v(x0.xsa_m.xup2.line)"]) == pytest.approx(0.032)
+    assert float(values["v(x1.xsa_de.tb2)"]) == pytest.approx(0.0)
+    assert float(values["v(x1.xsa_m.tb2)"]) == pytest.approx(0.0)
+    assert float(values["v(x1.xsa_m.tb5)"]) == pytest.approx(0.7)
+
+
+def test_a_short_guess_fails():
+    data = guess_data()
+    with pytest.raises(BenchError):
+        bench.guess_table({"vdd": data["vdd"]}, [0, 31, 32, 63])
+    with pytest.raises(BenchError):
+        bench.guess_table({name: values for name, values in data.items() if not name.startswith("x3.")},
+                          [0, 31, 32, 63])
+
+
+# DECK STOP AND DRAWS
+
+CROSSINGS = {"de": 30e-12, "do": 118e-12, "ee": 72e-12, "eo": 160e-12, "m": 66e-12}
+
+
+def deck_data(copies, stop):
+    """Clocks crossing at CROSSINGS, each copy's level on its net, imbalances growing from each crossing."""
+    time = np.arange(0.0, stop, 0.5e-12)
+    data = {"time": time}
+    for slicer, clock in bench.CLOCKS.items():
+        data[f"v(x0.{clock})"] = VDD * np.clip((time - CROSSINGS[slicer]) / 2e-12 + 0.5, 0, 1)
+    for index, copy in enumerate(copies):
+        data[f"v(x{index}.ctlep)"] = 0.6 + copy.level / 2 + 0 * time
+        data[f"v(x{index}.ctlen)"] = 0.6 - copy.level / 2 + 0 * time
+        for slicer in bench.SLICERS:
+            growth = np.where(time > CROSSINGS[slicer], (time - CROSSINGS[slicer]) * 1e9 * copy.level, 0.0)
+            data[f"v(x{index}.{bench.INSTANCES[slicer]}.xn)"] = VDD / 2 + growth / 2
+            data[f"v(x{index}.{bench.INSTANCES[slicer]}.xp)"] = VDD / 2 - growth / 2
+    return data
+
+
+def test_decks_stop_after_the_last_crossing_they_read():
+    full = bench.Copy(0.0, MID)
+    early = bench.Copy(0.0, MID, read=("m",))
+    tail = bench.READ_WINDOW + bench.STOP_MARGIN
+    assert bench.deck_stop(CROSSINGS, [full]) == pytest.approx(160e-12 + tail)
+    assert bench.deck_stop(CROSSINGS, [early]) == pytest.approx(66e-12 + tail)
+    assert bench.deck_stop(CROSSINGS, [early, bench.Copy(0.0, MID, read=("do", "de"))]) == pytest.approx(118e-12 + tail)
+    with pytest.raises(BenchError):
+        bench.Copy(0.0, MID, read=())
+
+
+def test_an_early_deck_reads_only_its_own_slicers():
+    copies = [bench.Copy(2e-3, MID, read=("m", "de"))]
+    read = bench.imbalances(deck_data(copies, bench.deck_stop(CROSSINGS, copies)), copies, VDD)
+    assert sorted(read[0]) == ["de", "m"]
+    assert read[0]["m"][0] == pytest.approx(2e-3)
+    with pytest.raises(BenchError):
+        bench.imbalances(deck_data(copies, bench.deck_stop(CROSSINGS, copies)), [bench.Copy(2e-3, MID)], VDD)
+
+
+def test_copies_come_back_in_their_own_order(monkeypatch):
+    decks = []
+
+    def run(setup, front, chunk, name, stop, guess):
+        decks.append((stop, [copy.label for copy in chunk]))
+        return deck_data(chunk, stop)
+
+    monkeypatch.setattr(bench, "run_copies", run)
+    monkeypatch.setattr(bench, "CHUNK", 2)
+    reads = [bench.SLICERS, ("m",), bench.SLICERS, ("m",), ("de", "ee")]
+    copies = [bench.Copy((index + 1) * 1e-3, MID, label=str(index), read=read) for index, read in enumerate(reads)]
+    setup = type("Setup", (), {"vdd": VDD})()
+    read = bench.read_copies(setup, None, copies, "order", CROSSINGS)
+    assert [entry[copy.read[0]][0] for entry, copy in zip(read, copies)] == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3, 5e-3])
+    assert [labels for _, labels in decks] == [["0", "2"], ["4", "1"], ["3"]]
+    tail = bench.READ_WINDOW + bench.STOP_MARGIN
+    assert [stop for stop, _ in decks] == pytest.approx([160e-12 + tail, 72e-12 + tail, 66e-12 + tail])
+
+
+def test_each_copy_gets_the_lane_draw_of_its_seed(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_WIRE_SCALE", "SIGNOFF_RSCALE"):
+        monkeypatch.delenv(name, raising=False)
+    setup = bench.Setup("typical", tmp_path)
+    copies = [bench.Copy(0.0, {name: 32 for name in bench.SLICERS}, {name: 3 for name in bench.SLICERS}),
+              bench.Copy(0.0, {name: 32 for name in bench.SLICERS}, {"m": 5, "de": 3})]
+    direct = []
+    for index, copy in enumerate(copies):
+        for name, seed in copy.seeds.items():
+            for path in [bench.INSTANCES[name]] + (["xmux"] if name == "m" else []):
+                direct += bench.mismatch.alter_lines(setup.netlist_text, "rx_lane", f"xlane.{path}", f"x{index}.{path}",
+                                                     seed, sigma_one_fin=bench.SIGMA_ONE_FIN)
+    assert bench.mismatch_lines(setup, copies) == direct
+    assert bench.mismatch_lines(setup, copies) == direct
+    assert bench.mismatch_lines(setup, copies[::-1]) != direct

@@ -92,13 +92,19 @@ module trim_tb;
 
             // One word a cycle, eight decisions of every slicer, each with its own noise draw.
             always @(negedge clk) begin
+                logic [15:0] next_data;
+                logic [15:0] next_edges;
+                logic [7:0]  next_monitor;
                 for (int j = 0; j < 8; j++) begin
-                    data[2*j]    <= decide(0);
-                    data[2*j+1]  <= decide(1);
-                    edges[2*j]   <= decide(2);
-                    edges[2*j+1] <= decide(3);
-                    monitor[j]   <= decide(4);
+                    next_data[2*j]    = decide(0);
+                    next_data[2*j+1]  = decide(1);
+                    next_edges[2*j]   = decide(2);
+                    next_edges[2*j+1] = decide(3);
+                    next_monitor[j]   = decide(4);
                 end
+                data <= next_data;
+                edges <= next_edges;
+                monitor <= next_monitor;
             end
 
             function automatic logic decide(input int s);
