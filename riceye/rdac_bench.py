@@ -32,16 +32,20 @@ ICODES = 64
 RESET_ICODE = 25
 TRIM_MID = 32
 WINDOW = (3, 57)          # calibrated icode, so that neither search clips with 2 mV of offset
+HELD_LIMIT_MV = 0.5        # half an LSB, below a decoded line or a 1 % current error
+SENSITIVE_MV = 1.5        # half the history split and a sigma of the decision noise, from the reference
 
 # STRING SEED PATHS
 # Each lane instance path takes its draw on the bench instance of the same name.
 FRONT_PATHS = ("xlane.xctle1", "xlane.xctle2", "xlane.xbias")
 STRING_PATHS = ("xlane.xbias", "xlane.xidac", "xlane.xrdac")
 MONITOR_PATHS = ("xlane.xbias", "xlane.xidac", "xlane.xrdac", "xlane.xmux", "xlane.xsa_m")
+HELD_PATHS = ("xlane.xrdac", "xlane.xmux", "xlane.xsa_m")   # the current DAC's draw arrives in its string current
+HELD_NETS = ("c6", "t6", *(f"tapb{bit}" for bit in range(8)), *(f"grpb{bit}" for bit in range(8)))
 
 # CLOCKED DECISIONS
 PERIOD = 1 / 6e9
-CLOCK_START = 100e-12     # rising crossing of the bench clock's first cycle
+CLOCK_START = PERIOD / 2  # rising crossing of the first cycle, so the clock sits at its common mode at the operating point
 CLOCK_SWING = 0.3
 CLOCK_COMMON_MODE = 0.5
 CLOCK_EDGE = 25e-12
@@ -50,6 +54,7 @@ TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so
 TEMPLATE_SWITCH = 10e-12
 MAX_STEP = 2e-12          # 3 ps moved the regeneration and the thresholds by half a millivolt, 2 ps by 0.03 mV
 READ_AFTER_EDGE = 100e-12  # the SR latch holds the decision through precharge, 30 to 60 ps after the edge
+LAST_WINDOW = 70e-12      # after the last cycle's rising crossing, past its imbalance offsets at every corner
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
 IMBALANCE_LIMIT = 0.15    # V of xp - xn, where regeneration is still linear in the input
 READ_FLOOR = 15e-3        # V of xp - xn, above which a read cycle's imbalance is its input's
@@ -58,11 +63,13 @@ SPREAD_LIMIT_MV = 0.25    # between the imbalance offsets that give one threshol
 SLOPE_STEP_MV = 2.0       # between the two levels of a full measure
 HISTORY_STEP_MV = 6.0     # from the guess, for cycles that set the next cycle's history
 STATIC_CYCLES = 2
-STARTUP_CYCLES = 2
+STATIC_STEP_MV = 3.0      # from the guess, for a static read through the reference
+STARTUP_CYCLES = 1
 RECENTRE_MV = 2.0         # a read further from its threshold than this is read again about it
 DC_COPIES = 3
 CLOCKED_CHAINS = 4
 STATIC_SPREAD_MV = 1.5    # a seed's untrimmed offset is read far from its input, for the trim search alone
+NEAR_MV = 1.0             # an untrimmed offset read this close to zero is taken from its last offsets
 MIN_SLOPE = 8e-3          # V of xp - xn per mV of input, below which an offset is too early to read
 RETRIES = 3
 SHAPE_CODES = (16, 32, 48, 80, 96, 112)
@@ -137,6 +144,9 @@ class Point:
             self.netlist_text = spice.leaf_netlist(LEAF_CELLS)
             self.netlist = self.netlist_text
         self.runs = []
+        self.held = None
+        self.draws = {}
+        self.held_outputs = {}    # label: (seed, icode, vcode, refp - refn in mV at the operating point)
 
     def run(self, deck, name, lines, control, stop_time=None, raw=None, folder=None):
         """Title, header, cells, the deck's body, extra lines and a control section; returns the log
@@ -170,6 +180,15 @@ class Point:
         """alter lines putting seed's lane draw on the devices under prefix (a bench instance path)."""
         if seed == 0:
             return []
+        if not prefix:
+            return self.draw(paths, "", seed)
+        # A seed's draw is found once, under a stand-in prefix, since every copy takes the same.
+        key = (tuple(paths), seed)
+        if key not in self.draws:
+            self.draws[key] = self.draw(paths, "xstandin", seed)
+        return [line.replace("alter @n.xstandin.", f"alter @n.{prefix}.", 1) for line in self.draws[key]]
+
+    def draw(self, paths, prefix, seed):
         lines = []
         for lane_path in paths:
             bench = f"{prefix}.{lane_path.split('.')[-1]}" if prefix else lane_path.split(".")[-1]
@@ -179,6 +198,8 @@ class Point:
                 raise BenchError(f"mismatch of {lane_path}: {error}") from error
             if not found:
                 raise BenchError(f"no mismatch lines for {lane_path}")
+            if not all(line.startswith(f"alter @n.{bench}.") for line in found):
+                raise BenchError(f"mismatch lines of {lane_path} outside {bench}")
             lines += found
         return lines
 
@@ -235,10 +256,12 @@ def node_voltages(log, prefix):
     return found
 
 
-def string_copy(name, icode, vcode, vmid):
+def string_copy(name, icode, vcode, vmid, held=None):
     code_bits = " ".join(bits(icode, 6) + bits(vcode, 7))
+    cell = "sign_string" if held is None else " ".join(held) + " sign_string_held"
     return [f"Vmid_{name} vmid_{name} 0 {vmid:.6f}",
-            f"X{name} {code_bits} vmid_{name} refp_{name} refn_{name} vdd 0 sign_string"]
+            f"X{name} {code_bits} vmid_{name} refp_{name} refn_{name} out_{name} sink_{name} vdd 0 {cell}",
+            f"Vsense_{name} out_{name} sink_{name} 0"]
 
 
 def seed_taps(point, seed, icodes, vmid, templates, check=True, folder=None):
@@ -249,31 +272,51 @@ def seed_taps(point, seed, icodes, vmid, templates, check=True, folder=None):
     """
     copies = [(icode, 127) for icode in sorted(set(icodes))] + ([(RESET_ICODE, 0)] if check else [])
     lines, control = [], ["set filetype=binary"]
+    # Every deck but the draw-free lane's checked one holds the RDAC's decoder, whose lines come
+    # from the template chains' own decoders.
+    subckt, removed = held_rdac(point)
+    real = check and seed == 0
+    if not real:
+        lines += subckt.splitlines()
     for icode, vcode in copies:
         copy = f"s{seed}_{icode}_{vcode}"
-        lines += string_copy(copy, icode, vcode, vmid)
-        lines += nodeset_lines(string_nodeset(templates, vcode, icode), f"x{copy}")
-        control += point.alters(STRING_PATHS, f"x{copy}", seed)
+        values = string_nodeset(templates, vcode, icode)
+        sink = values.pop("idac_out")
+        alters = point.alters(STRING_PATHS, f"x{copy}", seed)
+        if real:
+            lines += string_copy(copy, icode, vcode, vmid)
+        else:
+            lines += string_copy(copy, icode, vcode, vmid, held_levels(templates[vcode], point.vdd))
+            values = held_nodeset(values, removed, keep_current=True)
+            alters = [line for line in alters if not removed_device(line, f"x{copy}", removed)]
+        lines += nodeset_lines(values, f"x{copy}")
+        lines.append(f".nodeset v(out_{copy})={sink:.6g} v(sink_{copy})={sink:.6g}")
+        control += alters
     name = f"taps_s{seed}_" + "_".join(f"{icode}v{vcode}" for icode, vcode in copies)
     control += ["op", f"write {name}.raw"]
     log, data = point.run("sign_taps.sp", name, lines, control, raw=f"{name}.raw", folder=folder)
-    taps, selector = {}, 0.0
+    taps, currents, selector = {}, {}, 0.0
     for icode, vcode in copies:
         copy = f"s{seed}_{icode}_{vcode}"
         try:
             table = np.array([float(data[tap_name(f"x{copy}", code)][0]) for code in range(CODES)])
             refp, refn = float(data[f"v(refp_{copy})"][0]), float(data[f"v(refn_{copy})"][0])
+            current = float(data[f"i(vsense_{copy})"][0])
         except (KeyError, IndexError) as error:
             raise BenchError(f"the tap run holds no {error}") from None
         if not np.all(np.isfinite(table)) or not np.all(np.diff(table) > 0):
             raise BenchError(f"seed {seed} icode {icode}: the taps do not rise along the string")
+        if not current > 0:
+            raise BenchError(f"seed {seed} icode {icode}: string current {current:.3e} A")
         selector = max(selector, abs(refp - table[vcode]), abs(refn - table[CODES - 1 - vcode]))
         taps.setdefault(icode, table)
-    return taps, selector
+        currents.setdefault(icode, current)
+    return taps, currents, selector
 
 
 def string_taps(point, requests, vmid, templates, checks=()):
-    """{seed: {icode: taps}} for every (seed, icodes) in requests, and the worst selector miss.
+    """{seed: {icode: taps}} and {seed: {icode: string current}} for every (seed, icodes) in
+    requests, and the worst selector miss.
 
     Decks hold at most DC_COPIES operating points, because .nodeset costs ngspice time in
     proportion to the nodes it names times all the nodes of the deck, and two run at a time.
@@ -298,14 +341,15 @@ def string_taps(point, requests, vmid, templates, checks=()):
         finally:
             folders.put(folder)
 
-    found, miss = {}, 0.0
+    found, currents, miss = {}, {}, 0.0
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = [(seed, pool.submit(job, seed, chunk, check)) for seed, chunk, check in jobs]
         for seed, future in futures:
-            taps, selector = future.result()
+            taps, amps, selector = future.result()
             found.setdefault(seed, {}).update(taps)
+            currents.setdefault(seed, {}).update(amps)
             miss = max(miss, selector)
-    return found, miss
+    return found, currents, miss
 
 
 def tap_threshold(table):
@@ -342,9 +386,9 @@ class Chain:
     - full: the guess after a 0 and after a 1, then the same SLOPE_STEP higher, which gives the
       slope of xp - xn against the input for either history.
     - pair: the guess after a 0 and after a 1, read against the chain's slopes.
-    - static: the bench reference (select 1 or 2, VREF) or the common mode (select 3) held, as
-      range calibration and offset trim apply them, each read cycle read against the slopes of a
-      select-0 chain at the same codes with the history it met.
+    - static: the bench reference (select 1 or 2, STATIC_STEP above the guess) or the common mode
+      (select 3) held, as range calibration and offset trim apply them, each read cycle read against
+      the slopes of a select-0 chain at the same codes with the history it met.
     """
 
     # (history steps from the guess, bit it must decide or None for a read, slope steps)
@@ -354,8 +398,9 @@ class Chain:
     }
 
     def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV,
-                 startup=STARTUP_CYCLES, reads=STATIC_CYCLES):
+                 startup=STARTUP_CYCLES, reads=STATIC_CYCLES, current=None):
         self.label = label
+        self.current = current          # string current in A of the seed at icode, for a held chain
         self.spread = spread
         self.startup = startup
         self.reads = reads
@@ -366,11 +411,14 @@ class Chain:
         self.common_mode = common_mode
         self.blocks = [tuple(block) for block in blocks]
         self.slopes = slopes            # V of xp - xn per mV at each offset after a 0 and a 1, when given
-        # The first cycles after the operating point only bring the reference's kickback and the
-        # clock buffer's self-bias to their running state, and are never read.
+        # The first cycles after the operating point only bring the reference's kickback to its
+        # running state, and are never read. A full or pair measure opens with a history cycle that
+        # does the same, and a static one needs a decision before its first read.
         _, kind, select, guess = self.blocks[0]
         if kind == "static":
-            start = (select, {1: VREF_MV, 2: -VREF_MV}.get(select, 0.0))
+            startup = max(startup, 1)
+        if kind == "static":
+            start = (select, static_level(select, guess))
         else:
             start = (select, guess - HISTORY_STEP_MV)
         self.cycles = [start] * startup
@@ -379,9 +427,7 @@ class Chain:
         for name, kind, select, guess in self.blocks:
             first = len(self.cycles)
             if kind == "static":
-                level = {1: VREF_MV, 2: -VREF_MV, 3: 0.0}.get(select)
-                if level is None:
-                    raise BenchError("a static measure holds select 1, 2 or 3")
+                level = static_level(select, guess)
                 self.cycles += [(select, level)] * reads
                 self.expected += [None] * reads
                 self.spans[name] = (kind, first, len(self.cycles))
@@ -397,7 +443,17 @@ class Chain:
         """The same chain with new guesses {name: guess}."""
         blocks = [(name, kind, select, guesses.get(name, guess)) for name, kind, select, guess in self.blocks]
         return Chain(self.label, self.seed, self.vcode, self.icode, self.trim, self.common_mode, blocks, self.slopes,
-                     self.spread, self.startup, self.reads)
+                     self.spread, self.startup, self.reads, self.current)
+
+
+def static_level(select, guess):
+    """Input of a static measure in mV: zero at select 3, and STATIC_STEP above the guess through the
+    reference, since a read within a millivolt of its threshold carries the select's own kickback."""
+    if select == 3:
+        return 0.0
+    if select in (1, 2):
+        return guess + STATIC_STEP_MV
+    raise BenchError("a static measure holds select 1, 2 or 3")
 
 
 def clock_parameters():
@@ -418,8 +474,9 @@ def staircase(values):
     return "pwl(" + " ".join(f"{moment:.6e} {value:.6f}" for moment, value in points) + ")"
 
 
-def chain_lines(index, chain, vmid, vdd, count):
-    """Instance and sources of one chain, its cycles padded to count with its last cycle."""
+def chain_lines(index, chain, vmid, vdd, count, held=None):
+    """Instance and sources of one chain, its cycles padded to count with its last cycle; with held,
+    the supply net of each decoded RDAC line, a sign_chain_held instance."""
     cycles = chain.cycles + [chain.cycles[-1]] * (count - len(chain.cycles))
     ctle_p, ctle_n, ref_p, ref_n, select_1, select_0 = [], [], [], [], [], []
     for select, level in cycles:
@@ -447,8 +504,14 @@ def chain_lines(index, chain, vmid, vdd, count):
                          f"{TEMPLATE_SWITCH + 10e-12:.3e} {final})")
             trim_nets.append(f"t{bit}_{name}")
     code_bits = bits(chain.vcode, 7) + bits(chain.icode, 6) + trim_nets
+    if held is None:
+        lines.append(f"X{name} ckp ckn cp_{name} cn_{name} rp_{name} rn_{name} s1_{name} s0_{name} {' '.join(code_bits)} "
+                     f"smp_{name} smn_{name} vdd 0 sign_chain")
+        return lines
+    if not chain.current or not chain.current > 0:
+        raise BenchError(f"{chain.label}: a held chain needs its string current")
     lines.append(f"X{name} ckp ckn cp_{name} cn_{name} rp_{name} rn_{name} s1_{name} s0_{name} {' '.join(code_bits)} "
-                 f"smp_{name} smn_{name} vdd 0 sign_chain")
+                 f"smp_{name} smn_{name} vdd 0 {' '.join(held)} sign_chain_held istring={chain.current:.6e}")
     return lines
 
 
@@ -468,14 +531,16 @@ def chain_vectors(index):
             f"v(x{name}.refp)", f"v(x{name}.refn)", f"v(x{name}.mm_p)", f"v(x{name}.mm_n)"]
 
 
-def clocked_deck_lines(chains, vmid, vdd, nodesets):
+def clocked_deck_lines(chains, vmid, vdd, nodesets, held=None):
     count = max(len(chain.cycles) for chain in chains) + 1
     lines = [".param " + " ".join(f"{key}={value}" for key, value in clock_parameters().items())]
     for index, chain in enumerate(chains):
-        lines += chain_lines(index, chain, vmid[chain.seed], vdd, count)
+        lines += chain_lines(index, chain, vmid[chain.seed], vdd, count, None if held is None else held[index])
         if nodesets is not None:
             lines += nodeset_lines(nodesets[index], f"xc{index}")
-    stop = CLOCK_START + (count - 2) * PERIOD + READ_AFTER_EDGE + 60e-12
+    # A deck stops once the last cycle's imbalance is read. That cycle is always a read, whose own
+    # bit no measure needs.
+    stop = CLOCK_START + (count - 2) * PERIOD + LAST_WINDOW
     return lines, count - 1, stop
 
 
@@ -512,22 +577,134 @@ def string_nodeset(templates, vcode, icode):
 
 
 def run_chains(point, chains, vmid, templates, name, folder=None):
-    """One transient of every chain; returns the raw vectors and the cycle count.
-
-    A chain at a vcode with no template gets no .nodeset, and the deck's operating point then
-    falls back on gmin stepping.
-    """
-    nodesets = [chain_nodeset(templates, chain.vcode, chain.icode) if chain.vcode in templates else {}
-                for chain in chains]
-    lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets)
+    """One transient of every chain, each a sign_chain_held instance; returns the raw vectors and
+    the cycle count."""
+    subckt, removed = held_rdac(point)
+    held, nodesets = [], []
+    for chain in chains:
+        if chain.vcode not in templates:
+            raise BenchError(f"{chain.label}: no template chain at vcode {chain.vcode}")
+        held.append(held_levels(templates[chain.vcode], point.vdd))
+        nodesets.append(held_nodeset(chain_nodeset(templates, chain.vcode, chain.icode), removed))
+    lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets, held)
+    lines = subckt.splitlines() + lines
     saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
     lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
     control = ["set filetype=binary"]
     for index, chain in enumerate(chains):
-        control += point.alters(MONITOR_PATHS, f"xc{index}", chain.seed)
+        control += [line for line in point.alters(HELD_PATHS, f"xc{index}", chain.seed)
+                    if not removed_device(line, f"xc{index}", removed)]
     control += [f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", f"write {name}.raw"]
-    _, data = point.run("sign_clocked.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw", folder=folder)
+    _, data = point.run("sign_held.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw", folder=folder)
     return data, count
+
+
+# HELD RDAC
+# The clocked chains hold the RDAC's code buffers and decoder, which are static at a fixed code,
+# and replace the current DAC by the string current of the same seed and icode. Both are most of
+# a chain's devices and no part of the monitor's kickback path.
+
+def subckt_lines(netlist_text, name):
+    """Lines of one .subckt of the netlist, continuations joined and comments dropped."""
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        text = raw.split(";")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        words = text.split()
+        if text.startswith("+"):
+            if inside:
+                lines[-1] += " " + text[1:].strip()
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                lines.append(text)
+            continue
+        if inside and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(text)
+    raise BenchError(f"the netlist holds no subckt {name}")
+
+
+def instance_nets(words):
+    kind = words[0][0].lower()
+    if kind == "x":
+        return [word.lower() for word in words[1:-1] if "=" not in word and word.lower() != "params:"]
+    if kind == "n":
+        return [word.lower() for word in words[1:5]]
+    return [word.lower() for word in words[1:3]]
+
+
+def instance_cell(words):
+    return [word for word in words[1:] if "=" not in word and word.lower() != "params:"][-1].lower()
+
+
+def derive_held(netlist_text):
+    """(rdac_held subckt text, names of the instances and nets it leaves out) from the netlist's rdac: every
+    subcircuit instance whose cell has no resistor goes, and the nets that it drove into what stays
+    become ports after the rdac's own."""
+    lines = subckt_lines(netlist_text, "rdac")
+    ports = [word.lower() for word in lines[0].split()[2:]]
+    kept, removed = [], []
+    for line in lines[1:]:
+        words = line.split()
+        if words[0][0].lower() == "x":
+            body = subckt_lines(netlist_text, instance_cell(words))[1:]
+            if not any(entry.split()[0][0].lower() == "r" for entry in body):
+                removed.append(words)
+                continue
+        kept.append(words)
+    driven = {net for words in removed for net in instance_nets(words)}
+    used = {net for words in kept if words[0][0].lower() != "c" for net in instance_nets(words)}
+    # wire loads of nets that only the left-out instances use go with them
+    kept = [words for words in kept if words[0][0].lower() != "c" or not set(instance_nets(words)) & (driven - used)]
+    held = (driven & used) - set(ports) - {"0"}
+    if held != set(HELD_NETS):
+        raise BenchError(f"the RDAC's decoded lines are {sorted(held)}, not the held chain's {list(HELD_NETS)}")
+    text = [".subckt rdac_held " + " ".join(ports + list(HELD_NETS))] + [" ".join(words) for words in kept]
+    gone = {words[0].lower() for words in removed} | (driven - used)
+    return "\n".join(text + [".ends rdac_held"]), gone
+
+
+def held_rdac(point):
+    if getattr(point, "held", None) is None:
+        point.held = derive_held(point.netlist_text)
+    return point.held
+
+
+def held_levels(template, vdd):
+    """Supply net of every decoded line from a draw-free chain's operating point at the same vcode."""
+    levels = []
+    for net in HELD_NETS:
+        value = template.get(f"xrdac.{net}")
+        if value is None:
+            raise BenchError(f"the template holds no xrdac.{net}")
+        if min(value, vdd - value) > 0.05 * vdd:
+            raise BenchError(f"the decoded line {net} sits at {value:.3f} V, off both rails")
+        levels.append("vdd" if value > vdd / 2 else "0")
+    return levels
+
+
+def held_nodeset(values, removed, keep_current=False):
+    """A chain's nodeset without the nodes that the held chain does not have, the current DAC's
+    kept with keep_current."""
+    kept = {}
+    for name, value in values.items():
+        steps = name.split(".")
+        current_dac = steps[0] in ("xbias", "xidac") or name in ("iref", "nbias", "nref", "bias_vmid")
+        if current_dac and not keep_current:
+            continue
+        if steps[0] == "xrdac" and (steps[1] in removed or steps[1] in HELD_NETS):
+            continue
+        kept[name] = value
+    return kept
+
+
+def removed_device(line, prefix, removed):
+    match = re.match(rf"alter @n\.{re.escape(prefix)}\.xrdac\.([^.]+)\.", line)
+    return bool(match and match[1] in removed)
 
 
 def chain_readings(point, chains, vmid, templates, name):
@@ -536,7 +713,9 @@ def chain_readings(point, chains, vmid, templates, name):
     .nodeset costs ngspice time in proportion to the nodes it names times all the nodes of the deck,
     so large decks spend longer on their operating point than on their cycles.
     """
-    groups = [chains[start:start + CLOCKED_CHAINS] for start in range(0, len(chains), CLOCKED_CHAINS)]
+    # Chains of like length share a deck, since every chain runs as long as the deck's longest.
+    ordered = sorted(chains, key=lambda chain: len(chain.cycles))
+    groups = [ordered[start:start + CLOCKED_CHAINS] for start in range(0, len(ordered), CLOCKED_CHAINS)]
     folders = queue.Queue()
     for worker in range(2):
         folders.put(point.folder / f"clocked{worker}")
@@ -561,6 +740,8 @@ def chain_readings(point, chains, vmid, templates, name):
                 for reading, value in zip(readings, np.interp(before, data["time"], common)):
                     reading["aux_cm"] = float(value)
                 found[chain.label] = readings
+                outputs = (data[f"v(x{prefix}.refp)"][0] - data[f"v(x{prefix}.refn)"][0]) * 1e3
+                point.held_outputs[chain.label] = (chain.seed, chain.icode, chain.vcode, float(outputs))
             except KeyError as error:
                 raise BenchError(f"{name}: the run holds no {error}") from None
             except BenchError as error:
@@ -602,14 +783,23 @@ def cycle_readings(time, clock, xp, xn, outp, outn, vdd, cycles):
         raise BenchError("the monitor clock edges are not a period apart")
     readings = []
     for cycle, edge in enumerate(edges):
-        read = edge + READ_AFTER_EDGE
-        if read > time[-1]:
-            raise BenchError(f"cycle {cycle}: the run ends before its decision is read")
-        level = np.interp(read, time, np.asarray(outp) - np.asarray(outn))
-        if abs(level) < 0.5 * vdd:
-            raise BenchError(f"cycle {cycle}: decision not resolved ({level:.3f} V)")
+        if edge + IMBALANCE_OFFSETS[-1] > time[-1]:
+            raise BenchError(f"cycle {cycle}: the run ends before its imbalance is read")
         imbalance = np.interp(edge + IMBALANCE_OFFSETS, time, np.asarray(xp) - np.asarray(xn))
-        readings.append({"edge": float(edge), "bit": int(level > 0), "imbalance": imbalance})
+        read = edge + READ_AFTER_EDGE
+        if read <= time[-1]:
+            level = np.interp(read, time, np.asarray(outp) - np.asarray(outn))
+            if abs(level) < 0.5 * vdd:
+                raise BenchError(f"cycle {cycle}: decision not resolved ({level:.3f} V)")
+            bit = int(level > 0)
+        elif cycle == cycles - 1:
+            # The last cycle's decision is taken from the regenerated pair at the run's end, and
+            # stays unknown when it has not resolved there.
+            level = float(np.asarray(xp)[-1] - np.asarray(xn)[-1])
+            bit = int(level < 0) if abs(level) >= 0.5 * vdd else None
+        else:
+            raise BenchError(f"cycle {cycle}: the run ends before its decision is read")
+        readings.append({"edge": float(edge), "bit": bit, "imbalance": imbalance})
     return readings
 
 
@@ -916,11 +1106,46 @@ def scaled(threshold_mv, offset_mv, seed_offset_mv, taps_mv, reference_taps_mv):
     return seed_offset_mv + (np.asarray(threshold_mv, dtype=float) - offset_mv) * taps_mv / reference_taps_mv
 
 
+def held_tap_error(outputs, taps, limit_mv=HELD_LIMIT_MV):
+    """Worst difference in mV between the held chains' outputs at their operating point and the DC
+    taps of the same seed and codes; beyond limit_mv a chain is not the circuit it stands for."""
+    if not outputs:
+        raise BenchError("no held chain ran")
+    worst_error = 0.0
+    for label, (seed, icode, vcode, value) in outputs.items():
+        expected = tap_mv(taps[seed], icode)[vcode]
+        error = value - expected
+        if not abs(error) <= limit_mv:
+            raise BenchError(f"{label}: held outputs {value:.3f} mV against the taps' {expected:.3f} mV")
+        worst_error = max(worst_error, abs(error))
+    return worst_error
+
+
+def calibration_icodes(result, transfer, vref_mv=VREF_MV, margin_mv=SENSITIVE_MV):
+    """The icodes of one lane's calibration that need taps of their own: the code found, both codes
+    about each flip, and every visited code whose predicted threshold lies within margin_mv of the
+    reference. A search step further away counts all ones or all zeros whatever the prediction's
+    error, so the searches and their counts stay as with every visited code measured.
+    A failed calibration needs every visited code."""
+    needed = {result["icode"]}
+    if result["cal_fail"]:
+        return needed | set(result["visited"])
+    for flip in (result["flip_straight"], result["flip_crossed"]):
+        upper = int(np.clip(math.ceil(flip), 0, ICODES - 1))
+        needed |= {max(upper - 1, 0), upper}
+    straight = np.asarray(transfer["straight"], dtype=float)
+    crossed = np.asarray(transfer["crossed"], dtype=float)
+    for code in result["visited"]:
+        if abs(straight[code] - vref_mv) < margin_mv or abs(crossed[code] + vref_mv) < margin_mv:
+            needed.add(code)
+    return needed
+
+
 # SIGN-OFF POINT
 
 TRIM_CURVE = (16, 48)     # besides the middle code, on the draw-free lane
 TRIM_STEP_GUESS_MV = 1.15
-KICK_GUESS_MV = 3.0
+KICK_GUESS_MV = 1.0       # the dummy-channel monitor, typical
 
 
 def tap_mv(taps, icode):
@@ -960,7 +1185,7 @@ def ideal_icode(spans_mv):
     return found
 
 
-def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
+def seed_offsets(point, seeds, common, vmid, templates, slopes, curve, currents):
     """Each seed's monitor threshold in mV at select 3, vcode 64 and icode 25 (the offset trim's
     condition) at a trim code near its own: {seed: (code, threshold)}.
 
@@ -977,7 +1202,8 @@ def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
         if not pending:
             return found
         chains = [Chain(f"s{seed}", seed, 64, RESET_ICODE, codes[seed], common[seed], [("offset", "static", 3, 0.0)],
-                        slopes=slopes, spread=STATIC_SPREAD_MV, startup=1, reads=1) for seed in pending]
+                        slopes=slopes, spread=STATIC_SPREAD_MV, startup=1, reads=1, current=currents[seed][RESET_ICODE])
+                  for seed in pending]
         found_readings = chain_readings(point, chains, vmid, templates, f"offsets_{attempt}")
         for seed, chain in zip(pending, chains):
             readings = found_readings[chain.label]
@@ -986,8 +1212,14 @@ def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
                 values, _ = block_result(chain, "static", list(range(first, last)), readings, slopes, chain.spread)
             except Unresolved as failure:
                 estimate = failure.estimate
+                if estimate is not None and abs(estimate) <= NEAR_MV:
+                    # The select's own kickback spreads a read this close to its threshold, and a
+                    # millivolt is all that the trim search and the offset's own figure need.
+                    history = readings[first - 1]["bit"]
+                    found[seed] = (codes[seed], estimate + (-0.5 if history else 0.5) * slopes["split"])
+                    continue
                 if estimate is None:
-                    estimate = -4 * step if readings[-1]["bit"] else 4 * step
+                    estimate = -4 * step if readings[-1]["imbalance"][-1] < 0 else 4 * step
                 moved = int(np.clip(codes[seed] - round(estimate / step), 0, ICODES - 1))
                 if moved == codes[seed]:
                     moved = int(np.clip(codes[seed] - np.sign(estimate), 0, ICODES - 1))
@@ -1003,6 +1235,7 @@ def seed_offsets(point, seeds, common, vmid, templates, slopes, curve):
 def run_point(point, seeds):
     """Every figure of one sign-off point, {name: value}."""
     started = own_seconds() + child_seconds()
+    started_own = own_seconds()
     all_seeds = [0, *seeds]
 
     # FRONT END
@@ -1011,30 +1244,41 @@ def run_point(point, seeds):
     # TEMPLATES AND FIRST TAPS
     templates = chain_templates(point, [0, 64, 127, *SHAPE_CODES], common[0], vmid[0])
     taps = {seed: {} for seed in all_seeds}
+    currents = {seed: {} for seed in all_seeds}
 
     def add_taps(wanted, checks=()):
         wanted = {seed: set(codes) - set(taps[seed]) for seed, codes in wanted.items()}
-        found, miss = string_taps(point, {seed: codes for seed, codes in wanted.items() if codes or seed in checks},
-                                  vmid, templates, checks)
+        found, amps, miss = string_taps(point, {seed: codes for seed, codes in wanted.items() if codes or seed in checks},
+                                        vmid, templates, checks)
         for seed, table in found.items():
             taps[seed].update(table)
+            currents[seed].update(amps[seed])
         return miss
 
-    selector = add_taps({seed: {32} for seed in all_seeds}, checks=all_seeds)
+    # The draw-free lane's taps set the code at which the draw-free transfer is measured, and
+    # every seed starts from that code.
+    selector = add_taps({0: {32}}, checks=[0])
     nominal_table = predicted_taps(taps[0])
     guessed_spans = (nominal_table[:, 127] - nominal_table[:, 0]) * (1 - 2 * KICK_GUESS_MV / FULL_SCALE_MV)
     run_icode = int(np.clip(round(ideal_icode(guessed_spans)), 0, ICODES - 1))
-    selector = max(selector, add_taps({0: {run_icode}}))
+    selector = max(selector, add_taps({seed: {run_icode} for seed in all_seeds}, checks=seeds))
     reference = tap_mv(taps[0], run_icode)
     trim_taps = tap_mv(taps[0], RESET_ICODE)
 
     # DRAW-FREE LANE WITH THE INPUTS OPEN
     # Every draw-free threshold is taken at trim code 32. The trim adds an offset alone, which the
     # transfers of the seeds take from their own trimmed offsets.
-    fulls = [Chain("F64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("open", "full", 0, trim_taps[64])]),
+    trim_current, run_current = currents[0][RESET_ICODE], currents[0][run_icode]
+    fulls = [Chain("F64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("open", "full", 0, trim_taps[64])],
+                   current=trim_current),
              Chain("N127", 0, 127, run_icode, TRIM_MID, common[0],
-                   [("op", "full", 0, reference[127] - KICK_GUESS_MV)]),
-             Chain("N0", 0, 0, run_icode, TRIM_MID, common[0], [("op", "full", 0, reference[0] + KICK_GUESS_MV)])]
+                   [("op", "full", 0, reference[127] - KICK_GUESS_MV)], current=run_current),
+             Chain("N0", 0, 0, run_icode, TRIM_MID, common[0], [("op", "full", 0, reference[0] + KICK_GUESS_MV)],
+                   current=run_current),
+             Chain("C127", 0, 127, run_icode, TRIM_MID, common[0],
+                   [("cal", "full", 1, reference[127] - KICK_GUESS_MV)], current=run_current),
+             Chain("C0", 0, 0, run_icode, TRIM_MID, common[0], [("cal", "full", 2, reference[0] + KICK_GUESS_MV)],
+                   current=run_current)]
     found, slopes = measure(point, fulls, vmid, templates, "nominal_open")
     open_middle = found["F64"]["open"]["mean"]
     kick_top = found["N127"]["op"]["mean"] - reference[127]
@@ -1044,18 +1288,18 @@ def run_point(point, seeds):
     # The trim curve is read with the inputs open at select 0, since far from its own code the
     # threshold at select 3 lies beyond what the imbalance reads. Select 3 differs from select 0 by
     # the middle code's difference.
-    reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64"),
-             Chain("C127", 0, 127, run_icode, TRIM_MID, common[0], [("cal", "static", 1, 0.0)], slopes="N127"),
-             Chain("C0", 0, 0, run_icode, TRIM_MID, common[0], [("cal", "static", 2, 0.0)], slopes="N0")]
+    reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64",
+                   current=trim_current)]
     reads += [Chain(f"W{code}", 0, 64, RESET_ICODE, code, common[0],
-                    [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64")
+                    [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64",
+                    current=trim_current)
               for code in TRIM_CURVE]
     for code in SHAPE_CODES:
         kick = kick_top if code > 64 else kick_bottom
         guess = reference[code] + open_middle - trim_taps[64] + kick * abs(code - 63.5) / 63.5
         nearest = "N127" if code > 96 else ("N0" if code < 32 else "F64")
         reads.append(Chain(f"K{code}", 0, code, run_icode, TRIM_MID, common[0], [("op", "pair", 0, guess)],
-                           slopes=nearest))
+                           slopes=nearest, current=run_current))
     found_reads, _ = measure(point, reads, vmid, templates, "nominal_reads", known=slopes)
     short_middle = found_reads["S64"]["short"]
     curve = {TRIM_MID: short_middle["mean"]}
@@ -1069,7 +1313,8 @@ def run_point(point, seeds):
 
     # OFFSET TRIM OF EVERY SEED
     seed_slopes = {"slope": slopes["F64"]["slope"], "split": short_middle["split"]}
-    offsets = seed_offsets(point, seeds, common, vmid, templates, seed_slopes, dict(zip(range(ICODES), trim_curve)))
+    offsets = seed_offsets(point, seeds, common, vmid, templates, seed_slopes, dict(zip(range(ICODES), trim_curve)),
+                           currents)
     transfers = [{"m": trim_curve}]
     transfers += [{"m": offsets[seed][1] + trim_curve - trim_curve[offsets[seed][0]]} for seed in seeds]
     try:
@@ -1090,8 +1335,8 @@ def run_point(point, seeds):
     op_codes = sorted(operation)
     correction = interpolated(op_codes, [operation[code] - reference[code] for code in op_codes])
     nominal_operation = reference + correction
-    straight = found_reads["C127"]["cal"]
-    crossed = found_reads["C0"]["cal"]
+    straight = found["C127"]["cal"]
+    crossed = found["C0"]["cal"]
     point.nominal = {"run_icode": run_icode, "trim": trim[0], "offset_mv": offset_nominal, "operation_mv": operation,
                      "straight": straight, "crossed": crossed, "trim_curve": curve}
 
@@ -1108,10 +1353,8 @@ def run_point(point, seeds):
                 "straight_split": straight["split"], "crossed_split": crossed["split"]})
         results = calibrate(calibration_transfers, point.folder)
         wanted = {}
-        for seed, result in zip(all_seeds, results):
-            icode = result["icode"]
-            needed = result["visited"] | {icode}
-            missing = needed - set(taps[seed])
+        for seed, result, transfer in zip(all_seeds, results, calibration_transfers):
+            missing = calibration_icodes(result, transfer) - set(taps[seed])
             if missing:
                 wanted[seed] = missing
         if not wanted:
@@ -1119,6 +1362,11 @@ def run_point(point, seeds):
         selector = max(selector, add_taps(wanted))
     else:
         raise BenchError("the calibration kept visiting icodes with no tap operating point")
+
+    # HELD CHAINS AGAINST THE TAPS
+    # A held chain's outputs at its operating point must be the tap differential of its seed and
+    # codes, which a wrong decoded line or string current would miss by a millivolt or more.
+    held_error = held_tap_error(point.held_outputs, taps)
 
     # FIGURES OF EVERY SEED
     rows = []
@@ -1160,6 +1408,7 @@ def run_point(point, seeds):
         "monitor_offset_mv": worst([row["offset"] for row in seed_rows]),
         "cal_fail": sum(row["cal_fail"] for row in seed_rows),
         "selector_error_uv": selector * 1e6,
+        "held_tap_error_uv": held_error * 1e3,
         "ctle_cm_v": common[0],
         "vmid_v": vmid[0],
         "seeds": len(seeds),
@@ -1168,7 +1417,9 @@ def run_point(point, seeds):
     }
     point.rows = rows
     figures["cpu_seconds_point"] = own_seconds() + child_seconds() - started
-    summary = {"figures": figures, "draw_free": point.nominal, "seeds": rows}
+    point.python_seconds = own_seconds() - started_own
+    summary = {"figures": figures, "draw_free": point.nominal, "seeds": rows,
+               "cpu_seconds_python": point.python_seconds}
     (point.folder / "rdac_point.json").write_text(json.dumps(summary, indent=1, default=float))
     return figures
 

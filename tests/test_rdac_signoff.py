@@ -133,7 +133,7 @@ def test_full_measure_finds_thresholds_and_slopes():
 
 
 def test_static_read_takes_the_missing_history_from_the_split():
-    chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 0.0)])
+    chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 63.5 - bench.STATIC_STEP_MV)])
     readings = [reading(0, 0.8)] * len(chain.cycles)
     _, first, last = chain.spans["cal"]
     values, _ = bench.block_result(chain, "static", list(range(first, last)), readings, synthetic_slopes())
@@ -142,11 +142,22 @@ def test_static_read_takes_the_missing_history_from_the_split():
 
 
 def test_sign_of_the_imbalance_sets_the_side():
-    chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 0.0)])
+    chain = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 63.5 - bench.STATIC_STEP_MV)])
     above = [reading(1, -0.8)] * len(chain.cycles)
     _, first, last = chain.spans["cal"]
     values, _ = bench.block_result(chain, "static", list(range(first, last)), above, synthetic_slopes())
     assert values["after1"] == pytest.approx(62.7, abs=1e-6)
+
+
+def test_static_level_sits_a_step_above_the_guess():
+    straight = bench.Chain("x", 0, 127, 40, 32, 0.6, [("cal", "static", 1, 63.1)])
+    crossed = bench.Chain("x", 0, 0, 40, 32, 0.6, [("cal", "static", 2, -64.2)])
+    short = bench.Chain("x", 0, 64, 25, 32, 0.6, [("short", "static", 3, 5.0)])
+    assert [level for _, level in straight.cycles] == pytest.approx([63.1 + bench.STATIC_STEP_MV] * len(straight.cycles))
+    assert [level for _, level in crossed.cycles] == pytest.approx([-64.2 + bench.STATIC_STEP_MV] * len(crossed.cycles))
+    assert {level for _, level in short.cycles} == {0.0}
+    with pytest.raises(bench.BenchError):
+        bench.Chain("x", 0, 64, 25, 32, 0.6, [("short", "static", 0, 0.0)])
 
 
 def test_history_cycle_with_the_wrong_bit_is_unresolved():
@@ -164,6 +175,31 @@ def test_unresolved_decision_fails():
     flat = np.zeros_like(time)
     with pytest.raises(bench.BenchError):
         bench.cycle_readings(time, clock, flat, flat, flat + 0.1, flat, 0.7, 3)
+
+
+def clocked_run(cycles, stop, last_pair):
+    """A clock with one rising edge a period from CLOCK_START, outputs deciding 1 on every cycle and
+    xp - xn ending at last_pair."""
+    time = np.linspace(0, stop, 4001)
+    clock = np.where((time - bench.CLOCK_START) % bench.PERIOD < bench.PERIOD / 2, 0.7, 0.0)
+    clock[time < bench.CLOCK_START] = 0.0
+    pair = np.full_like(time, last_pair)
+    return time, clock, pair, np.zeros_like(time), np.full_like(time, 0.7), np.zeros_like(time)
+
+
+def test_last_cycle_bit_comes_from_the_pair_when_the_run_stops_early():
+    stop = bench.CLOCK_START + 2 * bench.PERIOD + bench.LAST_WINDOW
+    low = bench.cycle_readings(*clocked_run(3, stop, -0.6), 0.7, 3)
+    high = bench.cycle_readings(*clocked_run(3, stop, 0.6), 0.7, 3)
+    assert [reading["bit"] for reading in low] == [1, 1, 1]
+    assert [reading["bit"] for reading in high] == [1, 1, 0]
+    assert bench.cycle_readings(*clocked_run(3, stop, 0.05), 0.7, 3)[-1]["bit"] is None
+
+
+def test_run_that_stops_before_an_inner_decision_fails():
+    stop = bench.CLOCK_START + 2 * bench.PERIOD + bench.LAST_WINDOW
+    with pytest.raises(bench.BenchError):
+        bench.cycle_readings(*clocked_run(3, stop - bench.PERIOD, 0.6), 0.7, 3)
 
 
 def test_missing_clock_edges_fail():
@@ -227,3 +263,122 @@ def test_missing_signoff_header_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.sp"))
     with pytest.raises(bench.BenchError):
         bench.Point("typical", tmp_path)
+
+
+# HELD CHAINS
+
+HELD_TEXT = """
+.subckt rdac_inverter in out vdd vss
+Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2
+Cw_x in vss 0.15f
+.ends rdac_inverter
+.subckt rdac_group lo hi s0 select bus vdd vss
+Rlo lo tap0 4.19
+Ntap0 tap0 s0 bus vdd pmos_slvt l=20n nfin=4
+.ends rdac_group
+.subckt rdac v0 iin vmid refp refn vdd vss
+Xcb0 v0 c0 vdd vss rdac_inverter ; complement
+Xct0 c0 t6 vdd vss rdac_inverter
++
+Xtap c0 tapb0 vdd vss rdac_inverter
+Xgroup0 iin top tapb0 t6 refp vdd vss rdac_group ; taps
+Cw_c0 c0 vss {0.15f*cscale}
+Cw_t6 t6 vss {0.15f*cscale}
+Choldp refp vss 6f
+.ends rdac
+"""
+
+
+def test_held_rdac_keeps_the_string_and_exposes_the_decoded_lines(monkeypatch):
+    monkeypatch.setattr(bench, "HELD_NETS", ("t6", "tapb0"))
+    text, gone = bench.derive_held(HELD_TEXT)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt rdac_held v0 iin vmid refp refn vdd vss t6 tapb0"
+    assert lines[-1] == ".ends rdac_held"
+    assert any(line.startswith("Xgroup0 iin top tapb0 t6 refp") for line in lines)
+    assert not any(line.lower().startswith(("xcb0", "xct0", "xtap", "cw_c0")) for line in lines)
+    assert any(line.startswith("Cw_t6") for line in lines) and any(line.startswith("Choldp") for line in lines)
+    assert {"xcb0", "xct0", "xtap", "c0"} <= gone
+
+
+def test_held_rdac_refuses_other_decoded_lines(monkeypatch):
+    monkeypatch.setattr(bench, "HELD_NETS", ("t6",))
+    with pytest.raises(bench.BenchError):
+        bench.derive_held(HELD_TEXT)
+    with pytest.raises(bench.BenchError):
+        bench.derive_held(HELD_TEXT.replace(".subckt rdac v0", ".subckt rdacx v0"))
+
+
+def test_held_levels_follow_the_template_rails():
+    template = {f"xrdac.{net}": 0.0 for net in bench.HELD_NETS}
+    template["xrdac.t6"] = 0.6999
+    levels = bench.held_levels(template, 0.7)
+    assert levels[bench.HELD_NETS.index("t6")] == "vdd"
+    assert levels.count("vdd") == 1 and levels.count("0") == len(bench.HELD_NETS) - 1
+    template["xrdac.tapb3"] = 0.35
+    with pytest.raises(bench.BenchError):
+        bench.held_levels(template, 0.7)
+    del template["xrdac.tapb3"]
+    with pytest.raises(bench.BenchError):
+        bench.held_levels(template, 0.7)
+
+
+def test_held_nodeset_and_alters_leave_out_what_is_gone():
+    values = {"xbias.r1": 0.1, "nref": 0.3, "idac_out": 0.5, "xrdac.xcb0.x": 0.2, "xrdac.c0": 0.7,
+              "xrdac.t6": 0.7, "xrdac.top": 0.66, "xrdac.xgroup0.tap0": 0.55, "xsa_m.xp": 0.7}
+    kept = bench.held_nodeset(values, {"xcb0", "c0"})
+    assert set(kept) == {"idac_out", "xrdac.top", "xrdac.xgroup0.tap0", "xsa_m.xp"}
+    assert bench.removed_device("alter @n.xc1.xrdac.xcb0.np[delvtrand]=1e-3", "xc1", {"xcb0"})
+    assert not bench.removed_device("alter @n.xc1.xrdac.xgroup0.ntap0[delvtrand]=1e-3", "xc1", {"xcb0"})
+    assert not bench.removed_device("alter @n.xc10.xrdac.xcb0.np[delvtrand]=1e-3", "xc1", {"xcb0"})
+
+
+def test_held_tap_error_is_the_worst_of_both_signs():
+    taps = {0: {25: np.linspace(0.5, 0.627, 128)}, 3: {25: np.linspace(0.5, 0.628, 128)}}
+    exact = bench.tap_mv(taps[0], 25)[127]
+    for first, second in ((0.03, -0.05), (-0.05, 0.03)):
+        outputs = {"a": (0, 25, 127, exact + first), "b": (3, 25, 127, bench.tap_mv(taps[3], 25)[127] + second)}
+        assert bench.held_tap_error(outputs, taps) == pytest.approx(0.05)
+    with pytest.raises(bench.BenchError):
+        bench.held_tap_error({"a": (0, 25, 127, exact + 0.6)}, taps)
+    with pytest.raises(bench.BenchError):
+        bench.held_tap_error({"a": (0, 25, 127, float("nan"))}, taps)
+    with pytest.raises(bench.BenchError):
+        bench.held_tap_error({"a": (0, 30, 127, exact)}, taps)
+    with pytest.raises(bench.BenchError):
+        bench.held_tap_error({}, taps)
+
+
+# CALIBRATION TAPS
+
+def test_calibration_needs_taps_about_the_flips_and_near_the_reference():
+    codes = np.arange(64)
+    transfer = {"straight": 40.0 + 2.0 * codes, "crossed": -40.0 - 2.0 * codes}
+    result = {"icode": 12, "cal_fail": False, "flip_straight": 11.75, "flip_crossed": 12.25,
+              "visited": {32, 16, 8, 12, 10, 11, 13}}
+    # 63.5 mV lies at code 11.75, so codes 10 to 13 sit within 4 mV and 8, 16 and 32 do not
+    assert bench.calibration_icodes(result, transfer, margin_mv=4.0) == {10, 11, 12, 13}
+    assert bench.calibration_icodes(result, transfer, margin_mv=1.0) == {11, 12, 13}
+    failed = dict(result, cal_fail=True)
+    assert bench.calibration_icodes(failed, transfer) == {12} | result["visited"]
+    crossed_only = {"straight": np.full(64, 0.0), "crossed": -40.0 - 2.0 * codes}
+    assert 10 in bench.calibration_icodes(dict(result, visited={10, 16}), crossed_only, margin_mv=4.0)
+    assert 16 not in bench.calibration_icodes(dict(result, visited={10, 16}), crossed_only, margin_mv=4.0)
+
+
+def test_static_chain_keeps_one_decision_before_its_first_read():
+    pair = bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)], startup=0)
+    static = bench.Chain("x", 0, 64, 25, 32, 0.6, [("short", "static", 3, 0.0)], startup=0, reads=2)
+    assert len(pair.cycles) == 4 and pair.expected[0] == 0
+    assert len(static.cycles) == 3 and static.spans["short"][1] == 1
+
+
+def test_cached_draw_equals_a_fresh_one(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSCALE", "SIGNOFF_WIRE_SCALE"):
+        monkeypatch.delenv(name, raising=False)
+    point = bench.Point("typical", tmp_path, rscale=0.8, wire_scale=1)
+    for prefix, seed in (("xc2", 5), ("xc3", 5), ("xc2", 6)):
+        assert point.alters(bench.HELD_PATHS, prefix, seed) == point.draw(bench.HELD_PATHS, prefix, seed)
+    assert point.alters(bench.HELD_PATHS, "xc2", 5) != point.alters(bench.HELD_PATHS, "xc2", 6)
+    assert point.alters(bench.HELD_PATHS, "xc2", 0) == []
