@@ -408,6 +408,61 @@ What failed or missed
 
 Every other figure meets its budget at every crossed corner.
 
+Monitor slicer
+--------------
+
+``strongarm_mon`` with its dummy channels and 40 base fins (commit ``16bd5d2``) ran its trim
+bench (``benches/slicers/trim.py --corner C --cell strongarm_mon --codes carries``, driven from
+the lane's CTLE common mode and output resistance at the corner) and its threshold bench
+(``benches/slicers/monitor.py --corner C``, aux pair at -64, 0 and +64 mV) at the four crossings,
+one ngspice process at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - budget
+     - slow_cold_fast_rc
+     - fast_hot_low
+     - fast_hot_low_high_r
+     - fast_cold_slow_rc
+   * - CTLE common mode at the slicer (V)
+     -
+     - 0.591
+     - 0.558
+     - 0.555
+     - 0.653
+   * - Trim range, smaller side (mV)
+     - 4 sigma
+     - 29.4
+     - 35.9
+     - 35.8
+     - 40.2
+   * - Trim step, largest / smallest (mV)
+     - at most 1.5
+     - 1.03 / 0.85
+     - 1.29 / 1.03
+     - 1.29 / 1.03
+     - 1.44 / 1.15
+   * - Aux-to-main gain ratio
+     - near 1
+     - 1.003
+     - 1.007
+     - 1.007
+     - 1.020
+   * - Offset at code 32, no mismatch (mV)
+     -
+     - -0.05
+     - -0.40
+     - -0.40
+     - +0.26
+
+The threshold bench drives the main pair from a fixed 600 ohm, so rscale reaches it only through
+the common mode, and the two fast_hot_low columns agree. The trim step stays inside 1.5 mV at
+every crossing. The range against the untrimmed sigma is not judged here, because the sigma of
+32 seeds was not rerun at these corners. At slow_cold the sign-off slicer bench measured 7.69 mV
+on the same cell. These runs took 1,041 CPU s.
+
 Transistor lane at slow_cold_fast_rc
 ------------------------------------
 
@@ -426,7 +481,7 @@ Not run
   release points), ``pi_phase.py`` over all 64 codes (about 20 CPU minutes a corner) and
   ``pi_monitor.py``.
 - ``slicers/kickback.py``, which runs two ngspice processes at once, ``offset_sigma.py`` (32
-  seeds), the monitor slicer and ``mon_mux`` benches, and the sign-off slicer and RDAC benches.
+  seeds), the ``mon_mux`` bench, and the sign-off slicer and RDAC benches.
 - ``rdac_codes.py``, ``rdac_settle.py``, ``rdac_kickback.py``, ``ctle_cal.py``, and the
   transistor lane at the other three crossings.
 
