@@ -461,7 +461,7 @@ The threshold bench drives the main pair from a fixed 600 ohm, so rscale reaches
 the common mode, and the two fast_hot_low columns agree. The trim step stays inside 1.5 mV at
 every crossing. The range against the untrimmed sigma is not judged here, because the sigma of
 32 seeds was not rerun at these corners. At slow_cold the sign-off slicer bench measured 7.69 mV
-on the same cell. These runs took 1,041 CPU s.
+on the same cell. These runs took 1,001 CPU s.
 
 Transistor lane at slow_cold_fast_rc
 ------------------------------------
