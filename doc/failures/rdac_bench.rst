@@ -3,13 +3,23 @@ RDAC and monitor-slicer bench
 
 The RDAC bench (``riceye/rdac_bench.py``, ``make rdac-bench``) runs one point over seeds 1 to 32
 with the lane's own draw on the current DAC's reference and mirror, the CTLE stages that set
-``vmid``, the RDAC and the monitor with its mux. The taps come from one operating point per seed
-and current code. The monitor runs clocked at 6 GHz from ``cml2cmos`` with the real RDAC and
-current DAC on ``refp``/``refn``, and the logic's own ``offset_trim`` and ``rdac_cal`` run in
-Icarus on what it measures. Two things are measured clocked on every seed: the monitor's offset at
-select 3, and, on the draw-free lane, its aux-to-main transfer, which is then scaled to each seed by
-that seed's DC taps. A per-seed clocked transfer at every test code would cost about ten CPU
-minutes a point.
+``vmid``, the RDAC and the monitor with its mux. The taps and the string current come from one
+operating point per seed and current code. The monitor runs clocked at 6 GHz from ``cml2cmos``
+with the RDAC's string, selectors and centre hold on ``refp``/``refn``, and the logic's own
+``offset_trim`` and ``rdac_cal`` run in Icarus on what it measures. Two things are measured
+clocked on every seed: the monitor's offset at select 3, and, on the draw-free lane, its
+aux-to-main transfer at codes 0, 16, 32, 48, 64, 80, 96, 112 and 127 and at the two calibration
+conditions, which is then scaled to each seed by that seed's DC taps.
+
+In the clocked decks the RDAC's code buffers and decoder are held: at a fixed code they are
+static, so ``rdac_held`` (taken from the netlist's own ``rdac`` at run time) leaves out every
+instance whose cell has no resistor, and the decoded lines (``c6``, ``t6``, ``tapb0`` to
+``tapb7``, ``grpb0`` to ``grpb7``) arrive as supply nets, their levels read from a full chain's
+operating point at the same code. The current DAC and its bias become a current source of the
+string current that the tap operating point of the same seed and icode measured. Each held
+chain's ``refp`` minus ``refn`` at its operating point must match the DC taps of its seed and
+codes within 0.5 mV (``held_tap_error_uv``), which a wrong decoded line or a wrong current would
+miss. Every tap operating point but the draw-free lane's first also holds the decoder.
 
 Operating points fell back on gmin stepping
 -------------------------------------------
@@ -35,14 +45,153 @@ The monitor's threshold after a 0 and after a 1 differs by 0.9 to 1.6 mV. ``refp
 ``refn`` settles from the DC tap (66.75 mV at code 127, typical) to about 65.1 mV before each
 edge, the aux pair pulls it about 4 mV further during evaluation, and that kick does not clear
 within a cycle. The bench takes the threshold after a 0 and after a 1 and averages them, and the
-calibration's Icarus run answers with the measured split. The kick itself is open
-(``rdac-monitor-kickback`` on the pending list).
+calibration's Icarus run answers with the measured split. With the dummy-channel monitor the
+split is 0.70 mV at code 127 through the reference and 1.27 mV at code 0 (typical, rscale 0.8,
+run ``new5-typ-r08-w1``).
+
+Calibration reads through the reference stopped resolving
+----------------------------------------------------------
+
+With the dummy-channel monitor the bench stopped at typical with rscale 0.8 on "C127, C0 never
+resolved their thresholds" (run ``ref-typ-r08-w1``). Moving the static read 3 mV above the guess
+did not help (run ``ref2-typ-r08-w1``).
+
+- Cause: the calibration thresholds were read static at the bench reference (VREF at select 1
+  and 2) against the slopes of the select-0 chain at the same code. With a kick of 0.9 mV the
+  threshold now sits within a millivolt of VREF, where the imbalance carries the reference
+  path's own kickback, and the estimates over the imbalance offsets spread by more than 0.25 mV.
+- Fix: both calibration thresholds are full measures at select 1 and 2, with slopes of their own.
+
+Clock buffer started off its bias
+---------------------------------
+
+The bench clock's first rising crossing sat 100 ps into each deck, so the operating point held
+the clock 0.59 of its half swing above its common mode and charged ``cml2cmos``'s input
+capacitors there. Their bias takes about 1.5 ns to settle, longer than any deck, so every chain
+ran with a drifting clock buffer. The clock now starts at a falling crossing, with its first
+rising crossing half a period in, where the capacitors already hold their running charge. The
+thresholds move as below (typical, rscale 0.8, icode 54, held chains, run ``ab2``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock at the operating point
+     - Code 127, mean (mV)
+     - Code 127, split (mV)
+     - Code 0, mean (mV)
+     - Code 0, split (mV)
+   * - 0.59 of the half swing above, two startup cycles
+     - 63.74
+     - 1.08
+     - -63.73
+     - 0.88
+   * - at its common mode, one startup cycle
+     - 64.00
+     - 0.62
+     - -64.05
+     - 1.46
+
+The span between the two grows by 0.58 mV (0.45 % of full scale), and the history split at each
+end changes by 0.5 mV.
+
+Point cost over the budget
+--------------------------
+
+At typical with rscale 0.8 a point cost 389 CPU s (run ``ref4-typ-r08-w1``, the committed bench
+with the calibration reads above). Of the decks' time, the clocked ones took 310 s (158 s for the
+draw-free lane, 152 s for the 32 seed offsets), the 121 tap decks 43 s and the template chains
+7 s. Almost all of a clocked deck goes on device evaluation in the transient. In a trial deck of
+four offset chains the operating point took 1.2 s of 15 s, and leaving out the ``.nodeset`` or
+the ``alter`` lines changed nothing measurable. Holding the decoder and the current DAC took 27 %
+off the same deck, and either alone 0 to 10 %.
+
+Each attempt ran at typical, rscale 0.8, ``wire_scale`` 1, with a load of 5.5 to 6.5 on the 8
+cores, under which one deck's CPU time varied by up to a quarter between runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - CPU (s)
+   * - ``new2-typ-r08-w1``
+     - Held chains, the clock from a falling crossing, one startup cycle, decks that stop 85 ps
+       after the last crossing, chains of like length in one deck, and tap operating points only
+       for calibration steps within 3 mV of the reference and the codes about each flip
+     - 210
+   * - ``new3-typ-r08-w1``
+     - No startup cycle before a full or pair measure. The history split fell from 0.70 to
+       0.21 mV and the span error from 0.61 to 0.45 %, so the cycle stays
+     - 207
+   * - ``new4-typ-r08-w1``
+     - Held tap copies, calibration steps within 1.5 mV, the seeds' first taps at the draw-free
+       lane's code, the calibration thresholds measured with the other full measures, decks that
+       stop 70 ps after the last crossing, each seed's draw made once
+     - 211
+   * - ``new5-typ-r08-w1``
+     - An untrimmed offset read within 1 mV of zero taken from its last imbalance offsets
+     - 162
+
+The searches see the same counts as with every visited code measured: a step further than 1.5 mV
+from the reference counts all ones or all zeros whatever the prediction's error (under 0.15 mV,
+from taps linear in icode within 0.2 %), and the codes about each flip and the code found always
+get their own operating point.
+
+Held chains against full chains
+-------------------------------
+
+At typical with rscale 0.8 and icode 54 (run ``ab``), the held chain's calibration thresholds lie
+nearer zero than the full chain's, by 0.058 mV at code 127 (63.942 against 64.000 mV) and
+0.055 mV at code 0 (-63.984 against -64.040 mV), a 0.09 % gain error. The splits agree within
+0.03 mV. The cause has not been isolated. The current DAC's output capacitance on the string
+bottom, which the current source does not carry, is the part of the kick path that changed.
+
+Against the bench before these changes, at typical with rscale 0.8 and ``wire_scale`` 1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Span error (%)
+     - INL (LSB)
+     - DNL (LSB)
+     - Code error (codes)
+     - Margin low / high (codes)
+     - Kick (mV)
+     - History split (mV)
+     - CPU (s)
+   * - ``ref4-typ-r08-w1``
+     - 0.667
+     - 0.444
+     - 0.009
+     - 0.90
+     - 49 / 2
+     - 0.93
+     - 0.94
+     - 389
+   * - ``new5-typ-r08-w1``
+     - 0.444
+     - 0.453
+     - 0.022
+     - 0.59
+     - 49 / 2
+     - 0.93
+     - 0.70
+     - 162
+
+INL and DNL agree within 0.015 LSB, and the calibrated codes and their margins are the same. The
+span error is 0.22 % lower, more than the 0.1 % allowed between the two benches. The clock
+buffer's start moves the select-0 thresholds by 0.26 to 0.32 mV (run ``ab2``) and the held current
+DAC moves the calibration thresholds by 0.06 mV (run ``ab``). How the 0.22 % divides between the
+two was not measured.
 
 Results
 -------
 
-Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at each point
-(the first two typical points also through ``signoff sim``, with identical figures):
+Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at commit b34c1f2,
+one point at a time with its two ngspice workers (runs ``rdac-speed/sign``), with a load of 3 to
+6.5 on the 8 cores. Every figure is the worst seed, and the kick is the largest shift of a seed's
+threshold from its DC tap differential at code 0 or 127:
 
 .. list-table::
    :header-rows: 1
@@ -53,51 +202,152 @@ Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at 
      - DNL (LSB)
      - Code error (codes)
      - Inside the 3 to 57 window (low / high)
-     - Kick at code 127 (mV)
+     - Kick (mV)
      - CPU (s)
    * - typical, rscale 0.8
-     - 1.12
-     - 0.77
-     - 0.012
-     - 1.50
-     - 51 / -1
-     - 1.90
-     - 390
-   * - typical, rscale 0.8, wire 2
-     - 1.80
-     - 1.17
-     - 0.025
-     - 2.44
-     - 49 / 1
-     - 0.38
-     - 354
-   * - slow_cold, rscale 1.2
-     - 0.54
+     - 0.44
      - 0.45
-     - 0.015
-     - 0.56
-     - 6 / 45
-     - 2.24
-     - 368
-   * - slow_cold, rscale 1.2, wire 2
+     - 0.022
+     - 0.59
+     - 49 / 2
+     - 0.93
+     - 164
+   * - typical, rscale 0.8, wire 2
+     - -0.53
+     - 0.39
+     - 0.025
+     - 0.69
+     - 48 / 2
+     - 0.91
+     - 168
+   * - typical, rscale 1.2
+     - 0.63
+     - 0.42
+     - 0.012
+     - 0.51
+     - 4 / 48
+     - 0.73
+     - 179
+   * - typical, rscale 1.2, wire 2
      - 0.68
      - 0.46
+     - 0.012
+     - 0.48
+     - 4 / 48
+     - 0.65
+     - 174
+   * - slow, rscale 0.8
+     - 0.57
+     - 0.43
+     - 0.012
+     - 0.83
+     - 49 / 2
+     - 0.89
+     - 201
+   * - slow, rscale 0.8, wire 2
+     - 0.54
+     - 0.43
      - 0.011
-     - 0.53
+     - 0.71
+     - 49 / 2
+     - 0.80
+     - 146
+   * - slow, rscale 1.2
+     - 0.82
+     - 0.60
+     - 0.015
+     - 0.63
+     - 4 / 48
+     - 0.55
+     - 194
+   * - slow, rscale 1.2, wire 2
+     - 0.73
+     - 0.55
+     - 0.014
+     - 0.61
+     - 4 / 48
+     - 0.47
+     - 201
+   * - slow_cold, rscale 0.8
+     - 0.80
+     - 0.55
+     - 0.019
+     - 1.21
+     - 49 / 1
+     - 0.70
+     - 165
+   * - slow_cold, rscale 0.8, wire 2
+     - 0.75
+     - 0.52
+     - 0.020
+     - 0.93
+     - 49 / 1
+     - 0.62
+     - 156
+   * - slow_cold, rscale 1.2
+     - 0.76
+     - 0.58
+     - 0.023
+     - 0.48
      - 5 / 47
-     - 0.85
-     - 1157, before the ``.nodeset`` fix
+     - 0.84
+     - 211
+   * - slow_cold, rscale 1.2, wire 2
+     - 0.97
+     - 0.74
+     - 0.023
+     - 0.54
+     - 5 / 47
+     - 0.75
+     - 179
+   * - fast, rscale 0.8
+     - -0.42
+     - 0.56
+     - 0.036
+     - 0.58
+     - 48 / 2
+     - 1.05
+     - 224
+   * - fast, rscale 0.8, wire 2
+     - 0.42
+     - 0.59
+     - 0.037
+     - 0.66
+     - 48 / 2
+     - 1.04
+     - 198
+   * - fast, rscale 1.2
+     - -0.69
+     - 0.69
+     - 0.033
+     - 0.62
+     - 4 / 47
+     - 1.43
+     - 218
+   * - fast, rscale 1.2, wire 2
+     - -0.79
+     - 0.83
+     - 0.029
+     - 0.65
+     - 4 / 47
+     - 1.52
+     - 180
 
-No seed raised the calibration failure flag. The aux common mode sits -21 mV from the main pair's
-at the worst seed in DC (6.8 mV sigma) and 10 to 17 mV above it once the monitor runs, and the
-aux-to-main gain ratio is 0.968 to 0.994.
+Every point meets the span, INL and DNL rows, and no seed raised the calibration failure flag.
+The aux common mode sits 20.5 to 21.2 mV below the main pair's at the worst seed in DC, the
+aux-to-main gain ratio is 0.982 to 0.994, and the held chains' outputs lie within 60 to 169 uV
+of the DC taps.
 
 Open
 ----
 
-- Calibration lands 1.5 to 2.4 codes from the best code at typical with rscale 0.8, against 0.6,
-  because the monitor's threshold through the reference path and through the CTLE path differ by
-  0.3 to 0.4 mV at code 127. With doubled wires INL misses at 1.17 LSB.
-- The calibrated code reaches 58 at typical with rscale 0.8, outside the 3 to 57 window.
-- The bench's point cost of 5.9 to 6.5 CPU minutes is twice the 3 planned, so its 16 points are a
-  make target and not yet part of sign-off. The other 12 points have not been run.
+- The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points. It was
+  measured under load, where the same decks ran up to 40 % slower from one point to the next
+  (slow with rscale 0.8 took 201 s with ``wire_scale`` 1 and 146 s with 2, running the same
+  decks), so an idle measure of the slow, slow_cold and fast points is still needed.
+- Calibration lands 0.61 to 1.21 codes from the best code at 10 of the 16 points, against 0.6
+  (slow_cold with rscale 0.8 worst), and the calibrated code comes within 1 code of 57 at
+  slow_cold and 2 codes at typical, slow and fast with rscale 0.8.
+- The monitor's kick at the end codes is 0.47 to 1.52 mV, against the 0.15 mV that the
+  architecture allows.
+- The held chains' 0.09 % gain error against full chains has not been isolated.
