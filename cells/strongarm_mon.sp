@@ -42,8 +42,8 @@ Cx3 inp dn {0.35f*cscale} ; same for Nin1 on dp
 Cx4 inn dp {0.35f*cscale} ; matched to Cx3
 
 * CROSS-COUPLED LATCH
-Nln1 xp xn dp vss nmos_lvt l=20n nfin=4 nf=3 ; 12 fins, regeneration gm for the larger dp load, offset divided by pair gain
-Nln2 xn xp dn vss nmos_lvt l=20n nfin=4 nf=3 ; matched to Nln1
+Nln1 xp xn dp vss nmos_slvt l=20n nfin=4 nf=5 ; 20 slvt fins, conduct while the pairs still have gain, so their mismatch reaches the input at 0.77 against 0.95 for 12 lvt fins
+Nln2 xn xp dn vss nmos_slvt l=20n nfin=4 nf=5 ; matched to Nln1
 Nlp1 xp xn vdd vdd pmos_lvt l=20n nfin=4 nf=2 ; 8 fins, pulls the losing side back to vdd
 Nlp2 xn xp vdd vdd pmos_lvt l=20n nfin=4 nf=2 ; matched to Nlp1
 
@@ -77,8 +77,8 @@ Xdn1 tb5 tb1 dn vdd vss strongarm_mon_trim_unit params: fins=2 drive=1 ; mirror 
 Xdn0 tb5 tb0 dn vdd vss strongarm_mon_trim_unit params: fins=1 drive=1 ; mirror of Xup0
 Xdnx tb5 tb5 dn vdd vss strongarm_mon_trim_unit params: fins=1 drive=1 ; the 32nd unit below code 32
 Ncdp vdd dp vdd vss nmos_lvt l=20n nfin=1 ; always off, matches Xdnx's off load on dp
-Nbase1 vss dp vss vss nmos_lvt l=20n nfin=40 ; base load, sets the trim step at most 1.5 mV at fast and the range above 4 sigma at slow_cold, both at the lane common mode
-Nbase2 vss dn vss vss nmos_lvt l=20n nfin=40 ; matched to Nbase1
+Nbase1 vss dp vss vss nmos_lvt l=20n nfin=38 ; base load, sets the trim step at most 1.5 mV at fast and the range at slow_cold, both at the lane common mode
+Nbase2 vss dn vss vss nmos_lvt l=20n nfin=38 ; matched to Nbase1
 
 * SR LATCH
 * Each output is pulled up by its own falling comparator node and pulled down by the other

@@ -9,12 +9,23 @@ pair, on the same integrating nodes. The aux pair takes the RDAC threshold, with
 ``dp`` side and ``refp`` on the ``dn`` side, so ``outp`` is 1 when ``inp - inn`` is above
 ``refp - refn``. Both pairs are ``nmos_lvt`` of 32 fins a side, each on its own 40-fin clocked
 tail, so at equal common mode the aux pair's gain matches the main pair's. The pairs are larger
-than the data slicer's because the mismatch of both enters the offset. The latch NMOS have 12
-fins for the larger load on ``dp``/``dn``.
+than the data slicer's because the mismatch of both enters the offset.
 
-The trim, the precharge and the SR latch are those of ``strongarm``. The base load on
-``dp``/``dn`` is 44 fins, since two pairs feed those nodes and the trim step would otherwise be
-larger.
+Each input channel takes charge from its gate at every rising clock edge, and more from the
+higher gate, which on the RDAC outputs would move the threshold with the code. Dummy channels on
+every gate of both pairs hand that charge back: 16 fins on ``clk``, which empty as the tails turn
+on, and 9 fins on each of two inverters of ``dp`` and ``dn`` (6 and 12 fins), which empty as the
+pairs go into triode. A 0.35 fF capacitor from each gate to the opposite integrating node cancels
+the drain overlap. Both pairs carry the same set, so their gains stay matched whatever drives
+them.
+
+The latch NMOS are 20 ``slvt`` fins. The aux pair carries half the current on ``dp`` and ``dn``
+but none of the signal, so the differential on those nodes is small when the latch takes over,
+and the latch NMOS mismatch reaches the input almost one to one with 12 ``lvt`` fins. The
+``slvt`` devices conduct earlier in the integration, while the input pairs still have gain.
+
+The trim, the precharge and the SR latch are those of ``strongarm``. The base load on ``dp`` and
+``dn`` is 38 fins, which holds the trim step at fast to 1.5 mV at the lane's common mode.
 
 Ports
 -----
@@ -47,10 +58,10 @@ Ports
 Results
 -------
 
-All figures are from transistors (schematic with estimated wire loads), at a common mode of
-0.54 V on both pairs. In the threshold and trim benches the main pair is driven as in the lane,
-from 600 ohm with 10 fF of route through ``mon_mux`` at select 0, and the aux pair from 1 kohm
-with 5 fF of route, our estimate of an RDAC tap.
+All figures are from transistors (schematic with estimated wire loads) at the lane's CTLE output
+common mode of each corner (0.562 V at slow, 0.595 V at slow_cold, 0.611 V at typical and
+0.652 V at fast), with the inputs driven through CTLE2's output resistance and the route,
+``wire_scale`` 1.
 
 .. list-table::
    :header-rows: 1
@@ -62,67 +73,78 @@ with 5 fF of route, our estimate of an RDAC tap.
      - fast
      - Bench
    * - Aux-to-main gain ratio, refp - refn at -64 and +64 mV
-     - 0.9950
-     - 1.0019
-     - 0.9883
-     - 0.9886
-     - ``monitor.py``
+     -
+     -
+     - 1.0088
+     - 1.0066
+     - ``monitor.py --common-mode --main-ohms``
    * - Threshold at refp - refn = 0, code 32 (mV)
-     - -0.32
-     - -0.77
-     - -0.17
-     - -0.17
-     - ``monitor.py``
+     -
+     -
+     - -0.30
+     - -0.38
+     - ``monitor.py --common-mode --main-ohms``
+   * - Switching shift on the RDAC at ``vcode`` 127 (mV)
+     - -0.08
+     - +0.07
+     - -0.14
+     - +0.04
+     - ``rdac_kickback.py --switching``
    * - Clock to latch output, 5 mV (ps)
-     - 20.7
-     - 27.5
-     - 25.7
-     - 16.0
+     -
+     - 25.6
+     - 23.5
+     -
      - ``regeneration.py --cell strongarm_mon``
    * - Trim step, smallest to largest (mV)
-     - 0.98 to 1.27
-     - 1.07 to 1.27
-     - 0.88 to 1.17
-     - 1.17 to 1.47
+     -
+     -
+     - 0.85 to 1.03
+     - 1.15 to 1.47
      - ``trim.py --cell strongarm_mon --codes carries``
    * - Trim range, smaller side (mV)
-     - 36.2
-     - 34.2
-     - 31.1
-     - 40.5
+     -
+     -
+     - 29.25
+     - 40.82
      - ``trim.py --cell strongarm_mon --codes carries``
    * - Energy per decision (fJ)
-     - 8.25
-     - 7.08
-     - 6.60
-     - 10.07
+     -
+     - 10.52
+     - 9.97
+     -
      - ``regeneration.py --cell strongarm_mon``
    * - Input capacitance at ``inp``, precharge / evaluate (fF)
-     - 0.62 / 2.02
-     - 0.59 / 1.69
-     - 0.59 / 1.76
-     - 0.66 / 2.51
+     -
+     - 2.78 / 2.80
+     - 2.87 / 2.89
+     -
      - ``regeneration.py --cell strongarm_mon``
    * - Clock pin capacitance (fF)
-     - 5.65
-     - 5.01
-     - 4.85
-     - 6.66
+     -
+     - 7.23
+     - 7.18
+     -
      - ``regeneration.py --cell strongarm_mon``
 
-The untrimmed offset sigma is 7.64 mV over 24 mismatch seeds (seed 1, typical,
-``offset_sigma.py --cell strongarm_mon``), inside the plan's 8 mV, with the worst draw at
-15.1 mV. The trim range is 4.7 sigma at typical and 4.07 sigma at slow_cold, which leaves
-little margin. The full 64-code sweep at typical is monotonic with steps of 0.98 to 1.37 mV.
+Empty cells were not rerun with this cell. The switching shift uses the calibrated ``icode`` and
+``bias_gen``'s ``vmid`` of each corner (the RDAC datasheet, Rerun). In the slicer sign-off bench
+at slow_cold, with the cell clocked through ``cml2cmos`` and the mismatch of ``mon_mux``
+included, the untrimmed offset sigma is 6.40 mV over the lane's 32 seeds, the worst draw
+18.1 mV, and the smaller trim side 27.1 mV, so the trim covers 4.23 sigma (4.21 with
+``wire_scale`` 2). The residual after the logic's trim search is 0.57 mV. The same bench gives
+6.37 mV and 4.17 sigma at slow and 6.64 mV and 6.12 sigma at fast.
 
 Notes
 -----
 
 - The gain ratio depends on the source resistances of the two pairs. The evaluating input pair
   pulls its gates' common mode down through the source resistance, which lowers that pair's gm.
-  With the main pair driven straight from 600 ohm, without the mux and its 10 fF of route, it is
-  1.016, and from 1 kohm 1.084 (typical, ``monitor.py --no-mux --main-ohms``). The RDAC's tap
-  resistance and decoupling must therefore stay near the mux path's, and the tap resistance
-  should not change much with code.
+  The RDAC's tap resistance and decoupling must therefore stay near the mux path's, and the tap
+  resistance should not change much with code.
+- The latch NMOS mismatch reaches the input more strongly with a sharp clock edge than with a
+  slow one (0.77 against 1.04 of the latch NMOS delvtrand at slow_cold), while the input pairs
+  stay near one. The offset spread therefore depends on the clock buffer's edge, and the slicer
+  sign-off bench, which clocks the cell through ``cml2cmos``, gives the figure that counts.
 - The threshold at code 32 with no mismatch is a fraction of a millivolt below zero at every
   corner. It lies inside the latch's memory band and the trim removes it.

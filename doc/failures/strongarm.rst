@@ -231,7 +231,162 @@ seeds). With 38 base fins they were 1.51 mV and 29.54 mV.
   monitor slicer datasheet has the figures). A trim whose strength did not follow the
   overdrive would give more room.
 
-The dummy-channel monitor with 40 base fins has run on the block benches only. The cell in the
-lane stays the one that the whole CI run at commit 28ff728 checked (no dummies, 44 base fins)
-until the new cell has run through the lane, the slicer bench and the RDAC bench, so the figures
-above for the new cell are not yet those of sign-off.
+The dummy-channel cell with 40 base fins became the lane's cell at commit 16bd5d2, and the
+slicer sign-off bench then ran it through the lane's clocks and mux (below).
+
+Trim range short of 4 sigma in the slicer sign-off bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit 16bd5d2 the slicer sign-off bench at slow_cold (``wire_scale`` 1, 32 seeds,
+transistors) gave the monitor an untrimmed sigma of 7.69 mV and a smaller trim side of 26.9 mV,
+3.50 sigma against the 4 that the specification asks for (data slicer 5.63, edge slicer 4.21).
+The block trim bench gives 29.08 mV for the same cell. The sign-off bench clocks the cell
+through ``cml2cmos``, adds the mismatch of ``mon_mux`` and reads the range on the lane's nominal
+copy.
+
+- Cause: the step at fast already sits at 1.489 mV (code 32 to 33), and the range at slow_cold
+  is only 19.5 of those steps (``trim.py --codes carries`` at slow_cold and fast), so the base
+  load cannot buy range. The sigma comes almost equally from the two input pairs and the latch
+  NMOS. The latch NMOS reach the input nearly one to one, because the aux pair carries half the
+  current on ``dp`` and ``dn`` and adds nothing to the differential, so the differential is
+  still small when the latch takes over.
+- Method: the offset spread bench takes about 30 minutes at slow_cold for the monitor, so we
+  used its deck with a fixed delvtrand of 15 mV on one device in each of four to six cells
+  (fixed-draw runs, slow_cold, the lane's common mode) and predicted the 32-seed spread from the
+  lane's own draw of ``xsa_m``, scaled by each device's gain. The latch NMOS gain depends on
+  the clock edge. A slow edge (the 32 cells of the offset spread bench on 100 ohm, or four cells
+  on 600 ohm) gave 0.95 and a sharp one (four cells on 100 ohm) 1.20 for the cell of commit
+  16bd5d2, while the input pairs stay at 0.97 to 1.00. The predicted spread of the lane's draw
+  was 7.47 mV on the slow edge and 8.67 mV on the sharp one, which brackets the sign-off bench's
+  7.69 mV.
+- Attempts, each on a trial cell (latch gain is the threshold shift over the delvtrand of one
+  latch NMOS, sharp edge unless marked):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Change
+       - Figure
+       - Run
+     * - Base load of 40 ``nmos_sram`` fins, so that it drops out near the end of the
+         integration at slow_cold
+       - range 31.40 mV at slow_cold, step 1.636 mV at fast, 19.2 steps against 19.5. Not kept
+       - ``trim.py --codes carries``, slow_cold and fast
+     * - Latch NMOS of 32 ``lvt`` fins
+       - latch gain 1.66, latch variance 38.6 against 53.6 mV². Not kept, ``slvt`` does more
+         with less load
+       - fixed-draw runs, slow_cold
+     * - Latch NMOS of 12 ``rvt`` fins
+       - latch gain 1.62, 98 mV². Not kept
+       - fixed-draw runs, slow_cold
+     * - Latch NMOS of 8 ``lvt`` fins
+       - latch gain 1.17, 77 mV². Not kept
+       - fixed-draw runs, slow_cold
+     * - Latch PMOS of 16 fins
+       - latch gain 1.24, 58 mV². Not kept
+       - fixed-draw runs, slow_cold
+     * - 1 fF more on ``xp`` and ``xn``
+       - latch gain 1.35, 69 mV². Not kept
+       - fixed-draw runs, slow_cold
+     * - Pairs, dummies, late inverters and cross capacitors 1.5 times, tails 60 fins
+       - latch gain 1.34, predicted sigma 9.33 against 9.09 mV (sharp edge). Not kept
+       - fixed-draw runs, slow_cold
+     * - Pairs and dummies 1.5 times, tails kept at 40 fins
+       - latch gain 1.11, predicted sigma 8.04 against 9.09 mV, but the kick neutralisation
+         would need new sizes. Not pursued
+       - fixed-draw runs, slow_cold
+     * - Tails of 24 fins
+       - latch gain 1.02, predicted sigma 8.19 against 9.09 mV. Range 24.80 mV at slow_cold
+         and step 1.245 mV at fast, 19.9 steps. Not pursued, because the slower tail moves the
+         clocked dummies' balance
+       - fixed-draw runs and ``trim.py --codes carries``, slow_cold and fast
+     * - Latch NMOS of 12 ``slvt`` fins
+       - latch gain 0.95 (0.70 on the slow edge), step 1.440 mV at fast, range 29.05 mV at
+         slow_cold
+       - fixed-draw runs and ``trim.py --codes carries``
+     * - Latch NMOS of 20 ``slvt`` fins
+       - latch gain 1.04 (0.77 on the slow edge), 24 mV² (13 on the slow edge); predicted
+         sigma of the lane's draw 6.91 and 6.15 mV
+       - fixed-draw runs, slow_cold
+     * - Latch NMOS of 28 ``slvt`` fins
+       - latch gain 0.86 on the slow edge, 12 mV²; predicted 6.08 mV. Little gain for the load
+       - fixed-draw runs, slow_cold
+
+- Fix: latch NMOS of 20 ``slvt`` fins in place of 12 ``lvt`` fins, which turn on earlier in the
+  integration while the input pairs still have gain, and a base load of 38 fins in place of 40,
+  which spends the smaller step at fast on range. The input pairs, the dummies and the
+  cross capacitors are those of commit 16bd5d2, so the kick neutralisation keeps its sizes.
+  Figures of the cell from transistors, with those of commit 16bd5d2 beside them:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Figure
+       - commit 16bd5d2
+       - 20 ``slvt`` latch fins, 38 base fins
+       - Run
+     * - Untrimmed sigma at slow_cold (mV)
+       - 7.69
+       - 6.40
+       - slicer sign-off bench, slow_cold, ``wire_scale`` 1
+     * - Smaller trim side at slow_cold (mV)
+       - 26.9
+       - 27.1
+       - same run
+     * - Trim range over sigma, monitor
+       - 3.50
+       - 4.23
+       - same run
+     * - Trim range over sigma, worst kind (the row)
+       - 3.50
+       - 4.20 (edge slicer)
+       - same run
+     * - Monitor sigma (mV) and trim range over sigma at slow_cold, ``wire_scale`` 2
+       -
+       - 6.43, 4.21 (worst kind 4.20, edge slicer)
+       - slicer sign-off bench, slow_cold, ``wire_scale`` 2
+     * - Monitor sigma (mV) and trim range over sigma at slow, ``wire_scale`` 1
+       -
+       - 6.37, 4.17 (worst kind 4.17, edge slicer)
+       - slicer sign-off bench, slow
+     * - Monitor sigma (mV) and trim range over sigma at fast, ``wire_scale`` 1
+       -
+       - 6.64, 6.12 (worst kind 6.09, edge slicer)
+       - slicer sign-off bench, fast
+     * - Smaller trim side at slow_cold (mV)
+       - 29.08
+       - 29.25
+       - ``trim.py --codes carries``
+     * - Largest trim step at fast (mV)
+       - 1.489
+       - 1.465
+       - ``trim.py --codes carries``
+     * - Switching shift at ``vcode`` 127, typical, slow, slow_cold, fast (mV)
+       - within 0.11 (RDAC datasheet)
+       - -0.08, +0.07, -0.14, +0.04
+       - ``rdac_kickback.py --switching``
+     * - Aux-to-main gain ratio, slow_cold and fast
+       - 1.0048, 1.0048
+       - 1.0088, 1.0066
+       - ``monitor.py`` at the lane's common mode and CTLE2's output resistance
+     * - Clock to latch output for 5 mV, slow and slow_cold (ps)
+       - 28.37, 26.55
+       - 25.55, 23.46
+       - ``regeneration.py``
+     * - Energy per decision at slow (fJ)
+       - 10.24
+       - 10.52
+       - ``regeneration.py``
+     * - Input capacitance at ``inp``, precharge and evaluate, slow (fF)
+       - 2.78, 2.81
+       - 2.78, 2.80
+       - ``regeneration.py``
+     * - Clock pin capacitance at slow (fF)
+       - 7.22
+       - 7.23
+       - ``regeneration.py``
+
+  The input pairs and dummies are unchanged, so the cell adds no load to the CTLE net or the
+  RDAC outputs, and the clock pin load moves by 0.01 fF. The latch NMOS add 8 fins of source on
+  ``dp`` and ``dn``, for which the base load gave up 2 fins. Typical, and ``wire_scale`` 2 at
+  corners other than slow_cold, have not been rerun in the sign-off bench with this cell.
