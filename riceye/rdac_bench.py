@@ -66,6 +66,7 @@ STATIC_STEP_MV = 3.0      # from the guess, for a static read through the refere
 STARTUP_CYCLES = 1
 RECENTRE_MV = 2.0         # a read further from its threshold than this is read again about it
 TRIM_RECENTRE_MV = 4.0    # the same for the trim curve, which the offset search alone uses
+RETRY_STEP_MV = 1.0       # below an unresolved estimate that sits this close to its guess
 DC_COPIES = 3
 CLOCKED_CHAINS = 4
 STATIC_SPREAD_MV = 1.5    # a seed's untrimmed offset is read far from its input, for the trim search alone
@@ -602,8 +603,8 @@ def run_chains(point, chains, vmid, templates, name, folder=None):
 
 # HELD RDAC
 # The clocked chains hold the RDAC's code buffers and decoder, which are static at a fixed code,
-# and replace the current DAC by the string current of the same seed and icode. Both are most of
-# a chain's devices and no part of the monitor's kickback path.
+# and replace the current DAC by the string current of the same seed and icode. Together they are
+# half of a chain's devices.
 
 def subckt_lines(netlist_text, name):
     """Lines of one .subckt of the netlist, continuations joined and comments dropped."""
@@ -632,7 +633,7 @@ def subckt_lines(netlist_text, name):
 def instance_nets(words):
     kind = words[0][0].lower()
     if kind == "x":
-        return [word.lower() for word in words[1:-1] if "=" not in word and word.lower() != "params:"]
+        return [word.lower() for word in words[1:] if "=" not in word and word.lower() != "params:"][:-1]
     if kind == "n":
         return [word.lower() for word in words[1:5]]
     return [word.lower() for word in words[1:3]]
@@ -947,6 +948,10 @@ def chain_results(chain, readings, slopes=None):
         except Unresolved as failure:
             if failure.estimate is not None and abs(failure.estimate - guess) < 3 * HISTORY_STEP_MV:
                 retry[name] = failure.estimate
+                # A read right at its threshold barely regenerates within the linear range and
+                # spreads again, so the next guess sits a step below the estimate.
+                if kind in ("full", "pair") and abs(failure.estimate - guess) < RETRY_STEP_MV:
+                    retry[name] = failure.estimate - RETRY_STEP_MV
             else:
                 retry[name] = rough_guess(chain, cycles, readings, slopes, guess)
             if kind == "full":

@@ -406,3 +406,29 @@ def test_pair_further_than_its_recentre_limit_is_read_again():
     found, _, retry = run(bench.TRIM_RECENTRE_MV)
     assert not retry and found["open"]["mean"] == pytest.approx(4.0, abs=1e-6)
     assert bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)], recentre=4.0).retuned({}).recentre == 4.0
+
+
+def test_instance_nets_leave_out_the_cell_and_its_parameters():
+    assert bench.instance_nets("Xbase iout vdd nref vss idac_branch fins=1458 switch_fins=81".split()) == \
+        ["iout", "vdd", "nref", "vss"]
+    assert bench.instance_nets("Xgroup0 iin node1 tapb7 lower vdd vss rdac_group".split()) == \
+        ["iin", "node1", "tapb7", "lower", "vdd", "vss"]
+    assert bench.instance_nets("Nupperp upper c6 refp vdd pmos_lvt l=20n nfin=16".split()) == \
+        ["upper", "c6", "refp", "vdd"]
+    assert bench.instance_cell("Xbase iout vdd nref vss idac_branch fins=1458".split()) == "idac_branch"
+
+
+def test_unresolved_read_at_its_guess_is_retried_a_step_below(monkeypatch):
+    chain = bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)])
+
+    def unresolved(estimate):
+        def block_result(*arguments, **keywords):
+            failure = bench.Unresolved("spread")
+            failure.estimate = estimate
+            raise failure
+        return block_result
+
+    for estimate, expected in ((1.2, 1.2 - bench.RETRY_STEP_MV), (0.7, 0.7 - bench.RETRY_STEP_MV), (3.5, 3.5)):
+        monkeypatch.setattr(bench, "block_result", unresolved(estimate))
+        found, _, retry = bench.chain_results(chain, [], synthetic_slopes())
+        assert not found and retry["open"] == pytest.approx(expected)
