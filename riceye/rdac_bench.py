@@ -948,9 +948,10 @@ def chain_results(chain, readings, slopes=None):
         except Unresolved as failure:
             if failure.estimate is not None and abs(failure.estimate - guess) < 3 * HISTORY_STEP_MV:
                 retry[name] = failure.estimate
-                # A read right at its threshold barely regenerates within the linear range and
-                # spreads again, so the next guess sits a step below the estimate.
-                if kind in ("full", "pair") and abs(failure.estimate - guess) < RETRY_STEP_MV:
+                # A pair read right at its threshold barely regenerates within the linear range
+                # and spreads again, so the next guess sits a step below the estimate. A full
+                # measure also reads 2 mV higher and needs no step.
+                if kind == "pair" and abs(failure.estimate - guess) < RETRY_STEP_MV:
                     retry[name] = failure.estimate - RETRY_STEP_MV
             else:
                 retry[name] = rough_guess(chain, cycles, readings, slopes, guess)

@@ -432,3 +432,6 @@ def test_unresolved_read_at_its_guess_is_retried_a_step_below(monkeypatch):
         monkeypatch.setattr(bench, "block_result", unresolved(estimate))
         found, _, retry = bench.chain_results(chain, [], synthetic_slopes())
         assert not found and retry["open"] == pytest.approx(expected)
+    full = bench.Chain("x", 0, 127, 40, 32, 0.6, [("op", "full", 0, 1.0)])
+    monkeypatch.setattr(bench, "block_result", unresolved(1.2))
+    assert bench.chain_results(full, [], synthetic_slopes())[2]["op"] == pytest.approx(1.2)
