@@ -65,8 +65,6 @@ STATIC_CYCLES = 2
 STATIC_STEP_MV = 3.0      # from the guess, for a static read through the reference
 STARTUP_CYCLES = 1
 RECENTRE_MV = 2.0         # a read further from its threshold than this is read again about it
-TRIM_RECENTRE_MV = 4.0    # the same for the trim curve, which the offset search alone uses
-RETRY_STEP_MV = 1.0       # below an unresolved estimate that sits this close to its guess
 DC_COPIES = 3
 CLOCKED_CHAINS = 4
 STATIC_SPREAD_MV = 1.5    # a seed's untrimmed offset is read far from its input, for the trim search alone
@@ -399,9 +397,8 @@ class Chain:
     }
 
     def __init__(self, label, seed, vcode, icode, trim, common_mode, blocks, slopes=None, spread=SPREAD_LIMIT_MV,
-                 startup=STARTUP_CYCLES, reads=STATIC_CYCLES, current=None, recentre=RECENTRE_MV):
+                 startup=STARTUP_CYCLES, reads=STATIC_CYCLES, current=None):
         self.label = label
-        self.recentre = recentre
         self.current = current          # string current in A of the seed at icode, for a held chain
         self.spread = spread
         self.startup = startup
@@ -445,7 +442,7 @@ class Chain:
         """The same chain with new guesses {name: guess}."""
         blocks = [(name, kind, select, guesses.get(name, guess)) for name, kind, select, guess in self.blocks]
         return Chain(self.label, self.seed, self.vcode, self.icode, self.trim, self.common_mode, blocks, self.slopes,
-                     self.spread, self.startup, self.reads, self.current, self.recentre)
+                     self.spread, self.startup, self.reads, self.current)
 
 
 def static_level(select, guess):
@@ -709,23 +706,15 @@ def removed_device(line, prefix, removed):
     return bool(match and match[1] in removed)
 
 
-def deck_groups(chains, size=CLOCKED_CHAINS):
-    """Chains in decks of at most size, only chains of one length in a deck, since every chain
-    runs as long as its deck's longest."""
-    groups = []
-    for length in sorted({len(chain.cycles) for chain in chains}):
-        alike = [chain for chain in chains if len(chain.cycles) == length]
-        groups += [alike[start:start + size] for start in range(0, len(alike), size)]
-    return groups
-
-
 def chain_readings(point, chains, vmid, templates, name):
     """{label: readings of every cycle} of all chains, CLOCKED_CHAINS to a deck and two decks at a time.
 
     .nodeset costs ngspice time in proportion to the nodes it names times all the nodes of the deck,
     so large decks spend longer on their operating point than on their cycles.
     """
-    groups = deck_groups(chains)
+    # Chains of like length share a deck, since every chain runs as long as the deck's longest.
+    ordered = sorted(chains, key=lambda chain: len(chain.cycles))
+    groups = [ordered[start:start + CLOCKED_CHAINS] for start in range(0, len(ordered), CLOCKED_CHAINS)]
     folders = queue.Queue()
     for worker in range(2):
         folders.put(point.folder / f"clocked{worker}")
@@ -948,17 +937,12 @@ def chain_results(chain, readings, slopes=None):
         except Unresolved as failure:
             if failure.estimate is not None and abs(failure.estimate - guess) < 3 * HISTORY_STEP_MV:
                 retry[name] = failure.estimate
-                # A pair read right at its threshold barely regenerates within the linear range
-                # and spreads again, so the next guess sits a step below the estimate. A full
-                # measure also reads 2 mV higher and needs no step.
-                if kind == "pair" and abs(failure.estimate - guess) < RETRY_STEP_MV:
-                    retry[name] = failure.estimate - RETRY_STEP_MV
             else:
                 retry[name] = rough_guess(chain, cycles, readings, slopes, guess)
             if kind == "full":
                 break
             continue
-        if kind in ("full", "pair") and abs(values["mean"] - guess) > chain.recentre:
+        if kind in ("full", "pair") and abs(values["mean"] - guess) > RECENTRE_MV:
             retry[name] = values["mean"]
             if kind == "full":
                 break
@@ -1289,6 +1273,10 @@ def run_point(point, seeds):
              Chain("N127", 0, 127, run_icode, TRIM_MID, common[0],
                    [("op", "full", 0, reference[127] - KICK_GUESS_MV)], current=run_current),
              Chain("N0", 0, 0, run_icode, TRIM_MID, common[0], [("op", "full", 0, reference[0] + KICK_GUESS_MV)],
+                   current=run_current),
+             Chain("C127", 0, 127, run_icode, TRIM_MID, common[0],
+                   [("cal", "full", 1, reference[127] - KICK_GUESS_MV)], current=run_current),
+             Chain("C0", 0, 0, run_icode, TRIM_MID, common[0], [("cal", "full", 2, reference[0] + KICK_GUESS_MV)],
                    current=run_current)]
     found, slopes = measure(point, fulls, vmid, templates, "nominal_open")
     open_middle = found["F64"]["open"]["mean"]
@@ -1299,17 +1287,11 @@ def run_point(point, seeds):
     # The trim curve is read with the inputs open at select 0, since far from its own code the
     # threshold at select 3 lies beyond what the imbalance reads. Select 3 differs from select 0 by
     # the middle code's difference.
-    # The calibration thresholds start from the select-0 ones at the same codes. Started from the
-    # taps and the kick guess, the crossed one failed its spread at every point and ran again.
     reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64",
-                   current=trim_current),
-             Chain("C127", 0, 127, run_icode, TRIM_MID, common[0], [("cal", "full", 1, found["N127"]["op"]["mean"])],
-                   current=run_current),
-             Chain("C0", 0, 0, run_icode, TRIM_MID, common[0], [("cal", "full", 2, found["N0"]["op"]["mean"])],
-                   current=run_current)]
+                   current=trim_current)]
     reads += [Chain(f"W{code}", 0, 64, RESET_ICODE, code, common[0],
                     [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64",
-                    current=trim_current, recentre=TRIM_RECENTRE_MV)
+                    current=trim_current)
               for code in TRIM_CURVE]
     for code in SHAPE_CODES:
         kick = kick_top if code > 64 else kick_bottom
@@ -1352,8 +1334,8 @@ def run_point(point, seeds):
     op_codes = sorted(operation)
     correction = interpolated(op_codes, [operation[code] - reference[code] for code in op_codes])
     nominal_operation = reference + correction
-    straight = found_reads["C127"]["cal"]
-    crossed = found_reads["C0"]["cal"]
+    straight = found["C127"]["cal"]
+    crossed = found["C0"]["cal"]
     point.nominal = {"run_icode": run_icode, "trim": trim[0], "offset_mv": offset_nominal, "operation_mv": operation,
                      "straight": straight, "crossed": crossed, "trim_curve": curve}
 

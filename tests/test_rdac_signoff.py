@@ -384,30 +384,6 @@ def test_cached_draw_equals_a_fresh_one(tmp_path, monkeypatch):
     assert point.alters(bench.HELD_PATHS, "xc2", 0) == []
 
 
-def test_decks_hold_chains_of_one_length():
-    pair = [bench.Chain(f"p{index}", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)]) for index in range(5)]
-    full = [bench.Chain(f"f{index}", 0, 127, 40, 32, 0.6, [("op", "full", 0, 60.0)]) for index in range(2)]
-    static = [bench.Chain("s", 0, 64, 25, 32, 0.6, [("short", "static", 3, 0.0)])]
-    groups = bench.deck_groups(full + pair + static, size=4)
-    assert [[chain.label for chain in group] for group in groups] == [["s"], ["p0", "p1", "p2", "p3"], ["p4"],
-                                                                      ["f0", "f1"]]
-    assert sum(len(group) for group in bench.deck_groups(pair, size=2)) == 5
-
-
-def test_pair_further_than_its_recentre_limit_is_read_again():
-    def run(recentre):
-        chain = bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)], recentre=recentre)
-        readings = []
-        for (select, level), expected in zip(chain.cycles, chain.expected):
-            readings.append(reading(int(level > 4.0), 4.0 - level))
-        return bench.chain_results(chain, readings, synthetic_slopes())
-    found, _, retry = run(bench.RECENTRE_MV)
-    assert not found and retry["open"] == pytest.approx(4.0, abs=1e-6)
-    found, _, retry = run(bench.TRIM_RECENTRE_MV)
-    assert not retry and found["open"]["mean"] == pytest.approx(4.0, abs=1e-6)
-    assert bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)], recentre=4.0).retuned({}).recentre == 4.0
-
-
 def test_instance_nets_leave_out_the_cell_and_its_parameters():
     assert bench.instance_nets("Xbase iout vdd nref vss idac_branch fins=1458 switch_fins=81".split()) == \
         ["iout", "vdd", "nref", "vss"]
@@ -416,22 +392,3 @@ def test_instance_nets_leave_out_the_cell_and_its_parameters():
     assert bench.instance_nets("Nupperp upper c6 refp vdd pmos_lvt l=20n nfin=16".split()) == \
         ["upper", "c6", "refp", "vdd"]
     assert bench.instance_cell("Xbase iout vdd nref vss idac_branch fins=1458".split()) == "idac_branch"
-
-
-def test_unresolved_read_at_its_guess_is_retried_a_step_below(monkeypatch):
-    chain = bench.Chain("x", 0, 64, 25, 32, 0.6, [("open", "pair", 0, 1.0)])
-
-    def unresolved(estimate):
-        def block_result(*arguments, **keywords):
-            failure = bench.Unresolved("spread")
-            failure.estimate = estimate
-            raise failure
-        return block_result
-
-    for estimate, expected in ((1.2, 1.2 - bench.RETRY_STEP_MV), (0.7, 0.7 - bench.RETRY_STEP_MV), (3.5, 3.5)):
-        monkeypatch.setattr(bench, "block_result", unresolved(estimate))
-        found, _, retry = bench.chain_results(chain, [], synthetic_slopes())
-        assert not found and retry["open"] == pytest.approx(expected)
-    full = bench.Chain("x", 0, 127, 40, 32, 0.6, [("op", "full", 0, 1.0)])
-    monkeypatch.setattr(bench, "block_result", unresolved(1.2))
-    assert bench.chain_results(full, [], synthetic_slopes())[2]["op"] == pytest.approx(1.2)
