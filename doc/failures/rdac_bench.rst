@@ -53,7 +53,8 @@ Calibration reads through the reference stopped resolving
 ----------------------------------------------------------
 
 With the dummy-channel monitor the bench stopped at typical with rscale 0.8 on "C127, C0 never
-resolved their thresholds" (run ``ref-typ-r08-w1``). Moving the static read 3 mV above the guess
+resolved their thresholds" (run ``ref-typ-r08-w1``; every run named in these notes has its folder
+under ``build/rdac-speed``). Moving the static read 3 mV above the guess
 did not help (run ``ref2-typ-r08-w1``).
 
 - Cause: the calibration thresholds were read static at the bench reference (VREF at select 1
@@ -120,8 +121,8 @@ cores, under which one deck's CPU time varied by up to a quarter between runs:
        for calibration steps within 3 mV of the reference and the codes about each flip
      - 210
    * - ``new3-typ-r08-w1``
-     - No startup cycle before a full or pair measure. The history split fell from 0.70 to
-       0.21 mV and the span error from 0.61 to 0.45 %, so the cycle stays
+     - No startup cycle before a full or pair measure. The history split fell from 0.63 to
+       0.21 mV, so the cycle stays
      - 207
    * - ``new4-typ-r08-w1``
      - Held tap copies, calibration steps within 1.5 mV, the seeds' first taps at the draw-free
@@ -131,6 +132,11 @@ cores, under which one deck's CPU time varied by up to a quarter between runs:
    * - ``new5-typ-r08-w1``
      - An untrimmed offset read within 1 mV of zero taken from its last imbalance offsets
      - 162
+
+From ``new2`` to ``new4`` the span error moved from 0.61 to 0.44 % with the same circuit and
+thresholds measured the same way. The same held chain at code 127 read 63.846 mV in one deck and
+63.942 mV in another (runs ``new2-typ-r08-w1`` and ``ab``), so a draw-free threshold repeats to
+about 0.1 mV between decks of different make-up and guesses, 0.08 % of full scale at each end.
 
 The searches see the same counts as with every visited code measured: a step further than 1.5 mV
 from the reference counts all ones or all zeros whatever the prediction's error (under 0.15 mV,
@@ -188,10 +194,12 @@ two was not measured.
 Results
 -------
 
-Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at commit b34c1f2,
-one point at a time with its two ngspice workers (runs ``rdac-speed/sign``), with a load of 3 to
-6.5 on the 8 cores. Every figure is the worst seed, and the kick is the largest shift of a seed's
-threshold from its DC tap differential at code 0 or 127:
+Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at commit b34c1f2
+(runs ``sign``), one point at a time with its two ngspice workers, with a load of 3 to 6.5 on the
+8 cores. The bench as committed now differs from b34c1f2 only in how it reads the nets of a
+subcircuit instance with parameters, which the RDAC has none of. Every figure is the worst seed,
+and the kick is the largest shift of a seed's threshold from its DC tap differential at code 0
+or 127:
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +343,40 @@ threshold from its DC tap differential at code 0 or 127:
 
 Every point meets the span, INL and DNL rows, and no seed raised the calibration failure flag.
 The aux common mode sits 20.5 to 21.2 mV below the main pair's at the worst seed in DC, the
-aux-to-main gain ratio is 0.982 to 0.994, and the held chains' outputs lie within 60 to 169 uV
-of the DC taps.
+aux-to-main gain ratio is 0.982 to 0.994, and the held chains' outputs lie within 60 to 169 uV of
+the DC taps.
+
+Retries after the sign-off run
+------------------------------
+
+Each point retries some clocked decks. A full measure at code 0 runs again at 12 of the 16
+points (at typical with rscale 0.8 the crossed one missed its 0.25 mV spread by 0.02 mV), a
+trim-curve or shape read runs again at every point, and 3 to 11 seeds need a second offset deck
+(runs ``sign``). Three attempts to remove them were not kept:
+
+- Commit 2092518 started the calibration full measures from the select-0 thresholds, allowed the
+  trim-curve reads 4 mV from their guess and put only chains of one length in a deck. At 14
+  points the cost fell to 115 to 186 CPU s, with 267 s at fast with rscale 0.8 and doubled wires
+  (runs ``sign2``), but at fast with rscale 1.2 the read at trim code 16 recentred onto its own
+  threshold, where the imbalance barely regenerates within the linear range, and failed its
+  spread four times.
+- Commit 5eeb9ef retried every unresolved read within 1 mV of its guess 1 mV below its estimate.
+  The draw-free full measure at code 127 then never resolved at fast with rscale 1.2.
+- Commit 0151787 stepped pair reads alone. The reads at trim code 16 and code 112 still never
+  resolved at fast with rscale 1.2 (run ``sign3``).
+
+The worst-seed INL and span error move with each seed's calibrated code, whose step is 0.58 LSB
+at the end codes, so a change of 0.1 mV in the calibration thresholds can move them by several
+tenths. At typical with rscale 0.8 the run at 2092518 gave INL 0.30 LSB against 0.45 LSB here.
 
 Open
 ----
 
-- The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points. It was
-  measured under load, where the same decks ran up to 40 % slower from one point to the next
-  (slow with rscale 0.8 took 201 s with ``wire_scale`` 1 and 146 s with 2, running the same
-  decks), so an idle measure of the slow, slow_cold and fast points is still needed.
+- The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points (slow,
+  slow_cold with rscale 1.2 and fast). It was measured under load, where the same decks ran up
+  to 40 % slower from one point to the next (slow with rscale 0.8 took 201 s with ``wire_scale``
+  1 and 146 s with 2, running the same decks), so an idle measure is still needed. The retried
+  decks above are a fifth to a quarter of a point's clocked decks.
 - Calibration lands 0.61 to 1.21 codes from the best code at 10 of the 16 points, against 0.6
   (slow_cold with rscale 0.8 worst), and the calibrated code comes within 1 code of 57 at
   slow_cold and 2 codes at typical, slow and fast with rscale 0.8.
