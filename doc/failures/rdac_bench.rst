@@ -376,7 +376,7 @@ Open
   slow_cold with rscale 1.2 and fast). It was measured under load, where the same decks ran up
   to 40 % slower from one point to the next (slow with rscale 0.8 took 201 s with ``wire_scale``
   1 and 146 s with 2, running the same decks), so an idle measure is still needed. The retried
-  decks above are a fifth to a quarter of a point's clocked decks.
+  decks above are 3 to 7 of a point's 16 to 20 clocked decks.
 - Calibration lands 0.61 to 1.21 codes from the best code at 10 of the 16 points, against 0.6
   (slow_cold with rscale 0.8 worst), and the calibrated code comes within 1 code of 57 at
   slow_cold and 2 codes at typical, slow and fast with rscale 0.8.
