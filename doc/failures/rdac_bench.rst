@@ -196,8 +196,9 @@ Results
 
 Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at commit b34c1f2
 (runs ``sign``), one point at a time with its two ngspice workers, with a load of 3 to 6.5 on the
-8 cores. The bench as committed now differs from b34c1f2 only in how it reads the nets of a
-subcircuit instance with parameters, which the RDAC has none of. Every figure is the worst seed,
+8 cores, on the cells of commit 16bd5d2. The bench as committed now differs from b34c1f2 only in
+how it reads the nets of a subcircuit instance with parameters, which the RDAC has none of.
+Every figure is the worst seed,
 and the kick is the largest shift of a seed's threshold from its DC tap differential at code 0
 or 127:
 
@@ -365,15 +366,33 @@ trim-curve or shape read runs again at every point, and 3 to 11 seeds need a sec
 - Commit 0151787 stepped pair reads alone. The reads at trim code 16 and code 112 still never
   resolved at fast with rscale 1.2 (run ``sign3``).
 
+The monitor cell changed at commit 4cd4425 (latch NMOS of 20 ``slvt`` fins, 38-fin base load)
+while the run at 2092518 reached its fast points, so those points and every later run may have
+used it, and the failures above need not come from the bench's changes.
+
 The worst-seed INL and span error move with each seed's calibrated code, whose step is 0.58 LSB
 at the end codes, so a change of 0.1 mV in the calibration thresholds can move them by several
 tenths. At typical with rscale 0.8 the run at 2092518 gave INL 0.30 LSB against 0.45 LSB here.
 
+Monitor with the faster latch
+-----------------------------
+
+On the cells of commit 4cd4425 the bench as committed stops at fast with rscale 1.2 on "N127,
+C127 never resolved their thresholds" (run ``final-fast-r12-w1``). The faster latch leaves only
+3 imbalance offsets of the 0.5 ps grid inside the linear range (below 0.15 V), and their
+estimates spread by 0.38 to 0.64 mV against the 0.25 mV allowed, on every retry. At typical with
+rscale 0.8 it runs (run ``final-typ-r08-w1``): span error 0.50 %, INL 0.43 LSB, DNL 0.017 LSB,
+code error 0.73, margins 48 / 3, kick 0.56 mV, history split 0.97 mV, 210 CPU s. The other 14
+points have not run on this cell.
+
 Open
 ----
 
-- The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points (slow,
-  slow_cold with rscale 1.2 and fast). It was measured under load, where the same decks ran up
+- The bench stops at fast with rscale 1.2 on the monitor of 4cd4425, as above. The imbalance
+  read needs offsets early enough for a latch that regenerates past the linear range within
+  about 2 ps, or its own spread limit for such a latch.
+- The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points, all at
+  slow, slow_cold and fast. It was measured under load, where the same decks ran up
   to 40 % slower from one point to the next (slow with rscale 0.8 took 201 s with ``wire_scale``
   1 and 146 s with 2, running the same decks), so an idle measure is still needed. The retried
   decks above are 3 to 7 of a point's 16 to 20 clocked decks.
