@@ -389,8 +389,8 @@ Open
 ----
 
 - The bench stops at fast with rscale 1.2 on the monitor of 4cd4425, as above. The imbalance
-  read needs offsets early enough for a latch that regenerates past the linear range within
-  about 2 ps, or its own spread limit for such a latch.
+  read needs offsets early enough for a latch whose imbalance crosses the linear range in
+  about 1.5 ps, or its own spread limit for such a latch.
 - The point cost is 146 to 224 CPU s, over the 180 s budget at 7 of the 16 points, all at
   slow, slow_cold and fast. It was measured under load, where the same decks ran up
   to 40 % slower from one point to the next (slow with rscale 0.8 took 201 s with ``wire_scale``
