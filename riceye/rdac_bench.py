@@ -1062,6 +1062,11 @@ def calibrate(transfers, folder, noise_mv=NOISE_MV, vref_mv=VREF_MV, seed=1, rtl
 
 # FIGURES
 
+def largest_magnitude(values):
+    """The largest magnitude, for a row whose limit holds either sign."""
+    return abs(worst(values))
+
+
 def worst(values):
     """The value of largest magnitude, sign kept; every value must be a number."""
     values = np.asarray(values, dtype=float)
@@ -1392,7 +1397,8 @@ def run_point(point, seeds):
 
     cm = np.array([row["cm_error"] for row in seed_rows])
     figures = {
-        "span_error_pct": worst([row["span_error_pct"] for row in seed_rows]),
+        "span_error_pct": largest_magnitude([row["span_error_pct"] for row in seed_rows]),
+        "span_error_signed_pct": worst([row["span_error_pct"] for row in seed_rows]),
         "inl_lsb": worst([row["inl_lsb"] for row in seed_rows]),
         "dnl_lsb": worst([row["dnl_lsb"] for row in seed_rows]),
         "code_margin_low": min(row["icode"] for row in seed_rows) - WINDOW[0],

@@ -53,6 +53,14 @@ def test_missing_or_garbled_transfer_fails(bad):
 
 # WORST SEED
 
+def test_span_row_takes_the_largest_magnitude_in_both_orders():
+    assert bench.largest_magnitude([0.4, -2.6, 1.3]) == pytest.approx(2.6)
+    assert bench.largest_magnitude([1.3, -2.6, 0.4][::-1]) == pytest.approx(2.6)
+    assert bench.largest_magnitude([-0.4, 2.6]) == pytest.approx(2.6)
+    with pytest.raises(bench.BenchError):
+        bench.largest_magnitude([0.4, float("nan")])
+
+
 def test_worst_keeps_sign_in_both_orders():
     assert bench.worst([0.4, -1.3, 0.9]) == -1.3
     assert bench.worst([0.9, -1.3, 0.4][::-1]) == -1.3
