@@ -385,6 +385,38 @@ rscale 0.8 it runs (run ``final-typ-r08-w1``): span error 0.50 %, INL 0.43 LSB, 
 code error 0.73, margins 48 / 3, kick 0.56 mV, history split 0.97 mV, 210 CPU s. The other 14
 points have not run on this cell.
 
+A wider linear range was tried on the same cells (commit 8a1c9f6 with ``IMBALANCE_LIMIT`` raised,
+one run per point, 157 to 255 CPU s each; the run folders were not kept):
+
+- 0.25 V: fast with rscale 1.2 stopped on "F64 never resolved their thresholds".
+- 0.20 V: 13 of the 16 points ran and 3 stopped (slow with rscale 1.2 and ``wire_scale`` 1 on
+  K48, typical with rscale 0.8 on N0 at both wire loads). Where it ran, every row was met but
+  one. INL reached 1.03 LSB at fast with
+  rscale 1.2 and ``wire_scale`` 2 (0.83 on the previous monitor cell), and the history split grew
+  to 1.2 to 1.6 mV at slow and fast (0.2 to 0.8 mV at slow_cold).
+
+  ==========================  ==========  =========  ==========  ==========  =============
+  point (rscale, wire)        span (%)    INL (LSB)  DNL (LSB)   code error  history (mV)
+  ==========================  ==========  =========  ==========  ==========  =============
+  fast 0.8, 1                 0.65        0.69       0.058       0.81        0.83
+  fast 0.8, 2                 0.68        0.74       0.045       0.94        0.83
+  fast 1.2, 1                 0.66        0.94       0.022       0.54        1.64
+  fast 1.2, 2                 0.78        1.03       0.020       0.66        1.57
+  slow 0.8, 1                 0.56        0.42       0.012       0.73        1.48
+  slow 0.8, 2                 0.56        0.43       0.011       0.75        1.39
+  slow 1.2, 2                 0.55        0.44       0.012       0.51        1.24
+  slow_cold 0.8, 1            0.91        0.61       0.016       1.17        0.83
+  slow_cold 0.8, 2            0.73        0.47       0.014       0.92        0.75
+  slow_cold 1.2, 1            0.82        0.72       0.023       0.71        0.28
+  slow_cold 1.2, 2            0.74        0.67       0.023       0.70        0.21
+  typical 1.2, 1              0.67        0.50       0.011       0.55        0.98
+  typical 1.2, 2              0.61        0.47       0.012       0.53        0.85
+  ==========================  ==========  =========  ==========  ==========  =============
+
+Neither limit was kept. Whether the larger INL and history split at fast come from the latch or
+from reading further into regeneration was not separated. Sign-off does not run the bench until
+the read resolves every point on the lane's monitor cell.
+
 Open
 ----
 
