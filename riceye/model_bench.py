@@ -33,6 +33,12 @@ def model_functions():
     return found
 
 
+def report_errors(height_pct, width_ui):
+    """The rows take the magnitudes, since the limits hold either sign; the signed errors follow."""
+    return [("report_height_error_pct", abs(height_pct)), ("report_width_error_ui", abs(width_ui)),
+            ("report_height_error_signed_pct", height_pct), ("report_width_error_signed_ui", width_ui)]
+
+
 def estimates(tables_path, rj_ps=RJ_PS):
     functions = model_functions()
     loaded = functions["load"](tables_path)
@@ -40,9 +46,7 @@ def estimates(tables_path, rj_ps=RJ_PS):
     eye = functions["statistical_eye"](response, loaded.noise_mv, rj_ps)
     emulated = functions["emulate"](loaded, eye=eye, pulse=response, rj_ps=rj_ps)
     tolerance, _ = functions["jitter_tolerance"](loaded, pulse=response, eye=eye, rj_ps=rj_ps)
-    return [
-        ("report_height_error_pct", emulated.report_height_error_pct),
-        ("report_width_error_ui", emulated.report_width_error_ui),
+    return report_errors(emulated.report_height_error_pct, emulated.report_width_error_ui) + [
         ("jtol_uipp", tolerance),
         ("eye_width_1e12_ui", eye.eye_width_at(1e-12)),
         ("eye_height_1e12_mv", eye.eye_height_at(1e-12) * 1e3),
