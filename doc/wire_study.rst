@@ -50,8 +50,11 @@ added capacitance damps the kickback by 8 to 12%.
 RDAC
 ----
 
-Span error, INL and DNL after calibration over 32 seeds, from ``make rdac-bench`` at two points
-(the bench is not yet part of sign-off, so the other corners have not run):
+Span error (magnitude), INL and DNL after calibration, worst of 32 seeds, from the RDAC bench
+(``python -m riceye.rdac_bench`` at commit b34c1f2, one run a point) on the monitor cell of
+commit 16bd5d2, before its latch grew to 20 ``slvt`` fins. Sign-off does not run this bench yet,
+because its regeneration read does not resolve every point on the newer latch (RDAC bench notes),
+so the plot's RDAC panels stay empty.
 
 .. list-table::
    :header-rows: 1
@@ -60,22 +63,43 @@ Span error, INL and DNL after calibration over 32 seeds, from ``make rdac-bench`
      - Span error 1x / 2x (%)
      - INL 1x / 2x (LSB)
      - DNL 1x / 2x (LSB)
-     - Kick at code 127, 1x / 2x (mV)
    * - typical, rscale 0.8
-     - 1.12 / 1.80
-     - 0.77 / 1.17
-     - 0.012 / 0.025
-     - 1.90 / 0.38
+     - 0.44 / 0.53
+     - 0.45 / 0.39
+     - 0.022 / 0.025
+   * - typical, rscale 1.2
+     - 0.63 / 0.68
+     - 0.42 / 0.46
+     - 0.012 / 0.012
+   * - slow, rscale 0.8
+     - 0.57 / 0.54
+     - 0.43 / 0.43
+     - 0.012 / 0.011
+   * - slow, rscale 1.2
+     - 0.82 / 0.73
+     - 0.60 / 0.55
+     - 0.015 / 0.014
+   * - slow_cold, rscale 0.8
+     - 0.80 / 0.75
+     - 0.55 / 0.52
+     - 0.019 / 0.020
    * - slow_cold, rscale 1.2
-     - 0.54 / 0.68
-     - 0.45 / 0.46
-     - 0.015 / 0.011
-     - 2.24 / 0.85
+     - 0.76 / 0.97
+     - 0.58 / 0.74
+     - 0.023 / 0.023
+   * - fast, rscale 0.8
+     - 0.42 / 0.42
+     - 0.56 / 0.59
+     - 0.036 / 0.037
+   * - fast, rscale 1.2
+     - 0.69 / 0.79
+     - 0.69 / 0.83
+     - 0.033 / 0.029
 
-The doubled route halves the monitor's kick on ``refp``/``refn`` or better, but at typical with
-rscale 0.8 it also moves the calibration further from the best code (2.44 codes against 1.50),
-and INL misses 1 LSB. The calibration error comes from the reference path and the CTLE path
-giving the monitor thresholds 0.3 to 0.4 mV apart at code 127, and it is open.
+Every point meets the rows with both wire loads (2%, 1 LSB, 0.5 LSB). The doubled route moves
+span error by at most 0.21% and INL by at most 0.16 LSB, in either direction, and DNL by no more
+than 0.004 LSB. The larger moves sit at slow_cold and fast with rscale 1.2, where the string
+current is smallest and the calibrated code lies near the low end of its range.
 
 Eye
 ---
