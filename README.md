@@ -39,7 +39,7 @@ slicer noise and 1 ps rms random jitter.
 | slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.64 / 0.60, 0.49 / 0.49, 0.50 / 0.54, 0.70 / 0.68; edge 0.59 / 0.58, 0.54 / 0.44, 0.55 / 0.55, 0.72 / 0.70; monitor 0.71 / 0.71, 0.59 / 0.62, 0.59 / 0.59, 1.04 / 0.96 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench: wire 1x at every corner and 2x at typical from the whole CI run at commit 28ff728, 2x at the other corners from `signoff sim` on the same cells (doubled-wire notes) |
 | trim range over untrimmed offset sigma, smaller side | 5.01, 4.19, 3.67, 5.83 (the monitor slicer sets the figure at slow_cold, which misses) | at least 4 | transistors | whole CI run at commit 28ff728 |
 | kickback on the CTLE net, all five slicers clocking | 0.36, 0.26, 0.26, 0.48 mV | at most 3 mV | transistors | same run |
-| RDAC span, INL and DNL after calibration, worst of 32 seeds, wire loads 1x / 2x | typical, rscale 0.8: 1.12 / 1.80%, 0.77 / 1.17 LSB, 0.012 / 0.025 LSB; slow_cold, rscale 1.2: 0.54 / 0.68%, 0.45 / 0.46 LSB, 0.015 / 0.011 LSB | 2%, 1 LSB, 0.5 LSB | transistors | `make rdac-bench` at each point, outside sign-off (RDAC bench notes) |
+| RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 0.97%, 0.83 LSB and 0.037 LSB; calibration 0.48 to 1.21 codes from the best code, inside codes 3 to 57 | 2%, 1 LSB, 0.5 LSB | transistors | RDAC bench at commit b34c1f2 on the monitor cell of commit 16bd5d2, outside sign-off (RDAC bench notes and doubled-wire study) |
 | energy at the other corners | 0.41 (slow), 0.31 (slow_cold), 0.59 (fast) pJ/bit | the row is set at typical | transistors | same run |
 | edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
 | inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
@@ -120,7 +120,7 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` o
 | command | what it does |
 | --- | --- |
 | `make lane` | runs one transistor lane point at typical (`CORNER=slow` and so on for others): characterisation, training and the lane transient, and prints its figures |
-| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds; it is not yet part of sign-off |
+| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds; it is not yet part of sign-off, because its regeneration read does not resolve every point on the monitor's 20-fin `slvt` latch |
 | `make crossed-corners` | runs the blocks' shortest benches at the crossed corners of `benches/crossed/corners.toml` |
 | `make test` | runs the unit tests, lints the RTL, then `signoff run` on each configuration in `signoff/` |
 
