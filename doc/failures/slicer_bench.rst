@@ -119,3 +119,17 @@ A pair's threshold depends on where its two decisions sit by up to about 1 mV, s
 with fewer decisions is a different measurement, not a faster one. A further step needs fewer
 copies per point, for example a cheaper first estimate that removes the far and end refinements,
 checked against this bench at every corner.
+
+Monitor thresholds out of order at fast
+---------------------------------------
+
+In the whole CI run at commit edcf9a7, the first with the monitor's 20-fin ``slvt`` latch, the
+monitor residual at fast was 2.41 mV against 0.46 to 0.57 mV at the other corners. Seed 31's
+monitor read -4.15, -2.73, +2.41, +5.04 and +3.83 mV at trim codes 45 to 49. The step from 46 to
+47 is three times the nominal step, and the step from 48 to 49 has the wrong sign.
+
+- Cause: not found yet. The RDAC bench's regeneration read stopped resolving on the same latch
+  at fast, where the imbalance crosses its linear range in about 1.5 ps (RDAC bench notes), so
+  the pair read of a threshold may be as short of linear points here.
+- The row is met (12 mV), but a read that does not hold its order at fast is open and listed as
+  ``slicer-monitor-read-fast``.
