@@ -4,16 +4,15 @@ Doubled wire loads
 Nothing analog is drawn on this kit, so the layout step of the lane is a study of its wire
 loads. The CTLE-to-slicer route (10 fF a side) and the RDAC outputs (5 fF a side) carry
 ``wire_scale``, and every row that the specification names for doubled wires runs with
-``wire_scale`` 2 at all four corners. All figures below are from transistors.
+``wire_scale`` 2 at all four corners in sign-off, except the RDAC rows, whose bench runs outside
+it for now. All figures below are from transistors.
 
 Slicers
 -------
 
 The worst residual offset after the logic's trim over 32 seeds, in mV, and the kickback on the
-CTLE net with all five slicers clocking. Wire 1x at every corner and wire 2x at typical are from
-the whole CI run at commit 28ff728 (``slicer`` bench). Wire 2x at slow and fast is from
-``signoff sim signoff/lane.toml slicer`` at commit 2c598b4, and at slow_cold from the same command
-at commit ccc721a, both on the same cells.
+CTLE net with all five slicers clocking, from the ``slicer`` bench in the whole CI run at commit
+edcf9a7.
 
 .. list-table::
    :header-rows: 1
@@ -24,28 +23,31 @@ at commit ccc721a, both on the same cells.
      - Monitor 1x / 2x
      - Kickback 1x / 2x (mV)
    * - typical
-     - 0.64 / 0.60
-     - 0.59 / 0.58
-     - 0.71 / 0.71
-     - 0.36 / 0.32
+     - 0.60 / 0.61
+     - 0.59 / 0.59
+     - 0.57 / 0.50
+     - 0.34 / 0.31
    * - slow
-     - 0.49 / 0.49
-     - 0.54 / 0.44
-     - 0.59 / 0.62
+     - 0.47 / 0.48
+     - 0.53 / 0.48
+     - 0.46 / 0.48
      - 0.26 / 0.24
    * - slow_cold
-     - 0.50 / 0.54
+     - 0.56 / 0.58
      - 0.55 / 0.55
-     - 0.59 / 0.59
-     - 0.26 / 0.23
+     - 0.57 / 0.52
+     - 0.26 / 0.24
    * - fast
-     - 0.70 / 0.68
-     - 0.72 / 0.70
-     - 1.04 / 0.96
-     - 0.48 / 0.44
+     - 0.69 / 0.68
+     - 0.72 / 0.77
+     - 2.41 / 3.00
+     - 0.46 / 0.42
 
-Doubling the route moves no residual by more than 0.1 mV, against a 12 mV limit, and the
-added capacitance damps the kickback by 8 to 12%.
+Doubling the route moves no data or edge residual by more than 0.06 mV, against a 12 mV limit,
+and the added capacitance damps the kickback by about 9%. The monitor at fast reads 2.41 and
+3.00 mV because one seed's thresholds came out of order against trim code (slicer bench notes),
+which is a question of the read, not of the wire. The trim range over sigma is 5.01 / 5.00,
+4.17 / 4.16, 4.20 / 4.20 and 6.09 / 6.09 at the four corners.
 
 RDAC
 ----
@@ -104,13 +106,15 @@ current is smallest and the calibrated code lies near the low end of its range.
 Eye
 ---
 
-The lane's eye at the CDR's decision instants changed little with doubled wires in the whole CI
-run at commit f478805, before the slicers' base load was raised: 80.4 / 81.7 (typical),
-78.4 / 79.6 (slow), 89.7 / 87.5 (slow_cold) and 66.3 / 67.1 (fast) mVppd for 1x / 2x.
+The lane's eye at the CDR's decision instants in the same run, for 1x / 2x: 81.3 / 80.4
+(typical), 79.7 / 80.8 (slow), 91.2 / 88.9 (slow_cold) and 66.4 / 67.2 (fast) mVppd, with 0 data
+errors in 128 bits and 0 edge errors in 64 at all eight points. Doubled wires move the eye by
+at most 2.3 mVppd (slow_cold), down at typical and slow_cold and up at slow and fast. Why it
+rises at two corners was not studied.
 
-Not yet done
-------------
+Plot
+----
 
-The plot of these figures is drawn by ``make wire-study`` from the table of the last whole
-sign-off run, and it will be committed once a whole run holds every row at both wire loads,
-including the RDAC's.
+``doc/wire_study.png`` is drawn by ``make wire-study`` (``riceye/wire_study.py``) from the table
+of figures of the whole CI run at commit edcf9a7. Its RDAC panels are empty because sign-off does
+not run the RDAC bench yet, and the table above holds those figures.
