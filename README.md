@@ -34,22 +34,22 @@ slicer noise and 1 ps rms random jitter.
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
 | PRBS7 errors, typical, data streams | 0 in 128 bits compared (170 sent) | 0 errors, at least 127 bits | transistors | lane bench at typical, seed-1 draw, trained codes, run `final` |
-| PRBS7 and eye at every corner, wire loads 1x / 2x | 0 data and 0 edge errors in 128 / 64 bits at all eight points; eye 80.4 / 81.7 (typical), 78.4 / 79.6 (slow), 89.7 / 87.5 (slow_cold), 66.3 / 67.1 (fast) mVppd | 0 errors, at least 127 bits, at least 40 mVppd | transistors | whole CI run at commit f478805, seed 1, trained codes |
-| model against transistors at every corner, wire loads 1x / 2x | 1.4 / 1.3, 4.1 / 3.8, 0.8 / 0.8, 3.3 / 3.3% | at most 20% | model and transistors | same run |
-| slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.64 / 0.60, 0.49 / 0.49, 0.50 / 0.54, 0.70 / 0.68; edge 0.59 / 0.58, 0.54 / 0.44, 0.55 / 0.55, 0.72 / 0.70; monitor 0.71 / 0.71, 0.59 / 0.62, 0.59 / 0.59, 1.04 / 0.96 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench: wire 1x at every corner and 2x at typical from the whole CI run at commit 28ff728, 2x at the other corners from `signoff sim` on the same cells (doubled-wire notes) |
-| trim range over untrimmed offset sigma, smaller side | 5.01, 4.19, 3.67, 5.83 (the monitor slicer sets the figure at slow_cold, which misses) | at least 4 | transistors | whole CI run at commit 28ff728 |
-| kickback on the CTLE net, all five slicers clocking | 0.36, 0.26, 0.26, 0.48 mV | at most 3 mV | transistors | same run |
+| PRBS7 and eye at every corner, wire loads 1x / 2x | 0 data and 0 edge errors in 128 / 64 bits at all eight points; eye 81.3 / 80.4 (typical), 79.7 / 80.8 (slow), 91.2 / 88.9 (slow_cold), 66.4 / 67.2 (fast) mVppd | 0 errors, at least 127 bits, at least 40 mVppd | transistors | whole CI run at commit edcf9a7, seed 1, trained codes |
+| model against transistors at every corner, wire loads 1x / 2x | 0.9 / 0.8, 3.4 / 3.2, 0.1 / 0.2, 2.9 / 3.0% | at most 20% | model and transistors | same run |
+| slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.60 / 0.61, 0.47 / 0.48, 0.56 / 0.58, 0.69 / 0.68; edge 0.59 / 0.59, 0.53 / 0.48, 0.55 / 0.55, 0.72 / 0.77; monitor 0.57 / 0.50, 0.46 / 0.48, 0.57 / 0.52, 2.41 / 3.00 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench in the whole CI run at commit edcf9a7 |
+| trim range over untrimmed offset sigma, smaller side, wire loads 1x / 2x | 5.01 / 5.00, 4.17 / 4.16, 4.20 / 4.20, 6.09 / 6.09; largest trim step 1.13, 0.95, 0.93, 1.46 mV | at least 4; steps at most 1.5 mV | transistors | same run |
+| kickback on the CTLE net, all five slicers clocking, wire loads 1x / 2x | 0.34 / 0.31, 0.26 / 0.24, 0.26 / 0.24, 0.46 / 0.42 mV | at most 3 mV | transistors | same run |
 | RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 0.97%, 0.83 LSB and 0.037 LSB; calibration 0.48 to 1.21 codes from the best code, inside codes 3 to 57 | 2%, 1 LSB, 0.5 LSB | transistors | RDAC bench at commit b34c1f2 on the monitor cell of commit 16bd5d2, outside sign-off (RDAC bench notes and doubled-wire study) |
-| energy at the other corners | 0.41 (slow), 0.31 (slow_cold), 0.59 (fast) pJ/bit | the row is set at typical | transistors | same run |
+| energy at the other corners | 0.41 (slow), 0.32 (slow_cold), 0.60 (fast) pJ/bit | the row is set at typical | transistors | same run |
 | edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
 | inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
 | model against transistors, eye height on the same bits and instants, typical | 81.8 against 81.0 mVppd, 1.0% | at most 20% | model and transistors | run `final` |
 | energy per bit with the monitor running, typical | 0.47 pJ/bit | at most 1.5 pJ/bit | transistors | run `final` |
 | codes found by training on the model, typical | `pi_code` 61, trims 39, 31, 38, 31, 39 (de, do, ee, eo, m), `icode` 25, no calibration flag | | RTL on the model | run `final` |
-| reported eye against statistical eye, height | -0.18, -0.35, -0.30, +0.10% (typical, slow, slow_cold, fast) | within 10% | model | model bench, runs `model_final`, `slow`, `slow_cold`, `fast` |
-| reported eye against statistical eye, width | -0.075, -0.045, -0.028, -0.044 UI | within 0.12 UI | model | same runs |
-| jitter tolerance at 4 MHz, +300 ppm, estimated 1e-9 | 0.508, 0.477, 0.516, 0.531 UIpp | at least 0.3 UIpp | model | same runs |
-| eye width at an estimated 1e-12 (stretch) | 0.818, 0.819, 0.805, 0.812 UI | at least 0.3 UI | model | same runs |
+| reported eye against statistical eye, height | -0.06, -0.17, -0.17, +0.20% (typical, slow, slow_cold, fast) | within 10% | model | model bench in the whole CI run at commit edcf9a7 |
+| reported eye against statistical eye, width | -0.075, -0.045, -0.028, -0.043 UI | within 0.12 UI | model | same run |
+| jitter tolerance at 4 MHz, +300 ppm, estimated 1e-9 | 0.508, 0.492, 0.508, 0.523 UIpp | at least 0.3 UIpp | model | same run |
+| eye width at an estimated 1e-12 (stretch) | 0.817, 0.818, 0.804, 0.812 UI | at least 0.3 UI | model | same run |
 | logic testbench | 11 of 11 cases pass, 3.7 CPU minutes | 0 failures | RTL on the model | `signoff sim signoff/lane.toml logic` |
 | reset test, clk1p5 stopped in reset | 0 unknown bits of 90 outputs | 0 | RTL | same run |
 | RTL lint and synthesis | Verilator `-Wall` clean, Yosys `check -assert` clean, 6,845 generic cells, 896 flops | | RTL | `make rtl-lint` |
