@@ -478,3 +478,37 @@ The whole CI run at commit f478805 (1.5 ps ceiling, the same clean-clone conditi
 
 Every monitor stream again gave 1 error in 64 at ``hcode`` 0. The model bench points cost 292, 292,
 283 and 357 CPU s (typical, slow, slow_cold, fast) and the logic bench 2.9 CPU minutes.
+
+CPU time of the whole CI run at commit edcf9a7
+----------------------------------------------
+
+The first whole run with the slicer bench in sign-off and the dummy-channel monitor in the lane
+(``bash .ci/run`` on a fresh clone with an empty HOME, 8 cores, no other load). Each point prints
+its own CPU time. The spec stage took 2,311 s of wall time.
+
+.. list-table:: CPU seconds a point (transistors)
+   :header-rows: 1
+
+   * - bench
+     - typical 1x / 2x
+     - slow 1x / 2x
+     - slow_cold 1x / 2x
+     - fast 1x / 2x
+   * - lane (characterisation)
+     - 1,291 (357) / 1,181 (354)
+     - 1,263 (341) / 1,163 (358)
+     - 1,292 (376) / 1,226 (378)
+     - 1,402 (455) / 1,341 (457)
+   * - slicer
+     - 436 / 391
+     - 431 / 371
+     - 420 / 388
+     - 475 / 418
+   * - model
+     - 387
+     - 372
+     - 376
+     - 439
+
+The logic bench took 3.2 CPU minutes. The doubled-wire lane points started 9 to 19 minutes into
+the stage and set its length.
