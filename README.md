@@ -63,9 +63,10 @@ slicer noise and 1 ps rms random jitter.
 Run `final` is one lane point as sign-off runs it (`python -m riceye.lane` at typical): the block
 characterisation for the corner and the seed-1 draw (392 CPU s), training on the model (11 CPU s) and
 one transient of 170 bits (609 CPU s, 6,177 time points), 16.9 CPU minutes in all on a loaded
-machine, against 12 planned. In the whole CI run at commit f478805 (1.5 ps step ceiling) a lane point
-cost 16.1 to 19.1 CPU minutes and the run took 34.0 minutes of wall time on 8 cores; every point's
-figures and CPU time are in the lane's failure notes. Block figures are in the block notes listed below, each with its own bench
+machine, against 12 planned. In the whole CI run at commit edcf9a7 (1.5 ps step ceiling) a lane point
+cost 19.4 to 23.4 CPU minutes, a slicer point 6.2 to 7.9 and a model point 6.2 to 7.3, and the run took
+60.0 minutes of wall time on 8 cores (38.5 in the spec stage, 20.2 in the faults stage), against the
+30 aimed at; every point's CPU time is in the lane's failure notes. Block figures are in the block notes listed below, each with its own bench
 and corners. The rows still open, with their reasons, are in `signoff/pending`.
 
 The eye at the CTLE output at typical, from run `final` (drawn by `riceye.plots.eye`):
@@ -85,6 +86,12 @@ Training from reset on the model of the same corner and draw, run `final` (writt
 The channel's differential loss, written by `make channel`:
 
 ![Channel loss](doc/channel_loss.png)
+
+Eye height and slicer residual offsets with wire loads 1x and 2x at every corner, from the whole CI
+run at commit edcf9a7 (transistors, drawn by `make wire-study`; the RDAC figures are in
+`doc/wire_study.rst`, since sign-off does not run the RDAC bench yet):
+
+![Doubled-wire study](doc/wire_study.png)
 
 ## Blocks
 
