@@ -511,4 +511,6 @@ its own CPU time. The spec stage took 2,311 s of wall time.
      - 439
 
 The logic bench took 3.2 CPU minutes. The doubled-wire lane points started 9 to 19 minutes into
-the stage and set its length.
+the stage and set its length. The faults stage then ran the three planted slips in 1,213 s, and
+the whole run took 3,600 s, at the 60 minutes that the sign-off plan allows and twice the 30 aimed
+at.
