@@ -51,7 +51,9 @@ CLOCK_EDGE = 25e-12
 INPUT_CHANGE = PERIOD / 2 + 30e-12   # after a rising crossing, inside the monitor's precharge
 TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so one template fits all
 TEMPLATE_SWITCH = 10e-12
-MAX_STEP = 2e-12          # 3 ps moved the regeneration and the thresholds by half a millivolt, 2 ps by 0.03 mV
+# The 20-fin slvt monitor latch crosses its linear range in about 1.5 ps, and at a 2 ps ceiling
+# the reads of one threshold at successive imbalance offsets disagreed by up to 0.64 mV.
+MAX_STEP = 1e-12
 READ_AFTER_EDGE = 100e-12  # the SR latch holds the decision through precharge, 30 to 60 ps after the edge
 LAST_WINDOW = 70e-12      # after the last cycle's rising crossing, past its imbalance offsets at every corner
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
