@@ -53,10 +53,9 @@ RDAC
 ----
 
 Span error (magnitude), INL and DNL after calibration, worst of 32 seeds, from the RDAC bench
-(``python -m riceye.rdac_bench`` at commit b34c1f2, one run a point) on the monitor cell of
-commit 16bd5d2, before its latch grew to 20 ``slvt`` fins. Sign-off does not run this bench yet,
-because its regeneration read does not resolve every point on the newer latch (RDAC bench notes),
-so the plot's RDAC panels stay empty.
+(``python -m riceye.rdac_bench`` at commit 4312e72, one run a point, on the cells of the CI run
+above). Sign-off does not run this bench yet (RDAC bench notes), so the plot's RDAC panels stay
+empty.
 
 .. list-table::
    :header-rows: 1
@@ -66,42 +65,43 @@ so the plot's RDAC panels stay empty.
      - INL 1x / 2x (LSB)
      - DNL 1x / 2x (LSB)
    * - typical, rscale 0.8
-     - 0.44 / 0.53
-     - 0.45 / 0.39
-     - 0.022 / 0.025
+     - 0.56 / 0.61
+     - 0.38 / 0.43
+     - 0.006 / 0.007
    * - typical, rscale 1.2
-     - 0.63 / 0.68
-     - 0.42 / 0.46
-     - 0.012 / 0.012
+     - 0.67 / 0.64
+     - 0.46 / 0.48
+     - 0.010 / 0.010
    * - slow, rscale 0.8
-     - 0.57 / 0.54
-     - 0.43 / 0.43
-     - 0.012 / 0.011
+     - 0.58 / 0.62
+     - 0.45 / 0.50
+     - 0.012 / 0.012
    * - slow, rscale 1.2
-     - 0.82 / 0.73
-     - 0.60 / 0.55
-     - 0.015 / 0.014
+     - 0.93 / 0.74
+     - 0.76 / 0.68
+     - 0.015 / 0.015
    * - slow_cold, rscale 0.8
-     - 0.80 / 0.75
-     - 0.55 / 0.52
-     - 0.019 / 0.020
+     - 0.72 / 0.62
+     - 0.49 / 0.46
+     - 0.008 / 0.009
    * - slow_cold, rscale 1.2
-     - 0.76 / 0.97
-     - 0.58 / 0.74
-     - 0.023 / 0.023
+     - 1.00 / 0.79
+     - 0.70 / 0.62
+     - 0.012 / 0.014
    * - fast, rscale 0.8
-     - 0.42 / 0.42
-     - 0.56 / 0.59
-     - 0.036 / 0.037
+     - 0.42 / 0.38
+     - 0.27 / 0.25
+     - 0.009 / 0.009
    * - fast, rscale 1.2
-     - 0.69 / 0.79
-     - 0.69 / 0.83
-     - 0.033 / 0.029
+     - 0.83 / 0.71
+     - 0.56 / 0.50
+     - 0.013 / 0.012
 
 Every point meets the rows with both wire loads (2%, 1 LSB, 0.5 LSB). The doubled route moves
-span error by at most 0.21% and INL by at most 0.16 LSB, in either direction, and DNL by no more
-than 0.004 LSB. The larger moves sit at slow_cold and fast with rscale 1.2, where the string
-current is smallest and the calibrated code lies near the low end of its range.
+span error by at most 0.21% and INL by at most 0.08 LSB, and DNL by no more than 0.002 LSB.
+Span error or INL grows by at most 0.05 at typical and at slow with rscale 0.8, and both fall at
+the other points. The 5 fF added to each RDAC output damps the monitor's kick (0.60 to 0.55 mV at
+fast with rscale 0.8, 0.26 to 0.16 mV at slow_cold).
 
 Eye
 ---

@@ -39,7 +39,7 @@ slicer noise and 1 ps rms random jitter.
 | slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.60 / 0.61, 0.47 / 0.48, 0.56 / 0.58, 0.69 / 0.68; edge 0.59 / 0.59, 0.53 / 0.48, 0.55 / 0.55, 0.72 / 0.77; monitor 0.57 / 0.50, 0.46 / 0.48, 0.57 / 0.52, 2.41 / 3.00 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench in the whole CI run at commit edcf9a7 |
 | trim range over untrimmed offset sigma, smaller side, wire loads 1x / 2x | 5.01 / 5.00, 4.17 / 4.16, 4.20 / 4.20, 6.09 / 6.09; largest trim step 1.13, 0.95, 0.93, 1.46 mV | at least 4; steps at most 1.5 mV | transistors | same run |
 | kickback on the CTLE net, all five slicers clocking, wire loads 1x / 2x | 0.34 / 0.31, 0.26 / 0.24, 0.26 / 0.24, 0.46 / 0.42 mV | at most 3 mV | transistors | same run |
-| RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 0.97%, 0.83 LSB and 0.037 LSB; calibration 0.48 to 1.21 codes from the best code, inside codes 3 to 57 | 2%, 1 LSB, 0.5 LSB | transistors | RDAC bench at commit b34c1f2 on the monitor cell of commit 16bd5d2, outside sign-off (RDAC bench notes and doubled-wire study) |
+| RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 1.00%, 0.76 LSB and 0.015 LSB; calibration 0.51 to 0.96 codes from the best code, inside codes 3 to 57 | 2%, 1 LSB, 0.5 LSB | transistors | RDAC bench at commit 4312e72 on the cells of the CI run above, outside sign-off (RDAC bench notes and doubled-wire study) |
 | energy at the other corners | 0.41 (slow), 0.32 (slow_cold), 0.60 (fast) pJ/bit | the row is set at typical | transistors | same run |
 | edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
 | inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
@@ -127,7 +127,7 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` o
 | command | what it does |
 | --- | --- |
 | `make lane` | runs one transistor lane point at typical (`CORNER=slow` and so on for others): characterisation, training and the lane transient, and prints its figures |
-| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds; it is not yet part of sign-off, because its regeneration read does not resolve every point on the monitor's 20-fin `slvt` latch |
+| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds; it is not yet part of sign-off, since its 16 points at a 1 ps step ceiling would add about 85 CPU minutes to the whole run |
 | `make crossed-corners` | runs the blocks' shortest benches at the crossed corners of `benches/crossed/corners.toml` |
 | `make test` | runs the unit tests, lints the RTL, then `signoff run` on each configuration in `signoff/` |
 
