@@ -128,8 +128,11 @@ monitor residual at fast was 2.41 mV against 0.46 to 0.57 mV at the other corner
 monitor read -4.15, -2.73, +2.41, +5.04 and +3.83 mV at trim codes 45 to 49. The step from 46 to
 47 is three times the nominal step, and the step from 48 to 49 has the wrong sign.
 
-- Cause: not found yet. The RDAC bench's regeneration read stopped resolving on the same latch
-  at fast, where the imbalance crosses its linear range in about 1.5 ps (RDAC bench notes), so
-  the pair read of a threshold may be as short of linear points here.
-- The row is met (12 mV), but a read that does not hold its order at fast is open and listed as
-  ``slicer-monitor-read-fast``.
+- Cause: the 2 ps step ceiling, which the faster latch outgrew, as in the RDAC bench. The same
+  point rerun with a 1 ps ceiling (commit 76bc826 with ``MAX_STEP`` changed, one run, 670 CPU s)
+  gave a monitor residual of 0.66 mV. Seed 31 then read -19.02 mV untrimmed, against -15.75 mV at
+  2 ps, and -1.07 and +0.35 mV at codes 45 and 46, in order. The data and edge residuals were
+  0.77 and 0.79 mV, the trim range 6.11 sigma and the largest step 1.45 mV.
+- Not fixed yet. A 1 ps ceiling costs the bench about 40% more at each point, and the whole CI run
+  already takes 60 minutes. The row is met at 2 ps (12 mV), but the monitor reads at fast are
+  several millivolts off, so the case stays listed as ``slicer-monitor-read-fast``.
