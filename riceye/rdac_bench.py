@@ -52,8 +52,14 @@ INPUT_CHANGE = PERIOD / 2 + 30e-12   # after a rising crossing, inside the monit
 TEMPLATE_TRIM = TRIM_MID  # trim and select of every chain's operating point, so one template fits all
 TEMPLATE_SWITCH = 10e-12
 # The 20-fin slvt monitor latch crosses its linear range in about 1.5 ps, and at a 2 ps ceiling
-# the reads of one threshold at successive imbalance offsets disagreed by up to 0.64 mV.
+# the reads of one threshold at successive imbalance offsets disagreed by up to 0.64 mV. The
+# ceiling of 1 ps holds only in a window about each read cycle's evaluation, and 2 ps elsewhere.
 MAX_STEP = 1e-12
+OUTSIDE_STEP = 2e-12
+READ_WINDOW = (5e-12, 52e-12)   # after a read cycle's bench clock crossing, monitor clock lag of 14 to 30 ps and 20 ps on
+PACE_STEP = 0.8e-12       # aimed at by the pacer, which lands each step between 0.7 and 1.0 ps
+PACE_EDGE = 2e-12         # rise and fall of the pacer's window, which opens and closes 4 ps outside READ_WINDOW
+PACE_CHARGE = 10e-15      # C, the pacer capacitors' charge swing, at ngspice's default chgtol
 READ_AFTER_EDGE = 100e-12  # the SR latch holds the decision through precharge, 30 to 60 ps after the edge
 LAST_WINDOW = 70e-12      # after the last cycle's rising crossing, past its imbalance offsets at every corner
 IMBALANCE_OFFSETS = np.arange(4e-12, 30.5e-12, 0.5e-12)
@@ -440,6 +446,14 @@ class Chain:
                 self.expected.append(bit)
             self.spans[name] = (kind, first, len(self.cycles))
 
+    def read_cycles(self):
+        """Cycles whose imbalance some measure reads."""
+        found = []
+        for name, kind, _, _ in self.blocks:
+            _, first, last = self.spans[name]
+            found += [index for index in range(first, last) if kind == "static" or self.expected[index] is None]
+        return found
+
     def retuned(self, guesses):
         """The same chain with new guesses {name: guess}."""
         blocks = [(name, kind, select, guesses.get(name, guess)) for name, kind, select, guess in self.blocks]
@@ -542,7 +556,33 @@ def clocked_deck_lines(chains, vmid, vdd, nodesets, held=None):
     # A deck stops once the last cycle's imbalance is read. That cycle is always a read, whose own
     # bit no measure needs.
     stop = CLOCK_START + (count - 2) * PERIOD + LAST_WINDOW
+    reads = sorted({cycle for chain in chains for cycle in chain.read_cycles()})
+    lines += pace_lines(reads)
     return lines, count - 1, stop
+
+
+def pace_lines(cycles):
+    """Window function and frequency of the step pacer of sign_held.sp, over the evaluation of each
+    read cycle.
+
+    ngspice has no step ceiling per interval, and a breakpoint would cut the integration order and
+    the step after it. The pacer's three capacitors, driven at pace_omega in three phases and well
+    below chgtol in charge, make the truncation error hold every step inside the window to about
+    MAX_STEP, and outside it they carry no charge and the tran ceiling of OUTSIDE_STEP holds.
+    """
+    terms = []
+    for cycle in cycles:
+        start = CLOCK_START + cycle * PERIOD + READ_WINDOW[0] - 2 * PACE_EDGE
+        end = CLOCK_START + cycle * PERIOD + READ_WINDOW[1] + 2 * PACE_EDGE
+        terms.append(f"(1+tanh((x-{start:.4e})/{PACE_EDGE:.1e}))*(1-tanh((x-{end:.4e})/{PACE_EDGE:.1e}))")
+    body = "0.25*(" + "+".join(terms) + ")" if terms else "0"
+    return [f".func read_window(x) {{{body}}}", f".param pace_omega={pace_omega():.5e} pace_charge={PACE_CHARGE:.1e}"]
+
+
+def pace_omega(step=PACE_STEP, charge=PACE_CHARGE, chgtol=1e-14, reltol=1e-3, trtol=7.0):
+    """Frequency at which the trapezoidal truncation error of a capacitor whose charge stays under chgtol
+    limits the step to step: the step cubed is 72 trtol reltol chgtol over the charge's third derivative."""
+    return (72 * trtol * reltol * chgtol / (charge * step ** 3)) ** (1 / 3)
 
 
 def chain_templates(point, vcodes, common_mode, vmid):
@@ -595,7 +635,7 @@ def run_chains(point, chains, vmid, templates, name, folder=None):
     for index, chain in enumerate(chains):
         control += [line for line in point.alters(HELD_PATHS, f"xc{index}", chain.seed)
                     if not removed_device(line, f"xc{index}", removed)]
-    control += [f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}", f"write {name}.raw"]
+    control += [f"tran 1p {stop:.6e} 0 {OUTSIDE_STEP:.1e}", f"write {name}.raw"]
     _, data = point.run("sign_held.sp", name, lines, control, stop_time=stop, raw=f"{name}.raw", folder=folder)
     return data, count
 
@@ -1426,7 +1466,7 @@ def run_point(point, seeds):
     figures["cpu_seconds_point"] = own_seconds() + child_seconds() - started
     point.python_seconds = own_seconds() - started_own
     summary = {"figures": figures, "draw_free": point.nominal, "seeds": rows,
-               "cpu_seconds_python": point.python_seconds}
+               "cpu_seconds_python": point.python_seconds, "runs": point.runs}
     (point.folder / "rdac_point.json").write_text(json.dumps(summary, indent=1, default=float))
     return figures
 

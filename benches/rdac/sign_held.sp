@@ -67,3 +67,14 @@ Cw_refn refn vss {0.15f*cscale}
 
 * The trim units' MOS capacitors and the RDAC's off stacks leave nodes with no DC path.
 .options rshunt=1e9 klu
+
+* STEP PACER
+* Three capacitors on their own nodes, driven in three phases inside read_window, so that the
+* truncation error holds every step there to about 1 ps (pace_omega, read_window and pace_charge
+* come from the bench).
+Bpace0 pace0 0 V={read_window(time)*sin(pace_omega*time)}
+Bpace1 pace1 0 V={read_window(time)*sin(pace_omega*time+2.0944)}
+Bpace2 pace2 0 V={read_window(time)*sin(pace_omega*time+4.1888)}
+Cpace0 pace0 0 {pace_charge}
+Cpace1 pace1 0 {pace_charge}
+Cpace2 pace2 0 {pace_charge}
