@@ -32,14 +32,15 @@ CELL_SLICERS = {"strongarm": ("de", "do", "ee", "eo"), "strongarm_mon": ("m",)}
 
 # BENCH CLOCKS AND TRANSIENT
 PERIOD = 1 / 6e9
-FIRST_EDGE = 12e-12       # first rising zero crossing of the I source
+# The I source starts 1.44 ps into the first whole 2 ps step, as a start at 12 ps did with the draw
+# stepped in, so every clock crossing keeps its phase to the time grid.
+FIRST_EDGE = 4e-12        # first rising zero crossing of the I source
 CLOCK_SWING = 0.35        # V peak to peak on each side, between the interpolator's slow and typical swings
 MONITOR_DELAY = 33e-12    # clkm after clki at hcode 0, from the interpolator tables
 MAX_STEP = 2e-12
 # Trapezoidal integration at a 2 ps ceiling lands within 0.4 mV of a 1 ps run, where gear is
 # 1.4 mV off for the monitor.
 OPTIONS = ".options method=trap reltol=2e-3 klu rshunt=1e9"
-MISMATCH_STAGES = (1e-12, 2e-12)
 CHUNK = 4
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
 STOP_MARGIN = 3e-12       # after the last crossing's read window, for clock crossings that move between decks
@@ -274,24 +275,13 @@ def lane_draw(setup, path, seed):
     return draws[(path, seed)]
 
 
-def staged(alters, stop):
-    """Transient lines that step the draw in over the first picoseconds, before any clock edge.
+def drawn(alters, stop):
+    """Transient lines with the draw altered in before the operating point.
 
-    The operating point is found without the draw: with every latch carrying its own offset it
-    takes four times the gmin-stepping iterations, which in a deck of many copies costs more
-    than the transient.
+    The nodesets of nominal copies bring Newton to the drawn solution in a few iterations, so
+    the draw needs no stepping in after the operating point, which restarted the time step twice.
     """
-    tran = f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"
-    if not alters:
-        return [tran]
-    lines = []
-    for stage, at in enumerate(MISMATCH_STAGES, start=1):
-        lines += [f"stop when time > {at:.3e}", tran if stage == 1 else "resume"]
-        for alter in alters:
-            name, value = alter.rsplit("=", 1)
-            lines.append(f"{name}={float(value) * stage / len(MISMATCH_STAGES):.6e}")
-        lines.append("delete all")
-    return lines + ["resume"]
+    return [*alters, f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}"]
 
 
 def slicer_deck(setup, front, copies, name, control, guess=None):
@@ -320,7 +310,7 @@ def transient_control(setup, copies, name, stop):
         probes += [f"v(x{index}.ctlep)", f"v(x{index}.ctlen)"]
         for slicer in SLICERS:
             probes += [f"v(x{index}.{INSTANCES[slicer]}.xp)", f"v(x{index}.{INSTANCES[slicer]}.xn)"]
-    return [*staged(mismatch_lines(setup, copies), stop), "rusage tranpoints traniter trantime",
+    return [*drawn(mismatch_lines(setup, copies), stop), "rusage tranpoints traniter trantime",
             f"write {name}.raw {' '.join(probes)}"]
 
 

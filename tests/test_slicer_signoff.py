@@ -441,3 +441,11 @@ def test_each_copy_gets_the_lane_draw_of_its_seed(tmp_path, monkeypatch):
     assert bench.mismatch_lines(setup, copies) == direct
     assert bench.mismatch_lines(setup, copies) == direct
     assert bench.mismatch_lines(setup, copies[::-1]) != direct
+
+
+def test_the_draw_goes_in_before_the_operating_point():
+    alters = ["alter @n.x0.xsa_de.nin1[delvtrand]=1.000000e-03", "alter @n.x1.xsa_m.nin2[delvtrand]=-2.000000e-03"]
+    lines = bench.drawn(alters, 190e-12)
+    assert lines[:2] == alters
+    assert lines[2:] == [f"tran 1p 1.900000e-10 0 {bench.MAX_STEP:.3e}"]
+    assert bench.drawn([], 100e-12) == [f"tran 1p 1.000000e-10 0 {bench.MAX_STEP:.3e}"]

@@ -91,28 +91,30 @@ module trim_tb;
             end
 
             // One word a cycle, eight decisions of every slicer, each with its own noise draw.
+            // Each draw is taken inline, in slicer order, because an automatic function call
+            // per decision costs more than the draw itself.
             always @(negedge clk) begin
                 logic [15:0] next_data;
                 logic [15:0] next_edges;
                 logic [7:0]  next_monitor;
+                int noise;
                 for (int j = 0; j < 8; j++) begin
-                    next_data[2*j]    = decide(0);
-                    next_data[2*j+1]  = decide(1);
-                    next_edges[2*j]   = decide(2);
-                    next_edges[2*j+1] = decide(3);
-                    next_monitor[j]   = decide(4);
+                    noise = $dist_normal(lane_seed, 0, noise_uv);
+                    next_data[2*j] = input_uv + noise > threshold_uv[lane][0][code[0]];
+                    noise = $dist_normal(lane_seed, 0, noise_uv);
+                    next_data[2*j+1] = input_uv + noise > threshold_uv[lane][1][code[1]];
+                    noise = $dist_normal(lane_seed, 0, noise_uv);
+                    next_edges[2*j] = input_uv + noise > threshold_uv[lane][2][code[2]];
+                    noise = $dist_normal(lane_seed, 0, noise_uv);
+                    next_edges[2*j+1] = input_uv + noise > threshold_uv[lane][3][code[3]];
+                    noise = $dist_normal(lane_seed, 0, noise_uv);
+                    next_monitor[j] = input_uv + noise > threshold_uv[lane][4][code[4]];
                 end
+                decisions = decisions + 8 * SLICERS;
                 data <= next_data;
                 edges <= next_edges;
                 monitor <= next_monitor;
             end
-
-            function automatic logic decide(input int s);
-                int noise;
-                noise = $dist_normal(lane_seed, 0, noise_uv);
-                decisions = decisions + 1;
-                return (input_uv + noise > threshold_uv[lane][s][code[s]]);
-            endfunction
 
             always @(posedge report)
                 $display("found lane %0d codes %0d %0d %0d %0d %0d decisions %0d", lane,
