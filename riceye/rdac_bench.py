@@ -56,9 +56,10 @@ TEMPLATE_SWITCH = 10e-12
 # ceiling of 1 ps holds only in a window about each read cycle's evaluation, and 2 ps elsewhere.
 MAX_STEP = 1e-12
 OUTSIDE_STEP = 2e-12
-READ_WINDOW = (5e-12, 52e-12)   # after a read cycle's bench clock crossing, monitor clock lag of 14 to 30 ps and 20 ps on
-PACE_STEP = 0.8e-12       # aimed at by the pacer, which lands each step between 0.7 and 1.0 ps
-PACE_EDGE = 2e-12         # rise and fall of the pacer's window, which opens and closes 4 ps outside READ_WINDOW
+READ_WINDOW = (5e-12, 62e-12)   # after a read cycle's bench clock crossing, for a monitor clock lag of 14 to 30 ps
+LAG_WINDOW = (-4e-12, 32e-12)   # about the monitor clock's own crossing once its lag is known, past every imbalance offset
+PACE_STEP = 0.9e-12       # aimed at by the pacer, which lands each step between 0.89 and 0.98 ps
+PACE_EDGE = 2e-12         # rise and fall of the pacer's window, which opens and closes 4 ps outside it
 PACE_CHARGE = 10e-15      # C, the pacer capacitors' charge swing, at ngspice's default chgtol
 READ_AFTER_EDGE = 100e-12  # the SR latch holds the decision through precharge, 30 to 60 ps after the edge
 LAST_WINDOW = 70e-12      # after the last cycle's rising crossing, past its imbalance offsets at every corner
@@ -153,7 +154,9 @@ class Point:
         self.runs = []
         self.held = None
         self.draws = {}
+        self.devices = {}         # lane path: (path below it, fins) of every kit device
         self.held_outputs = {}    # label: (seed, icode, vcode, refp - refn in mV at the operating point)
+        self.lag = None           # s, of the monitor clock behind the bench clock, from the first clocked deck
 
     def run(self, deck, name, lines, control, stop_time=None, raw=None, folder=None):
         """Title, header, cells, the deck's body, extra lines and a control section; returns the log
@@ -200,7 +203,7 @@ class Point:
         for lane_path in paths:
             bench = f"{prefix}.{lane_path.split('.')[-1]}" if prefix else lane_path.split(".")[-1]
             try:
-                found = mismatch.alter_lines(self.netlist_text, "rx_lane", lane_path, bench, seed, SIGMA_ONE_FIN)
+                found = self.alter_lines(lane_path, bench, seed)
             except mismatch.MismatchError as error:
                 raise BenchError(f"mismatch of {lane_path}: {error}") from error
             if not found:
@@ -208,6 +211,21 @@ class Point:
             if not all(line.startswith(f"alter @n.{bench}.") for line in found):
                 raise BenchError(f"mismatch lines of {lane_path} outside {bench}")
             lines += found
+        return lines
+
+
+    def alter_lines(self, lane_path, bench_path, seed):
+        """What mismatch.alter_lines gives, with the devices under lane_path listed once per point
+        rather than once per seed, since listing them takes most of the time."""
+        if lane_path not in self.devices:
+            self.devices[lane_path] = mismatch.devices(self.netlist_text, "rx_lane", lane_path)
+        below = ".".join(step for step in lane_path.lower().split(".")[1:] if step)
+        bench = bench_path.lower().strip(".")
+        lines = []
+        for path, fins in self.devices[lane_path]:
+            value = SIGMA_ONE_FIN / math.sqrt(fins) * mismatch.standard_normal(seed, path)
+            inside = path[len(below):].lstrip(".") if below else path
+            lines.append(f"alter @n.{bench}.{inside}[delvtrand]={value:.6e}")
         return lines
 
 
@@ -556,24 +574,23 @@ def clocked_deck_lines(chains, vmid, vdd, nodesets, held=None):
     # A deck stops once the last cycle's imbalance is read. That cycle is always a read, whose own
     # bit no measure needs.
     stop = CLOCK_START + (count - 2) * PERIOD + LAST_WINDOW
-    reads = sorted({cycle for chain in chains for cycle in chain.read_cycles()})
-    lines += pace_lines(reads)
     return lines, count - 1, stop
 
 
-def pace_lines(cycles):
+def pace_lines(cycles, lag=None):
     """Window function and frequency of the step pacer of sign_held.sp, over the evaluation of each
-    read cycle.
+    read cycle, from READ_WINDOW or, with the monitor clock's lag behind the bench clock, LAG_WINDOW.
 
     ngspice has no step ceiling per interval, and a breakpoint would cut the integration order and
-    the step after it. The pacer's three capacitors, driven at pace_omega in three phases and well
-    below chgtol in charge, make the truncation error hold every step inside the window to about
+    the step after it. The pacer's six capacitors, driven at pace_omega in six phases and never
+    above chgtol in charge, make the truncation error hold every step inside the window under
     MAX_STEP, and outside it they carry no charge and the tran ceiling of OUTSIDE_STEP holds.
     """
+    window = READ_WINDOW if lag is None else (lag + LAG_WINDOW[0], lag + LAG_WINDOW[1])
     terms = []
     for cycle in cycles:
-        start = CLOCK_START + cycle * PERIOD + READ_WINDOW[0] - 2 * PACE_EDGE
-        end = CLOCK_START + cycle * PERIOD + READ_WINDOW[1] + 2 * PACE_EDGE
+        start = CLOCK_START + cycle * PERIOD + window[0] - 2 * PACE_EDGE
+        end = CLOCK_START + cycle * PERIOD + window[1] + 2 * PACE_EDGE
         terms.append(f"(1+tanh((x-{start:.4e})/{PACE_EDGE:.1e}))*(1-tanh((x-{end:.4e})/{PACE_EDGE:.1e}))")
     body = "0.25*(" + "+".join(terms) + ")" if terms else "0"
     return [f".func read_window(x) {{{body}}}", f".param pace_omega={pace_omega():.5e} pace_charge={PACE_CHARGE:.1e}"]
@@ -587,13 +604,27 @@ def pace_omega(step=PACE_STEP, charge=PACE_CHARGE, chgtol=1e-14, reltol=1e-3, tr
 
 def chain_templates(point, vcodes, common_mode, vmid):
     """Node voltages of draw-free chains at each vcode with every current DAC branch on, and of one
-    at vcode 127 with every branch off, each found once by gmin stepping: {vcode or "off": values}."""
+    at vcode 127 with every branch off, each found once by gmin stepping: {vcode or "off": values}.
+    Each chain has a deck of its own, since gmin stepping of ten chains in one deck took longer."""
     keys = sorted(set(vcodes)) + ["off"]
-    chains = [Chain(f"template {key}", 0, 127 if key == "off" else key, 0 if key == "off" else ICODES - 1,
-                    TEMPLATE_TRIM, common_mode, [("template", "pair", 0, 0.0)], slopes="none") for key in keys]
-    lines, _, _ = clocked_deck_lines(chains, {0: vmid}, point.vdd, None)
-    log, _ = point.run("sign_clocked.sp", "templates", lines, ["op", "print all"])
-    return {key: node_voltages(log, f"xc{index}") for index, key in enumerate(keys)}
+    folders = queue.Queue()
+    for worker in range(2):
+        folders.put(point.folder / f"dc{worker}")
+
+    def job(key):
+        chain = Chain(f"template {key}", 0, 127 if key == "off" else key, 0 if key == "off" else ICODES - 1,
+                      TEMPLATE_TRIM, common_mode, [("template", "pair", 0, 0.0)], slopes="none")
+        lines, _, _ = clocked_deck_lines([chain], {0: vmid}, point.vdd, None)
+        folder = folders.get()
+        try:
+            log, _ = point.run("sign_clocked.sp", f"template_{key}", lines, ["op", "print all"], folder=folder)
+        finally:
+            folders.put(folder)
+        return node_voltages(log, "xc0")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {key: pool.submit(job, key) for key in keys}
+        return {key: future.result() for key, future in futures.items()}
 
 
 def chain_nodeset(templates, vcode, icode):
@@ -628,7 +659,8 @@ def run_chains(point, chains, vmid, templates, name, folder=None):
         held.append(held_levels(templates[chain.vcode], point.vdd))
         nodesets.append(held_nodeset(chain_nodeset(templates, chain.vcode, chain.icode), removed))
     lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets, held)
-    lines = subckt.splitlines() + lines
+    reads = sorted({cycle for chain in chains for cycle in chain.read_cycles()})
+    lines = subckt.splitlines() + lines + pace_lines(reads, getattr(point, "lag", None))
     saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
     lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
     control = ["set filetype=binary"]
@@ -793,7 +825,22 @@ def chain_readings(point, chains, vmid, templates, name):
     with ThreadPoolExecutor(max_workers=2) as pool:
         for found in [pool.submit(job, index, group) for index, group in enumerate(groups)]:
             readings.update(found.result())
+    if getattr(point, "lag", None) is None:
+        point.lag = monitor_lag(readings)
     return readings
+
+
+def monitor_lag(readings):
+    """Median lag in s of the monitor clock's rising crossings behind the bench clock's, from the third
+    cycle on, where the clock buffer has settled to within 0.5 ps."""
+    lags = [reading["edge"] - CLOCK_START - cycle * PERIOD for found in readings.values()
+            for cycle, reading in enumerate(found) if cycle >= 2]
+    if not lags:
+        raise BenchError("no clocked cycle to take the monitor clock's lag from")
+    lag = float(np.median(lags))
+    if not 0 < lag < PERIOD / 4:
+        raise BenchError(f"the monitor clock lags the bench clock by {lag * 1e12:.1f} ps")
+    return lag
 
 
 # READING DECISIONS
@@ -1190,8 +1237,19 @@ def calibration_icodes(result, transfer, vref_mv=VREF_MV, margin_mv=SENSITIVE_MV
 # SIGN-OFF POINT
 
 TRIM_CURVE = (16, 48)     # besides the middle code, on the draw-free lane
-TRIM_STEP_GUESS_MV = 1.15
+TRIM_STEP_GUESS_MV = 1.047  # per trim code, at a monitor clock lag of TRIM_GUESS_LAG
+TRIM_GUESS_LAG = 21e-12
+TRIM_GUESS_POWER = 0.72   # the step falls with the lag, 1.34 mV at 15 ps to 0.83 mV at 30 ps over the corners
 KICK_GUESS_MV = 1.0       # the dummy-channel monitor, typical
+
+
+def trim_step_guess(lag):
+    """Guess in mV of the monitor's threshold step per trim code, from the monitor clock's lag in s.
+    Both follow the speed of the corner, and a guess within 0.1 mV a code keeps the reads at trim
+    codes 16 and 48 within RECENTRE_MV of their thresholds."""
+    if lag is None or not lag > 0:
+        raise BenchError("the trim step guess needs the monitor clock's lag")
+    return TRIM_STEP_GUESS_MV * (TRIM_GUESS_LAG / lag) ** TRIM_GUESS_POWER
 
 
 def tap_mv(taps, icode):
@@ -1337,7 +1395,7 @@ def run_point(point, seeds):
     reads = [Chain("S64", 0, 64, RESET_ICODE, TRIM_MID, common[0], [("short", "static", 3, 0.0)], slopes="F64",
                    current=trim_current)]
     reads += [Chain(f"W{code}", 0, 64, RESET_ICODE, code, common[0],
-                    [("open", "pair", 0, open_middle + (code - TRIM_MID) * TRIM_STEP_GUESS_MV)], slopes="F64",
+                    [("open", "pair", 0, open_middle + (code - TRIM_MID) * trim_step_guess(point.lag))], slopes="F64",
                     current=trim_current)
               for code in TRIM_CURVE]
     for code in SHAPE_CODES:

@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import numpy as np
@@ -400,3 +401,74 @@ def test_instance_nets_leave_out_the_cell_and_its_parameters():
     assert bench.instance_nets("Nupperp upper c6 refp vdd pmos_lvt l=20n nfin=16".split()) == \
         ["upper", "c6", "refp", "vdd"]
     assert bench.instance_cell("Xbase iout vdd nref vss idac_branch fins=1458".split()) == "idac_branch"
+
+
+def test_listed_devices_give_the_same_alter_lines(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSCALE", "SIGNOFF_WIRE_SCALE"):
+        monkeypatch.delenv(name, raising=False)
+    point = bench.Point("typical", tmp_path, rscale=0.8, wire_scale=1)
+    for lane_path in (*bench.HELD_PATHS, "xlane.xidac", "xlane.xctle1"):
+        for seed in (3, 30):
+            bench_path = "xc1." + lane_path.split(".")[-1]
+            assert point.alter_lines(lane_path, bench_path, seed) == \
+                bench.mismatch.alter_lines(point.netlist_text, "rx_lane", lane_path, bench_path, seed,
+                                           bench.SIGMA_ONE_FIN)
+    with pytest.raises(bench.BenchError):
+        point.draw(["xlane.xnothing"], "xc1", 3)
+
+
+# STEP PACER
+
+def test_pace_omega_meets_the_truncation_error_at_its_step():
+    omega = bench.pace_omega(1e-12, 1e-14)
+    assert 72 * 7.0 * 1e-3 * 1e-14 / (1e-14 * omega ** 3) == pytest.approx(1e-36)
+    assert bench.pace_omega(0.5e-12, 1e-14) == pytest.approx(2 * omega)
+    assert bench.pace_omega(1e-12, 8e-14) == pytest.approx(omega / 2)
+
+
+def window_edges(line):
+    return [float(value) for value in re.findall(r"\(x-([0-9.e+-]+)\)", line)]
+
+
+def test_pace_window_sits_on_each_read_cycle():
+    line = bench.pace_lines([1, 3])[0]
+    edges = window_edges(line)
+    first = bench.CLOCK_START + bench.PERIOD
+    assert edges[0] == pytest.approx(first + bench.READ_WINDOW[0] - 2 * bench.PACE_EDGE, abs=1e-14)
+    assert edges[1] == pytest.approx(first + bench.READ_WINDOW[1] + 2 * bench.PACE_EDGE, abs=1e-14)
+    assert edges[2] == pytest.approx(edges[0] + 2 * bench.PERIOD, abs=1e-14)
+    late = window_edges(bench.pace_lines([1], lag=20e-12)[0])
+    assert late[0] == pytest.approx(first + 20e-12 + bench.LAG_WINDOW[0] - 2 * bench.PACE_EDGE, abs=1e-14)
+    assert late[1] == pytest.approx(first + 20e-12 + bench.LAG_WINDOW[1] + 2 * bench.PACE_EDGE, abs=1e-14)
+    assert bench.pace_lines([])[0] == ".func read_window(x) {0}"
+
+
+def test_pace_window_covers_every_imbalance_offset_after_the_edge():
+    assert bench.LAG_WINDOW[0] < 0 < bench.IMBALANCE_OFFSETS[-1] < bench.LAG_WINDOW[1]
+
+
+def test_read_cycles_leave_out_history_and_startup():
+    full = bench.Chain("x", 0, 127, 25, 32, 0.6, [("op", "full", 0, 63.0)])
+    assert full.read_cycles() == [2, 4, 6, 8]
+    mixed = bench.Chain("x", 0, 64, 25, 32, 0.6, [("short", "static", 3, 0.0), ("open", "pair", 0, 1.0)],
+                        startup=0, reads=2)
+    assert mixed.read_cycles() == [1, 2, 4, 6]
+
+
+def test_monitor_lag_is_the_median_from_the_third_cycle():
+    lags = {"a": [30e-12, 25e-12, 20e-12, 21e-12], "b": [1e-12, 2e-12, 22e-12, 20e-12]}
+    readings = {label: [{"edge": bench.CLOCK_START + cycle * bench.PERIOD + lag} for cycle, lag in enumerate(found)]
+                for label, found in lags.items()}
+    assert bench.monitor_lag(readings) == pytest.approx(20.5e-12)
+    with pytest.raises(bench.BenchError):
+        bench.monitor_lag({"a": readings["a"][:2]})
+    with pytest.raises(bench.BenchError):
+        bench.monitor_lag({"a": [{"edge": bench.CLOCK_START + cycle * bench.PERIOD - 1e-12} for cycle in range(4)]})
+
+
+def test_trim_step_guess_follows_the_corners():
+    for lag, step in ((14.9e-12, 1.34), (20.9e-12, 1.057), (27.7e-12, 0.83), (30.1e-12, 0.83)):
+        assert abs(bench.trim_step_guess(lag) - step) < 0.1
+    assert bench.trim_step_guess(15e-12) > bench.trim_step_guess(30e-12)
+    with pytest.raises(bench.BenchError):
+        bench.trim_step_guess(None)

@@ -69,12 +69,18 @@ Cw_refn refn vss {0.15f*cscale}
 .options rshunt=1e9 klu
 
 * STEP PACER
-* Three capacitors on their own nodes, driven in three phases inside read_window, so that the
-* truncation error holds every step there to about 1 ps (pace_omega, read_window and pace_charge
+* Six capacitors on their own nodes, driven in six phases inside read_window, so that the
+* truncation error holds every step there under 1 ps (pace_omega, read_window and pace_charge
 * come from the bench).
 Bpace0 pace0 0 V={read_window(time)*sin(pace_omega*time)}
-Bpace1 pace1 0 V={read_window(time)*sin(pace_omega*time+2.0944)}
-Bpace2 pace2 0 V={read_window(time)*sin(pace_omega*time+4.1888)}
+Bpace1 pace1 0 V={read_window(time)*sin(pace_omega*time+0.5236)}
+Bpace2 pace2 0 V={read_window(time)*sin(pace_omega*time+1.0472)}
+Bpace3 pace3 0 V={read_window(time)*sin(pace_omega*time+1.5708)}
+Bpace4 pace4 0 V={read_window(time)*sin(pace_omega*time+2.0944)}
+Bpace5 pace5 0 V={read_window(time)*sin(pace_omega*time+2.6180)}
 Cpace0 pace0 0 {pace_charge}
 Cpace1 pace1 0 {pace_charge}
 Cpace2 pace2 0 {pace_charge}
+Cpace3 pace3 0 {pace_charge}
+Cpace4 pace4 0 {pace_charge}
+Cpace5 pace5 0 {pace_charge}
