@@ -213,7 +213,6 @@ class Point:
             lines += found
         return lines
 
-
     def alter_lines(self, lane_path, bench_path, seed):
         """What mismatch.alter_lines gives, with the devices under lane_path listed once per point
         rather than once per seed, since listing them takes most of the time."""
@@ -660,7 +659,7 @@ def run_chains(point, chains, vmid, templates, name, folder=None):
         nodesets.append(held_nodeset(chain_nodeset(templates, chain.vcode, chain.icode), removed))
     lines, count, stop = clocked_deck_lines(chains, vmid, point.vdd, nodesets, held)
     reads = sorted({cycle for chain in chains for cycle in chain.read_cycles()})
-    lines = subckt.splitlines() + lines + pace_lines(reads, getattr(point, "lag", None))
+    lines = subckt.splitlines() + lines + pace_lines(reads, point.lag)
     saved = [vector for index in range(len(chains)) for vector in chain_vectors(index)]
     lines += [".save " + " ".join(saved[start:start + 20]) for start in range(0, len(saved), 20)]
     control = ["set filetype=binary"]
@@ -825,7 +824,7 @@ def chain_readings(point, chains, vmid, templates, name):
     with ThreadPoolExecutor(max_workers=2) as pool:
         for found in [pool.submit(job, index, group) for index, group in enumerate(groups)]:
             readings.update(found.result())
-    if getattr(point, "lag", None) is None:
+    if point.lag is None:
         point.lag = monitor_lag(readings)
     return readings
 
@@ -1524,7 +1523,7 @@ def run_point(point, seeds):
     figures["cpu_seconds_point"] = own_seconds() + child_seconds() - started
     point.python_seconds = own_seconds() - started_own
     summary = {"figures": figures, "draw_free": point.nominal, "seeds": rows,
-               "cpu_seconds_python": point.python_seconds, "runs": point.runs}
+               "cpu_seconds_python": point.python_seconds}
     (point.folder / "rdac_point.json").write_text(json.dumps(summary, indent=1, default=float))
     return figures
 
