@@ -8,15 +8,17 @@ Iref vbench iref 20u
 Xbias iref nbias nref vmid vdd vss bias_gen
 
 * BENCH CLOCKS
-* As the lane bench drives them: 0.3 V single ended about 0.5 V, 25 ps edges, 50 ohm,
-* Q a quarter period behind I. ckip crosses its midpoint at 12.5 ps.
-Vckip ckip_o 0 pulse(0.35 0.65 0 25p 25p 58.333p 166.667p)
+* As the lane bench drives them: a tanh of a sine, 0.3 V single ended about 0.5 V with the
+* slope of a 25 ps edge at its crossing, 50 ohm, Q a quarter period behind I. ckip crosses
+* its midpoint at 12.5 ps. PULSE sources cut the step at each of their corners, which
+* doubled the CPU time at a 5 ps ceiling.
+Bckip ckip_o 0 V=0.5+0.15*tanh(2.0533*sin(3.769911e+10*(time-12.5e-12)))/tanh(2.0533)
 Rckip ckip_o ckip 50
-Vckin ckin_o 0 pulse(0.65 0.35 0 25p 25p 58.333p 166.667p)
+Bckin ckin_o 0 V=0.5-0.15*tanh(2.0533*sin(3.769911e+10*(time-12.5e-12)))/tanh(2.0533)
 Rckin ckin_o ckin 50
-Vckqp ckqp_o 0 pulse(0.35 0.65 41.667p 25p 25p 58.333p 166.667p)
+Bckqp ckqp_o 0 V=0.5+0.15*tanh(2.0533*sin(3.769911e+10*(time-54.167e-12)))/tanh(2.0533)
 Rckqp ckqp_o ckqp 50
-Vckqn ckqn_o 0 pulse(0.65 0.35 41.667p 25p 25p 58.333p 166.667p)
+Bckqn ckqn_o 0 V=0.5-0.15*tanh(2.0533*sin(3.769911e+10*(time-54.167e-12)))/tanh(2.0533)
 Rckqn ckqn_o ckqn 50
 
 * CODES

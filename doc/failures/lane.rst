@@ -514,3 +514,29 @@ The logic bench took 3.2 CPU minutes. The doubled-wire lane points started 9 to 
 the stage and set its length. The faults stage then ran the three planted slips in 1,213 s, and
 the whole run took 3,600 s, at the 60 minutes that the sign-off plan allows and twice the 30 aimed
 at.
+
+Characterisation clocks
+-----------------------
+
+The interpolator decks of the characterisation (``pi_sweep.sp`` and ``pi_monitor.sp``) still drove
+the clock receiver from PULSE sources with 25 ps linear edges, while the lane bench had moved to a
+tanh of a sine with the same slope at the crossing. The tables therefore described a clock that the
+lane never saw, and the sources' corners cut the step four times a period on each pair, so the two
+decks took 233 of the 373 CPU s of a characterisation at typical in the CI run at commit edcf9a7.
+
+- Fix: both decks take the lane's clock sources. At typical the two decks took 139 CPU s against
+  268 s with PULSE sources, run back to back on the same tree. At fast they still rerun at a 3 ps
+  ceiling after the time step collapses at ``iref`` (20 fF on ``iref`` and the trapezoidal rule
+  each moved the collapse later but did not remove it), so fast saves nothing.
+- Effect on the tables (transistors, seed 1): the I instants moved by -1.5 to +0.3 ps at typical,
+  with a mean of -0.5 ps. INL is 0.36, 0.94, 0.42 and 0.89 steps at typical, slow, slow_cold and
+  fast, against 0.61, 0.96, 0.62 and 1.04 with PULSE sources. The monitor rows lost the ripple
+  that followed the I instants (shape scale 0 at typical, 1.24 to 1.51 before).
+- Effect on the rows (model bench on the new tables, folders ``build/lead-model``): the report
+  height error is 1.17, 0.17, 0.17 and 1.34% and the width error 0.044, 0.045, 0.028 and 0.075 UI
+  (typical, slow, slow_cold, fast), against 10% and 0.12 UI. The transistor lane at typical on the
+  new tables trained to the same codes and gave the same words, eye and energy as the CI run at
+  commit edcf9a7 (0 errors in 128 bits, 81.3 mVppd). With the pi_core decode slip of the planted
+  fault, the model bench at typical still reports a width error of 0.26 UI.
+- The model bench cost 314, 324, 339 and 392 CPU s a corner at a machine load of 5 to 8, against
+  376 to 439 s in the CI run at commit edcf9a7.
