@@ -532,7 +532,7 @@ decks took 233 of the 373 CPU s of a characterisation at typical in the CI run a
   with a mean of -0.5 ps. INL is 0.36, 0.94, 0.42 and 0.89 steps at typical, slow, slow_cold and
   fast, against 0.61, 0.96, 0.62 and 1.04 with PULSE sources. The monitor rows lost the ripple
   that followed the I instants (shape scale 0 at typical, 1.24 to 1.51 before).
-- Effect on the rows (model bench on the new tables, folders ``build/lead-model``): the report
+- Effect on the rows (model bench on the new tables, folders ``build/model-clocks``): the report
   height error is 1.17, 0.17, 0.17 and 1.34% and the width error 0.044, 0.045, 0.028 and 0.075 UI
   (typical, slow, slow_cold, fast), against 10% and 0.12 UI. The transistor lane at typical on the
   new tables trained to the same codes and gave the same words, eye and energy as the CI run at
