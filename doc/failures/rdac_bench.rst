@@ -19,7 +19,9 @@ operating point at the same code. The current DAC and its bias become a current 
 string current that the tap operating point of the same seed and icode measured. Each held
 chain's ``refp`` minus ``refn`` at its operating point must match the DC taps of its seed and
 codes within 0.5 mV (``held_tap_error_uv``), which a wrong decoded line or a wrong current would
-miss. Every tap operating point but the draw-free lane's first also holds the decoder.
+miss. Every tap operating point but the draw-free lane's first also holds the decoder. The
+clocked transients keep a 1 ps step ceiling about each read cycle's evaluation and 2 ps elsewhere
+(Point cost at the 1 ps step ceiling).
 
 Operating points fell back on gmin stepping
 -------------------------------------------
@@ -444,17 +446,165 @@ Step ceiling for the faster latch
   calibration failure flag. The history split is 0.45 to
   1.45 mV. A point now costs 208 to 353 CPU s, about twice the 180 s budget.
 
+Point cost at the 1 ps step ceiling
+-----------------------------------
+
+At the 1 ps ceiling a point cost 208 to 353 CPU s against a budget of 180 s. The clocked decks'
+transients took most of it, and 94 % of their steps sat on the ceiling, although the ceiling is
+only needed while the latch regenerates in a read cycle. The monitor's own truncation error holds
+every evaluation to about 1.1 ps anyway, and precharge, reset and the input change take the rest
+of each 167 ps cycle.
+
+- Cause: one step ceiling for the whole transient.
+- Fix: the 1 ps ceiling holds only about each read cycle's evaluation, and 2 ps elsewhere
+  (commits 87fdb06 and 2101ba9).
+
+ngspice has no step ceiling per interval, and a breakpoint cuts the next step to a tenth and the
+integration order to one. The held chains' deck therefore carries a step pacer: six 10 fF
+capacitors on nodes of their own, driven at ``pace_omega`` in six phases and gated by
+``read_window``. Their charge never exceeds chgtol, so the trapezoidal truncation error limits the
+step to the cube root of 72 trtol reltol chgtol over the charge's third derivative, whatever the
+phase. The bench aims it at 0.9 ps, and inside a window every step lands between 0.89 and
+0.98 ps (a test deck with no other devices). Outside the windows the pacer carries no charge and
+the tran ceiling of 2 ps holds. In the first deck a window spans 5 to 62 ps after a read cycle's
+bench clock crossing. That deck measures the monitor clock's lag behind the bench clock (14.9 ps
+at fast to 30.1 ps at slow), and every later window spans 4 ps before to 32 ps after the monitor
+clock's own crossing, past the last imbalance offset. History and startup cycles are never read
+and run at the 2 ps ceiling.
+
+Three smaller changes came with it:
+
+- The reads of the trim curve at codes 16 and 48 are guessed with a step of 1.047 mV a code times
+  (21 ps over the lag) to the power 0.72, which lies within 0.04 mV a code of the steps at all 16
+  points (0.83 mV at slow to 1.34 mV at fast). With the fixed 1.15 mV the reads missed by 3 to
+  5 mV at fast, slow and slow_cold, and were read again at all 12 of those points.
+- Every template chain has an operating point deck of its own. The node voltages agree with the
+  ten-chain deck within 5 uV.
+- Each lane path's devices are listed once per point rather than once per seed and path, which
+  took 5.6 s of Python time a point. The alter lines are the same (test).
+
+Each attempt ran at the point named, with its own two workers and up to four ngspice runs of
+this bench at once. Every run named in this section has its folder under ``build/rdac-cost``. The
+bench at commit 4312e72 took 225, 238 and 251 CPU s at typical with rscale 0.8 in three runs
+under different loads, so only runs side by side compare:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - CPU (s)
+   * - ``base-typical-r0.8-w1``, ``base-slow-r1.2-w1``
+     - The bench at commit 4312e72, side by side, every figure as in the table above
+     - 238, 247
+   * - ``pace1-typical-r0.8-w1``
+     - Three-phase pacer aimed at 0.8 ps, windows 5 to 52 ps after the bench clock crossing. The
+       clocked decks took 5499 time points against 8727, and every draw-free threshold moved by
+       0.03 mV or less
+     - 214
+   * - ``cmpA-base``, ``cmpA-pace``
+     - The bench at commit 4312e72 and the three-phase pacer side by side, typical, rscale 0.8
+     - 251, 185
+   * - ``exp3``
+     - Trial decks with a 3 ps ceiling outside the windows. The monitor clock lag moved by
+       0.2 ps, one read by 0.15 mV, and the fast deck stopped at 0.94 ns with exit code 0. With
+       4 ps outside and a second pacer at 1.8 ps about every clock edge, a deck took 3 to 13 %
+       less. Neither was kept
+     - trial decks only
+   * - ``exp6``, ``exp7``
+     - Trial decks at fast. Gear integration took more steps than the trapezoidal rule (1091
+       against 957) and moved reads by 0.09 mV. ``bypass=1`` gave the same time points and
+       waveforms. Neither was kept
+     - trial decks only
+   * - ``ttest``
+     - Templates started from the vcode 64 template's node voltages still fell back on gmin
+       stepping (173 to 294 iterations). Not kept
+     - trial decks only
+   * - ``exp5``
+     - Tap decks of nine copies took 1.61 s against 0.42 s as three decks of three. Not kept
+     - trial decks only
+   * - ``v3-fast-r0.8-w2``, ``v3-slow-r1.2-w1``
+     - Six phases aimed at 0.9 ps, later windows on the monitor clock's lag, one template chain a
+       deck
+     - 197, 196
+   * - ``v4-typical-r0.8-w1``, ``v4-slow_cold-r0.8-w1``
+     - Device lists once per point, under a heavier load than ``cmpA``
+     - 223, 229
+   * - ``v5-fast-r0.8-w2``, ``v5-slow-r1.2-w1``
+     - Trim step guessed from the lag, with no trim curve read run again
+     - 186, 174
+   * - ``cmpB-base``, ``cmpB-new``
+     - The bench at commit 4312e72 and as committed side by side, fast, rscale 0.8, wire 2
+     - 297, 187
+
+Side by side, the three-phase pacer alone took 26 % off a point at typical, where the bench at
+commit 4312e72 read nothing again, and the bench as committed took 37 % off at fast.
+
+Transistors, schematic level, 32 seeds, from ``python -m riceye.rdac_bench`` at commit 34cb323
+(runs ``final``), two points at a time with two workers each, a load of 5 to 9 on the 8 cores. The
+last column is the move of the span error, INL, DNL and code error from the table at commit
+4312e72:
+
+  ========================  ========  =========  =========  ==========  =======  ==============================
+  point                     span (%)  INL (LSB)  DNL (LSB)  code error  CPU (s)  move from 4312e72
+  ========================  ========  =========  =========  ==========  =======  ==============================
+  typical, r 0.8, wire 1    0.59      0.39       0.007      0.82        201      +0.03 / +0.01 / +0.000 / +0.00
+  typical, r 0.8, wire 2    0.51      0.36       0.006      0.89        189      -0.10 / -0.06 / -0.001 / +0.11
+  typical, r 1.2, wire 1    0.68      0.47       0.009      0.56        209      +0.01 / +0.01 / -0.001 / +0.00
+  typical, r 1.2, wire 2    0.66      0.49       0.010      0.50        208      +0.01 / +0.01 / +0.000 / -0.02
+  slow, r 0.8, wire 1       0.58      0.45       0.012      0.76        207      -0.00 / -0.00 / +0.000 / -0.00
+  slow, r 0.8, wire 2       0.62      0.50       0.012      0.73        217      -0.00 / -0.00 / +0.000 / -0.00
+  slow, r 1.2, wire 1       0.64      0.57       0.012      0.58        207      -0.29 / -0.19 / -0.003 / -0.26
+  slow, r 1.2, wire 2       0.65      0.62       0.015      0.58        200      -0.09 / -0.06 / +0.000 / -0.10
+  slow_cold, r 0.8, wire 1  0.70      0.48       0.009      1.02        182      -0.01 / -0.01 / +0.000 / +0.07
+  slow_cold, r 0.8, wire 2  0.58      0.43       0.008      0.75        181      -0.04 / -0.03 / -0.001 / -0.07
+  slow_cold, r 1.2, wire 1  1.00      0.70       0.012      0.76        209      +0.00 / +0.00 / +0.000 / +0.00
+  slow_cold, r 1.2, wire 2  0.80      0.63       0.014      0.60        214      +0.01 / +0.00 / -0.000 / +0.01
+  fast, r 0.8, wire 1       0.39      0.26       0.007      0.56        210      -0.03 / -0.01 / -0.002 / -0.05
+  fast, r 0.8, wire 2       0.53      0.35       0.008      0.99        206      +0.15 / +0.10 / -0.001 / +0.48
+  fast, r 1.2, wire 1       0.87      0.56       0.013      0.77        191      +0.03 / +0.00 / -0.000 / +0.03
+  fast, r 1.2, wire 2       0.74      0.49       0.011      0.70        195      +0.03 / -0.01 / -0.001 / +0.12
+  ========================  ========  =========  =========  ==========  =======  ==============================
+
+Every point meets the span, INL and DNL rows, and no seed set the calibration failure flag. Every
+calibrated code lay inside codes 3 to 57 with at least 2 codes to spare. The kick is 0.17 to
+0.66 mV and the history split 0.45 to 1.45 mV. A point costs 181 to 217 CPU s under this load,
+still over the 180 s budget at every point.
+
+The figures moved by more than 0.1 %, 0.1 LSB, 0.01 LSB or 0.1 code at 4 points, each time with
+one to three seeds' calibrated codes one code away from where they were:
+
+- typical, rscale 0.8, wire 2: the trim curve's reads now sit within 0.2 mV of their thresholds
+  instead of 1.5 mV, and read 0.11 mV further out at codes 16 and 48. Seeds 20, 25 and 26 moved
+  by a code, and the code error rose by 0.11.
+- slow, rscale 1.2, wire 1: the crossed calibration read resolved at once, where at 1 ps it
+  missed its 0.25 mV spread and was read again about its estimate. Its threshold after a 0 is
+  0.215 mV lower, and seeds 8 and 20 moved from code 8 to 7 (span error 0.29 % lower).
+- fast, rscale 0.8, wire 2: the calibration thresholds moved by 0.03 mV, and seed 7 moved from
+  code 52 to 51 (code error 0.48 higher, span error 0.15 % higher).
+- fast, rscale 1.2, wire 2: seed 14 moved from code 7 to 6 (code error 0.12 higher).
+
+The step itself moves a read as much as the 2 ps outside the windows does. The same fast deck
+with the pacer read up to 0.07 mV away from the 1 ps deck whether the ceiling outside the windows
+was 1 or 2 ps (run ``exp6``), so a read at the 1 ps ceiling carries about 0.05 mV of step error
+of its own. A seed whose calibration sits near a flip moves a code for such a change,
+and the worst-seed rows follow it by up to half a code, as noted under Retries after the sign-off
+run.
+
 Open
 ----
 
 - Sign-off does not run the bench yet. The 1 ps ceiling came after the last whole CI run, and
-  its 16 points add about 85 CPU minutes to a run that already takes 60 minutes on 8 cores.
-- The point cost is 208 to 353 CPU s at a 1 ps ceiling, about twice the 180 s budget, measured
-  under a load of about 8.
-- Calibration lands 0.51 to 0.96 codes from the best code, over the 0.6 of the architecture at
-  11 of the 16 points (slow_cold with rscale 0.8 worst).
+  its 16 points add about 55 CPU minutes with the step pacer to a run that already takes 60
+  minutes on 8 cores.
+- The point cost is 181 to 217 CPU s with the step pacer, measured two points at a time under a
+  load of 5 to 9, against the 180 s budget. Side by side the pacer takes 26 to 37 % off a point.
+- Against the table at commit 4312e72, 4 of the 16 points moved by more than 0.1 %, 0.1 LSB,
+  0.01 LSB or 0.1 code, each with one to three seeds' calibrated codes a code away.
+- Calibration lands 0.50 to 1.02 codes from the best code, over the 0.6 of the architecture at
+  10 of the 16 points (slow_cold with rscale 0.8 worst).
 - The monitor's kick as this bench measures it, the largest shift of a seed's threshold from its
-  DC tap differential at code 0 or 127, is 0.16 to 0.66 mV, against the 0.25 mV of the
+  DC tap differential at code 0 or 127, is 0.17 to 0.66 mV, against the 0.25 mV of the
   architecture. The kick bench's switching shift is within 0.14 mV, and the two measures have not
   been reconciled.
 - The history split is 0.45 to 1.45 mV.
