@@ -237,7 +237,8 @@ trim_step_max_mv, and the iterations are the transient Newton iterations of all 
 Every residual lies within 0.11 mV of the previous run and trim_range_sigma within 0.7 %, with
 the same largest step. The monitor at fast is the open case below. The Newton iterations fell by
 5 to 11 %, which the scatter of the CPU time hides (376 to 472 CPU s a point against 371 to
-475 s). A point still costs more than twice the 180 CPU s planned, so ``slicer-bench-cpu`` stays
+475 s). Run side by side at typical under the same load, the previous bench (commit 5851432) took
+449 CPU s and this one 404 CPU s, 10 % less, each with the figures of its own table row. A point still costs more than twice the 180 CPU s planned, so ``slicer-bench-cpu`` stays
 open, and a 1 ps ceiling for the monitor at fast stays out of reach.
 
 Monitor thresholds out of order at fast
