@@ -6,7 +6,9 @@ import math
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -112,6 +114,7 @@ class Corner:
         self.netlist_path = os.environ.get("SIGNOFF_NETLIST")
         self.cpu_seconds = 0.0
         self.runs = []
+        self.lock = threading.Lock()
 
     def netlist(self, cells):
         if self.netlist_path:
@@ -130,16 +133,16 @@ class Corner:
         parts += [f".param {key}={value}" for key, value in (params or {}).items()]
         parts += list(includes)
         parts.append(body)
-        before = child_seconds()
         raw_path = self.folder / raw if raw else None
         if raw_path and raw_path.exists():
             raw_path.unlink()
+        used = []
         try:
-            log = spice.run("\n".join(parts), self.folder, name, minutes=minutes)
+            log = spice.run("\n".join(parts), self.folder, name, minutes=minutes, cpu=used)
         finally:
-            used = child_seconds() - before
-            self.cpu_seconds += used
-            self.runs.append((name, used))
+            with self.lock:
+                self.cpu_seconds += sum(used)
+                self.runs.append((name, sum(used)))
         if not raw_path:
             return log
         if not raw_path.exists():
@@ -546,13 +549,32 @@ def run_clock_deck(corner, deck, name, params, stop):
 
 
 def interpolator_tables(corner):
+    """I instants against pi_code and M minus I against hcode; the two decks run side by side."""
     # I against pi_code, then code 0 again
     codes = list(range(64)) + [0]
     starts = change_times([I_PIN_PHASE + PERIOD / 2 + code * STEP for code in codes], PI_START)
     stop = starts[-1] + PI_SLOT + STEP
     params = {f"c{index}": f"{time:.6e}" for index, time in enumerate(starts)}
     params["stop"] = f"{stop:.6e}"
-    data = run_clock_deck(corner, "pi_sweep.sp", "pi_sweep", params, stop)
+
+    # M minus I against hcode at three pi_codes
+    phases, measured_slots = [], []
+    for group, pi_code in enumerate(M_PI_CODES):
+        before = M_PI_CODES[group - 1] if group else pi_code
+        phases.append(I_PIN_PHASE + PERIOD / 2 + before * STEP)
+        for hcode in MONITOR_HCODES:
+            measured_slots.append(len(phases))
+            phases.append(I_PIN_PHASE + M_DELAY + PERIOD / 2 + (pi_code + hcode) * STEP)
+    monitor_starts = change_times(phases, PI_START)
+    monitor_stop = monitor_starts[-1] + PI_SLOT + STEP
+    monitor_params = {f"m{index}": f"{time:.6e}" for index, time in enumerate(monitor_starts)}
+    monitor_params["stop"] = f"{monitor_stop:.6e}"
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sweep = pool.submit(run_clock_deck, corner, "pi_sweep.sp", "pi_sweep", params, stop)
+        monitor = pool.submit(run_clock_deck, corner, "pi_monitor.sp", "pi_monitor", monitor_params, monitor_stop)
+        data, monitor_data = sweep.result(), monitor.result()
+
     clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
     check_clearance(starts, clock, "pi_code")
     found = slot_crossings(clock, starts)
@@ -565,19 +587,8 @@ def interpolator_tables(corner):
         inside = (data["time"] >= start + PERIOD) & (data["time"] < start + 2 * PERIOD)
         swings.append(0.5 * (np.ptp(data["v(pii_p)"][inside]) + np.ptp(data["v(pii_n)"][inside])))
 
-    # M minus I against hcode at three pi_codes
-    phases, measured_slots = [], []
-    for group, pi_code in enumerate(M_PI_CODES):
-        before = M_PI_CODES[group - 1] if group else pi_code
-        phases.append(I_PIN_PHASE + PERIOD / 2 + before * STEP)
-        for hcode in MONITOR_HCODES:
-            measured_slots.append(len(phases))
-            phases.append(I_PIN_PHASE + M_DELAY + PERIOD / 2 + (pi_code + hcode) * STEP)
-    starts = change_times(phases, PI_START)
-    stop = starts[-1] + PI_SLOT + STEP
-    params = {f"m{index}": f"{time:.6e}" for index, time in enumerate(starts)}
-    params["stop"] = f"{stop:.6e}"
-    data = run_clock_deck(corner, "pi_monitor.sp", "pi_monitor", params, stop)
+    # M minus I rows
+    starts, data = monitor_starts, monitor_data
     data_clock = measure.crossings(data["time"], data["v(clki)"], corner.vdd / 2, rising=True)
     monitor_clock = measure.crossings(data["time"], data["v(clkm)"], corner.vdd / 2, rising=True)
     settle = [index for index in range(len(starts)) if index not in measured_slots]
@@ -603,10 +614,14 @@ def characterise(corner_name, folder):
     corner = Corner(corner_name, folder)
     front, ctle2_offset_mv = frontend(corner)
     common_mode = front["ctle_cm_v"]
-    offset, pin = decision_offset(corner, common_mode)
-    thresholds = slicer_thresholds(corner, common_mode)
-    rdac = rdac_tables(corner, front["vmid_v"])
-    pi = interpolator_tables(corner)
+
+    # The interpolator decks are the longest, so they run beside the slicer and RDAC decks.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        clocks = pool.submit(interpolator_tables, corner)
+        offset, pin = decision_offset(corner, common_mode)
+        thresholds = slicer_thresholds(corner, common_mode)
+        rdac = rdac_tables(corner, front["vmid_v"])
+        pi = clocks.result()
     tables = {
         "corner": corner_name, "vdd": corner.vdd, "temp": corner.temp, **corner.params,
         "seed": SEED, "sigma_one_fin_v": SIGMA_ONE_FIN,

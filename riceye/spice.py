@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -86,19 +88,28 @@ def leaf_netlist(names=None):
 
 
 def write_spiceinit(folder):
+    """Decks of one folder may start side by side, so the file is replaced whole and only when it changes."""
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n")
+    text = f"set num_threads=1\nset ng_nomodcheck\nset numdgt=10\nosdi {osdi}\n"
+    path = Path(folder, ".spiceinit")
+    if path.exists() and path.read_text() == text:
+        return
+    scratch = Path(folder, f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    scratch.write_text(text)
+    os.replace(scratch, path)
 
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Undefined parameter|Too (few|many) parameters", re.M)
 
 
-def run(deck, folder, name="run", minutes=20, stop_time=None):
+def run(deck, folder, name="run", minutes=20, stop_time=None, cpu=None):
     """Run one deck in its folder with one thread; return the log text.
 
     Raises SimulationError on an ngspice error, a non-zero exit, a time-out,
     or a transient that stopped short of stop_time (ASAP7 can abort with exit 0).
+    With cpu, a list, the run's own CPU seconds are appended to it, which stay
+    exact while other threads run decks beside it.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -111,25 +122,57 @@ def run(deck, folder, name="run", minutes=20, stop_time=None):
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        stdout, stderr, returncode, seconds = _ngspice(path.name, folder, environment, minutes * 60)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{path} ran past {minutes} minutes") from error
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not installed") from error
-    log = done.stdout + done.stderr
+    if cpu is not None:
+        cpu.append(seconds)
+    log = stdout + stderr
     (folder / f"{name}.log").write_text(log)
     found = ERROR.search(log)
     if found:
         line = log[found.start():].split("\n", 1)[0]
         raise SimulationError(f"{path}: {line}")
-    if done.returncode != 0:
-        raise SimulationError(f"{path}: ngspice exit code {done.returncode}")
+    if returncode != 0:
+        raise SimulationError(f"{path}: ngspice exit code {returncode}")
     if stop_time is not None:
         reached = last_time(folder / f"{name}.raw") if (folder / f"{name}.raw").exists() else None
         if reached is None or reached < stop_time * (1 - 1e-6):
             raise SimulationError(f"{path}: transient stopped at {reached} s, short of {stop_time} s")
     return log
+
+
+def _ngspice(deck_name, folder, environment, timeout):
+    """Output, exit code and CPU seconds of one batch run.
+
+    The child is reaped with wait4 so that its own resource usage is read, since the
+    process-wide children's total mixes runs that overlap in other threads.
+    """
+    process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    streams = {}
+
+    def drain(key, stream):
+        streams[key] = stream.read()
+
+    readers = [threading.Thread(target=drain, args=(key, stream), daemon=True)
+               for key, stream in (("out", process.stdout), ("err", process.stderr))]
+    for reader in readers:
+        reader.start()
+    deadline = time.monotonic() + timeout
+    for reader in readers:
+        reader.join(max(0.0, deadline - time.monotonic()))
+    if any(reader.is_alive() for reader in readers):
+        process.kill()
+        process.wait()
+        raise subprocess.TimeoutExpired(process.args, timeout)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    process.stdout.close()
+    process.stderr.close()
+    return streams["out"], streams["err"], process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def last_time(raw_path):
