@@ -6,7 +6,9 @@ import math
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +44,7 @@ MAX_STEP = 2e-12
 # 1.4 mV off for the monitor.
 OPTIONS = ".options method=trap reltol=2e-3 klu rshunt=1e9"
 CHUNK = 4
+WORKERS = 2               # decks run side by side to cut a point's wall time
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
 STOP_MARGIN = 3e-12       # after the last crossing's read window, for clock crossings that move between decks
 TAU_STEP = 0.25e-12
@@ -108,6 +111,7 @@ class Setup:
             self.netlist_path = None
         self.cpu_seconds = 0.0
         self.runs = []
+        self.lock = threading.Lock()
         self.draws = {}          # (instance, seed): alter lines under a placeholder copy
 
     def netlist(self, cells):
@@ -116,13 +120,13 @@ class Setup:
         return spice.leaf_netlist(cells)
 
     def run(self, text, name, stop_time=None):
-        before = child_seconds()
+        used = []
         try:
-            log = spice.run(text, self.folder, name, minutes=25, stop_time=stop_time)
+            log = spice.run(text, self.folder, name, minutes=25, stop_time=stop_time, cpu=used)
         finally:
-            used = child_seconds() - before
-            self.cpu_seconds += used
-            self.runs.append((name, used))
+            with self.lock:
+                self.cpu_seconds += sum(used)
+                self.runs.append((name, sum(used)))
         return log
 
 
@@ -392,19 +396,26 @@ def deck_stop(crossings, copies):
 
 
 def read_copies(setup, front, copies, name, crossings, guess=None):
-    """Imbalances of every copy, in its own order, run in decks of CHUNK copies one after another.
+    """Imbalances of every copy, in its own order, run in decks of CHUNK copies, WORKERS at a time.
 
     Copies that read only early slicers go last and share decks, which stop after their last read.
     The others keep their order, so that their decks hold the same copies as with a common stop.
     """
     order = sorted(range(len(copies)), key=lambda index: -deck_stop(crossings, [copies[index]]))
     read = [None] * len(copies)
-    for part, start in enumerate(range(0, len(copies), CHUNK)):
+
+    def deck(part, start):
         indices = order[start:start + CHUNK]
         chunk = [copies[index] for index in indices]
         data = run_copies(setup, front, chunk, f"{name}_{part}", deck_stop(crossings, chunk), guess)
-        for index, entry in zip(indices, imbalances(data, chunk, setup.vdd)):
-            read[index] = entry
+        return indices, imbalances(data, chunk, setup.vdd)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        decks = [pool.submit(deck, part, start) for part, start in enumerate(range(0, len(copies), CHUNK))]
+        for done in decks:
+            indices, entries = done.result()
+            for index, entry in zip(indices, entries):
+                read[index] = entry
     return read
 
 
