@@ -37,8 +37,12 @@ SEED = 1
 MISMATCH_TIME = 1e-12     # first step of the draw, then one a picosecond
 MISMATCH_STAGES = 4
 
-# Transient settings, chosen against a tighter run in the lane's failure notes.
-MAX_STEP = 1.5e-12
+# Transient settings, chosen against a tighter run in the lane's failure notes. The time step
+# collapses at iref on the ff models at 2 ps, so those corners start at the smaller ceiling, and
+# any other corner falls back to it when its run stops on a time step too small.
+MAX_STEP = 2e-12
+FALLBACK_STEP = 1.5e-12
+SMALL_STEP_PROCESSES = {"ff"}
 OPTIONS = {"method": "gear", "reltol": "2e-3", "klu": None, "rshunt": "1e9"}
 
 FIGURES = ["prbs_errors", "prbs_bits", "edge_errors", "edge_bits", "monitor_errors", "monitor_bits", "eye_height_mv",
@@ -404,15 +408,34 @@ def decision_instants(data, vdd, offset, start, stop):
 
 # MAIN
 
+def step_ceilings(corner, max_step=None):
+    """Step ceilings to try in turn: the one asked for alone, else the corner's own."""
+    if max_step is not None:
+        return [max_step]
+    process = spice.corners().get(corner, {}).get("process")
+    return [FALLBACK_STEP] if process in SMALL_STEP_PROCESSES else [MAX_STEP, FALLBACK_STEP]
+
+
 def run(corner, folder, header, netlist, channel, codes, tables_path, decision_offset, vmid, seed=SEED, bits_sent=BITS,
-        energy=True, compare_model=True, plot=None, views="transistor lane", max_step=MAX_STEP, options=None):
+        energy=True, compare_model=True, plot=None, views="transistor lane", max_step=None, options=None):
     folder = Path(folder)
     vdd = parse_vdd(header)
     bits = measure.prbs7(bits_sent)
     stop = float(f"{bits_sent * UI:.6e}")
     alters = mismatch.alter_lines(netlist, "rx_lane", "xlane", "xlane", seed) if seed is not None else []
-    text = deck(header, netlist, channel, bits, codes, stop, SAVED, alters, vmid, max_step, options)
-    data, cpu, counts = simulate(folder, "lane", text, stop)
+    ceilings = step_ceilings(corner, max_step)
+    lost = 0.0
+    for attempt, ceiling in enumerate(ceilings):
+        text = deck(header, netlist, channel, bits, codes, stop, SAVED, alters, vmid, ceiling, options)
+        before = child_cpu()
+        try:
+            data, cpu, counts = simulate(folder, "lane", text, stop)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == len(ceilings) - 1:
+                raise
+            lost += child_cpu() - before
+            Path(folder, "lane.log").rename(Path(folder, f"lane_{ceiling * 1e12:g}ps.log"))
     time = data["time"]
     results = {}
 
@@ -463,7 +486,8 @@ def run(corner, folder, header, netlist, channel, codes, tables_path, decision_o
         results["energy_pj_per_bit"] = per_bit * 1e12
     results.update(codes)
     results.update(seed=seed if seed is not None else -1, decision_offset_ps=decision_offset * 1e12,
-                   clk1p5_start_ps=start_delay * 1e12, cpu_seconds=cpu)
+                   clk1p5_start_ps=start_delay * 1e12, cpu_seconds=cpu, step_ceiling_ps=ceiling * 1e12,
+                   lost_cpu_seconds=lost)
     results.update({f"ngspice_{name}": value for name, value in counts.items()})
     return results
 
@@ -483,7 +507,8 @@ def main(argv=None):
     parser.add_argument("--no-model", action="store_true", help="leave out the model comparison")
     parser.add_argument("--plot", help="write the CTLE-output eye to this PNG")
     parser.add_argument("--bits", type=int, default=BITS, help="bits sent in the lane run")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="transient step ceiling in seconds")
+    parser.add_argument("--max-step", type=float, default=None, help="transient step ceiling in seconds, in place "
+                        "of the corner's own")
     parser.add_argument("--option", action="append", default=[], help="NAME=VALUE or NAME in place of the transient's "
                         "options (repeat for each)")
     args = parser.parse_args(argv)

@@ -262,3 +262,11 @@ def test_missing_figure_fails_the_bench(tmp_path, monkeypatch, capsys):
     assert "no figure edge_errors" in capsys.readouterr().err
     figures["edge_errors"] = float("nan")
     assert lane.main(arguments) == 1
+
+
+def test_step_ceilings_follow_the_process():
+    assert lane.step_ceilings("typical") == [2e-12, 1.5e-12]
+    assert lane.step_ceilings("slow_cold") == [2e-12, 1.5e-12]
+    assert lane.step_ceilings("fast") == [1.5e-12]
+    assert lane.step_ceilings("fast", 1e-12) == [1e-12]
+    assert lane.step_ceilings("no_such_corner") == [2e-12, 1.5e-12]

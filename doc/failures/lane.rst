@@ -540,3 +540,26 @@ decks took 233 of the 373 CPU s of a characterisation at typical in the CI run a
   fault, the model bench at typical still reports a width error of 0.26 UI.
 - The model bench cost 314, 324, 339 and 392 CPU s a corner at a machine load of 5 to 8, against
   376 to 439 s in the CI run at commit edcf9a7.
+
+Whole-run wall time with the RDAC bench
+---------------------------------------
+
+With the RDAC bench's 16 points added, the sign-off plan of the CI run at commit edcf9a7 would have
+passed 60 minutes on 8 cores. Sign-off queues the points in the order of the rows, so the
+doubled-wire lane points start only after the slicer, RDAC, model and logic points of the first
+wire load, and then set the stage's length. The faults stage runs each planted slip on two cores,
+and the slicer slip's four points took about 1,000 s of it.
+
+- The lane runs at a 2 ps ceiling again, with the ff corners at 1.5 ps from the start (the step
+  collapsed there at 2 ps in two CI runs), and any other point reruns at 1.5 ps if its step
+  collapses. The bench prints the ceiling it used and the CPU time lost to a rerun. At typical on
+  the same tables and codes (``build/lane-step2``, transistors), the 2 ps run gave the same words
+  (0 errors in 128 bits), an eye of 81.6 against 81.3 mVppd at 1.5 ps, 0.4755 against 0.4754 pJ/bit,
+  and 7,550 against 9,985 time points (813 against 978 CPU s for the transient, the 2 ps run at the
+  higher load).
+- The characterisation runs the two interpolator decks beside the slicer and RDAC decks, three
+  ngspice runs at a time. At typical it wrote the same tables as the sequential run, in 157 s of
+  wall time against about 300 s (``build/char-par``). Each run's CPU time is now read from its own
+  process, since the process-wide children's total mixes runs that overlap.
+- The slicer bench runs the decks of a round two at a time. At typical it gave the same figures as
+  the sequential bench in 258 s of wall time for 458 CPU s (``build/slicer-par``).
