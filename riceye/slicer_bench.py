@@ -44,7 +44,7 @@ MAX_STEP = 2e-12
 # 1.4 mV off for the monitor.
 OPTIONS = ".options method=trap reltol=2e-3 klu rshunt=1e9"
 CHUNK = 4
-WORKERS = 2               # decks run side by side to cut a point's wall time
+WORKERS = 4               # decks run side by side to cut a point's wall time
 READ_WINDOW = 35e-12      # imbalance read from each clock crossing on
 STOP_MARGIN = 3e-12       # after the last crossing's read window, for clock crossings that move between decks
 TAU_STEP = 0.25e-12

@@ -260,3 +260,12 @@ monitor read -4.15, -2.73, +2.41, +5.04 and +3.83 mV at trim codes 45 to 49. The
 - At commit d303e92, still at 2 ps, the fast point gives a monitor residual of 1.13 mV, but seed 5
   reads +2.83 and +2.50 mV at codes 28 and 29 and seed 31 steps by 3.4 mV from code 45 to 46. The
   lower residual is the luck of the new time grid, and the case stays open.
+
+Wall time in sign-off
+---------------------
+
+Sign-off runs each planted slip on two cores, and the trim-polarity slip's four slicer points,
+one after another in pairs, set the length of the whole faults stage (790 s of wall time in the
+CI run at commit 4efd7b8, with 397 s for the fast point). The bench therefore runs the decks of a
+round side by side, four at a time. The decks and their reads are those of the sequential bench,
+so every figure is unchanged, and each run's CPU time is read from its own process.
