@@ -563,3 +563,16 @@ and the slicer slip's four points took about 1,000 s of it.
   process, since the process-wide children's total mixes runs that overlap.
 - The slicer bench runs the decks of a round two at a time. At typical it gave the same figures as
   the sequential bench in 258 s of wall time for 458 CPU s (``build/slicer-par``).
+
+Step ceiling at fast
+--------------------
+
+We tried the fast points at 2 ps again on the cells and trained codes of the CI run at commit
+4efd7b8 (folders ``build/fast-step``, transistors). Cut at 8 ns, the fast deck ran through the
+instant where it had collapsed before (7.117 ns), with the plain options, with ``maxord=2``, with
+``rel=1000`` on the channel's delay lines and with 30 fF and 100 kohm on ``iref``, while the
+trapezoidal rule stopped at 4.45 ns at ``iref`` after singular-matrix warnings at internal drain
+and thermal nodes of the interpolator devices. Over the whole 170 bits the doubled-wire point
+finished at 2 ps (0 errors in 128 bits, eye 67.4 against 67.2 mVppd at 1.5 ps, 7,550 time points,
+993 CPU s for the transient), but the other stopped at 13.1 ns with "timestep too small" at
+``xlane.c1p``. The ff corners therefore keep the 1.5 ps ceiling.
