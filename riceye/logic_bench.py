@@ -14,13 +14,13 @@ BENCH = ROOT / "benches" / "logic"
 CASES = ("a_trims_converge", "b_monitor_trim_shorted", "c_range_calibration", "d_calibration_fails",
          "e_calibration_rounding", "f_cdr_lock", "g_prbs_planted_errors", "h_eye_sweep", "i_sequencer_timeout",
          "j_register_access", "k_back_channel")
-# Two simulators at once, balanced by run time: the sweep and the two chips run beside the rest
+# Three simulators at once, so the bench takes as long as its longest group (the sweep)
 GROUPS = {
     "single": ("tb_logic", "test_cases", [name for name in CASES[:10] if name != "h_eye_sweep"]),
     "sweep": ("tb_logic", "test_cases", ["h_eye_sweep"]),
     "chips": ("tb_two_chips", "test_back_channel", ["k_back_channel"]),
 }
-SCHEDULE = (("single",), ("sweep", "chips"))
+SCHEDULE = (("single", "sweep", "chips"),)
 
 
 class BenchError(RuntimeError):
