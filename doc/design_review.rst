@@ -169,10 +169,10 @@ and the part stands on the pending list of the sign-off configuration.
      - ``benches/rdac/idac_mismatch.py`` over 32 seeds with mismatch on all 72 reference and DAC
        devices (transistors, every corner): current sigma at most 0.95% (fast, code 0). The ideal
        calibrated code spans 48.7 to 54.2 at rscale 0.8 and 5.2 to 9.3 at rscale 1.2 over the
-       seeds and corners, at least 2.2 codes inside codes 3 to 57. The RDAC bench (transistors,
-       32 seeds, the logic's ``rdac_cal`` in Icarus) at all 16 points at commit 4312e72, outside
-       sign-off, kept every calibrated code inside the window, with at least 2 codes to spare at
-       rscale 0.8 and 3 at rscale 1.2, and no calibration failure.
+       seeds and corners, at least 2.2 codes inside codes 3 to 57. The ``rdac`` bench (transistors,
+       32 seeds, the logic's ``rdac_cal`` in Icarus) at all 16 points in the whole CI run at
+       commit 1ead7af kept every calibrated code inside the window, with at least 2 codes to spare
+       at rscale 0.8 and 3 at rscale 1.2, and no calibration failure.
    * - 18
      - The bench reference sits at 0.55 V while the CTLE output common mode is 0.56 to 0.65 V, so
        calibration sets the span 4.5% wide at typical.
@@ -185,9 +185,9 @@ and the part stands on the pending list of the sign-off configuration.
        amplifier still offsets the aux inputs by 6.8 mV sigma, which is open and listed. The RDAC
        bench calibrates on VREF centred on each seed's ``vmid`` and measures the threshold with
        the main pair at the CTLE output common mode of the corner (0.610 V at typical, 0.595 V at
-       slow_cold). At its 16 points (commit 4312e72) calibration landed 0.51 to 0.96 codes from
-       the best code, over the 0.6 of case 28 at 11 points, and span error, INL and DNL stayed
-       within 1.00%, 0.76 LSB and 0.015 LSB. Open and listed.
+       slow_cold). At its 16 points in the whole CI run at commit 1ead7af calibration landed 0.50 to
+       1.02 codes from the best code, over the 0.6 of case 28 at 10 points, and span error, INL
+       and DNL stayed within 1.00%, 0.70 LSB and 0.015 LSB. Open and listed.
    * - 19
      - The dividers stop clk1p5 while held, so a sequencer that resets them stops its own clock,
        and a synchronously reset ``hcode`` is undefined when the monitor divider leaves reset.
@@ -256,8 +256,9 @@ and the part stands on the pending list of the sign-off configuration.
        ``vcode`` 127, wire_scale 1): the monitor's switching point on the RDAC moves by -0.08,
        +0.07, -0.14 and +0.04 mV against stiff sources (typical, slow, slow_cold, fast), from
        -3.8 mV at typical before the dummies. The RDAC bench's own measure, the largest shift of a
-       seed's clocked threshold from its DC tap differential at code 0 or 127, was 0.16 to
-       0.66 mV at its 16 points at commit 4312e72. The two measures are not yet reconciled.
+       seed's clocked threshold from its DC tap differential at code 0 or 127, was 0.17 to
+       0.66 mV at its 16 points in the whole CI run at commit 1ead7af. The two measures are not
+       yet reconciled.
        Open and listed.
    * - 25
      - A monitor word one 6 GHz cycle behind the data words leaves the clk1p5 capture 5 to 10 ps of

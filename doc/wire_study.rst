@@ -4,15 +4,14 @@ Doubled wire loads
 Nothing analog is drawn on this kit, so the layout step of the lane is a study of its wire
 loads. The CTLE-to-slicer route (10 fF a side) and the RDAC outputs (5 fF a side) carry
 ``wire_scale``, and every row that the specification names for doubled wires runs with
-``wire_scale`` 2 at all four corners in sign-off, except the RDAC rows, whose bench runs outside
-it for now. All figures below are from transistors.
+``wire_scale`` 2 at all four corners in sign-off. All figures below are from transistors, from the
+whole CI run at commit 1ead7af.
 
 Slicers
 -------
 
 The worst residual offset after the logic's trim over 32 seeds, in mV, and the kickback on the
-CTLE net with all five slicers clocking, from the ``slicer`` bench in the whole CI run at commit
-edcf9a7.
+CTLE net with all five slicers clocking, from the ``slicer`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -23,39 +22,37 @@ edcf9a7.
      - Monitor 1x / 2x
      - Kickback 1x / 2x (mV)
    * - typical
-     - 0.60 / 0.61
-     - 0.59 / 0.59
-     - 0.57 / 0.50
-     - 0.34 / 0.31
+     - 0.61 / 0.62
+     - 0.62 / 0.54
+     - 0.59 / 0.51
+     - 0.35 / 0.32
    * - slow
-     - 0.47 / 0.48
-     - 0.53 / 0.48
-     - 0.46 / 0.48
+     - 0.48 / 0.48
+     - 0.57 / 0.58
+     - 0.49 / 0.42
      - 0.26 / 0.24
    * - slow_cold
-     - 0.56 / 0.58
-     - 0.55 / 0.55
-     - 0.57 / 0.52
+     - 0.48 / 0.57
+     - 0.48 / 0.50
+     - 0.47 / 0.45
      - 0.26 / 0.24
    * - fast
-     - 0.69 / 0.68
-     - 0.72 / 0.77
-     - 2.41 / 3.00
-     - 0.46 / 0.42
+     - 0.73 / 0.70
+     - 0.82 / 0.75
+     - 1.13 / 1.13
+     - 0.47 / 0.43
 
-Doubling the route moves no data or edge residual by more than 0.06 mV, against a 12 mV limit,
-and the added capacitance damps the kickback by about 9%. The monitor at fast reads 2.41 and
-3.00 mV because one seed's thresholds came out of order against trim code (slicer bench notes),
-which is a question of the read, not of the wire. The trim range over sigma is 5.01 / 5.00,
-4.17 / 4.16, 4.20 / 4.20 and 6.09 / 6.09 at the four corners.
+Doubling the route moves no residual by more than 0.09 mV, against a 12 mV limit, and the added
+capacitance damps the kickback by 8 to 10%. The monitor at fast reads 1.13 mV with either load
+because some seeds' thresholds come out of order against trim code at the bench's 2 ps step
+ceiling (slicer bench notes), which is a question of the read, not of the wire. The trim range
+over sigma is 5.01 / 5.01, 4.16 / 4.15, 4.19 / 4.17 and 6.09 / 6.08 at the four corners.
 
 RDAC
 ----
 
-Span error (magnitude), INL and DNL after calibration, worst of 32 seeds, from the RDAC bench
-(``python -m riceye.rdac_bench`` at commit 4312e72, one run a point, on the cells of the CI run
-above). Sign-off does not run this bench yet (RDAC bench notes), so the plot's RDAC panels stay
-empty.
+Span error (magnitude), INL and DNL after calibration, worst of 32 seeds, from the ``rdac``
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -65,56 +62,57 @@ empty.
      - INL 1x / 2x (LSB)
      - DNL 1x / 2x (LSB)
    * - typical, rscale 0.8
-     - 0.56 / 0.61
-     - 0.38 / 0.43
-     - 0.006 / 0.007
+     - 0.59 / 0.51
+     - 0.39 / 0.36
+     - 0.007 / 0.006
    * - typical, rscale 1.2
-     - 0.67 / 0.64
-     - 0.46 / 0.48
-     - 0.010 / 0.010
+     - 0.68 / 0.66
+     - 0.47 / 0.49
+     - 0.009 / 0.010
    * - slow, rscale 0.8
      - 0.58 / 0.62
      - 0.45 / 0.50
      - 0.012 / 0.012
    * - slow, rscale 1.2
-     - 0.93 / 0.74
-     - 0.76 / 0.68
-     - 0.015 / 0.015
+     - 0.64 / 0.65
+     - 0.57 / 0.62
+     - 0.012 / 0.015
    * - slow_cold, rscale 0.8
-     - 0.72 / 0.62
-     - 0.49 / 0.46
-     - 0.008 / 0.009
+     - 0.71 / 0.58
+     - 0.48 / 0.44
+     - 0.009 / 0.008
    * - slow_cold, rscale 1.2
-     - 1.00 / 0.79
-     - 0.70 / 0.62
+     - 1.00 / 0.80
+     - 0.70 / 0.63
      - 0.012 / 0.014
    * - fast, rscale 0.8
-     - 0.42 / 0.38
-     - 0.27 / 0.25
-     - 0.009 / 0.009
+     - 0.39 / 0.53
+     - 0.26 / 0.35
+     - 0.007 / 0.008
    * - fast, rscale 1.2
-     - 0.83 / 0.71
-     - 0.56 / 0.50
-     - 0.013 / 0.012
+     - 0.87 / 0.74
+     - 0.56 / 0.49
+     - 0.013 / 0.011
 
 Every point meets the rows with both wire loads (2%, 1 LSB, 0.5 LSB). The doubled route moves
-span error by at most 0.21% and INL by at most 0.08 LSB, and DNL by no more than 0.002 LSB.
-Span error or INL grows by at most 0.05 at typical and at slow with rscale 0.8, and both fall at
-the other points. The 5 fF added to each RDAC output damps the monitor's kick (0.60 to 0.55 mV at
-fast with rscale 0.8, 0.26 to 0.16 mV at slow_cold).
+span error by at most 0.20% and INL by at most 0.09 LSB, and DNL by no more than 0.003 LSB. The
+largest rise is at fast with rscale 0.8 (span 0.39 to 0.53%), and the largest fall at slow_cold
+with rscale 1.2 (1.00 to 0.80%). The 5 fF added to each RDAC output damps the monitor's
+kick as the bench reads it, from 0.66 to 0.56 mV at fast with rscale 1.2 and from 0.26 to
+0.17 mV at slow_cold with rscale 0.8.
 
 Eye
 ---
 
-The lane's eye at the CDR's decision instants in the same run, for 1x / 2x: 81.3 / 80.4
-(typical), 79.7 / 80.8 (slow), 91.2 / 88.9 (slow_cold) and 66.4 / 67.2 (fast) mVppd, with 0 data
-errors in 128 bits and 0 edge errors in 64 at all eight points. Doubled wires move the eye by
-at most 2.3 mVppd (slow_cold), down at typical and slow_cold and up at slow and fast. Why it
-rises at two corners was not studied.
+The lane's eye at the CDR's decision instants, for 1x / 2x: 81.6 / 80.7 (typical), 80.0 / 78.0
+(slow), 88.7 / 89.3 (slow_cold) and 66.4 / 67.2 (fast) mVppd, with 0 data errors in 128 bits and
+0 edge errors in 64 at all eight points. Doubled wires move the eye by at most 2.05 mVppd (slow),
+down at typical and slow and up at slow_cold and fast. The trained ``pi_code`` differs between the
+two loads at slow_cold (56 and 57) and fast (1 and 2), so part of those differences is the
+sampling phase. Why the eye rises at two corners was not studied.
 
 Plot
 ----
 
 ``doc/wire_study.png`` is drawn by ``make wire-study`` (``riceye/wire_study.py``) from the table
-of figures of the whole CI run at commit edcf9a7. Its RDAC panels are empty because sign-off does
-not run the RDAC bench yet, and the table above holds those figures.
+of figures of the same CI run.

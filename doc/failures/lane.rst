@@ -576,3 +576,52 @@ and thermal nodes of the interpolator devices. Over the whole 170 bits the doubl
 finished at 2 ps (0 errors in 128 bits, eye 67.4 against 67.2 mVppd at 1.5 ps, 7,550 time points,
 993 CPU s for the transient), but the other stopped at 13.1 ns with "timestep too small" at
 ``xlane.c1p``. The ff corners therefore keep the 1.5 ps ceiling.
+
+CPU time of the whole CI run at commit 1ead7af
+----------------------------------------------
+
+The first whole run with the RDAC bench in sign-off (``bash .ci/run`` on a fresh clone with an
+empty HOME, 8 cores, no other load), with the lane at 2 ps (1.5 ps at fast) and the decks of the
+characterisation, the slicer bench and the RDAC bench running side by side within a point.
+Each point prints its own CPU time, which includes the slowing of every process when more
+simulations than cores run at once. The spec stage took 2,743 s of wall time.
+
+.. list-table:: CPU seconds a point (transistors)
+   :header-rows: 1
+
+   * - bench
+     - typical 1x / 2x
+     - slow 1x / 2x
+     - slow_cold 1x / 2x
+     - fast 1x / 2x
+   * - lane (characterisation)
+     - 1,191 (368) / 1,270 (397)
+     - 1,180 (358) / 1,239 (381)
+     - 1,174 (373) / 1,239 (391)
+     - 1,558 (464) / 1,610 (511)
+   * - slicer
+     - 436 / 477
+     - 419 / 464
+     - 428 / 458
+     - 458 / 443
+   * - RDAC, rscale 0.8
+     - 186 / 201
+     - 169 / 222
+     - 207 / 223
+     - 205 / 240
+   * - RDAC, rscale 1.2
+     - 185 / 204
+     - 182 / 215
+     - 203 / 223
+     - 207 / 229
+   * - model
+     - 318
+     - 311
+     - 310
+     - 424
+
+The logic bench took 4.5 CPU minutes. The doubled-wire lane points started 16 to 20 minutes into
+the stage, after the slicer, RDAC, model and logic points of the first wire load, and the fast
+one, still at 1.5 ps, set the stage's length. The faults stage then took 547 s, against 790 s with
+two slicer decks at a time in the run at commit 4efd7b8, and the whole run took 3,365 s (56.1
+minutes), against the 60 minutes of the sign-off plan and the 30 aimed at.

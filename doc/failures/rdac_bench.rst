@@ -591,14 +591,20 @@ of its own. A seed whose calibration sits near a flip moves a code for such a ch
 and the worst-seed rows follow it by up to half a code, as noted under Retries after the sign-off
 run.
 
+Sign-off
+--------
+
+Sign-off runs the bench at its 16 points from commit 1c53bd9 on. In the whole CI runs at commits
+4efd7b8 and 1ead7af (transistors, 32 seeds) every point met every row: span error at most
+1.00%, INL 0.70 LSB and DNL 0.015 LSB, and every calibrated code inside codes 3 to 57 with at
+least 2 codes to spare.
+
 Open
 ----
 
-- Sign-off does not run the bench yet. The 1 ps ceiling came after the last whole CI run, and
-  its 16 points add about 55 CPU minutes with the step pacer to a run that already takes 60
-  minutes on 8 cores.
 - The point cost is 181 to 217 CPU s with the step pacer, measured two points at a time under a
-  load of 5 to 9, against the 180 s budget. Side by side the pacer takes 26 to 37 % off a point.
+  load of 5 to 9, and 159 to 195 CPU s in the whole CI run at commit 4efd7b8 (7 of the 16 points
+  over), against the 180 s budget. Side by side the pacer takes 26 to 37 % off a point.
 - Against the table at commit 4312e72, 4 of the 16 points moved by more than 0.1 %, 0.1 LSB,
   0.01 LSB or 0.1 code, each with one to three seeds' calibrated codes a code away.
 - Calibration lands 0.50 to 1.02 codes from the best code, over the 0.6 of the architecture at

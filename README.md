@@ -34,27 +34,27 @@ slicer noise and 1 ps rms random jitter.
 | figure | value | limit | from | run |
 | --- | --- | --- | --- | --- |
 | PRBS7 errors, typical, data streams | 0 in 128 bits compared (170 sent) | 0 errors, at least 127 bits | transistors | lane bench at typical, seed-1 draw, trained codes, run `final` |
-| PRBS7 and eye at every corner, wire loads 1x / 2x | 0 data and 0 edge errors in 128 / 64 bits at all eight points; eye 81.3 / 80.4 (typical), 79.7 / 80.8 (slow), 91.2 / 88.9 (slow_cold), 66.4 / 67.2 (fast) mVppd | 0 errors, at least 127 bits, at least 40 mVppd | transistors | whole CI run at commit edcf9a7, seed 1, trained codes |
-| model against transistors at every corner, wire loads 1x / 2x | 0.9 / 0.8, 3.4 / 3.2, 0.1 / 0.2, 2.9 / 3.0% | at most 20% | model and transistors | same run |
-| slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.60 / 0.61, 0.47 / 0.48, 0.56 / 0.58, 0.69 / 0.68; edge 0.59 / 0.59, 0.53 / 0.48, 0.55 / 0.55, 0.72 / 0.77; monitor 0.57 / 0.50, 0.46 / 0.48, 0.57 / 0.52, 2.41 / 3.00 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench in the whole CI run at commit edcf9a7 |
-| trim range over untrimmed offset sigma, smaller side, wire loads 1x / 2x | 5.01 / 5.00, 4.17 / 4.16, 4.20 / 4.20, 6.09 / 6.09; largest trim step 1.13, 0.95, 0.93, 1.46 mV | at least 4; steps at most 1.5 mV | transistors | same run |
-| kickback on the CTLE net, all five slicers clocking, wire loads 1x / 2x | 0.34 / 0.31, 0.26 / 0.24, 0.26 / 0.24, 0.46 / 0.42 mV | at most 3 mV | transistors | same run |
-| RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 1.00%, 0.76 LSB and 0.015 LSB; calibration 0.51 to 0.96 codes from the best code, inside codes 3 to 57 | 2%, 1 LSB, 0.5 LSB | transistors | RDAC bench at commit 4312e72 on the cells of the CI run above, outside sign-off (RDAC bench notes and doubled-wire study) |
+| PRBS7 and eye at every corner, wire loads 1x / 2x | 0 data and 0 edge errors in 128 / 64 bits at all eight points; eye 81.6 / 80.7 (typical), 80.0 / 78.0 (slow), 88.7 / 89.3 (slow_cold), 66.4 / 67.2 (fast) mVppd | 0 errors, at least 127 bits, at least 40 mVppd | transistors | whole CI run at commit 1ead7af, seed 1, trained codes |
+| model against transistors at every corner, wire loads 1x / 2x | 0.8 / 0.7, 3.3 / 3.4, 0.2 / 0.04, 2.9 / 3.0% | at most 20% | model and transistors | same run |
+| slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.61 / 0.62, 0.48 / 0.48, 0.48 / 0.57, 0.73 / 0.70; edge 0.62 / 0.54, 0.57 / 0.58, 0.48 / 0.50, 0.82 / 0.75; monitor 0.59 / 0.51, 0.49 / 0.42, 0.47 / 0.45, 1.13 / 1.13 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench in the whole CI run at commit 1ead7af |
+| trim range over untrimmed offset sigma, smaller side, wire loads 1x / 2x | 5.01 / 5.01, 4.16 / 4.15, 4.19 / 4.17, 6.09 / 6.08; largest trim step 1.13, 0.95, 0.93, 1.47 mV | at least 4; steps at most 1.5 mV | transistors | same run |
+| kickback on the CTLE net, all five slicers clocking, wire loads 1x / 2x | 0.35 / 0.32, 0.26 / 0.24, 0.26 / 0.24, 0.47 / 0.43 mV | at most 3 mV | transistors | same run |
+| RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 1.00%, 0.70 LSB and 0.015 LSB; calibration 0.50 to 1.02 codes from the best code, every calibrated code inside codes 3 to 57 with at least 2 codes to spare | 2%, 1 LSB, 0.5 LSB | transistors | `rdac` bench in the whole CI run at commit 1ead7af (RDAC bench notes and doubled-wire study) |
 | energy at the other corners | 0.41 (slow), 0.32 (slow_cold), 0.60 (fast) pJ/bit | the row is set at typical | transistors | same run |
 | edge and monitor streams, typical | edge 0 errors in 64 where the neighbours agree; monitor 1 in 64 against the even data bits at `hcode` 0 | printed only | transistors | run `final` |
 | inner eye height at the CDR's decision instants, typical | 81.0 mVppd | at least 40 mVppd | transistors | run `final` |
 | model against transistors, eye height on the same bits and instants, typical | 81.8 against 81.0 mVppd, 1.0% | at most 20% | model and transistors | run `final` |
 | energy per bit with the monitor running, typical | 0.47 pJ/bit | at most 1.5 pJ/bit | transistors | run `final` |
 | codes found by training on the model, typical | `pi_code` 61, trims 39, 31, 38, 31, 39 (de, do, ee, eo, m), `icode` 25, no calibration flag | | RTL on the model | run `final` |
-| reported eye against statistical eye, height | -0.06, -0.17, -0.17, +0.20% (typical, slow, slow_cold, fast) | within 10% | model | model bench in the whole CI run at commit edcf9a7 |
-| reported eye against statistical eye, width | -0.075, -0.045, -0.028, -0.043 UI | within 0.12 UI | model | same run |
-| jitter tolerance at 4 MHz, +300 ppm, estimated 1e-9 | 0.508, 0.492, 0.508, 0.523 UIpp | at least 0.3 UIpp | model | same run |
+| reported eye against statistical eye, height | +1.17, -0.17, -0.17, -1.34% (typical, slow, slow_cold, fast) | within 10% | model | model bench in the whole CI run at commit 1ead7af |
+| reported eye against statistical eye, width | -0.044, -0.045, -0.028, -0.075 UI | within 0.12 UI | model | same run |
+| jitter tolerance at 4 MHz, +300 ppm, estimated 1e-9 | 0.508, 0.492, 0.508, 0.531 UIpp | at least 0.3 UIpp | model | same run |
 | eye width at an estimated 1e-12 (stretch) | 0.817, 0.818, 0.804, 0.812 UI | at least 0.3 UI | model | same run |
-| logic testbench | 11 of 11 cases pass, 3.7 CPU minutes | 0 failures | RTL on the model | `signoff sim signoff/lane.toml logic` |
+| logic testbench | 11 of 11 cases pass, 4.4 CPU minutes | 0 failures | RTL on the model | `signoff sim signoff/lane.toml logic` |
 | reset test, clk1p5 stopped in reset | 0 unknown bits of 90 outputs | 0 | RTL | same run |
 | RTL lint and synthesis | Verilator `-Wall` clean, Yosys `check -assert` clean, 6,845 generic cells, 896 flops | | RTL | `make rtl-lint` |
 | interpolator INL at `clki` and least swing | 0.43, 0.85, 0.46, 0.98 steps; 0.388, 0.330, 0.334, 0.399 V | 1 step, 0.3 V | transistors | `benches/clocks/pi_phase.py` at each corner |
-| interpolator INL in the model bench's tables | 0.61, 0.96, 0.62, 1.04 steps (its decks run at a 5 ps step ceiling, which moves instants by up to 0.29 step) | 1 step | transistors | model bench in the whole CI run |
+| interpolator INL in the model bench's tables | 0.36, 0.94, 0.42, 0.89 steps (its decks take the lane's clocks and run at a 5 ps step ceiling, 3 ps at fast) | 1 step | transistors | model bench in the whole CI run at commit 1ead7af |
 | monitor path, `hcode` 0 to 63 and back | partner even n, odd n, even n + 1 at every corner, no jump; smallest retiming margin 158.9, 155.4, 156.2, 160.4 ps | at least 150 ps | transistors | `make review-monitor` at each corner |
 | held demultiplexer output excursion | 1.7, 1.2, 1.3, 2.4 mV | at most 10% of the supply | transistors | `benches/digital/streams.py` at each corner |
 | current DAC current sigma over 32 seeds | at most 0.95% | at most 1% | transistors | `benches/rdac/idac_mismatch.py` at each corner |
@@ -63,10 +63,11 @@ slicer noise and 1 ps rms random jitter.
 Run `final` is one lane point as sign-off runs it (`python -m riceye.lane` at typical): the block
 characterisation for the corner and the seed-1 draw (392 CPU s), training on the model (11 CPU s) and
 one transient of 170 bits (609 CPU s, 6,177 time points), 16.9 CPU minutes in all on a loaded
-machine, against 12 planned. In the whole CI run at commit edcf9a7 (1.5 ps step ceiling) a lane point
-cost 19.4 to 23.4 CPU minutes, a slicer point 6.2 to 7.9 and a model point 6.2 to 7.3, and the run took
-60.0 minutes of wall time on 8 cores (38.5 in the spec stage, 20.2 in the faults stage), against the
-30 aimed at; every point's CPU time is in the lane's failure notes. Block figures are in the block notes listed below, each with its own bench
+machine, against 12 planned. In the whole CI run at commit 1ead7af (2 ps step ceiling, 1.5 ps at
+fast) a lane point cost 19.6 to 26.8 CPU minutes, a slicer point 7.0 to 8.0, an RDAC point 2.8 to 4.0
+and a model point 5.2 to 7.1, and the run took 56.1 minutes of wall time on 8 cores (45.7 in the
+spec stage, 9.1 in the faults stage), against the 30 aimed at; every point's CPU time is in the
+lane's failure notes. Block figures are in the block notes listed below, each with its own bench
 and corners. The rows still open, with their reasons, are in `signoff/pending`.
 
 The eye at the CTLE output at typical, from run `final` (drawn by `riceye.plots.eye`):
@@ -87,9 +88,9 @@ The channel's differential loss, written by `make channel`:
 
 ![Channel loss](doc/channel_loss.png)
 
-Eye height and slicer residual offsets with wire loads 1x and 2x at every corner, from the whole CI
-run at commit edcf9a7 (transistors, drawn by `make wire-study`; the RDAC figures are in
-`doc/wire_study.rst`, since sign-off does not run the RDAC bench yet):
+Eye height, slicer residual offsets and RDAC span error, INL and DNL with wire loads 1x and 2x at
+every corner, from the whole CI run at commit 1ead7af (transistors, drawn by `make wire-study`,
+discussed in `doc/wire_study.rst`):
 
 ![Doubled-wire study](doc/wire_study.png)
 
@@ -127,7 +128,7 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` o
 | command | what it does |
 | --- | --- |
 | `make lane` | runs one transistor lane point at typical (`CORNER=slow` and so on for others): characterisation, training and the lane transient, and prints its figures |
-| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds; it is not yet part of sign-off, since its 16 points at a 1 ps step ceiling would add about 85 CPU minutes to the whole run |
+| `make rdac-bench` | runs the RDAC and monitor-slicer bench at one point (`CORNER`, `RSCALE`, `WIRE_SCALE`) over its 32 seeds, as sign-off runs it at its 16 points |
 | `make crossed-corners` | runs the blocks' shortest benches at the crossed corners of `benches/crossed/corners.toml` |
 | `make test` | runs the unit tests, lints the RTL, then `signoff run` on each configuration in `signoff/` |
 
