@@ -36,7 +36,7 @@ We keep the platform's settings apart from those below.
      -
    * - ``HOLD_SLACK_MARGIN``
      - 10 ps
-     - the flow's session holds both corners and sees a divided clock's latency from the wrong one
+     - the last repair works on global-route estimates, and the extracted parasitics come later
    * - ``TNS_END_PERCENT``
      - 5
      - a path that cannot close otherwise keeps repair running for hours
@@ -96,7 +96,8 @@ SDC helpers).
      - asynchronous into a two-flop synchroniser
    * - ``rst_n``
      - max delay 500 ps, no hold check
-     - ``clk1p5`` stands still while ``rst_n`` is low and first rises about 900 ps after the release
+     - ``clk1p5`` stands still while ``rst_n`` is low and first rises more than five 6 GHz cycles
+       after the release
    * - ``chip_id``
      - false path
      - strapped
@@ -106,7 +107,32 @@ SDC helpers).
 
 Timing after routing is taken by ``flow/timing.tcl`` in one OpenROAD session for each corner, with
 that corner's libraries and the routed parasitics (``6_final.spef``), because a session that holds
-both corners gives the divided clock the slow latency at the fast corner too.
+both corners gives the divided clock the slow latency at the fast corner too. The libraries are the
+kit's ``WC_NLDM`` and ``BC_NLDM`` lists, read apart from the flow's own corner settings. The report's
+``check_setup`` lists the inputs without a clock (``rst_n``, ``bc_line``, ``chip_id``), the
+``clk750`` output and the first flop of the ``bc_line`` synchroniser, which is bounded by its
+maximum delay alone. The skew between the bits of a Gray output is not constrained, while the
+interpolator's quadrant-crossing review bench tried no more than 10 ps of it (at typical).
+
+clk750
+------
+
+``clk750`` comes out of a flop on ``clk1p5`` inside ``deser2``, and ``deser2`` also uses it as the
+enable of its word registers. Two hooks make the stock flow build and time it as one clock tree
+(the attempts that failed are in the failure notes of the flow):
+
+- ``flow/floorplan.tcl`` runs after the floorplan. It moves every load of the ``clk750`` net that
+  is not a register clock pin (46 enable gates) onto a copy of the ``clk750`` inverter driven from
+  the divider flop, so the enable is data launched by ``clk1p5``. It removes the buffers between
+  the divider flop and the inverter and between the inverter and the registers, sizes the inverter
+  to INVx4 and marks it and its input net ``dont_touch``, since the tree step would clone it and
+  the resizer crashes OpenSTA when it rebuffers that net with two corners loaded.
+- ``flow/post_cts.tcl`` runs after the tree. It sets ``::clock_tree_built``, reads the SDC again,
+  so that the ``clk750`` port budgets count from the mean register arrival, and then repairs setup
+  and hold and legalises the placement.
+
+A ``deser2`` that drives its word-register enable from its own flop would make the netlist edit of
+the floorplan hook unnecessary.
 
 Results
 -------
@@ -137,9 +163,38 @@ detailed route. The ``flow`` bench of the whole CI run at commit c02c07d gave th
 violations, cells, area and power, in 5,088 CPU s and 3,511 s of wall time on 4 threads, most of
 it beside the lane, slicer, RDAC and model points.
 
+Fourth fault
+------------
+
+The fault ``flow_line_bound_in_ns`` (``tests/faults/flow_line_bound_in_ns.patch``) writes the
+``bc_line`` bound of the SDC in ns (1.333) where the SDC is in ps. The path from ``bc_line`` to its
+synchroniser then has to settle within 1.3 ps, which the synchroniser flop's setup time alone
+exceeds, so the ``flow_setup`` row must fail. We ran the bench on a copy of the project's tracked
+files with the patch applied (``python -m riceye.flow_bench --cores 3`` from the copy, work tree of
+commit c02c07d with the changes described here). It printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+   * - worst setup slack (ns)
+     - -0.0564
+     - -0.0252
+   * - worst hold slack (ns)
+     - 0.0329
+     - 0.0132
+
+The worst setup path at both corners is the one from ``bc_line``, the route was clean, and the run
+took 4,449 CPU s and 1,950 s of wall time on 3 threads on a machine with other work. Note that
+while that path cannot be repaired, ``TNS_END_PERCENT`` of 5 leaves the repair after the tree one
+endpoint of 16, so a single unmeetable path also keeps the others from being repaired.
+
 Not counted
 -----------
 
 ``make lvs`` of the flow fails as installed. On run ``flow4`` it stopped writing the CDL netlist
 with ``can't read "::env(CDL_FILE)": no such variable``, because the asap7 platform gives no CDL
-view of its cells. No LVS is claimed for the routed logic, and no DRC beyond the router's own.
+view of its cells. A copy of the CI run's flow folder of commit c02c07d stopped at the same line
+(make exit code 2). No LVS is claimed for the routed logic, and no DRC beyond the router's own.

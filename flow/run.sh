@@ -15,7 +15,8 @@ export TMPDIR=/tmp
 
 # TIMING
 # One corner in each session, with the routed parasitics, because a session that holds both
-# corners gives the divided clock the slow latency at the fast corner too.
+# corners mixes their latencies on clk750. The libraries are the kit's own lists rather than the
+# flow's corner settings, so that a slip in those settings shows here.
 for corner in slow fast; do
     kit_corner=$([ "$corner" = slow ] && echo WC || echo BC)
     libraries=$("${orfs[@]}" -s "print-${kit_corner}_NLDM_LIB_FILES" | sed -n "s/^${kit_corner}_NLDM_LIB_FILES: //p")

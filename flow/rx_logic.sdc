@@ -1,10 +1,9 @@
-# Times in ps and loads in fF, the units of the asap7 Liberty.
-
-# CLOCKS
+# CLOCKS (ps and fF, as the asap7 Liberty)
 create_clock -name clk1p5 -period 666.667 [get_ports clk1p5]
 
-# The tree builder stops on a generated clock at a flop's own output, so clk750 is defined on
-# the inverter that follows the divider flop, found by walking back from the clk750 port.
+# A generated clock on the divider flop's own output stops the tree builder, so clk750 is
+# defined on the inverter after that flop. Synthesis names the inverter, so it is found by
+# walking back from the clk750 port through buffers.
 proc word_clock_pin {} {
     set net [[[sta::get_port_pin [get_ports clk750]] term] net]
     for {set hop 0} {$hop < 32} {incr hop} {
@@ -22,6 +21,7 @@ proc word_clock_pin {} {
 }
 create_generated_clock -name clk750 -source [get_ports clk1p5] -divide_by 2 [word_clock_pin]
 
+# TREE
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
@@ -50,11 +50,13 @@ set_input_delay -clock clk1p5 -max 53.4 $words
 set_input_delay -clock clk1p5 -min 11.6 $words
 
 # CLK750 PORTS
+# Once ::clock_tree_built is set, at_mean_arrival names a register clock pin near the mean clk750
+# arrival, so these budgets count from the registers rather than from the divider.
 source /opt/signoff/sdc.tcl
 set word_clock [at_mean_arrival clk750]
 
-# Every code is counted only after a discarded word, so it must reach the analog within a
-# quarter word (333 ps) of the clk750 edge. The RDAC settles in 730 ps at worst in the rest.
+# The codes must settle at the analog within a quarter word (333 ps) of the clk750 edge, which
+# leaves the rest of the word to the RDAC, whose slowest step takes 730 ps.
 set_output_delay {*}$word_clock -max 1000 $codes
 set_output_delay {*}$word_clock -min 0 $codes
 
@@ -73,8 +75,8 @@ set_output_delay {*}$word_clock -min 0 [get_ports bc_pull]
 # never see the word change on the edge that clocks them.
 set_false_path -hold -from [get_clocks clk1p5] -to [get_clocks clk750]
 
-# clk1p5 stands still while rst_n is low and first rises about 900 ps after the release, so
-# the release is bounded rather than timed against a clock edge.
+# clk1p5 stands still while rst_n is low and first rises more than five 6 GHz cycles after the
+# release, so the release is bounded rather than timed against a clock edge.
 set_max_delay 500 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

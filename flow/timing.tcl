@@ -15,6 +15,8 @@ puts "== hold"
 report_worst_slack -min -digits 3
 puts "== electrical"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "== checks"
+check_setup -verbose
 puts "== paths"
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3

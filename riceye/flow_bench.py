@@ -222,7 +222,7 @@ def main():
         return 2
 
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if cpu is not None:
         print(f"cpu_seconds = {cpu:.0f}")
         print(f"wall_seconds = {wall:.0f}")

@@ -1,109 +1,154 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
-from riceye import flow_bench as flow
+from riceye import flow_bench
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def timing_report(setup, hold, unit="1ps"):
-    return (f"OpenROAD 26Q2\n== units\n time {unit}\n capacitance 1fF\n== setup\nworst slack max {setup}\n"
-            f"== hold\nworst slack min {hold}\n== electrical\n== paths\nStartpoint: x\n")
+def case(name):
+    return (CASES / name).read_text()
 
 
-# TIMING
+# TIMING REPORTS
 
-def test_slacks_in_ps_come_out_in_ns():
-    setup, hold = flow.corner_slacks(timing_report("28.890", "-12.5"))
-    assert setup == pytest.approx(0.02889)
-    assert hold == pytest.approx(-0.0125)
+def test_slacks_in_ns_from_a_report_in_ps():
+    setup, hold = flow_bench.corner_slacks(case("flow_timing_slow.rpt"))
+    assert setup == pytest.approx(0.012345, abs=1e-9)
+    assert hold == pytest.approx(0.0315, abs=1e-9)
 
 
-def test_slacks_in_ns_stay_in_ns():
-    setup, hold = flow.corner_slacks(timing_report("0.300", "0.020", unit="1ns"))
-    assert setup == pytest.approx(0.3)
-    assert hold == pytest.approx(0.02)
+def test_time_unit_follows_report_units():
+    assert flow_bench.time_unit_ns(" time 1ps\n capacitance 1fF") == pytest.approx(1e-3)
+    assert flow_bench.time_unit_ns(" time 1ns") == 1.0
+    assert flow_bench.time_unit_ns(" time 10ps") == pytest.approx(1e-2)
+    text = case("flow_timing_slow.rpt").replace(" time 1ps", " time 1ns")
+    setup, _ = flow_bench.corner_slacks(text)
+    assert setup == pytest.approx(12.345)
 
 
 def test_setup_and_hold_are_not_swapped():
-    setup, hold = flow.corner_slacks(timing_report("100", "5"))
-    assert setup > hold
+    setup, hold = flow_bench.corner_slacks(case("flow_timing_fast.rpt"))
+    assert setup == pytest.approx(0.25)
+    assert hold == pytest.approx(0.0042)
 
 
 def test_worst_corner_in_both_orders():
-    assert flow.worst_of({"slow": -0.01, "fast": 0.2}) == ("slow", -0.01)
-    assert flow.worst_of({"slow": 0.2, "fast": -0.01}) == ("fast", -0.01)
+    assert flow_bench.worst_of({"slow": -0.02, "fast": 0.3}) == ("slow", -0.02)
+    assert flow_bench.worst_of({"fast": 0.3, "slow": -0.02}) == ("slow", -0.02)
+    assert flow_bench.worst_of({"slow": 0.05, "fast": 0.004}) == ("fast", 0.004)
+    assert flow_bench.worst_of({"fast": 0.004, "slow": 0.05}) == ("fast", 0.004)
 
 
-@pytest.mark.parametrize("text", [
-    timing_report("28.890", "1.0").replace("== hold\n", ""),
-    timing_report("28.890", "1.0").replace(" time 1ps\n", ""),
-    timing_report("28.890x", "1.0"),
-    timing_report("28.890", "1.0", unit="1parsec"),
-    "",
+@pytest.mark.parametrize("section", ["units", "setup", "hold"])
+def test_missing_section_fails(section):
+    text = case("flow_timing_slow.rpt").replace(f"== {section}\n", "")
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_slacks(text)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max 12.345", "worst slack max 12.3x5"),
+    ("worst slack max 12.345", "worst slack max INF"),
+    ("worst slack min 31.500", "worst slack min 31.500\nworst slack min 2.000"),
+    ("worst slack min 31.500", ""),
+    (" time 1ps", " time 1 ps"),
+    (" time 1ps", " time 1ms"),
 ])
-def test_missing_or_garbled_timing_fails(text):
-    with pytest.raises(flow.FlowError):
-        flow.corner_slacks(text)
+def test_garbled_report_fails(old, new):
+    text = case("flow_timing_slow.rpt").replace(old, new)
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.corner_slacks(text)
 
 
 # ROUTE
 
-def test_route_takes_the_last_count():
-    log = "[INFO DRT-0199]   Number of violations = 17.\n[INFO DRT-0199]   Number of violations = 0.\n"
-    assert flow.route_violations(log) == 0
+def test_route_violations_after_the_last_iteration():
+    assert flow_bench.route_violations(case("flow_route.log")) == 0
+    assert flow_bench.route_violations(case("flow_route_three.log"), case("flow_route_drc.rpt")) == 3
 
 
 def test_route_count_must_match_its_report():
-    log = "[INFO DRT-0199]   Number of violations = 2.\n"
-    report = "violation type: Short\n  srcs: a b\nviolation type: Metal Spacing\n"
-    assert flow.route_violations(log, report) == 2
-    with pytest.raises(flow.FlowError):
-        flow.route_violations(log, "violation type: Short\n")
-    with pytest.raises(flow.FlowError):
-        flow.route_violations(log)
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.route_violations(case("flow_route.log"), case("flow_route_drc.rpt"))
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.route_violations(case("flow_route_three.log"))
 
 
-def test_route_log_without_count_fails():
-    with pytest.raises(flow.FlowError):
-        flow.route_violations("[INFO DRT-0195] Start 0th optimization iteration.\n")
+def test_route_log_without_a_count_fails():
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.route_violations("[INFO DRT-0198] Complete detail routing.\n")
 
 
 # POWER AND SIZE
 
-def power_report(corners):
-    lines = ["finish report_power", "-" * 40]
-    for corner, total in corners:
-        lines += [f"Corner: {corner}", "Group                  Internal  Switching    Leakage      Total",
-                  "                          Power      Power      Power      Power (Watts)", "-" * 40,
-                  "Sequential             7.81e-05   2.62e-06   2.03e-06   8.28e-05  16.2%", "-" * 40,
-                  f"Total                  3.23e-04   1.72e-04   1.46e-05   {total} 100.0%",
-                  "                          63.3%      33.8%       2.9%"]
-    return "\n".join(lines + ["=" * 40, "finish report_design_area"]) + "\n"
+def test_power_of_each_corner_in_mw():
+    power = flow_bench.power_mw(case("flow_finish.rpt"))
+    assert power["slow"] == pytest.approx(0.537)
+    assert power["fast"] == pytest.approx(0.820)
 
 
-def test_power_per_corner_in_mw():
-    found = flow.power_mw(power_report([("slow", "5.10e-04"), ("fast", "8.24e-04")]))
-    assert found["slow"] == pytest.approx(0.51)
-    assert found["fast"] == pytest.approx(0.824)
-
-
-@pytest.mark.parametrize("text", [
-    power_report([("fast", "8.24e-04")]),
-    power_report([("slow", "5.1x-04"), ("fast", "8.24e-04")]),
-    power_report([("slow", "5.10e-04"), ("fast", "8.24e-04")]).replace("finish report_power", "finish"),
+@pytest.mark.parametrize("old, new", [
+    ("Corner: fast\n", ""),
+    ("Total                  4.70e-04   2.84e-04   6.60e-05   8.20e-04 100.0%",
+     "Total                  4.70e-04   2.84e-04   6.60e-05"),
+    ("Total                  3.21e-04   2.01e-04   1.47e-05   5.37e-04 100.0%",
+     "Total                  3.21e-04   2.01e-04   1.47e-05   5.3?e-04 100.0%"),
+    ("finish report_power", "finish report_area"),
 ])
-def test_missing_or_garbled_power_fails(text):
-    with pytest.raises(flow.FlowError):
-        flow.power_mw(text)
+def test_garbled_power_report_fails(old, new):
+    text = case("flow_finish.rpt").replace(old, new)
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.power_mw(text)
 
 
-def test_design_figures_from_metrics():
-    text = '{"finish__design__instance__count__stdcell": 9209, "finish__design__instance__area__stdcell": 1110.5}'
-    assert flow.design_figures(text) == (9209, 1110.5)
-    with pytest.raises(flow.FlowError):
-        flow.design_figures('{"finish__design__instance__count__stdcell": 9209}')
-    with pytest.raises(flow.FlowError):
-        flow.design_figures("not json")
+def test_design_figures():
+    assert flow_bench.design_figures(case("flow_metrics.json")) == (9123, pytest.approx(1118.42))
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.design_figures("{\"finish__design__instance__count__stdcell\": 9123}")
+    with pytest.raises(flow_bench.FlowError):
+        flow_bench.design_figures("{\"finish__design")
 
 
-def test_missing_run_folder_fails(tmp_path):
-    with pytest.raises(flow.FlowError):
-        flow.results(tmp_path)
+# BENCH
+
+def run_folder(root, route_log="flow_route.log"):
+    logs = root / "logs" / "asap7" / "rx_logic" / "base"
+    reports = root / "reports" / "asap7" / "rx_logic" / "base"
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    shutil.copy(CASES / "flow_timing_slow.rpt", root / "timing_slow.rpt")
+    shutil.copy(CASES / "flow_timing_fast.rpt", root / "timing_fast.rpt")
+    shutil.copy(CASES / route_log, logs / "5_2_route.log")
+    shutil.copy(CASES / "flow_metrics.json", logs / "6_report.json")
+    shutil.copy(CASES / "flow_finish.rpt", reports / "6_finish.rpt")
+    return root
+
+
+def test_bench_prints_the_worst_of_both_corners(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path / "run")
+    monkeypatch.setattr("sys.argv", ["flow_bench", "--run", str(folder)])
+    assert flow_bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "setup_slack_ns = 0.0123" in lines
+    assert "hold_slack_ns = 0.0042" in lines
+    assert "route_violations = 0" in lines
+
+
+def test_bench_fails_on_a_missing_report(tmp_path, monkeypatch, capsys):
+    folder = run_folder(tmp_path / "run")
+    (folder / "timing_fast.rpt").unlink()
+    monkeypatch.setattr("sys.argv", ["flow_bench", "--run", str(folder)])
+    assert flow_bench.main() != 0
+    assert "timing_fast.rpt" in capsys.readouterr().err
+
+
+def test_bench_fails_when_the_flow_fails(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("#!/bin/sh\nexit 3\n")
+    script.chmod(0o755)
+    monkeypatch.setattr(flow_bench, "RUN_SCRIPT", script)
+    monkeypatch.setattr("sys.argv", ["flow_bench", "--folder", str(tmp_path / "bench")])
+    assert flow_bench.main() != 0

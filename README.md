@@ -139,7 +139,7 @@ Two commands do all the set-up. Each creates the Python environment in `.venv` o
 `signoff` is a tool that the project needs, installed on the machine (`signoff help`). Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list
 in `signoff/pending`, which CI prints. The logic needs Icarus Verilog, Verilator and Yosys with
-`read_slang`, cocotb from PyPI, and OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`) for its
+`read_slang`, cocotb from PyPI, and OpenROAD with the OpenROAD flow scripts (`$FLOW_HOME`) and KLayout, whose merge ends the
 flow.
 
 | command | what it does |
