@@ -304,7 +304,9 @@ and the part stands on the pending list of the sign-off configuration.
        training, 609 s of lane transient), against 12. In the whole CI run at commit f478805, at the 1.5 ps
        step ceiling that the fast points need, a lane point cost 16.1 to 19.1 CPU minutes and the
        run took 34 minutes on 8 cores, so the budget is missed and listed. The CPU time of
-       every bench point is recorded in the lane's failure notes.
+       every bench point is recorded in the lane's failure notes. The flow's own fault reruns the
+       flow, which is not a short bench: in the whole CI run at commit 1a156e2 it set the faults
+       stage at 2,326 s, and the run took 128.5 minutes.
    * - 30
      - ``eye_sweep``, ``offset_trim`` and ``rdac_cal`` drop one word after a code change, while
        a code reaches the slicers' decisions about three clk1p5 cycles later, so half of the

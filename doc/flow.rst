@@ -191,6 +191,11 @@ took 4,449 CPU s and 1,950 s of wall time on 3 threads on a machine with other w
 while that path cannot be repaired, ``TNS_END_PERCENT`` of 5 leaves the repair after the tree one
 endpoint of 16, so a single unmeetable path also keeps the others from being repaired.
 
+In the faults stage of the whole CI run at commit 1a156e2 the fault's flow gave the same setup and
+hold slacks as the table above, 0 route violations and 9,195 cells, so ``flow_setup`` failed and the
+fault was caught. That flow took 4,334 CPU s and 2,321 s of wall time on 4 threads, and set the
+length of the faults stage (2,326 s).
+
 Not counted
 -----------
 

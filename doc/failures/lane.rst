@@ -680,3 +680,56 @@ plan. The flow took 5,088 CPU s and 3,511 s of wall time. The faults stage took 
 which ended SIGNOFF OPEN with 3 of 3 faults caught. Every lane point carried PRBS7 with 0 errors in 128 data bits. The RDAC bench's
 aux-to-main gain ratio lay between 0.990 and 1.000 at its 16 points, inside the 2% of the plan.
 
+CPU time of the whole CI run at commit 1a156e2
+----------------------------------------------
+
+The first whole run with the fourth fault, which reruns the flow in the faults stage (``bash
+.ci/run`` on a fresh clone with an empty HOME, 8 cores). Two or three single-threaded ngspice runs
+outside CI shared the machine through most of it. Every lane figure equals that of the run at
+commit c02c07d.
+
+.. list-table:: CPU seconds a point (transistors)
+   :header-rows: 1
+
+   * - bench
+     - typical 1x / 2x
+     - slow 1x / 2x
+     - slow_cold 1x / 2x
+     - fast 1x / 2x
+   * - lane (characterisation)
+     - 1,332 (418) / 1,335 (416)
+     - 1,316 (399) / 1,333 (401)
+     - 1,320 (423) / 1,327 (418)
+     - 1,805 (537) / 1,802 (542)
+   * - lane at rscale 0.8, cscale 0.9
+     -
+     - 1,417 (415)
+     - 1,465 (437)
+     -
+   * - slicer
+     - 576 / 494
+     - 557 / 510
+     - 587 / 550
+     - 606 / 606
+   * - RDAC, rscale 0.8
+     - 281 / 272
+     - 240 / 278
+     - 242 / 283
+     - 235 / 279
+   * - RDAC, rscale 1.2
+     - 268 / 270
+     - 245 / 274
+     - 234 / 276
+     - 235 / 269
+   * - model
+     - 437
+     - 412
+     - 439
+     - 526
+
+The logic bench took 8.5 CPU minutes. The flow took 4,432 CPU s and 3,398 s of wall time and again
+set the length of the spec stage, which took 5,190 s (86.5 minutes). The faults stage caught 4 of 4
+faults in 2,326 s. Its length was set by the flow with the ``bc_line`` bound written in ns, which
+took 4,334 CPU s and 2,321 s of wall time on 4 threads. The whole run took 7,710 s (128.5 minutes)
+against the 60 minutes of the plan, and ended SIGNOFF OPEN with ``eye_height_low_rc`` as its only
+open item.

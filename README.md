@@ -54,9 +54,10 @@ slicer noise and 1 ps rms random jitter.
 | logic testbench | 14 of 14 cases pass, 10.1 CPU minutes | 0 failures | RTL on the model | `logic` bench in the whole CI run at commit c02c07d |
 | reset test, clk1p5 stopped in reset and started only after `rst_n` rises | 0 unknown bits of 90 outputs in either order | 0 | RTL | same run |
 | RTL lint and synthesis | Verilator `-Wall` clean, Yosys `check -assert` clean, 7,139 generic cells, 921 flops | | RTL | `make rtl-lint` at commit c02c07d |
-| worst setup and hold slack after routing, slow / fast corner, 5% derate | setup 0.029 / 0.245, hold 0.033 / 0.013 ns | at least 0 | flow | `flow` bench in the whole CI run at commit c02c07d (OpenROAD, asap7, 4 threads, 5,088 CPU s and 3,511 s of wall time under the run's load) |
-| detailed-route violations | 0 | 0 | flow | same run |
-| routed logic: standard cells, area, power from the flow's report (slow / fast) | 9,209 cells, 1,110 um2, 0.51 / 0.82 mW | | flow | same run |
+| worst setup and hold slack after routing, slow / fast corner, 5% derate | setup 0.029 / 0.245, hold 0.033 / 0.013 ns | at least 0 | flow | `flow` bench in the whole CI runs at commits c02c07d and 1a156e2, which gave the same figures (OpenROAD, asap7, 4 threads, 4,432 CPU s and 3,398 s of wall time under the load of the run at 1a156e2) |
+| detailed-route violations | 0 | 0 | flow | same runs |
+| routed logic: standard cells, area, power from the flow's report (slow / fast) | 9,209 cells, 1,110 um2, 0.51 / 0.82 mW | | flow | same runs |
+| planted faults caught | 4 of 4: the CDR vote sign in the RTL, the interpolator's decode swap, the slicer trim's polarity, the `bc_line` bound written in ns in the SDC | 4 of 4 | RTL, transistors, flow | faults stage of the whole CI run at commit 1a156e2 (2,326 s) |
 | interpolator INL at `clki` and least swing | 0.43, 0.85, 0.46, 0.98 steps; 0.388, 0.330, 0.334, 0.399 V | 1 step, 0.3 V | transistors | `benches/clocks/pi_phase.py` at each corner |
 | interpolator INL in the model bench's tables | 0.36, 0.94, 0.42, 0.89 steps (its decks take the lane's clocks and run at a 5 ps step ceiling, 3 ps at fast) | 1 step | transistors | model bench in the whole CI run at commit 1ead7af |
 | monitor path, `hcode` 0 to 63 and back | partner even n, odd n, even n + 1 at every corner, no jump; smallest retiming margin 158.9, 155.4, 156.2, 160.4 ps | at least 150 ps | transistors | `make review-monitor` at each corner |
@@ -67,11 +68,11 @@ slicer noise and 1 ps rms random jitter.
 Run `final` is one lane point as sign-off runs it (`python -m riceye.lane` at typical): the block
 characterisation for the corner and the seed-1 draw (392 CPU s), training on the model (11 CPU s) and
 one transient of 170 bits (609 CPU s, 6,177 time points), 16.9 CPU minutes in all on a loaded
-machine, against 12 planned. In the whole CI run at commit 1ead7af (2 ps step ceiling, 1.5 ps at
-fast) a lane point cost 19.6 to 26.8 CPU minutes, a slicer point 7.0 to 8.0, an RDAC point 2.8 to 4.0
-and a model point 5.2 to 7.1, and the run took 56.1 minutes of wall time on 8 cores (45.7 in the
-spec stage, 9.1 in the faults stage), against the 30 aimed at; every point's CPU time is in the
-lane's failure notes. Block figures are in the block notes listed below, each with its own bench
+machine, against 12 planned. In the whole CI run at commit 1a156e2 (2 ps step ceiling, 1.5 ps at
+fast) a lane point cost 21.9 to 30.1 CPU minutes, a slicer point 8.2 to 10.1, an RDAC point 3.9 to 4.7,
+a model point 6.9 to 8.8 and the flow 73.9, and the run took 128.5 minutes of wall time on 8 cores
+(86.5 in the spec stage, 38.8 in the faults stage, whose flow fault reruns the flow), against the 60
+of the plan and the 30 aimed at. Every point's CPU time is in the lane's failure notes. Block figures are in the block notes listed below, each with its own bench
 and corners. The rows still open, with their reasons, are in `signoff/pending`.
 
 The eye at the CTLE output at typical, from run `final` (drawn by `riceye.plots.eye`):
