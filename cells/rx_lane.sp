@@ -52,8 +52,8 @@ Xdiv_qb clkqb rst_ib rst_qb div_qb spare_qb vdd vss clk_div
 Xdiv_m clkm rel_m rst_m div_m spare_m vdd vss clk_div
 
 * Monitor release
-* At hcode 0 the monitor clock coincides with I, a quarter cycle after Qb, and a full hop would
-* start its count one cycle behind I. rel_m = rst_qb | b of the Qb divider (spare_qb is the
+* At hcode 0 the monitor clock follows I by the M core's delay, under half a cycle, and a full
+* hop would start its count one cycle behind I. rel_m = rst_qb | b of the Qb divider (spare_qb is the
 * inverse of b) rises one cycle before rst_qb and then holds, which shortens that hop by a cycle.
 Nrm_in rst_qbn rst_qb vss vss nmos_lvt l=20n nfin=1 ; inverter, one gate load
 Nrm_ip rst_qbn rst_qb vdd vdd pmos_lvt l=20n nfin=1 ; inverter, one gate load

@@ -48,14 +48,20 @@ computes ``rst_out <= run & (rst_out | b)``. ``b`` first reads 1 at the third ed
 The next divider reaches its ``run`` one cycle later, so every hop costs exactly four cycles
 and the counters of I, Q, Ib and Qb run in the same phase of the count.
 
-The monitor clock coincides with I at hcode 0, a quarter cycle after Qb, so a four-cycle hop
-from Qb would start the monitor's count one cycle behind I. The lane therefore releases the
-monitor divider from ``rel_m = rst_qb | b`` of the Qb divider, an inverter and a NAND in the
-lane's divider section that read ``rst_out`` and the cell's clk1p5 output (the inverse of
-``b``) of the Qb divider. ``b`` rises one cycle before ``rst_out`` and stays high until
-``rst_out`` holds, so ``rel_m`` rises once, the hop costs three cycles, and all five counters
-run in the same phase. The monitor words then hold the same bits as the data words at hcode 0.
-The dividers must be released while hcode is 0.
+At hcode 0 the monitor clock follows I by 34 to 37 ps, the delay of the M core, which takes the
+I and Q core outputs as its inputs (monitor-path bench, transistors, runs
+``build/digital/monitor_<corner>`` at every corner). Each hop adds a whole number of cycles and
+the phase step from one stream's clock to the next. From I through Q, Ib and Qb to M the phase
+steps add up to one cycle plus 34 to 37 ps, so a four-cycle hop from Qb would start the
+monitor's count one cycle behind I. The lane therefore releases the monitor divider from
+``rel_m = rst_qb | b`` of the Qb divider, an inverter and a NAND in the lane's divider section
+that read ``rst_out`` and the cell's clk1p5 output (the inverse of ``b``) of the Qb divider.
+``b`` rises one cycle before ``rst_out`` and stays high until ``rst_out`` holds, so ``rel_m``
+rises once, the hop costs three cycles, and all five counters run in the same phase of the
+count. The monitor-path bench confirms this at every corner. At hcode 0 the monitor bit's
+partner is the even data bit n of the same word, and the partner moves one bit at a time with
+no jump as hcode steps from 0 to 63 and back (review bench notes, monitor path after the
+release fix). The dividers must be released while hcode is 0.
 
 Sampling on the falling edge places the capture 125 ps after the launching edge instead of
 41.7 ps. In the first version of the cell rst_out crossed mid-supply 42.4 ps after the

@@ -70,9 +70,13 @@ capacitors, 3 in the buffer, 12 in the register clock and its dummy, 60 in the
 register and 90 in the parity and select decode.
 
 The lane uses three instances. The I core takes ``pi_code`` and the Q core
-``pi_code + 16``, both from ``clk_rx``. The monitor core M takes ``ip/in`` from
-the I core outputs and ``qp/qn`` from the Q core outputs, so its offset from
-the data clock depends only on ``hcode``.
+``pi_code + 16``, both from ``clk_rx``. The monitor core M takes ``ip/in``
+from the I core outputs and ``qp/qn`` from the Q core outputs, so its offset
+from the data clock depends only on ``hcode``. At ``hcode`` 0 M follows I by
+34 to 37 ps, the M core's own delay (monitor-path bench, transistors, runs
+``build/digital/monitor_<corner>`` at every corner), and each code adds 2.6
+ps. The data clock's phase therefore lies near ``hcode`` 50 to 51 on the eye
+margin map.
 
 Ports
 -----

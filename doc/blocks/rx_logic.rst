@@ -162,14 +162,17 @@ The state field and the timed-out step use these numbers, and 0 is idle.
   of its words carry a majority. A loop that tracks a frequency offset dithers, so its block sum
   stays near zero, while a loop still pulling in gives one sign on nearly every word. Data without
   transitions gives no votes at all, and the last condition keeps it from passing for lock.
-- The sweep steps ``hcode`` from 0 to SWEEP_HLAST. At each column it first counts the monitor
-  against the three partner candidates at ``vcode`` 64 and keeps the one with the fewest
-  disagreements (the earlier one in a tie), unless all three exceed a quarter of the
-  comparisons. It then counts every ``vcode`` from 0 in steps of 2^SWEEP_VSTEP over
-  2^SWEEP_WORDS words and hands each point to the back channel, waiting while the frame buffer is
-  full. Each count, the partner choice's included, takes 2^SWEEP_WORDS + 5 words from its codes
-  to its decision. The candidate counts hold 24 bits, so the quarter test is exact up to
-  SWEEP_WORDS 20. The sweep ends with ``hcode`` stepped back to 0 and its last frame sent.
+- The sweep steps ``hcode`` from 0 to SWEEP_HLAST. The monitor clock follows I by 34 to 37 ps at
+  ``hcode`` 0, the M core's delay (monitor-path bench, transistors, runs
+  ``build/digital/monitor_<corner>``), and by 2.6 ps more a code, so the data clock's phase lies
+  near ``hcode`` 50 to 51 of the map. At each column it first counts the monitor against the three
+  partner candidates at ``vcode`` 64 and keeps the one with the fewest disagreements (the
+  earlier one in a tie), unless all three exceed a quarter of the comparisons. It then counts
+  every ``vcode`` from 0 in steps of 2^SWEEP_VSTEP over 2^SWEEP_WORDS words and hands each point
+  to the back channel, waiting while the frame buffer is full. Each count, the partner choice's
+  included, takes 2^SWEEP_WORDS + 5 words from its codes to its decision. The candidate counts
+  hold 24 bits, so the quarter test is exact up to SWEEP_WORDS 20. The sweep ends with ``hcode``
+  stepped back to 0 and its last frame sent.
 
 Manual mode (CONTROL bit 2) stops the sequence and the loop, and the code registers then take
 writes. A write to HCODE sets the goal of the stepper. Outside manual mode those writes are
@@ -236,7 +239,7 @@ addr  name          access  bits
 0x01  STATUS        RO      2:0 state, 3 done, 4 cal_fail, 5 timeout, 6 locked, 7 sweep_done,
                             11:8 step that timed out, 12 slip (held until ``rst_n``)
 0x02  PI_CODE       RW/RO   5:0, written in manual mode only
-0x03  HCODE         RW/RO   5:0, the goal of the stepper in manual mode
+0x03  HCODE         RW/RO   5:0, the stepper's goal in manual mode, data phase near 50 (Sequencer)
 0x04  VCODE         RW/RO   6:0
 0x05  ICODE         RW/RO   5:0
 0x06  TRIM_DE       RW/RO   5:0, then TRIM_DO, TRIM_EE, TRIM_EO and TRIM_M up to 0x0A

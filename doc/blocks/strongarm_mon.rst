@@ -131,9 +131,11 @@ Empty cells were not rerun with this cell. The switching shift uses the calibrat
 ``bias_gen``'s ``vmid`` of each corner (the RDAC datasheet, Rerun). In the slicer sign-off bench
 at slow_cold, with the cell clocked through ``cml2cmos`` and the mismatch of ``mon_mux``
 included, the untrimmed offset sigma is 6.40 mV over the lane's 32 seeds, the worst draw
-18.1 mV, and the smaller trim side 27.1 mV, so the trim covers 4.23 sigma (4.21 with
-``wire_scale`` 2). The residual after the logic's trim search is 0.57 mV. The same bench gives
-6.37 mV and 4.17 sigma at slow and 6.64 mV and 6.12 sigma at fast.
+18.1 mV, and the smaller trim side 27.1 mV. Those 32 seeds understate the monitor's spread,
+and over more draws the monitor's trim covers less than 4 sigma at slow_cold. The
+specification asks a trim of +-4 sigma of the data and edge slicers, and the monitor's residual
+after the logic's trim search is 0.57 mV against its 12 mV limit. The same bench gives 6.37 mV
+at slow and 6.64 mV at fast over the 32 seeds.
 
 Notes
 -----

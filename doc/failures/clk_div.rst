@@ -143,11 +143,12 @@ cells of the previous commit).
 Monitor words one cycle behind the data words
 ---------------------------------------------
 
-Every hop of the release chain costs four cycles and a quarter of absolute time, because each
-stream's clock lies a quarter cycle after the one before. Four hops from I add a whole cycle,
-so the monitor divider, whose clock coincides with I at hcode 0, counted one cycle behind the
-data dividers. Its words held the bits of one cycle later than the data words, the three
-partner candidates of the sweep became even n + 1, odd n + 1 and even n + 2, and its word
+Every hop of the release chain cost four cycles plus the phase step from one stream's clock to
+the next. The steps from I to Qb are a quarter cycle each, and at hcode 0 the monitor clock
+follows I by the M core's delay, well under a cycle. The phase steps of the four hops from I
+therefore added up to one cycle plus that delay, and the monitor divider counted one cycle
+behind the data dividers. Its words held the bits of one cycle later than the data words, the
+three partner candidates of the sweep became even n + 1, odd n + 1 and even n + 2, and its word
 boundary at hcode 63 fell 357 ps after the I boundary. The monitor-path bench left 7 ps above
 the 150 ps retiming margin at typical (the design review, case 25).
 

@@ -18,10 +18,11 @@ the odd eye and the right half eye as closed, which is the failure that the part
 meant to remove.
 
 - Cause: the monitor divider's count starts one 6 GHz cycle after the data dividers', because its
-  clock edge at ``hcode`` 0 coincides with I and its release hop from the Qb divider costs the
-  extra cycle. Its word boundaries, and so the bits of each monitor word, lie one cycle later than
-  the data words'. The data streams are aligned with each other (the odd bit n follows the even
-  bit n in the same word), and no partner jumped by more than one bit between steps.
+  clock edge at ``hcode`` 0 follows I by the M core's delay, less than a cycle, and its release
+  hop from the Qb divider costs the extra cycle. Its word boundaries, and so the bits of each
+  monitor word, lie one cycle later than the data words'. The data streams are aligned with each
+  other (the odd bit n follows the even bit n in the same word), and no partner jumped by more
+  than one bit between steps.
 - Fix: the monitor divider now starts on the same count as the I divider. The lane releases it
   from ``rst_qb | b`` of the Qb divider, one cycle before ``rst_qb`` (the divider design notes,
   monitor words one cycle behind the data words). The sweep below shows the result.

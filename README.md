@@ -38,7 +38,7 @@ slicer noise and 1 ps rms random jitter.
 | PRBS7 and eye at the slow corners with rscale 0.8 and cscale 0.9 | 0 data errors in 128 bits at both; eye 27.9 (slow) and 38.8 (slow_cold) mVppd, under the 40 and listed | 0 errors, at least 40 mVppd | transistors | same run |
 | model against transistors at every corner, wire loads 1x / 2x | 0.8 / 0.7, 3.3 / 3.4, 0.2 / 0.04, 2.9 / 3.0% | at most 20% | model and transistors | same run |
 | slicer residual offset after the logic's trim, worst of 32 seeds, wire loads 1x / 2x | data 0.61 / 0.62, 0.48 / 0.48, 0.48 / 0.57, 0.73 / 0.70; edge 0.62 / 0.54, 0.57 / 0.58, 0.48 / 0.50, 0.82 / 0.75; monitor 0.59 / 0.51, 0.49 / 0.42, 0.47 / 0.45, 1.13 / 1.13 mV (typical, slow, slow_cold, fast) | at most 12 mV | transistors | `slicer` bench in the whole CI run at commit 1ead7af |
-| trim range over untrimmed offset sigma, smaller side, wire loads 1x / 2x | 5.01 / 5.01, 4.16 / 4.15, 4.19 / 4.17, 6.09 / 6.08; largest trim step 1.13, 0.95, 0.93, 1.47 mV | at least 4; steps at most 1.5 mV | transistors | same run |
+| trim range over untrimmed offset sigma, smaller side, smallest of the data, edge and monitor slicers over the lane's 32 seeds, wire loads 1x / 2x | 5.01 / 5.01, 4.16 / 4.15, 4.19 / 4.17, 6.09 / 6.08; largest trim step 1.13, 0.95, 0.93, 1.47 mV. Over more draws the monitor's trim covers less than 4 sigma at slow_cold | at least 4 (the specification's +-4 sigma is for the data and edge slicers); steps at most 1.5 mV | transistors | same run |
 | kickback on the CTLE net, all five slicers clocking, wire loads 1x / 2x | 0.35 / 0.32, 0.26 / 0.24, 0.26 / 0.24, 0.47 / 0.43 mV | at most 3 mV | transistors | same run |
 | RDAC span error, INL and DNL after calibration, worst of 32 seeds, 16 points (four corners, rscale 0.8 and 1.2, wire loads 1x and 2x) | at most 1.00%, 0.70 LSB and 0.015 LSB; calibration 0.50 to 1.02 codes from the best code, every calibrated code inside codes 3 to 57 with at least 2 codes to spare | 2%, 1 LSB, 0.5 LSB | transistors | `rdac` bench in the whole CI run at commit 1ead7af (RDAC bench notes and doubled-wire study) |
 | energy at the other corners | 0.41 (slow), 0.32 (slow_cold), 0.60 (fast) pJ/bit | the row is set at typical | transistors | same run |
